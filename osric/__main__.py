@@ -1,0 +1,68 @@
+"""Command line: python -m osric bench wires --kit KIT, python -m osric report --kit KIT."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import kits
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="osric")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    bench = commands.add_parser("bench", help="run a bench and print its figures as name = value")
+    bench.add_argument("bench", choices=["wires"])
+    bench.add_argument("--kit", required=True)
+    bench.add_argument("--jobs", type=int, default=None)
+    bench.add_argument("--build", default="build")
+
+    report = commands.add_parser("report", help="run the wire bench and print histograms and misses")
+    report.add_argument("--kit", action="append", help="kit (repeatable); default every kit")
+    report.add_argument("--jobs", type=int, default=None)
+    report.add_argument("--build", default="build")
+    report.add_argument("--from-results", action="store_true",
+                        help="read build/wires/KIT/results.json instead of running the bench")
+
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "bench":
+            return run_bench(arguments)
+        return run_report(arguments)
+    except (kits.KitError, ValueError, RuntimeError, FileNotFoundError) as error:
+        print(f"osric: error: {error}", file=sys.stderr)
+        return 1
+
+
+def run_bench(arguments):
+    from .bench import print_figures, run_wires
+
+    summary = run_wires(arguments.kit, jobs=arguments.jobs, build_root=arguments.build)
+    print_figures(summary)
+    return 0
+
+
+def run_report(arguments):
+    from .bench import run_wires
+    from .report import plot, text_report
+
+    for kit_name in arguments.kit or sorted(kits.KITS):
+        kits.kit(kit_name)
+        results = Path(arguments.build, "wires", kit_name, "results.json")
+        if arguments.from_results:
+            if not results.exists():
+                raise FileNotFoundError(f"{results} does not exist; run without --from-results first")
+            summary = json.loads(results.read_text())
+        else:
+            summary = json.loads(json.dumps(run_wires(kit_name, jobs=arguments.jobs, build_root=arguments.build),
+                                            default=float))
+        print(text_report(summary))
+        for path in plot(summary, results.parent):
+            print(f"wrote {path}")
+        print()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

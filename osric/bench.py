@@ -1,0 +1,325 @@
+"""The wire bench: every net of a kit reduced, played back and compared with its full network."""
+
+import json
+import math
+import re
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import compare, elmore, kits, mna
+from .projection import MAX_ORDER, METHODS, Reducer
+from .rctree import RCTree
+from .spice import decks, run
+
+HAND_TREE = Path("tests/cases/hand_tree.json")
+MISS_KEY = re.compile(r"^osric:miss:([^/\s]+)/([^/\s]+)/([^/\s]+)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+@dataclass
+class Worst:
+    """Largest (or least) value seen so far and what set it."""
+
+    least: bool = False
+    value: float = None
+    where: str = ""
+
+    def offer(self, value, where):
+        if value is None:
+            return
+        if self.value is None or (value < self.value if self.least else value > self.value):
+            self.value, self.where = float(value), where
+
+
+@dataclass
+class NetResult:
+    name: str
+    nodes: int
+    elmore_m1_rel_err: float
+    mirror_rel_err: float
+    choices: dict = field(default_factory=dict)
+    ratios: list = field(default_factory=list)      # rows for the histograms
+    unusable: list = field(default_factory=list)    # (method, q, target, reason)
+    seconds: dict = field(default_factory=dict)
+
+
+def read_listed_misses(path, kit):
+    """{(net, method): reason} from the pending list's osric:miss rows of this kit."""
+    path = Path(path)
+    listed = {}
+    if not path.exists():
+        return listed
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        key = text.split()[0]
+        if not key.startswith("osric:miss:"):
+            continue
+        match = MISS_KEY.match(key)
+        if not match:
+            raise BenchError(f"{path}:{number}: miss key {key!r} is not osric:miss:KIT/NET/METHOD")
+        if match.group(3) not in METHODS:
+            raise BenchError(f"{path}:{number}: unknown method {match.group(3)!r}")
+        if match.group(1) != kit:
+            continue
+        pair = (match.group(2), match.group(3))
+        if pair in listed:
+            raise BenchError(f"{path}:{number}: {key} is listed twice")
+        listed[pair] = text[len(key):].strip()
+    return listed
+
+
+def load_nets(kit_name, build_root, nets_root="nets"):
+    """The hand-built tree and every drawn net of the kit, extracted by Magic."""
+    from .layout import build_net
+
+    trees = [(RCTree.read(HAND_TREE), 0.0)]
+    specs = sorted(Path(nets_root, kit_name).glob("*.toml"))
+    if not specs:
+        raise BenchError(f"no net specs in {Path(nets_root, kit_name)}")
+    for spec in specs:
+        start = time.monotonic()
+        tree = build_net(spec, build_root=build_root)
+        trees.append((tree, time.monotonic() - start))
+    return trees
+
+
+def elmore_error(tree, network):
+    """Worst relative difference between the tree walk and -m1 over every node."""
+    walk = elmore.elmore(tree)
+    first = network.solve(network.C @ network.solve(network.B))
+    worst = 0.0
+    for index, node in enumerate(network.nodes):
+        worst = max(worst, abs(walk[node] - first[index]) / abs(first[index]))
+    return worst, walk
+
+
+def bench_net(tree, header, jobs, build_root, checks):
+    """Reduce one net at every order, play everything back and choose the orders."""
+    started = time.monotonic()
+    outputs = tree.outputs
+    network = mna.build(tree, outputs)
+    m1_error, walk = elmore_error(tree, network)
+    largest = max(walk.values())
+    checks["elmore"].offer(m1_error, tree.name)
+
+    points = [decks.make_point(header, ramp, "rise", largest) for ramp in compare.RAMPS]
+    points.append(decks.make_point(header, compare.MIRROR_RAMP, "fall", largest))
+    rising = points[:-1]
+
+    reducer = Reducer(network, tree.name)
+    result = NetResult(name=tree.name, nodes=network.size, elmore_m1_rel_err=m1_error, mirror_rel_err=None)
+    sessions = [run.Session(f"{tree.name}/full", decks.FullDeck(tree, outputs), outputs, points)]
+    models = {}
+    for method in METHODS:
+        targets = outputs if method == "oblique" else [None]
+        for q in range(1, MAX_ORDER + 1):
+            for target in targets:
+                model = reducer.reduce(method, q, target=target)
+                where = f"{tree.name} {method} q={q}" + (f" for {target}" if target else "")
+                # a broken-down model is left out at that order, and so are its claims
+                if not model.breakdown:
+                    checks["moments"].offer(model.moment_error, where)
+                if method == "orthogonal":
+                    checks["psd"].offer(model.min_eig_ratio, where)
+                measured = [target] if target else outputs
+                if not model.usable:
+                    reason = "unstable" if not model.stable else f"breakdown ({model.note})"
+                    result.unusable.append((method, q, target, reason))
+                    continue
+                try:
+                    deck = decks.ReducedDeck(model, measured)
+                except decks.DeckError as error:
+                    result.unusable.append((method, q, target, str(error)))
+                    continue
+                name = f"{tree.name}/{method}/{q}/{target or 'all'}"
+                models[name] = (method, q)
+                sessions.append(run.Session(name, deck, measured, rising))
+    result.seconds["reduce"] = time.monotonic() - started
+
+    started = time.monotonic()
+    measures = run.run_sessions(sessions, cache_folder=Path(build_root, "cache"),
+                                run_root=Path(build_root, "run"), jobs=jobs, progress=False)
+    result.seconds["playback"] = time.monotonic() - started
+    result.seconds["sessions"] = len(sessions)
+
+    full = measures[f"{tree.name}/full"]
+    result.mirror_rel_err = compare.mirror_error(full)
+    checks["mirror"].offer(result.mirror_rel_err, tree.name)
+
+    seen, unseen = compare.point_sets(tree.taps, tree.sinks)
+    seen_set = set(seen)
+    unseen_set = set(unseen)
+    for method in METHODS:
+        by_order = {q: {} for q in range(1, MAX_ORDER + 1)}
+        for name, (model_method, q) in models.items():
+            if model_method != method:
+                continue
+            for (key, label), measure in measures[name].items():
+                ramp = float(key[len("rise"):])
+                by_order[q][(ramp, label)] = measure
+        for q, values in by_order.items():
+            for (ramp, label), measure in values.items():
+                reference = full[(compare.rise_key(ramp), label)]
+                kind = "seen" if (ramp, label) in seen_set else "unseen" if (ramp, label) in unseen_set else "other"
+                result.ratios.append({
+                    "method": method, "order": q, "ramp": ramp, "output": label, "set": kind,
+                    "delay_ratio": compare.bound_ratio(measure.delay_ps, reference.delay_ps),
+                    "slew_ratio": compare.bound_ratio(measure.slew_ps, reference.slew_ps),
+                    "delay_ps": measure.delay_ps, "full_delay_ps": reference.delay_ps,
+                })
+        result.choices[method] = compare.choose_order(tree.name, method, seen, unseen, full, by_order)
+
+    # Elmore beside the models, delay only
+    for ramp in compare.RAMPS:
+        for label in outputs:
+            reference = full[(compare.rise_key(ramp), label)]
+            estimate = walk[tree.output_node(label)]
+            result.ratios.append({
+                "method": "elmore", "order": 0, "ramp": ramp, "output": label, "set": "all",
+                "delay_ratio": compare.bound_ratio(estimate, reference.delay_ps), "slew_ratio": None,
+                "delay_ps": estimate, "full_delay_ps": reference.delay_ps,
+            })
+    return result
+
+
+def run_wires(kit_name, jobs=None, build_root="build", pending="signoff/pending"):
+    kits.kit(kit_name)
+    header = kits.kit_header(kit_name)
+    listed = read_listed_misses(pending, kit_name)
+
+    started = time.monotonic()
+    trees = load_nets(kit_name, build_root)
+    log(f"{kit_name}: extraction of {len(trees) - 1} drawn nets took {time.monotonic() - started:.1f} s")
+    checks = {
+        "elmore": Worst(), "moments": Worst(), "psd": Worst(least=True), "mirror": Worst(),
+    }
+    results = []
+    for tree, extract_seconds in trees:
+        result = bench_net(tree, header, jobs, build_root, checks)
+        result.seconds["extract"] = extract_seconds
+        results.append(result)
+        seconds = result.seconds
+        log(f"{kit_name}: net {tree.name} ({result.nodes} nodes): extract {extract_seconds:.1f} s, "
+            f"reduce {seconds['reduce']:.1f} s, playback {seconds['playback']:.1f} s "
+            f"({seconds['sessions']} sessions)")
+    return summarise(kit_name, results, checks, listed, build_root)
+
+
+def summarise(kit_name, results, checks, listed, build_root):
+    figures = {"nets": len(results)}
+    figures["elmore_m1_rel_err"] = checks["elmore"].value
+    figures["moment_rel_err"] = checks["moments"].value
+    figures["orthogonal_min_eig_ratio"] = checks["psd"].value
+    figures["mirror_rel_err"] = checks["mirror"].value
+    notes = {
+        "elmore_m1_rel_err": checks["elmore"].where,
+        "moment_rel_err": checks["moments"].where,
+        "orthogonal_min_eig_ratio": checks["psd"].where,
+        "mirror_rel_err": checks["mirror"].where,
+    }
+
+    misses = []
+    seen_pairs = set()
+    for method in METHODS:
+        delay = Worst()
+        slew = Worst()
+        for result in results:
+            choice = result.choices[method]
+            pair = (result.name, method)
+            seen_pairs.add(pair)
+            if choice.miss:
+                misses.append((result.name, method, choice))
+                if pair in listed:
+                    continue
+            delay.offer(choice.delay_ratio, f"{result.name} q={choice.order or choice.best_order}")
+            slew.offer(choice.slew_ratio, f"{result.name} q={choice.order or choice.best_order}")
+        figures[f"{method}_delay_ratio"] = delay.value if delay.value is not None else 0.0
+        figures[f"{method}_slew_ratio"] = slew.value if slew.value is not None else 0.0
+        notes[f"{method}_delay_ratio"] = delay.where
+        notes[f"{method}_slew_ratio"] = slew.where
+
+    missed_pairs = {(net, method) for net, method, _ in misses}
+    stale = [pair for pair in listed if pair not in missed_pairs]
+    figures["stale_miss_rows"] = len(stale)
+    figures["unlisted_misses"] = len(missed_pairs - set(listed))
+    figures["unstable_models"] = sum(1 for r in results for item in r.unusable if item[3] == "unstable")
+    figures["breakdown_models"] = sum(1 for r in results for item in r.unusable if item[3] != "unstable")
+
+    summary = {
+        "kit": kit_name, "figures": figures, "notes": notes,
+        "misses": [miss_row(kit_name, net, method, choice) for net, method, choice in misses],
+        "stale_rows": [f"osric:miss:{kit_name}/{net}/{method}" for net, method in stale],
+        "nets": [net_summary(result) for result in results],
+    }
+    folder = Path(build_root, "wires", kit_name)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "results.json").write_text(json.dumps(summary, indent=1, default=_json_default) + "\n")
+    return summary
+
+
+def miss_row(kit_name, net, method, choice):
+    if choice.order is None:
+        error = f"best q={choice.best_order}, seen delay ratio {choice.best_seen.delay:.3g}, slew ratio {choice.best_seen.slew:.3g}"
+    else:
+        error = f"q={choice.order}, unseen delay ratio {choice.delay_ratio:.3g}, slew ratio {choice.slew_ratio:.3g}"
+    return {"key": f"osric:miss:{kit_name}/{net}/{method}", "reason": f"{choice.miss}; {error}"}
+
+
+def net_summary(result):
+    choices = {}
+    for method, choice in result.choices.items():
+        choices[method] = {
+            "order": choice.order, "best_order": choice.best_order,
+            "seen_delay": choice.seen.delay if choice.seen else None,
+            "seen_slew": choice.seen.slew if choice.seen else None,
+            "unseen_delay": choice.delay_ratio if choice.order else None,
+            "unseen_slew": choice.slew_ratio if choice.order else None,
+            "miss": choice.miss,
+        }
+    return {
+        "name": result.name, "nodes": result.nodes, "seconds": result.seconds,
+        "elmore_m1_rel_err": result.elmore_m1_rel_err, "mirror_rel_err": result.mirror_rel_err,
+        "choices": choices, "ratios": result.ratios,
+        "unusable": [list(item) for item in result.unusable],
+    }
+
+
+def _json_default(value):
+    if isinstance(value, (np.floating, np.integer)):
+        return value.item()
+    raise TypeError(f"cannot write {type(value).__name__} to JSON")
+
+
+def format_figure(value):
+    if value is None:
+        raise BenchError("a figure has no value")
+    if isinstance(value, int):
+        return str(value)
+    if math.isinf(value):
+        return "inf"
+    return f"{value:.6g}"
+
+
+def print_figures(summary, stream=sys.stdout):
+    for name, value in summary["figures"].items():
+        print(f"{name} = {format_figure(value)}", file=stream)
+    for name, where in summary["notes"].items():
+        if where:
+            print(f"# {name} set by {where}", file=stream)
+    for miss in summary["misses"]:
+        print(f"# miss {miss['key']} {miss['reason']}", file=stream)
+    for key in summary["stale_rows"]:
+        print(f"# listed miss now within bound, remove its row: {key}", file=stream)

@@ -1,0 +1,592 @@
+"""Net specs, the kit's Magic technology rules, and drawing a net with Magic."""
+
+import functools
+import re
+import shutil
+import subprocess
+import time
+import tomllib
+from dataclasses import dataclass, replace
+from decimal import Decimal
+from pathlib import Path
+
+import jinja2
+
+from ..kits import KitError, kit, kit_path
+
+ROOT = "root"
+NODE_PITCH_NM = 10_000
+WIDTH_GRID_NM = 10
+TAP_COUNT = 8
+MAGIC_TIMEOUT_S = 600
+DIRECTIONS = {"east": (1, 0), "north": (0, 1), "west": (-1, 0), "south": (0, -1)}
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
+NET_KEYS = {"name", "kit", "segment"}
+SEGMENT_KEYS = {"name", "from", "layer", "width_um", "length_um", "direction"}
+MARKER = re.compile(r"^osric (\S+)(?: (.*))?$")
+TECH_WORD = re.compile(r'"[^"]*"|\S+')
+
+
+class SpecError(ValueError):
+    pass
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+# Magic technology file
+
+@dataclass(frozen=True)
+class TechLine:
+    path: Path
+    number: int
+    words: tuple
+
+    @property
+    def where(self):
+        return f"{self.path}:{self.number}"
+
+
+@dataclass(frozen=True)
+class LayerRules:
+    magic_type: str
+    style: str
+    sheet_mohm: float          # milliohm per square
+    area_af_um2: float
+    perimeter_af_um: float
+
+
+def _tech_lines(path, depth=0):
+    if depth > 8:
+        raise LayoutError(f"{path}: include files nest too deeply")
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise LayoutError(f"{path}: no such Magic tech file") from None
+    pending, start = "", None
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.rstrip()
+        if not pending and line.lstrip().startswith("#"):
+            continue
+        if start is None:
+            start = number
+        if line.endswith("\\"):
+            pending += line[:-1] + " "
+            continue
+        words = tuple(TECH_WORD.findall(pending + line))
+        pending, first, start = "", start, None
+        if not words:
+            continue
+        if words[0] == "include" and len(words) == 2:
+            included = path.parent / words[1]
+            if not included.exists():
+                included = path.parent / f"{words[1]}.tech"
+            yield from _tech_lines(included, depth + 1)
+            continue
+        yield TechLine(path, first, words)
+
+
+def _number(line, word):
+    try:
+        return float(word)
+    except ValueError:
+        raise LayoutError(f"{line.where}: expected a number, not {word!r}") from None
+
+
+def _first_style(lines, section, path):
+    """The first style of a section, which Magic loads by default, cut to its first variant."""
+    style, variant, active, chosen = None, None, False, []
+    for line in lines:
+        words = line.words
+        if words[0] == "style":
+            if style is not None:
+                break
+            variants = None
+            if len(words) > 2:
+                if words[2] != "variants":
+                    raise LayoutError(f"{line.where}: unparsed style line")
+                variants = [item.strip("()") for item in "".join(words[3:]).split(",")]
+            variant = variants[0] if variants else ""
+            style = f"{words[1]}({variant})" if variants else words[1]
+            active = True
+        elif style is None:
+            continue
+        elif words[0] == "variants":
+            listed = "".join(words[1:])
+            active = listed == "*" or variant in [item.strip("()") for item in listed.split(",")]
+        elif active:
+            chosen.append(line)
+    if style is None:
+        raise LayoutError(f"{path}: the {section} section has no style")
+    return style, chosen
+
+
+class Technology:
+    """The few rules of a Magic tech file that drawing and extraction depend on."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.sections = {}
+        section = None
+        for line in _tech_lines(self.path):
+            if section is None:
+                section = line.words[0]
+                self.sections.setdefault(section, [])
+            elif line.words == ("end",):
+                section = None
+            else:
+                self.sections[section].append(line)
+        for needed in ("types", "aliases", "cifoutput", "drc", "extract"):
+            if needed not in self.sections:
+                raise LayoutError(f"{self.path}: no {needed} section")
+
+        self.types = {}
+        for line in self.sections["types"]:
+            if len(line.words) != 2:
+                raise LayoutError(f"{line.where}: unparsed types line")
+            names = line.words[1].split(",")
+            for name in names:
+                self.types[name] = names[0]
+        self.aliases = {}
+        for line in self.sections["aliases"]:
+            if len(line.words) != 2:
+                raise LayoutError(f"{line.where}: unparsed aliases line")
+            self.aliases[line.words[0]] = line.words[1]
+
+    def magic_type(self, layer):
+        """Magic's own name for a kit layer; kits may spell it in another case (Metal2)."""
+        if layer in self.types:
+            return self.types[layer]
+        matches = {canonical for name, canonical in self.types.items() if name.lower() == layer.lower()}
+        if len(matches) != 1:
+            raise LayoutError(f"{self.path}: layer {layer!r} names no single Magic type")
+        return matches.pop()
+
+    def members(self, field, depth=0):
+        """Types named by a rule's type list, aliases expanded."""
+        if depth > 16:
+            raise LayoutError(f"{self.path}: aliases refer to each other in a loop ({field})")
+        found = set()
+        for name in re.sub(r"/.*", "", field).replace("(", "").replace(")", "").split(","):
+            name = name.lstrip("*")
+            if name in self.aliases:
+                found |= self.members(self.aliases[name], depth + 1)
+            elif name in self.types:
+                found.add(self.types[name])
+        return found
+
+    @functools.cached_property
+    def lambda_nm(self):
+        _, lines = _first_style(self.sections["cifoutput"], "cifoutput", self.path)
+        for line in lines:
+            if line.words[0] == "scalefactor":
+                value = _number(line, line.words[1])
+                unit = line.words[2] if len(line.words) > 2 else ""
+                return value * {"nanometers": 1.0, "angstroms": 0.1}.get(unit, 10.0)
+        raise LayoutError(f"{self.path}: the first cifoutput style has no scalefactor")
+
+    def min_width_nm(self, magic_type):
+        _, lines = _first_style(self.sections["drc"], "drc", self.path)
+        scale, widths = 1.0, []
+        for line in lines:
+            words = line.words
+            if words[0] == "scalefactor":
+                scale = _number(line, words[1])
+            elif words[0] == "width" and len(words) == 4 and magic_type in self.members(words[1]):
+                widths.append(_number(line, words[2]) * self.lambda_nm / scale)
+        if not widths:
+            raise LayoutError(f"{self.path}: no DRC width rule covers {magic_type}")
+        return max(widths)
+
+    def rules(self, magic_type):
+        """Sheet resistance and the area and fringe capacitance of a layer over the substrate."""
+        style, lines = _first_style(self.sections["extract"], "extract", self.path)
+        scale, microns, found = 1.0, False, {}
+        for line in lines:
+            words = line.words
+            if words[0] == "cscale":
+                scale = _number(line, words[1])
+            elif words[0] == "units":
+                microns = words[1:] == ("microns",)
+            elif words[0] == "resist" and len(words) in (3, 4) and magic_type in self.members(words[1]):
+                found.setdefault("resist", []).append((line, _number(line, words[2])))
+            elif words[0] in ("defaultareacap", "defaultperimeter") and len(words) == 4 \
+                    and magic_type in self.members(words[1]):
+                found.setdefault(words[0], []).append((line, _number(line, words[3]) * scale))
+        if not microns:
+            raise LayoutError(f"{self.path}: extract style {style} does not give its values in microns")
+        values = {}
+        for key in ("resist", "defaultareacap", "defaultperimeter"):
+            entries = found.get(key, [])
+            if len(entries) != 1:
+                where = ", ".join(line.where for line, _ in entries) or "none"
+                raise LayoutError(f"{self.path}: style {style} needs one {key} rule for {magic_type} "
+                                  f"(found {where})")
+            values[key] = entries[0][1]
+        return LayerRules(magic_type, style, values["resist"], values["defaultareacap"],
+                          values["defaultperimeter"])
+
+
+@functools.lru_cache(maxsize=None)
+def technology(kit_name):
+    return Technology(kit_path(kit_name, kit(kit_name).tech))
+
+
+# Net spec
+
+@dataclass(frozen=True)
+class Segment:
+    name: str
+    parent: str
+    layer: str
+    width_nm: int
+    length_nm: int
+    direction: str
+
+
+@dataclass(frozen=True)
+class NetSpec:
+    name: str
+    kit: str
+    segments: tuple
+    source: str
+
+
+def _nanometers(where, table, key, unit_nm):
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SpecError(f"{where}: {key} must be a number, not {value!r}")
+    if not value > 0:
+        raise SpecError(f"{where}: {key} must be positive, not {value}")
+    nanometers = round(value * 1000)
+    if abs(value * 1000 - nanometers) > 1e-6 or nanometers % unit_nm:
+        raise SpecError(f"{where}: {key} = {value} is not a multiple of {unit_nm / 1000:g} um")
+    return nanometers
+
+
+def _name(where, table, key):
+    value = table.get(key)
+    if value is None:
+        raise SpecError(f"{where}: missing {key}")
+    if not isinstance(value, str) or not NAME.match(value):
+        raise SpecError(f"{where}: {key} must be a letter followed by letters, digits or '_', not {value!r}")
+    return value
+
+
+def read_spec(path):
+    """Read and check a net spec (TOML); every fault is a SpecError naming the file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SpecError(f"{path}: no such net spec") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not valid TOML ({error})") from None
+
+    unknown = sorted(set(data) - NET_KEYS)
+    if unknown:
+        raise SpecError(f"{path}: unknown key {unknown[0]!r}")
+    name = _name(path, data, "name")
+    if name != path.stem:
+        raise SpecError(f"{path}: net name {name!r} must match the file name")
+    kit_name = data.get("kit")
+    if not isinstance(kit_name, str):
+        raise SpecError(f"{path}: missing kit")
+    try:
+        layers = kit(kit_name).layers
+    except KitError as error:
+        raise SpecError(f"{path}: {error}") from None
+    tech = technology(kit_name)
+
+    tables = data.get("segment")
+    if not isinstance(tables, list) or not tables or not all(isinstance(item, dict) for item in tables):
+        raise SpecError(f"{path}: needs at least one [[segment]] table")
+    segments = {}
+    for index, table in enumerate(tables, 1):
+        where = f"{path}: segment {index}"
+        unknown = sorted(set(table) - SEGMENT_KEYS)
+        if unknown:
+            raise SpecError(f"{where}: unknown key {unknown[0]!r}")
+        segment_name = _name(where, table, "name")
+        where = f"{path}: segment {segment_name!r}"
+        missing = [key for key in SEGMENT_KEYS if key not in table]
+        if missing:
+            raise SpecError(f"{where}: missing {sorted(missing)[0]}")
+        if segment_name == ROOT:
+            raise SpecError(f"{where}: {ROOT!r} is reserved for the driver point")
+        if segment_name in segments:
+            raise SpecError(f"{where}: duplicate segment name")
+
+        parent = table["from"]
+        if parent != ROOT and parent not in segments:
+            raise SpecError(f"{where}: from = {parent!r} is neither {ROOT!r} nor an earlier segment")
+        layer = table["layer"]
+        if layer not in layers:
+            raise SpecError(f"{where}: unknown layer {layer!r} for kit {kit_name} "
+                            f"(known: {', '.join(layers)})")
+        if parent != ROOT and segments[parent].layer != layer:
+            raise SpecError(f"{where}: changes layer from {segments[parent].layer} to {layer}, "
+                            f"but vias are not drawn yet")
+        direction = table["direction"]
+        if direction not in DIRECTIONS:
+            raise SpecError(f"{where}: direction must be one of {', '.join(DIRECTIONS)}, not {direction!r}")
+
+        width = _nanometers(where, table, "width_um", WIDTH_GRID_NM)
+        minimum = tech.min_width_nm(tech.magic_type(layer))
+        if width < minimum - 1e-6:
+            raise SpecError(f"{where}: width_um = {width / 1000:g} is below the {layer} minimum "
+                            f"of {minimum / 1000:g} um")
+        if width >= NODE_PITCH_NM:
+            raise SpecError(f"{where}: width_um = {width / 1000:g} must be below the "
+                            f"{NODE_PITCH_NM // 1000} um node pitch")
+        length = _nanometers(where, table, "length_um", NODE_PITCH_NM)
+        segments[segment_name] = Segment(segment_name, parent, layer, width, length, direction)
+    return NetSpec(name, kit_name, tuple(segments.values()), str(path))
+
+
+# Geometry
+
+@dataclass(frozen=True)
+class Node:
+    name: str
+    x_nm: int
+    y_nm: int
+    offset_nm: int          # distance from the root in spec order
+
+
+@dataclass(frozen=True)
+class Piece:
+    """The drawn stretch of one segment between two neighbouring nodes."""
+
+    segment: str
+    start: str
+    end: str
+    magic_type: str
+    box: tuple              # x0, y0, x1, y1 in nm
+    width_nm: int
+    area_um2: float
+    perimeter_um: float
+
+
+@dataclass(frozen=True)
+class Plan:
+    spec: NetSpec
+    nodes: dict             # name -> Node, the root first
+    labels: tuple           # (name, magic type, box in nm), the root first
+    boxes: tuple            # (magic type, box in nm), one per segment
+    pieces: tuple
+    taps: dict
+    sinks: dict
+
+    @property
+    def name(self):
+        return self.spec.name
+
+
+def _box(origin, direction, along, across):
+    """Rectangle over [along] x [across] of a segment leaving origin in direction."""
+    (x, y), (dx, dy) = origin, direction
+    corners = [(x + dx * a - dy * c, y + dy * a + dx * c) for a in along for c in across]
+    xs, ys = [corner[0] for corner in corners], [corner[1] for corner in corners]
+    return (min(xs), min(ys), max(xs), max(ys))
+
+
+def _contact(first, second):
+    """Overlap area and shared edge length of two rectangles."""
+    width = min(first[2], second[2]) - max(first[0], second[0])
+    height = min(first[3], second[3]) - max(first[1], second[1])
+    if width < 0 or height < 0:
+        return 0, 0
+    if width > 0 and height > 0:
+        return width * height, 0
+    return 0, width + height
+
+
+def _meeting(first, second):
+    """The closed intersection of two rectangles, or None."""
+    box = (max(first[0], second[0]), max(first[1], second[1]),
+           min(first[2], second[2]), min(first[3], second[3]))
+    return box if box[0] <= box[2] and box[1] <= box[3] else None
+
+
+def plan_net(spec):
+    """Nodes, labels, drawn boxes, pieces, taps and sinks of a net, all on the nm grid."""
+    tech = technology(spec.kit)
+    nodes = {ROOT: Node(ROOT, 0, 0, 0)}
+    ends, halves = {}, {}
+    labels, boxes, pieces, by_segment = [], [], [], {}
+    leaves = [segment.name for segment in spec.segments
+              if not any(other.parent == segment.name for other in spec.segments)]
+    offset = 0
+
+    for segment in spec.segments:
+        magic_type = tech.magic_type(segment.layer)
+        direction = DIRECTIONS[segment.direction]
+        half = segment.width_nm // 2
+        across = (-half, half)
+        if segment.parent == ROOT:
+            origin, previous, lead = (0, 0), ROOT, 0
+        else:
+            parent = ends[segment.parent]
+            origin, previous, lead = (parent.x_nm, parent.y_nm), parent.name, halves[segment.parent]
+        if not labels:
+            labels.append((ROOT, magic_type, _box(origin, direction, (0, 0), across)))
+
+        # Every segment end is extended by half its width. Magic's extresist drops a label that
+        # lies on the outer edge of the metal, and the cap also closes the corner at a turn.
+        count = segment.length_nm // NODE_PITCH_NM
+        boxes.append((magic_type, _box(origin, direction, (lead, segment.length_nm + half), across)))
+        own = []
+        for index in range(1, count + 1):
+            along = index * NODE_PITCH_NM
+            name = f"{segment.name}_{along // 1000}"
+            x, y = origin[0] + direction[0] * along, origin[1] + direction[1] * along
+            nodes[name] = Node(name, x, y, offset + along)
+            labels.append((name, magic_type, _box(origin, direction, (along, along), across)))
+            start = max(along - NODE_PITCH_NM, lead)
+            stop = along + (half if index == count else 0)
+            box = _box(origin, direction, (start, stop), across)
+            cuts = (index > 1) + (index < count)
+            own.append(Piece(segment.name, previous, name, magic_type, box, segment.width_nm,
+                             (stop - start) * segment.width_nm / 1e6,
+                             (2 * (stop - start) + (2 - cuts) * segment.width_nm) / 1e3))
+            previous = name
+        ends[segment.name] = nodes[previous]
+        halves[segment.name] = half
+        by_segment[segment.name] = own
+        pieces.extend(own)
+        offset += segment.length_nm
+
+    pieces = _join(spec, boxes, by_segment, pieces)
+    sinks = {f"sink{index}": ends[name].name for index, name in enumerate(leaves, 1)}
+    taps = _taps(spec, nodes, set(sinks.values()))
+    return Plan(spec, nodes, tuple(labels), tuple(boxes), tuple(pieces), taps, sinks)
+
+
+def _join(spec, boxes, by_segment, pieces):
+    """Take the edges where two segments meet off both pieces' perimeters; refuse any other contact."""
+    segments = spec.segments
+    shared = {id(piece): 0 for piece in pieces}
+    for i, first in enumerate(segments):
+        for j in range(i + 1, len(segments)):
+            second = segments[j]
+            if boxes[i][0] != boxes[j][0]:
+                continue
+            area, length = _contact(boxes[i][1], boxes[j][1])
+            if area:
+                raise SpecError(f"{spec.source}: segments {first.name!r} and {second.name!r} overlap")
+            if not length:
+                continue
+            related = second.parent == first.name or second.parent == first.parent
+            if not related:
+                raise SpecError(f"{spec.source}: segments {first.name!r} and {second.name!r} "
+                                f"touch away from a shared node")
+            meeting = _meeting(boxes[i][1], boxes[j][1])
+            ours = [piece for piece in by_segment[first.name] if _meeting(piece.box, meeting)]
+            theirs = [piece for piece in by_segment[second.name] if _meeting(piece.box, meeting)]
+            for piece in ours:
+                for other in theirs:
+                    _, edge = _contact(piece.box, other.box)
+                    if edge:
+                        shared[id(piece)] += edge
+                        shared[id(other)] += edge
+    return [replace(piece, perimeter_um=piece.perimeter_um - shared[id(piece)] / 1e3) for piece in pieces]
+
+
+def _taps(spec, nodes, sinks):
+    total = sum(segment.length_nm for segment in spec.segments)
+    free = [node for node in nodes.values() if node.name != ROOT and node.name not in sinks]
+    if len(free) < TAP_COUNT:
+        raise SpecError(f"{spec.source}: {len(free)} nodes lie off the root and the sinks, "
+                        f"too few for {TAP_COUNT} taps")
+    taps, taken = {}, set()
+    for index in range(1, TAP_COUNT + 1):
+        target = total * index / (TAP_COUNT + 1)
+        best = min((node for node in free if node.name not in taken),
+                   key=lambda node: (abs(node.offset_nm - target), node.offset_nm))
+        taps[f"tap{index}"] = best.name
+        taken.add(best.name)
+    return taps
+
+
+# Magic
+
+_templates = jinja2.Environment(
+    loader=jinja2.PackageLoader("osric.layout", "templates"),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+    trim_blocks=True,
+    lstrip_blocks=True,
+)
+_templates.filters["um"] = lambda nm: f"{Decimal(int(nm)).scaleb(-3)}um"
+
+
+def render(template, **values):
+    return _templates.get_template(template).render(**values)
+
+
+def run_magic(kit_name, folder, script, text):
+    """Run a script in Magic's batch mode from folder and return its 'osric KEY VALUE' lines."""
+    if shutil.which("magic") is None:
+        raise LayoutError("magic is not on PATH")
+    folder = Path(folder)
+    rcfile = kit_path(kit_name, kit(kit_name).magicrc)
+    (folder / script).write_text(text)
+    log = folder / f"{Path(script).stem}.log"
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script]
+    try:
+        result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
+                                text=True, timeout=MAGIC_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise LayoutError(f"magic did not finish {folder / script} within {MAGIC_TIMEOUT_S} s") from None
+    log.write_text(result.stdout + result.stderr)
+
+    # Magic reports bad commands on stderr and carries on, so any stderr text is an error.
+    complaint = result.stderr.strip()
+    if complaint:
+        raise LayoutError(f"magic complained running {folder / script}: {complaint.splitlines()[0]} "
+                          f"(see {log})")
+    if result.returncode != 0:
+        raise LayoutError(f"magic exited with {result.returncode} on {folder / script} (see {log})")
+    markers = {}
+    for line in result.stdout.splitlines():
+        match = MARKER.match(line.strip())
+        if match:
+            markers[match.group(1)] = (match.group(2) or "").strip()
+    if "done" not in markers:
+        raise LayoutError(f"magic stopped before the end of {folder / script} (see {log})")
+    return markers
+
+
+@dataclass(frozen=True)
+class Drawing:
+    cell: Path
+    drc_errors: int
+    seconds: float
+
+
+def draw_net(plan, folder):
+    """Draw the net into NAME.mag in folder and require a clean DRC."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = plan.name
+    for suffix in (".mag", ".ext", ".res.ext", ".sim", ".nodes", ".rctree.json"):
+        (folder / f"{name}{suffix}").unlink(missing_ok=True)
+
+    text = render("draw.tcl.j2", cell=name, kit=plan.spec.kit, boxes=plan.boxes, labels=plan.labels)
+    started = time.perf_counter()
+    markers = run_magic(plan.spec.kit, folder, "draw.tcl", text)
+    seconds = time.perf_counter() - started
+
+    count = markers.get("drc", "")
+    if not count.isdigit():
+        raise LayoutError(f"net {name}: no DRC count in {folder / 'draw.log'} (got {count!r})")
+    cell = folder / f"{name}.mag"
+    if int(count):
+        raise LayoutError(f"net {name}: Magic found {count} DRC errors in {cell}; extraction needs none")
+    if not cell.exists():
+        raise LayoutError(f"net {name}: magic wrote no {cell}")
+    return Drawing(cell, int(count), seconds)

@@ -1,0 +1,25 @@
+library ("playback_header") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    capacitive_load_unit(1.0, "pf");
+    input_threshold_pct_rise : 50.0;
+    input_threshold_pct_fall : 50.0;
+    output_threshold_pct_rise : 50.0;
+    output_threshold_pct_fall : 50.0;
+    slew_lower_threshold_pct_rise : 20.0;
+    slew_lower_threshold_pct_fall : 20.0;
+    slew_upper_threshold_pct_rise : 80.0;
+    slew_upper_threshold_pct_fall : 80.0;
+    slew_derate_from_library : 1.0;
+    nom_voltage : 1.8;
+    nom_temperature : 25.0;
+    nom_process : 1.0;
+    cell ("playback_buf") {
+        area : 1.0;
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.002;
+        }
+    }
+}

@@ -1,0 +1,510 @@
+"""Tree checks, MNA moments, Krylov bases and the claims of the reduced models."""
+
+import dataclasses
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from osric import projection
+from osric.elmore import elmore
+from osric.krylov import arnoldi
+from osric.mna import build
+from osric.projection import METHODS, ReducedModel, Reducer, check
+from osric.rctree import RCTree, TreeError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def case_data(name):
+    return json.loads((CASES / name).read_text())
+
+
+def hand_tree():
+    return RCTree.read(CASES / "hand_tree.json")
+
+
+@pytest.fixture(scope="module")
+def hand_reducer():
+    network = build(hand_tree())
+    return Reducer(network, "hand_tree")
+
+
+def normwise_errors(reduced, full, count):
+    """Worst error over outputs divided by the largest moment over outputs, per moment."""
+    error = np.max(np.abs(reduced[:count] - full[:count]), axis=1)
+    return error / np.max(np.abs(full[:count]), axis=1)
+
+
+def target_errors(reduced, full, start, stop, column):
+    return np.abs(reduced[start:stop, column] - full[start:stop, column]) / np.abs(full[start:stop, column])
+
+
+def small_model(Gr, Cr, Br, Lr, method="orthogonal", target=None, outputs=("near", "far")):
+    return ReducedModel(
+        net="small", method=method, requested=len(Br),
+        Gr=np.array(Gr, dtype=float), Cr=np.array(Cr, dtype=float),
+        Br=np.array(Br, dtype=float), Lr=np.array(Lr, dtype=float),
+        outputs=list(outputs), target=target,
+    )
+
+
+# Elmore delay
+
+def test_elmore_matches_first_moment_at_every_node_of_hand_tree():
+    data = case_data("hand_tree.json")
+    data["taps"] = {f"at_{node}": node for node in data["nodes"] if node != data["root"]}
+    tree = RCTree.from_json(data)
+    network = build(tree)
+    walk = elmore(tree)
+
+    first = -network.moments(2)[1]
+    covered = set()
+    for label, value in zip(network.outputs, first):
+        node = tree.output_node(label)
+        assert abs(walk[node] - value) <= 1e-9 * abs(value), node
+        covered.add(node)
+    assert covered == set(tree.capacitance) - {tree.root}
+    assert walk[tree.root] == 0.0
+
+
+def test_elmore_and_moments_of_three_node_tree_by_hand():
+    tree = RCTree.read(CASES / "math_three_node.json")
+    r1, r2 = 0.4, 1.3
+    ca, cb = 7.0, 3.0
+
+    # delay(a) = 0.4 * (7.0 + 3.0) = 4.0 ps, delay(b) = 4.0 + 1.3 * 3.0 = 7.9 ps
+    delay_a = r1 * (ca + cb)
+    delay_b = delay_a + r2 * cb
+    assert delay_a == pytest.approx(4.0, rel=1e-15)
+    assert delay_b == pytest.approx(7.9, rel=1e-15)
+
+    walk = elmore(tree)
+    assert walk == pytest.approx({"in": 0.0, "a": delay_a, "b": delay_b}, rel=1e-12)
+
+    moments = build(tree).moments(2)
+    assert moments[0] == pytest.approx([1.0, 1.0], rel=1e-12)
+    assert -moments[1] == pytest.approx([delay_a, delay_b], rel=1e-12)
+
+
+# tree refusals
+
+REFUSALS = [
+    ("triangle", "resistors", [["in", "a", 0.4], ["a", "b", 1.3], ["b", "in", 2.2]], "loop"),
+    ("parallel", "resistors", [["in", "a", 0.4], ["a", "b", 1.3], ["a", "b", 0.9]], "loop"),
+    ("self_loop", "resistors", [["in", "a", 0.4], ["a", "b", 1.3], ["b", "b", 0.5]], "loop"),
+    ("floating", "nodes", {"in": 1.5, "a": 7.0, "b": 3.0, "x": 2.0}, "node 'x' is floating"),
+    ("negative_capacitance", "nodes", {"in": 1.5, "a": -1e-9, "b": 3.0}, "negative capacitance"),
+    ("capacitance_none", "nodes", {"in": 1.5, "a": None, "b": 3.0}, "no capacitance value"),
+    ("capacitance_string", "nodes", {"in": 1.5, "a": "7.0", "b": 3.0}, "no capacitance value"),
+    ("capacitance_nan", "nodes", {"in": 1.5, "a": float("nan"), "b": 3.0}, "no capacitance value"),
+    ("capacitance_bool", "nodes", {"in": 1.5, "a": True, "b": 3.0}, "no capacitance value"),
+    ("zero_resistance", "resistors", [["in", "a", 0.0], ["a", "b", 1.3]], "non-positive resistance"),
+    ("negative_resistance", "resistors", [["in", "a", 0.4], ["a", "b", -1.3]], "non-positive resistance"),
+    ("resistance_none", "resistors", [["in", "a", None], ["a", "b", 1.3]], "no resistance value"),
+    ("unknown_resistor_node", "resistors", [["in", "a", 0.4], ["a", "z", 1.3]], "unknown node 'z'"),
+    ("unknown_tap_node", "taps", {"tap_a": "z"}, "tap 'tap_a' names unknown node 'z'"),
+    ("unknown_sink_node", "sinks", {"sink_b": "z"}, "sink 'sink_b' names unknown node 'z'"),
+    ("sink_not_leaf", "sinks", {"sink_a": "a"}, "sink 'sink_a' at node 'a' is not a leaf"),
+    ("tap_on_root", "taps", {"tap_in": "in"}, "sits on the root"),
+    ("no_sink", "sinks", {}, "has no sink"),
+    ("unknown_root", "root", "drv", "root 'drv' is not a node"),
+    ("resistor_short", "resistors", [["in", "a", 0.4], ["a", "b"]], "resistor 1 must be"),
+    ("resistors_missing", "resistors", None, "resistors"),
+    ("nodes_list", "nodes", ["in", "a", "b"], "'nodes' must map"),
+    ("taps_list", "taps", ["a"], "'taps' must map"),
+    ("units_ohm", "units", {"resistance": "Ohm", "capacitance": "fF"}, "units must be kOhm and fF"),
+    ("units_pf", "units", {"resistance": "kOhm", "capacitance": "pF"}, "units must be kOhm and fF"),
+]
+
+
+@pytest.mark.parametrize("key, value, message", [case[1:] for case in REFUSALS],
+                         ids=[case[0] for case in REFUSALS])
+def test_tree_refusal(key, value, message):
+    data = case_data("math_three_node.json")
+    data[key] = value
+    with pytest.raises(TreeError, match=message):
+        RCTree.from_json(data, source="math_three_node.json")
+
+
+@pytest.mark.parametrize("key", ["name", "root", "nodes", "resistors", "sinks"])
+def test_tree_missing_key(key):
+    data = case_data("math_three_node.json")
+    del data[key]
+    with pytest.raises(TreeError, match=f"missing key '{key}'"):
+        RCTree.from_json(data)
+
+
+def test_tree_not_an_object():
+    with pytest.raises(TreeError, match="expected a JSON object"):
+        RCTree.from_json([case_data("math_three_node.json")])
+
+
+def test_tree_accepts_values_at_the_limits():
+    data = case_data("math_three_node.json")
+    data["nodes"]["a"] = 0.0
+    data["resistors"][0][2] = 1e-9
+    tree = RCTree.from_json(data)
+    assert tree.capacitance["a"] == 0.0
+    assert tree.resistors[0] == ("in", "a", 1e-9)
+
+
+def test_tree_garbled_file():
+    with pytest.raises(TreeError, match="math_garbled.json: not valid JSON"):
+        RCTree.read(CASES / "math_garbled.json")
+
+
+def test_tree_file_in_wrong_encoding():
+    # the tree saved as UTF-16, as some editors do
+    with pytest.raises(TreeError, match="math_utf16.json"):
+        RCTree.read(CASES / "math_utf16.json")
+
+
+def test_tree_missing_file(tmp_path):
+    with pytest.raises(TreeError, match="absent.json: no such RC tree file"):
+        RCTree.read(tmp_path / "absent.json")
+
+
+def test_tree_write_read_round_trip(tmp_path):
+    tree = hand_tree()
+    path = tmp_path / "nets" / "hand_tree.json"
+    tree.write(path)
+    again = RCTree.read(path)
+
+    assert again == tree
+    assert again.outputs == tree.outputs
+    assert json.loads(path.read_text()) == tree.to_json()
+    assert sorted(item.name for item in path.parent.iterdir()) == ["hand_tree.json"]
+
+
+def test_build_refuses_unknown_output():
+    with pytest.raises(TreeError, match="no tap or sink named 'sink9'"):
+        build(hand_tree(), ["sink1", "sink9"])
+
+
+# projection claims
+
+def test_limits_are_the_specified_values():
+    assert projection.MOMENT_LIMIT == 1e-6
+    assert projection.PSD_LIMIT == -1e-12
+    assert projection.CONDITION_LIMIT == 1e6
+
+
+@pytest.mark.parametrize("method", METHODS)
+def test_claimed_moments_on_hand_tree(hand_reducer, method):
+    network = hand_reducer.mna
+    full = hand_reducer.full_moments
+    targets = network.outputs if method == "oblique" else [None]
+    stable_orders = set()
+    for q in range(1, 13):
+        for target in targets:
+            model = hand_reducer.reduce(method, q, target=target)
+            assert model.order == q
+            if method == "orthogonal":
+                assert model.stable, f"orthogonal q={q}"
+            if not model.stable:
+                continue
+            stable_orders.add(q)
+            where = f"{method} q={q} target={target}"
+            reduced = model.moments(2 * q)
+
+            assert model.moment_error < 1e-6, where
+            assert np.all(normwise_errors(reduced, full, q) < 1e-6), where
+            if method == "oblique":
+                column = network.outputs.index(target)
+                assert np.all(target_errors(reduced, full, 0, 2 * q, column) < 1e-6), where
+    assert stable_orders == set(range(1, 13))
+
+
+def test_orthogonal_matrices_are_symmetric_psd(hand_reducer):
+    for q in range(1, 13):
+        model = hand_reducer.reduce("orthogonal", q)
+        for matrix in (model.Gr, model.Cr):
+            scale = np.max(np.abs(matrix))
+            assert np.max(np.abs(matrix - matrix.T)) <= 1e-12 * scale, q
+            eigenvalues = np.linalg.eigvalsh((matrix + matrix.T) / 2)
+            assert eigenvalues[0] >= -1e-12 * eigenvalues[-1], q
+        assert model.min_eig_ratio >= projection.PSD_LIMIT
+
+
+def test_ginv_reduced_conductance_is_identity(hand_reducer):
+    for q in range(1, 13):
+        model = hand_reducer.reduce("ginv", q)
+        assert np.max(np.abs(model.Gr - np.eye(q))) <= 1e-10, q
+
+
+@pytest.mark.parametrize("q", [1, 2, 3, 4])
+def test_orthogonal_model_fails_the_oblique_claim(hand_reducer, q):
+    # Sinks are used because tap1 sits on the driven node, where the orthogonal model also gets 2q.
+    column = hand_reducer.mna.outputs.index("sink1")
+    full = hand_reducer.full_moments
+    orthogonal = hand_reducer.reduce("orthogonal", q)
+    oblique = hand_reducer.reduce("oblique", q, target="sink1")
+
+    assert np.max(target_errors(orthogonal.moments(2 * q), full, q, 2 * q, column)) > 1e-3
+    assert np.max(target_errors(oblique.moments(2 * q), full, q, 2 * q, column)) < 1e-6
+
+    judged = check(dataclasses.replace(orthogonal, method="oblique", target="sink1"), full)
+    assert judged.moment_error > 1e-3
+
+
+# checks just past their limits
+
+@pytest.mark.parametrize("method, target", [("orthogonal", None), ("oblique", "sink1"), ("ginv", None)])
+@pytest.mark.parametrize("factor, over", [(1 + 1.1e-6, True), (1 + 0.9e-6, False),
+                                          (1 - 1.1e-6, True), (1 - 0.9e-6, False)])
+def test_moment_error_at_the_limit(hand_reducer, method, target, factor, over):
+    model = hand_reducer.reduce(method, 4, target=target)
+    assert model.moment_error < 1e-12
+
+    scaled = dataclasses.replace(model, Br=model.Br * factor)
+    check(scaled, hand_reducer.full_moments)
+    assert bool(scaled.moment_error > projection.MOMENT_LIMIT) is over
+    assert scaled.moment_error == pytest.approx(abs(factor - 1), rel=1e-3)
+
+
+@pytest.mark.parametrize("ratio, over", [(-1.1e-12, True), (-0.9e-12, False)])
+@pytest.mark.parametrize("where", ["Gr", "Cr"])
+def test_psd_ratio_at_the_limit(ratio, over, where):
+    negative = np.diag([2.0, 1.0, ratio * 2.0])
+    healthy = np.diag([3.0, 1.5, 0.5])
+    Gr, Cr = (negative, healthy) if where == "Gr" else (healthy, negative)
+    model = small_model(Gr, Cr, [1.0, 1.0, 0.0], [[1.0], [1.0], [0.0]], outputs=["far"])
+    check(model, model.moments(6))
+    assert model.min_eig_ratio == pytest.approx(ratio, rel=1e-9)
+    assert (model.min_eig_ratio < projection.PSD_LIMIT) is over
+
+
+@pytest.mark.parametrize("condition, broken", [(1e6 * (1 + 1e-6), True), (1e6 * (1 - 1e-6), False)])
+def test_condition_number_at_the_limit(monkeypatch, condition, broken):
+    network = build(hand_tree())
+    reducer = Reducer(network, "hand_tree")
+    q = 3
+    scaling = np.diag([1.0, 1.0, 1.0 / condition])
+    left = reducer.V[:, :q] @ scaling
+    monkeypatch.setattr(reducer, "left_basis", lambda output: left)
+
+    model = reducer.reduce("oblique", q, target="sink1")
+    assert model.condition == pytest.approx(condition, rel=1e-9)
+    assert model.breakdown is broken
+    assert model.usable is not broken
+    if broken:
+        assert "W^T V has condition number" in model.note
+    else:
+        assert model.note == ""
+
+
+@pytest.mark.parametrize("real, stable", [(1e-9, False), (-1e-9, True)])
+@pytest.mark.parametrize("first", [True, False])
+def test_real_pole_near_zero(real, stable, first):
+    diagonal = [-real, 1.0] if first else [1.0, -real]
+    model = small_model(np.diag(diagonal), np.eye(2), [1.0, 1.0], [[1.0], [1.0]], outputs=["far"])
+    check(model, model.moments(4))
+    assert np.max(model.poles.real) == pytest.approx(real, rel=1e-6)
+    assert model.stable is stable
+
+
+@pytest.mark.parametrize("real, stable", [(1e-9, False), (-1e-9, True)])
+def test_complex_pole_pair_near_axis(real, stable):
+    Gr = [[-real, -1.0], [1.0, -real]]
+    model = small_model(Gr, np.eye(2), [1.0, 0.0], [[1.0], [0.0]], outputs=["far"])
+    check(model, model.moments(4))
+    assert model.poles.real == pytest.approx([real, real], rel=1e-6)
+    assert model.stable is stable
+
+
+# worst over outputs, moments and matrices
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_moment_error_takes_worst_output(swap):
+    reduced = [1.0, 1.0]
+    full = [1.0 + 3e-6, 1.0 + 1e-6]
+    if swap:
+        full.reverse()
+    model = small_model([[1.0]], [[2.0]], [1.0], [reduced])
+    check(model, np.array([full, [-2.0, -2.0]]))
+    assert model.moment_error == pytest.approx(3e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_moment_error_scales_by_largest_output(swap):
+    gains = [2.0, 1.0]
+    full = [2.0, 1.0 + 1e-3]
+    if swap:
+        gains.reverse()
+        full.reverse()
+    model = small_model([[1.0]], [[2.0]], [1.0], [gains])
+    check(model, np.array([full, [-4.0, -2.0]]))
+    assert model.moment_error == pytest.approx(5e-4, rel=1e-6)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_moment_error_takes_worst_moment(swap):
+    first, second = (2e-6, 5e-6) if not swap else (5e-6, 2e-6)
+    model = small_model([[1.0]], [[2.0]], [1.0], [[1.0, 1.0]], method="oblique", target="far")
+    full = np.array([[1.0, 1.0 + first], [-2.0, -2.0 * (1 + second)]])
+    check(model, full)
+    assert model.moment_errors == pytest.approx([first, second], rel=1e-3)
+    assert model.moment_error == pytest.approx(5e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("target, expected", [("far", 0.0), ("near", 1e-3 / (1 + 1e-3))])
+def test_higher_moments_count_only_at_the_target(target, expected):
+    model = small_model([[1.0]], [[2.0]], [1.0], [[1.0, 1.0]], method="oblique", target=target)
+    check(model, np.array([[1.0, 1.0], [-2.0 * (1 + 1e-3), -2.0]]))
+    assert model.moment_errors[0] == 0.0
+    assert model.moment_error == pytest.approx(expected, rel=1e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_dc_gain_error_takes_worst_output(swap):
+    gains = [1.002, 1.001]
+    if swap:
+        gains.reverse()
+    model = small_model([[1.0]], [[2.0]], [1.0], [gains])
+    check(model, model.moments(2))
+    assert model.dc_gain_error == pytest.approx(2e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_psd_ratio_takes_worse_matrix(swap):
+    Gr, Cr = np.diag([1.0, -3e-12]), np.diag([1.0, -1e-11])
+    if swap:
+        Gr, Cr = Cr, Gr
+    model = small_model(Gr, Cr, [1.0, 1.0], [[1.0], [1.0]], outputs=["far"])
+    check(model, model.moments(4))
+    assert model.min_eig_ratio == pytest.approx(-1e-11, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [("sink1", "sink2"), ("sink2", "sink1")])
+def test_left_basis_belongs_to_its_target(hand_reducer, order):
+    network = build(hand_tree())
+    reducer = Reducer(network, "hand_tree")
+    bases = {target: reducer.left_basis(target).copy() for target in order}
+    assert np.array_equal(reducer.left_basis(order[0]), bases[order[0]])
+    for target in order:
+        assert np.array_equal(bases[target], hand_reducer.left_basis(target))
+    assert not np.allclose(np.abs(bases["sink1"]), np.abs(bases["sink2"]))
+
+    q = 3
+    full = reducer.full_moments
+    for target, other in (order, order[::-1]):
+        model = reducer.reduce("oblique", q, target=target)
+        reduced = model.moments(2 * q)
+        assert np.max(target_errors(reduced, full, 0, 2 * q, network.outputs.index(target))) < 1e-6
+        assert np.max(target_errors(reduced, full, q, 2 * q, network.outputs.index(other))) > 1e-3
+
+
+# tiny moments near the root
+
+@pytest.fixture(scope="module")
+def strap_reducer():
+    network = build(RCTree.read(CASES / "math_strap_tree.json"))
+    return Reducer(network, "strap", max_order=network.size)
+
+
+def test_strap_tree_has_tiny_moments_near_the_root(strap_reducer):
+    full = strap_reducer.full_moments
+    column = strap_reducer.mna.outputs.index("tap_a")
+    ratio = np.abs(full[1:, column]) / np.max(np.abs(full[1:]), axis=1)
+    assert np.all((ratio > 1e-7) & (ratio < 1e-6))
+
+
+@pytest.mark.parametrize("q", range(1, 7))
+def test_strap_tree_moment_error_is_normwise(strap_reducer, q):
+    assert strap_reducer.mna.size == 6
+    failures = []
+    for method in METHODS:
+        targets = strap_reducer.mna.outputs if method == "oblique" else [None]
+        for target in targets:
+            model = strap_reducer.reduce(method, q, target=target)
+            if not model.moment_error < 1e-6:
+                failures.append(f"{method} for {target}: {model.moment_error:.3g} ({model.note})")
+    assert not failures, "; ".join(failures)
+
+
+# reducer inputs
+
+def test_reduce_refuses_bad_requests(hand_reducer):
+    with pytest.raises(ValueError, match="unknown method 'prima'"):
+        hand_reducer.reduce("prima", 2)
+    with pytest.raises(ValueError, match="order 0 is outside 1 ... 12"):
+        hand_reducer.reduce("orthogonal", 0)
+    with pytest.raises(ValueError, match="order 13 is outside 1 ... 12"):
+        hand_reducer.reduce("orthogonal", 13)
+    with pytest.raises(ValueError, match="needs a target output"):
+        hand_reducer.reduce("oblique", 2)
+    with pytest.raises(ValueError, match="sink9"):
+        hand_reducer.reduce("oblique", 2, target="sink9")
+
+
+def test_check_refuses_too_few_full_moments(hand_reducer):
+    model = hand_reducer.reduce("oblique", 3, target="sink1")
+    with pytest.raises(ValueError, match="moments"):
+        check(model, hand_reducer.full_moments[:4])
+
+
+def test_oblique_on_symmetric_fork_takes_the_real_order():
+    # The two equal branches leave the right Krylov space one column short of the left one,
+    # so the model at q = 3 is the order-2 model and says so.
+    network = build(RCTree.read(CASES / "math_fork_tree.json"))
+    reducer = Reducer(network, "fork", max_order=3)
+    assert reducer.V.shape[1] == 2
+    assert reducer.left_basis("sink1").shape[1] == 3
+
+    model = reducer.reduce("oblique", 3, target="sink1")
+    assert model.order == 2
+    assert "deflated to order 2" in model.note
+    assert not model.breakdown
+    assert model.moment_error < 1e-6
+    assert len(model.moment_errors) == 4
+
+
+# Arnoldi
+
+def random_matrix(size, seed):
+    generator = np.random.default_rng(seed)
+    return generator.standard_normal((size, size)) + size * np.eye(size)
+
+
+def test_arnoldi_basis_is_orthonormal_and_spans_krylov_space():
+    A = random_matrix(10, seed=11)
+    start = np.random.default_rng(12).standard_normal(10)
+    count = 6
+    V = arnoldi(lambda vector: A @ vector, start, count)
+    assert V.shape == (10, count)
+    assert np.max(np.abs(V.T @ V - np.eye(count))) <= 1e-12
+
+    vector = start
+    for column in range(count):
+        inside = V[:, :column + 1]
+        residual = vector - inside @ (inside.T @ vector)
+        assert np.linalg.norm(residual) <= 1e-10 * np.linalg.norm(vector), column
+        vector = A @ vector / np.linalg.norm(A @ vector)
+
+
+def test_arnoldi_stops_on_an_eigenvector():
+    A = random_matrix(8, seed=5)
+    symmetric = A + A.T
+    _, vectors = np.linalg.eigh(symmetric)
+    V = arnoldi(lambda vector: symmetric @ vector, vectors[:, 3], 5)
+    assert V.shape == (8, 1)
+    assert abs(abs(V[:, 0] @ vectors[:, 3]) - 1.0) <= 1e-12
+
+
+@pytest.mark.parametrize("tilt, columns", [(1.1e-10, 2), (0.9e-10, 1)])
+def test_arnoldi_deflation_at_the_limit(tilt, columns):
+    A = np.array([[1.0, 0.0], [tilt, 0.0]])
+    V = arnoldi(lambda vector: A @ vector, [1.0, 0.0], 2)
+    assert V.shape == (2, columns)
+
+
+def test_arnoldi_refuses_zero_start():
+    with pytest.raises(ValueError, match="start vector is zero"):
+        arnoldi(lambda vector: vector, np.zeros(4), 3)
+
+
+def test_arnoldi_refuses_start_that_is_not_finite():
+    with pytest.raises(ValueError, match="(?i)nan|finite"):
+        arnoldi(lambda vector: vector, [1.0, float("nan"), 0.0], 3)

@@ -1,0 +1,43 @@
+# OSRIC
+
+OSRIC (Order-reduced Stage RC Interconnect Checker) tells a timing sign-off engineer, net by net, how far cheaper views of a wire are from a full ngspice run of every extracted resistor and capacitor. We draw each net in Magic, extract it, build its circuit equations and reduce them by Krylov projection in three forms (orthogonal, oblique and generalized inverse) at orders 1 to 12. Every reduced model and the full network are played back in ngspice on the same ramps, and the 50% delay and 20-80% slew of each are compared. The Elmore delay is reported beside them as a baseline.
+
+Release 1 covers wires driven by an ideal ramp on sky130A and ihp-sg13g2. Driver cells, our own Liberty and OpenSTA's delay calculators come in release 2. What is not built yet is listed in `signoff/pending`.
+
+## Commands
+
+The main job runs the wire bench on the sample that ships in the repository (the hand-built tree in `tests/cases/` and the nets in `nets/KIT/`) for both kits. It prints a histogram of the bound ratio per method and per order, the chosen order of each net and method, and the list of misses, and writes PNG plots under `build/wires/KIT/`:
+
+    python -m osric report
+
+The tests:
+
+    python -m pytest -q
+
+A bound ratio is |error| / max(5% of the full-network value, 2 ps), so a ratio above 1 is a miss. `python -m osric bench wires --kit sky130hd` (or `sg13g2`) prints the figures that signoff judges as `name = value` lines. Long runs print their progress (extraction and playback time per net) on standard error. `--jobs N` sets the number of ngspice workers, which defaults to the number of cores.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| ngspice 45 | playback of every full and reduced network |
+| Magic 8.3 | drawing and extracting the nets (`magic -dnull -noconsole`) |
+| OpenSTA | reading our SPEF and, in release 2, timing stages |
+| Yosys | mapping a design with our Liberty (release 2) |
+| signoff | the project's sign-off |
+
+The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Python 3.11 and the packages pinned in `pyproject.toml` are installed by `pip install -e ".[test]"`. `.ci/run` does all of this on a clean checkout.
+
+## Sign-off
+
+`signoff run signoff/sky130hd.toml` and `signoff run signoff/sg13g2.toml` judge the wire bench against the specification's locked limits (`signoff/KIT.limits.toml`, copied from the specification and never edited here) and plant the faults of `tests/faults/`. The last line of a run decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
+
+## Layout
+
+| path | holds |
+|---|---|
+| `osric/` | the package, one module per stage (`rctree`, `mna`, `elmore`, `krylov`, `projection`, `spice/`, `compare`, `report`, `bench`, `layout/`) |
+| `nets/KIT/` | net specs of the sample |
+| `signoff/` | configurations, locked limits, `pending` |
+| `tests/cases/`, `tests/fixtures/`, `tests/faults/` | our own inputs, files from elsewhere, deliberate test bugs |
+| `doc/` | method notes and the design review table |
