@@ -271,10 +271,20 @@ def summarise(kit_name, results, checks, listed, build_root):
 
 
 def miss_row(kit_name, net, method, choice):
+    def at(point):
+        return f" ({point[1]}, {point[0]:g} ps ramp)" if point else ""
+
     if choice.order is None:
-        error = f"best q={choice.best_order}, seen delay ratio {choice.best_seen.delay:.3g}, slew ratio {choice.best_seen.slew:.3g}"
+        seen = choice.best_seen
+        error = (f"best q={choice.best_order}, seen delay ratio {seen.delay:.3g}{at(seen.delay_at)}, "
+                 f"slew ratio {seen.slew:.3g}{at(seen.slew_at)}")
+    elif not choice.unseen.complete:
+        error = (f"seen delay ratio {choice.seen.delay:.3g}, slew ratio {choice.seen.slew:.3g} at q={choice.order}; "
+                 f"the other unseen points reach delay ratio {choice.unseen.delay:.3g}, slew ratio {choice.unseen.slew:.3g}")
     else:
-        error = f"q={choice.order}, unseen delay ratio {choice.delay_ratio:.3g}, slew ratio {choice.slew_ratio:.3g}"
+        unseen = choice.unseen
+        error = (f"unseen delay ratio {unseen.delay:.3g}{at(unseen.delay_at)}, "
+                 f"slew ratio {unseen.slew:.3g}{at(unseen.slew_at)}")
     return {"key": f"osric:miss:{kit_name}/{net}/{method}", "reason": f"{choice.miss}; {error}"}
 
 
