@@ -96,15 +96,19 @@ def plot(summary, folder):
     written = []
     for measure in ("delay", "slew"):
         table = rows_by(summary, measure)
-        figure, axes = plt.subplots(1, len(METHODS), figsize=(15, 4), sharey=True)
-        for axis, method in zip(axes, METHODS):
-            bottom = [0] * MAX_ORDER
+        panels = (("elmore",) if measure == "delay" else ()) + METHODS
+        figure, axes = plt.subplots(1, len(panels), figsize=(5 * len(panels), 4), sharey=True)
+        for axis, method in zip(axes, panels):
+            orders = [0] if method == "elmore" else list(range(1, MAX_ORDER + 1))
+            bottom = [0] * len(orders)
             for index, label in enumerate(LABELS):
-                heights = [histogram(table.get((method, q), []))[index] for q in range(1, MAX_ORDER + 1)]
-                axis.bar(range(1, MAX_ORDER + 1), heights, bottom=bottom, label=label)
+                heights = [histogram(table.get((method, q), []))[index] for q in orders]
+                axis.bar(orders, heights, bottom=bottom, label=label)
                 bottom = [a + b for a, b in zip(bottom, heights)]
             axis.set_title(f"{method}, {measure}")
-            axis.set_xlabel("order q")
+            axis.set_xlabel("Elmore delay" if method == "elmore" else "order q")
+            if method == "elmore":
+                axis.set_xticks([])
         axes[0].set_ylabel("points")
         axes[-1].legend(title="bound ratio", fontsize=7)
         figure.suptitle(f"{summary['kit']}: {measure} bound ratio per order")

@@ -148,7 +148,7 @@ def run_sessions(sessions, cache_folder="build/cache", run_root="build/run", job
         if missing:
             pending.append((session, missing))
 
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0)) or 1
     done = 0
     pool = concurrent.futures.ProcessPoolExecutor(max_workers=jobs)
     try:
