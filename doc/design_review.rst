@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second set of cases was raised against it later. This table carries every finding with what the project does about it and the test or run that covers it. Figures in the failing cases of the first table are the reviewers' own measurements as the plan records them. Figures from this project name the test or run that made them. Tests are named by file and function under ``tests/``. Where no test exists yet, the row says so and the part stands in ``signoff/pending``.
+This table carries every finding of the plan's design review, and of a second set of cases raised against the plan later, with what the project does about it and the test or run that covers it. Figures in the failing cases of the first table are the reviewers' own measurements as the plan records them. Figures from this project name the test or run that made them. Tests are named by file and function under ``tests/``. Where no test exists yet, the row says so and the part stands in ``signoff/pending``.
 
 First review
 ------------

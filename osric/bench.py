@@ -102,6 +102,8 @@ def elmore_error(tree, network):
     first = network.solve(network.C @ network.solve(network.B))
     worst = 0.0
     for index, node in enumerate(network.nodes):
+        if first[index] == 0:
+            raise BenchError(f"net {tree.name}: node {node!r} has no capacitance downstream, so no Elmore delay")
         worst = max(worst, abs(walk[node] - first[index]) / abs(first[index]))
     return worst, walk
 

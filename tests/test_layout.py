@@ -147,3 +147,12 @@ def test_draw_and_extract_short_wire(tmp_path):
     assert tree.total_capacitance == pytest.approx(lumped.capacitance * lumped.scale.attofarad / 1000,
                                                    rel=1e-4)
     assert len(tree.capacitance) == 11
+
+
+def test_missing_magic_fails(monkeypatch, tmp_path):
+    spec = tmp_path / "met1_100um.toml"
+    spec.write_text('name = "met1_100um"\nkit = "sky130hd"\n[[segment]]\nname = "trunk"\nfrom = "root"\n'
+                    'layer = "met1"\nwidth_um = 0.14\nlength_um = 100.0\ndirection = "east"\n')
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(LayoutError, match="magic is not on PATH"):
+        build_net(spec, build_root=tmp_path / "build")

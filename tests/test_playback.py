@@ -652,3 +652,15 @@ def test_cache_is_hit_on_second_run(tmp_path, header):
     assert second == first
     assert cache_files(tmp_path / "cache") == stored
     assert not (tmp_path / "run").exists()
+
+
+# missing tools
+
+def test_missing_ngspice_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    run.ngspice_version.cache_clear()
+    try:
+        with pytest.raises(SpiceError, match="ngspice is not on PATH"):
+            run.ngspice_version()
+    finally:
+        run.ngspice_version.cache_clear()
