@@ -22,8 +22,8 @@ A bound ratio is |error| / max(5% of the full-network value, 2 ps), so a ratio a
 |---|---|
 | ngspice 45 | playback of every full and reduced network |
 | Magic 8.3 | drawing and extracting the nets (`magic -dnull -noconsole`) |
-| OpenSTA | reading our SPEF and, in release 2, timing stages |
-| Yosys | mapping a design with our Liberty (release 2) |
+| OpenSTA | reading our SPEF back and timing stages (neither is built yet) |
+| Yosys | mapping a design with our Liberty (release 2, not built yet) |
 | signoff | the project's sign-off |
 
 The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Python 3.11 and the packages pinned in `pyproject.toml` are installed by `pip install -e ".[test]"`. `.ci/run` does all of this on a clean checkout.
