@@ -102,9 +102,12 @@ def elmore_error(tree, network):
     first = network.solve(network.C @ network.solve(network.B))
     worst = 0.0
     for index, node in enumerate(network.nodes):
+        # a branch with no capacitance has zero delay by both routes
+        difference = abs(walk[node] - first[index])
         if first[index] == 0:
-            raise BenchError(f"net {tree.name}: node {node!r} has no capacitance downstream, so no Elmore delay")
-        worst = max(worst, abs(walk[node] - first[index]) / abs(first[index]))
+            worst = max(worst, 0.0 if difference == 0 else math.inf)
+        else:
+            worst = max(worst, difference / abs(first[index]))
     return worst, walk
 
 

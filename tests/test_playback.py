@@ -664,3 +664,14 @@ def test_missing_ngspice_fails(monkeypatch, tmp_path):
             run.ngspice_version()
     finally:
         run.ngspice_version.cache_clear()
+
+
+def test_elmore_error_on_branch_without_capacitance():
+    from osric.bench import elmore_error
+
+    tree = RCTree(name="bare_branch", root="in", capacitance={"in": 0.0, "a": 0.0, "b": 0.0, "c": 5.0},
+                  resistors=[("in", "a", 1.0), ("a", "b", 2.0), ("in", "c", 3.0)], sinks={"sink1": "b", "sink2": "c"})
+    error, walk = elmore_error(tree, mna.build(tree))
+    assert walk["b"] == 0.0
+    assert walk["c"] == pytest.approx(15.0)
+    assert error < 1e-12
