@@ -8,7 +8,8 @@ import pytest
 
 from osric.layout import LayoutError, SpecError, build_net, plan_net, read_spec
 from osric.layout.draw import technology
-from osric.layout.extract import build_tree, read_ext, read_res_ext
+from osric.layout.extract import (ExtractionMismatch, build_tree, expected_resistance_mohm, read_ext,
+                                  read_res_ext, spread_capacitance)
 
 CASES = Path(__file__).parent / "cases"
 MICRONS_PER_UNIT = 0.005
@@ -61,6 +62,25 @@ def test_spec_rejects_duplicate_segment(tmp_path):
     path = write_spec(tmp_path, text + text.split("\n\n", 1)[1].replace('"root"', '"trunk"'))
     with pytest.raises(SpecError, match="duplicate segment name"):
         read_spec(path)
+
+
+def test_spec_rejects_wider_child_on_the_same_layer(tmp_path):
+    text = SPEC.format(name="wire", length="100.0")
+    child = text.split("\n\n", 1)[1].replace('"root"', '"trunk"').replace('"trunk"\nfrom', '"branch"\nfrom')
+    child = child.replace("width_um = 0.14", "width_um = 0.2").replace('"east"', '"north"')
+    path = write_spec(tmp_path, text + child)
+    with pytest.raises(SpecError, match="segment 'branch': width_um = 0.2 is wider than segment 'trunk'"):
+        read_spec(path)
+
+
+def test_plan_rejects_crossing_segments(tmp_path):
+    segments = [("a", "root", "met1", "east", 100.0), ("b", "a", "met2", "north", 50.0),
+                ("c", "b", "met2", "west", 100.0), ("d", "c", "met2", "south", 100.0)]
+    text = 'name = "wire"\nkit = "sky130hd"\n' + "".join(
+        f'[[segment]]\nname = "{name}"\nfrom = "{parent}"\nlayer = "{layer}"\nwidth_um = 0.14\n'
+        f'length_um = {length}\ndirection = "{direction}"\n' for name, parent, layer, direction, length in segments)
+    with pytest.raises(SpecError, match="segments 'a' and 'd' cross over each other"):
+        plan_net(read_spec(write_spec(tmp_path, text)))
 
 
 def test_spec_rejects_missing_file(tmp_path):
@@ -124,9 +144,150 @@ def test_capacitance_must_match_magic(tmp_path):
     path.write_text(path.read_text().replace("7644.72", "7700.00"))
     plan = plan_net(read_spec(CASES / "layout_wire90.toml"))
     network = read_res_ext(CASES / "layout_wire90.res.ext")
-    with pytest.raises(LayoutError, match="layout_wire90: capacitance shares add up to 7.64472 fF, "
-                                          "but Magic printed 7.7 fF"):
+    with pytest.raises(ExtractionMismatch, match="layout_wire90: extraction check failed at net total capacitance: "
+                                                 "Magic 7.7 fF, drawn 7.64472 fF"):
         build_tree(plan, network, read_ext(path), MICRONS_PER_UNIT)
+
+
+# extraction checks on a tree with vias
+
+def via_case(tmp_path, suffix=None, old=None, new=None, name="layout_via_tree"):
+    """Plan and Magic's files of a case, with one line of one file changed."""
+    for case in CASES.glob(f"{name}.*"):
+        shutil.copy(case, tmp_path)
+    if suffix:
+        path = tmp_path / f"{name}{suffix}"
+        text = path.read_text()
+        assert text.count(old) == 1
+        path.write_text(text.replace(old, new))
+    plan = plan_net(read_spec(tmp_path / f"{name}.toml"))
+    return plan, read_res_ext(tmp_path / f"{name}.res.ext"), read_ext(tmp_path / f"{name}.ext")
+
+
+def magic_resistor(network, a, b):
+    (value,) = [value for start, end, value in network.resistors if {start, end} == {a, b}]
+    return value
+
+
+@pytest.mark.parametrize("name", ["layout_via_tree", "layout_via_tree_ihp"])
+def test_via_case_passes(tmp_path, name):
+    plan, network, lumped = via_case(tmp_path, name=name)
+    tree = build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+    assert tree.total_capacitance == pytest.approx(lumped.capacitance / 1000, rel=1e-4)
+
+    # each branch's first resistor holds its vias, one cut each
+    tech = technology(plan.spec.kit)
+    contacts = {"layout_via_tree": {"up": 4.5 + 3.41, "down": 3.41},
+                "layout_via_tree_ihp": {"up": 9.0 + 9.0, "down": 9.0}}[name]
+    for branch, ohms in contacts.items():
+        piece = next(piece for piece in plan.pieces if piece.end == f"{branch}_10")
+        assert sum(tech.contact_mohm(contact) for contact in piece.vias) / 1000 == pytest.approx(ohms)
+        assert magic_resistor(network, "stem_100", f"{branch}_10") > ohms
+        assert magic_resistor(network, "stem_100", f"{branch}_10") == \
+            pytest.approx(expected_resistance_mohm(tech, piece) / 1000, rel=0.02)
+
+
+def resistor_line(a, b, name="layout_via_tree"):
+    (line,) = [line for line in (CASES / f"{name}.res.ext").read_text().splitlines()
+               if line.startswith("resist ") and {f'"{a}"', f'"{b}"'} == set(line.split()[1:3])]
+    return line
+
+
+def test_planted_resistance_error_fails(tmp_path):
+    line = resistor_line("stem_100", "up_10")
+    value = float(line.split()[3])
+    changed = " ".join(line.split()[:3] + [f"{value * 1.05:g}"])
+    plan, network, lumped = via_case(tmp_path, ".res.ext", line, changed)
+    with pytest.raises(ExtractionMismatch, match=rf"segment up resistor stem_100 - up_10: Magic {value * 1.05:.6g} Ohm, "
+                                                 rf"drawn 13\.06\d* Ohm") as caught:
+        build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+    assert len(caught.value.items) == 1
+
+
+@pytest.mark.parametrize("factor, fails", [(1.0205, True), (1.0195, False), (0.9795, True), (0.9805, False)])
+def test_resistance_limit(tmp_path, factor, fails):
+    plan, network, lumped = via_case(tmp_path)
+    piece = next(piece for piece in plan.pieces if piece.end == "stem_50")
+    drawn = expected_resistance_mohm(technology("sky130hd"), piece) / 1000
+    line = resistor_line(piece.start, piece.end)
+    changed = " ".join(line.split()[:3] + [f"{drawn * factor:.6f}"])
+    plan, network, lumped = via_case(tmp_path, ".res.ext", line, changed)
+    if fails:
+        with pytest.raises(ExtractionMismatch, match="segment stem resistor stem_40 - stem_50"):
+            build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+    else:
+        build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+
+
+def node_line(tmp_path, name="layout_via_tree"):
+    line = next(line for line in (CASES / f"{name}.ext").read_text().splitlines() if line.startswith("node "))
+    return line, line.split()
+
+
+def test_planted_capacitance_error_fails(tmp_path):
+    line, words = node_line(tmp_path)
+    total = float(words[3])
+    changed = line.replace(f" {words[3]} ", f" {total * 1.001:.6f} ")
+    plan, network, lumped = via_case(tmp_path, ".ext", line, changed)
+    with pytest.raises(ExtractionMismatch, match=r"net total capacitance: Magic 17.76\d* fF, drawn 17.74\d* fF"):
+        build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+
+
+@pytest.mark.parametrize("share, fails", [(1.05e-4, True), (0.95e-4, False), (-1.05e-4, True), (-0.95e-4, False)])
+def test_capacitance_limit(tmp_path, share, fails):
+    line, words = node_line(tmp_path)
+    spread = sum(spread_capacitance(plan_net(read_spec(CASES / "layout_via_tree.toml"))).values()) * 1000
+    changed = line.replace(f" {words[3]} ", f" {spread * (1 + share):.6f} ")
+    plan, network, lumped = via_case(tmp_path, ".ext", line, changed)
+    if fails:
+        with pytest.raises(ExtractionMismatch, match="net total capacitance"):
+            build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+    else:
+        build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+
+
+@pytest.mark.parametrize("share, fails", [(1.05e-4, True), (0.95e-4, False)])
+def test_layer_geometry_limit(tmp_path, share, fails):
+    # move a share of the net's capacitance from metal2's area to metal1's, keeping the total
+    line, words = node_line(tmp_path)
+    tech = technology("sky130hd")
+    total_af = float(words[3])
+    metal1, metal2 = tech.resist_class("metal1")[0], tech.resist_class("metal2")[0]
+    numbers = words[7:]
+    unit_area = MICRONS_PER_UNIT ** 2
+    extra = share * total_af / (tech.rules("metal1").area_af_um2 * unit_area)
+    numbers[2 * metal1] = str(round(float(numbers[2 * metal1]) + extra))
+    fewer = share * total_af / (tech.rules("metal2").area_af_um2 * unit_area)
+    numbers[2 * metal2] = str(round(float(numbers[2 * metal2]) - fewer))
+    changed = " ".join(words[:7] + numbers)
+    plan, network, lumped = via_case(tmp_path, ".ext", line, changed)
+    if fails:
+        with pytest.raises(ExtractionMismatch) as caught:
+            build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+        assert [item[0] for item in caught.value.items] == ["layer metal1 area and perimeter",
+                                                              "layer metal2 area and perimeter"]
+    else:
+        build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+
+
+def test_resist_classes_must_match_the_tech_file(tmp_path):
+    line = next(line for line in (CASES / "layout_via_tree.ext").read_text().splitlines()
+                if line.startswith("resistclasses"))
+    plan, network, lumped = via_case(tmp_path, ".ext", line, line.replace(" 125 125 47 ", " 125 126 47 "))
+    with pytest.raises(LayoutError, match="resist class 19 of the .ext file is not the 125 milliohm class of metal2"):
+        build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+
+
+def test_via_pads_follow_the_design_rules():
+    plan = plan_net(read_spec(CASES / "layout_via_tree.toml"))
+    piece = next(piece for piece in plan.pieces if piece.end == "up_10")
+    pads = {magic_type: (box[2] - box[0], box[3] - box[1]) for magic_type, box in piece.boxes
+            if (box[2] - box[0]) == (box[3] - box[1]) and box[2] - box[0] < 1000}
+    # via1 0.26 and via2 0.28 um; metal1 surrounds via1 by 0.03, metal2 via2 by 0.045, and
+    # metal3's minimum area of 0.24 um^2 sets its pad
+    assert pads == {"metal1": (320, 320), "metal2": (370, 370), "metal3": (490, 490),
+                    "via1": (260, 260), "via2": (280, 280)}
+    assert piece.vias == ("via2", "via1")
 
 
 # Magic
@@ -147,6 +308,14 @@ def test_draw_and_extract_short_wire(tmp_path):
     assert tree.total_capacitance == pytest.approx(lumped.capacitance * lumped.scale.attofarad / 1000,
                                                    rel=1e-4)
     assert len(tree.capacitance) == 11
+
+
+@pytest.mark.parametrize("case", ["layout_via_tree", "layout_via_tree_ihp"])
+def test_draw_and_extract_via_tree(tmp_path, case):
+    shutil.copy(CASES / f"{case}.toml", tmp_path)
+    tree = build_net(tmp_path / f"{case}.toml", tmp_path / "build")
+    assert set(tree.sinks) == {"sink1", "sink2"}
+    assert len(tree.capacitance) == 22
 
 
 def test_missing_magic_fails(monkeypatch, tmp_path):

@@ -1,6 +1,7 @@
 """Net specs, the kit's Magic technology rules, and drawing a net with Magic."""
 
 import functools
+import math
 import re
 import shutil
 import subprocess
@@ -142,12 +143,14 @@ class Technology:
                 raise LayoutError(f"{self.path}: no {needed} section")
 
         self.types = {}
+        self.planes = {}
         for line in self.sections["types"]:
             if len(line.words) != 2:
                 raise LayoutError(f"{line.where}: unparsed types line")
             names = line.words[1].split(",")
             for name in names:
                 self.types[name] = names[0]
+            self.planes[names[0]] = line.words[0].lstrip("-")
         self.aliases = {}
         for line in self.sections["aliases"]:
             if len(line.words) != 2:
@@ -177,6 +180,98 @@ class Technology:
         return found
 
     @functools.cached_property
+    def contacts(self):
+        """{frozenset of two metal types: contact type} from the contact section."""
+        found = {}
+        for line in self.sections.get("contact", []):
+            words = line.words
+            if len(words) != 3 or words[1] not in self.types or words[2] not in self.types:
+                continue
+            found[frozenset((self.types[words[1]], self.types[words[2]]))] = self.types.get(words[0], words[0])
+        return found
+
+    def contacts_of(self, contact):
+        """The two metal types that a contact type joins."""
+        for pair, name in self.contacts.items():
+            if name == contact:
+                return pair
+        raise LayoutError(f"{self.path}: {contact} is no contact type")
+
+    def contact_between(self, lower, upper):
+        contact = self.contacts.get(frozenset((lower, upper)))
+        if contact is None:
+            raise LayoutError(f"{self.path}: no contact type joins {lower} and {upper}")
+        return contact
+
+    def _drc_scale(self):
+        _, lines = _first_style(self.sections["drc"], "drc", self.path)
+        scale = 1.0
+        for line in lines:
+            if line.words[0] == "scalefactor":
+                scale = _number(line, line.words[1])
+        return lines, self.lambda_nm / scale
+
+    def surround_nm(self, contact, magic_type):
+        """Largest DRC surround of a contact by a metal type."""
+        lines, unit = self._drc_scale()
+        values = [_number(line, line.words[3]) * unit for line in lines
+                  if line.words[0] == "surround" and len(line.words) >= 4
+                  and contact in self.members(line.words[1]) and magic_type in self.members(line.words[2])]
+        if not values:
+            raise LayoutError(f"{self.path}: no DRC surround rule of {contact} by {magic_type}")
+        return max(values)
+
+    def min_area_nm2(self, magic_type):
+        lines, unit = self._drc_scale()
+        values = [_number(line, line.words[2]) * unit * unit for line in lines
+                  if line.words[0] == "area" and len(line.words) >= 4 and magic_type in self.members(line.words[1])]
+        return max(values, default=0.0)
+
+    @functools.cached_property
+    def _extract_lines(self):
+        return _first_style(self.sections["extract"], "extract", self.path)
+
+    def contact_mohm(self, contact):
+        """Resistance of one cut of a contact type, in milliohm."""
+        style, lines = self._extract_lines
+        values = [(line, _number(line, line.words[2])) for line in lines
+                  if line.words[0] == "contact" and len(line.words) == 3 and contact in self.members(line.words[1])]
+        if len(values) != 1:
+            where = ", ".join(line.where for line, _ in values) or "none"
+            raise LayoutError(f"{self.path}: style {style} needs one contact rule for {contact} (found {where})")
+        return values[0][1]
+
+    def plane_order(self, magic_type):
+        style, lines = self._extract_lines
+        plane = self.planes.get(magic_type)
+        found = [_number(line, line.words[2]) for line in lines
+                 if line.words[0] == "planeorder" and len(line.words) == 3 and line.words[1] == plane]
+        if len(found) != 1:
+            raise LayoutError(f"{self.path}: style {style} needs one planeorder for plane {plane} of {magic_type}")
+        return found[0]
+
+    def side_halo_nm(self):
+        style, lines = self._extract_lines
+        found = [_number(line, line.words[1]) for line in lines if line.words[0] == "sidehalo" and len(line.words) == 2]
+        if len(found) != 1:
+            raise LayoutError(f"{self.path}: style {style} needs one sidehalo line")
+        return int(round(found[0] * 1000))
+
+    def resist_class(self, magic_type):
+        """Position of the type's class in the .ext resistclasses line, and its sheet resistance."""
+        style, lines = self._extract_lines
+        classes = []
+        for line in lines:
+            words = line.words
+            if words[0] != "resist" or len(words) not in (3, 4) or words[2] == "None":
+                continue
+            classes.append((line, self.members(words[1]), _number(line, words[2])))
+        found = [(index, value) for index, (_, members, value) in enumerate(classes) if magic_type in members]
+        if len(found) != 1:
+            raise LayoutError(f"{self.path}: style {style} puts {magic_type} in {len(found)} resist classes")
+        return found[0]
+
+    @functools.cached_property
     def lambda_nm(self):
         _, lines = _first_style(self.sections["cifoutput"], "cifoutput", self.path)
         for line in lines:
@@ -201,7 +296,7 @@ class Technology:
 
     def rules(self, magic_type):
         """Sheet resistance and the area and fringe capacitance of a layer over the substrate."""
-        style, lines = _first_style(self.sections["extract"], "extract", self.path)
+        style, lines = self._extract_lines
         scale, microns, found = 1.0, False, {}
         for line in lines:
             words = line.words
@@ -327,9 +422,6 @@ def read_spec(path):
         if layer not in layers:
             raise SpecError(f"{where}: unknown layer {layer!r} for kit {kit_name} "
                             f"(known: {', '.join(layers)})")
-        if parent != ROOT and segments[parent].layer != layer:
-            raise SpecError(f"{where}: changes layer from {segments[parent].layer} to {layer}, "
-                            f"but vias are not drawn yet")
         direction = table["direction"]
         if direction not in DIRECTIONS:
             raise SpecError(f"{where}: direction must be one of {', '.join(DIRECTIONS)}, not {direction!r}")
@@ -343,6 +435,9 @@ def read_spec(path):
             raise SpecError(f"{where}: width_um = {width / 1000:g} must be below the "
                             f"{NODE_PITCH_NM // 1000} um node pitch")
         length = _nanometers(where, table, "length_um", NODE_PITCH_NM)
+        if parent != ROOT and segments[parent].layer == layer and width > segments[parent].width_nm:
+            raise SpecError(f"{where}: width_um = {width / 1000:g} is wider than segment {parent!r} on the same "
+                            f"layer, which would leave a notch at their junction")
         segments[segment_name] = Segment(segment_name, parent, layer, width, length, direction)
     return NetSpec(name, kit_name, tuple(segments.values()), str(path))
 
@@ -359,16 +454,23 @@ class Node:
 
 @dataclass(frozen=True)
 class Piece:
-    """The drawn stretch of one segment between two neighbouring nodes."""
+    """The drawn stretch of one segment between two neighbouring nodes.
+
+    A piece is several boxes where the segment changes layer: a stub on the parent's layer,
+    the via stack with its pads, then the segment's own layer.
+    """
 
     segment: str
     start: str
     end: str
-    magic_type: str
-    box: tuple              # x0, y0, x1, y1 in nm
-    width_nm: int
-    area_um2: float
-    perimeter_um: float
+    boxes: tuple            # (magic type, box in nm)
+    stretches: tuple        # (magic type, length nm, width nm) in series along the centre line
+    vias: tuple             # contact types crossed, one cut each
+    layers: dict            # magic type -> (area um2, perimeter um) after joins
+
+    @property
+    def width_nm(self):
+        return max(width for _, _, width in self.stretches)
 
 
 @dataclass(frozen=True)
@@ -376,7 +478,7 @@ class Plan:
     spec: NetSpec
     nodes: dict             # name -> Node, the root first
     labels: tuple           # (name, magic type, box in nm), the root first
-    boxes: tuple            # (magic type, box in nm), one per segment
+    boxes: tuple            # (magic type, box in nm) in painting order, contacts last
     pieces: tuple
     taps: dict
     sinks: dict
@@ -384,6 +486,15 @@ class Plan:
     @property
     def name(self):
         return self.spec.name
+
+    def layer_totals(self):
+        """{magic type: (area um2, perimeter um)} over every piece."""
+        totals = {}
+        for piece in self.pieces:
+            for magic_type, (area, perimeter) in piece.layers.items():
+                old = totals.get(magic_type, (0.0, 0.0))
+                totals[magic_type] = (old[0] + area, old[1] + perimeter)
+        return totals
 
 
 def _box(origin, direction, along, across):
@@ -412,14 +523,87 @@ def _meeting(first, second):
     return box if box[0] <= box[2] and box[1] <= box[3] else None
 
 
+def _up(value, grid):
+    return -(-int(math.ceil(value)) // grid) * grid
+
+
+def _stack(tech, kit_layers, start, stop):
+    """Metal types from one layer to another, both included, in that order."""
+    types = [tech.magic_type(layer) for layer in kit_layers]
+    first, last = types.index(start), types.index(stop)
+    if first <= last:
+        return types[first:last + 1]
+    return types[last:first + 1][::-1]
+
+
+def _via_piece(tech, kit_layers, parent_type, magic_type, stub_width, width, origin, direction, lead, stop):
+    """Boxes, stretches and contacts of a first piece that changes layer at its middle."""
+    middle = NODE_PITCH_NM // 2
+    metals = _stack(tech, kit_layers, parent_type, magic_type)
+    contacts = [tech.contact_between(a, b) for a, b in zip(metals, metals[1:])]
+
+    # pad half sizes: the via's surround, the layer's minimum area and the wires entering it
+    halves = {}
+    for metal in metals:
+        need = [math.sqrt(tech.min_area_nm2(metal)) / 2]
+        for contact in contacts:
+            if metal in tech.contacts_of(contact):
+                need.append(tech.min_width_nm(contact) / 2 + tech.surround_nm(contact, metal))
+        if metal == parent_type:
+            need.append(stub_width / 2)
+        if metal == magic_type:
+            need.append(width / 2)
+        halves[metal] = _up(max(need), WIDTH_GRID_NM // 2)
+
+    boxes = [(parent_type, _box(origin, direction, (lead, middle - halves[parent_type]),
+                                (-stub_width // 2, stub_width // 2)))]
+    for metal in metals:
+        half = halves[metal]
+        boxes.append((metal, _box(origin, direction, (middle - half, middle + half), (-half, half))))
+    boxes.append((magic_type, _box(origin, direction, (middle + halves[magic_type], stop),
+                                   (-width // 2, width // 2))))
+    for contact in contacts:
+        half = int(tech.min_width_nm(contact)) // 2
+        boxes.append((contact, _box(origin, direction, (middle - half, middle + half), (-half, half))))
+    # the pads count as square plates from the via's centre to their edge
+    near, far = halves[parent_type], halves[magic_type]
+    stretches = ((parent_type, middle - near, stub_width), (parent_type, near, 2 * near),
+                 (magic_type, far, 2 * far), (magic_type, NODE_PITCH_NM - middle - far, width))
+    return boxes, stretches, tuple(contacts)
+
+
+def _layers(boxes, contact_types, cuts):
+    """Area and perimeter per metal type of abutting boxes, less the edges cut by neighbours."""
+    layers = {}
+    metal = [(magic_type, box) for magic_type, box in boxes if magic_type not in contact_types]
+    for index, (magic_type, box) in enumerate(metal):
+        area = (box[2] - box[0]) * (box[3] - box[1])
+        perimeter = 2 * (box[2] - box[0]) + 2 * (box[3] - box[1])
+        for other_type, other in metal[:index]:
+            if other_type == magic_type:
+                overlap, edge = _contact(box, other)
+                if overlap:
+                    raise LayoutError(f"planned boxes {box} and {other} of {magic_type} overlap")
+                perimeter -= 2 * edge
+        old = layers.get(magic_type, (0, 0))
+        layers[magic_type] = (old[0] + area, old[1] + perimeter)
+    for magic_type, length in cuts:
+        area, perimeter = layers[magic_type]
+        layers[magic_type] = (area, perimeter - length)
+    return {key: (area / 1e6, perimeter / 1e3) for key, (area, perimeter) in layers.items()}
+
+
 def plan_net(spec):
     """Nodes, labels, drawn boxes, pieces, taps and sinks of a net, all on the nm grid."""
     tech = technology(spec.kit)
+    kit_layers = kit(spec.kit).layers
     nodes = {ROOT: Node(ROOT, 0, 0, 0)}
-    ends, halves = {}, {}
-    labels, boxes, pieces, by_segment = [], [], [], {}
+    ends, halves, types = {}, {}, {}
+    labels, drawn, pieces, by_segment = [], [], [], {}
     leaves = [segment.name for segment in spec.segments
               if not any(other.parent == segment.name for other in spec.segments)]
+    root_type = tech.magic_type(spec.segments[0].layer)
+    contact_types = set()
     offset = 0
 
     for segment in spec.segments:
@@ -428,17 +612,22 @@ def plan_net(spec):
         half = segment.width_nm // 2
         across = (-half, half)
         if segment.parent == ROOT:
-            origin, previous, lead = (0, 0), ROOT, 0
+            origin, previous, lead, parent_type = (0, 0), ROOT, 0, root_type
         else:
             parent = ends[segment.parent]
             origin, previous, lead = (parent.x_nm, parent.y_nm), parent.name, halves[segment.parent]
+            parent_type = types[segment.parent]
         if not labels:
             labels.append((ROOT, magic_type, _box(origin, direction, (0, 0), across)))
+        # the stub to a via carries on the parent's width, so that it leaves no notch beside a sibling
+        if segment.parent == ROOT:
+            stub_width = _up(max(segment.width_nm, tech.min_width_nm(parent_type)), WIDTH_GRID_NM)
+        else:
+            stub_width = 2 * halves[segment.parent]
 
         # Every segment end is extended by half its width. Magic's extresist drops a label that
         # lies on the outer edge of the metal, and the cap also closes the corner at a turn.
         count = segment.length_nm // NODE_PITCH_NM
-        boxes.append((magic_type, _box(origin, direction, (lead, segment.length_nm + half), across)))
         own = []
         for index in range(1, count + 1):
             along = index * NODE_PITCH_NM
@@ -448,52 +637,103 @@ def plan_net(spec):
             labels.append((name, magic_type, _box(origin, direction, (along, along), across)))
             start = max(along - NODE_PITCH_NM, lead)
             stop = along + (half if index == count else 0)
-            box = _box(origin, direction, (start, stop), across)
-            cuts = (index > 1) + (index < count)
-            own.append(Piece(segment.name, previous, name, magic_type, box, segment.width_nm,
-                             (stop - start) * segment.width_nm / 1e6,
-                             (2 * (stop - start) + (2 - cuts) * segment.width_nm) / 1e3))
+            cuts = []
+            if index > 1:
+                cuts.append((magic_type, segment.width_nm))
+            if index < count:
+                cuts.append((magic_type, segment.width_nm))
+
+            # A layer change sits in the middle of the segment's first piece, so that the via's
+            # resistance lies inside one resistor between two labels. A via on a labelled node
+            # leaves Magic free to add a node of its own under the stack.
+            if index == 1 and parent_type != magic_type:
+                boxes, stretches, vias = _via_piece(tech, kit_layers, parent_type, magic_type, stub_width,
+                                                    segment.width_nm, origin, direction, lead, stop)
+                contact_types.update(vias)
+            else:
+                boxes = [(magic_type, _box(origin, direction, (start, stop), across))]
+                stretches, vias = ((magic_type, NODE_PITCH_NM, segment.width_nm),), ()
+            layers = _layers(boxes, contact_types, cuts)
+            own.append(Piece(segment.name, previous, name, tuple(boxes), stretches, vias, layers))
             previous = name
         ends[segment.name] = nodes[previous]
         halves[segment.name] = half
+        types[segment.name] = magic_type
         by_segment[segment.name] = own
         pieces.extend(own)
         offset += segment.length_nm
 
-    pieces = _join(spec, boxes, by_segment, pieces)
+    pieces = _join(spec, by_segment, pieces, contact_types)
+    drawn = _merged(by_segment, contact_types)
     sinks = {f"sink{index}": ends[name].name for index, name in enumerate(leaves, 1)}
     taps = _taps(spec, nodes, set(sinks.values()))
-    return Plan(spec, nodes, tuple(labels), tuple(boxes), tuple(pieces), taps, sinks)
+    return Plan(spec, nodes, tuple(labels), tuple(drawn), tuple(pieces), taps, sinks)
 
 
-def _join(spec, boxes, by_segment, pieces):
+def _merged(by_segment, contact_types):
+    """Boxes to paint: one per segment and layer run, metals before contacts."""
+    metals, contacts = [], []
+    for own in by_segment.values():
+        run = None
+        for piece in own:
+            for magic_type, box in piece.boxes:
+                if magic_type in contact_types:
+                    contacts.append((magic_type, box))
+                    continue
+                if run and run[0] == magic_type and _contact(run[1], box)[1] and \
+                        (run[1][0] == box[0] and run[1][2] == box[2] or run[1][1] == box[1] and run[1][3] == box[3]):
+                    run = (magic_type, (min(run[1][0], box[0]), min(run[1][1], box[1]),
+                                        max(run[1][2], box[2]), max(run[1][3], box[3])))
+                    continue
+                if run:
+                    metals.append(run)
+                run = (magic_type, box)
+        if run:
+            metals.append(run)
+    return metals + contacts
+
+
+def _join(spec, by_segment, pieces, contact_types):
     """Take the edges where two segments meet off both pieces' perimeters; refuse any other contact."""
     segments = spec.segments
-    shared = {id(piece): 0 for piece in pieces}
+    shared = {id(piece): {} for piece in pieces}
+
+    def extent(own):
+        boxes = [box for piece in own for _, box in piece.boxes]
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    extents = {name: extent(own) for name, own in by_segment.items()}
     for i, first in enumerate(segments):
-        for j in range(i + 1, len(segments)):
-            second = segments[j]
-            if boxes[i][0] != boxes[j][0]:
-                continue
-            area, length = _contact(boxes[i][1], boxes[j][1])
-            if area:
-                raise SpecError(f"{spec.source}: segments {first.name!r} and {second.name!r} overlap")
-            if not length:
+        for second in segments[i + 1:]:
+            if _meeting(extents[first.name], extents[second.name]) is None:
                 continue
             related = second.parent == first.name or second.parent == first.parent
-            if not related:
-                raise SpecError(f"{spec.source}: segments {first.name!r} and {second.name!r} "
-                                f"touch away from a shared node")
-            meeting = _meeting(boxes[i][1], boxes[j][1])
-            ours = [piece for piece in by_segment[first.name] if _meeting(piece.box, meeting)]
-            theirs = [piece for piece in by_segment[second.name] if _meeting(piece.box, meeting)]
-            for piece in ours:
-                for other in theirs:
-                    _, edge = _contact(piece.box, other.box)
-                    if edge:
-                        shared[id(piece)] += edge
-                        shared[id(other)] += edge
-    return [replace(piece, perimeter_um=piece.perimeter_um - shared[id(piece)] / 1e3) for piece in pieces]
+            for piece in by_segment[first.name]:
+                for other in by_segment[second.name]:
+                    for magic_type, box in piece.boxes:
+                        for other_type, other_box in other.boxes:
+                            area, edge = _contact(box, other_box)
+                            if not area and not edge:
+                                continue
+                            same = magic_type == other_type and magic_type not in contact_types
+                            if area:
+                                what = "overlap" if same else "cross over each other"
+                                raise SpecError(f"{spec.source}: segments {first.name!r} and {second.name!r} {what}")
+                            if not same:
+                                continue
+                            if not related:
+                                raise SpecError(f"{spec.source}: segments {first.name!r} and {second.name!r} "
+                                                f"touch away from a shared node")
+                            for owner in (piece, other):
+                                shared[id(owner)][magic_type] = shared[id(owner)].get(magic_type, 0) + edge
+    joined = []
+    for piece in pieces:
+        layers = dict(piece.layers)
+        for magic_type, length in shared[id(piece)].items():
+            area, perimeter = layers[magic_type]
+            layers[magic_type] = (area, perimeter - length / 1e3)
+        joined.append(replace(piece, layers=layers))
+    return joined
 
 
 def _taps(spec, nodes, sinks):

@@ -6,9 +6,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..rctree import RCTree, TreeError
+from .capacitance import LayerCaps, cuts
 from .draw import ROOT, LayoutError, render, run_magic, technology
 
 CAPACITANCE_TOLERANCE = 1e-4
+RESISTANCE_TOLERANCE = 0.02
 WORD = re.compile(r'"[^"]*"|\S+')
 EXT_KEYWORDS = {"timestamp", "version", "tech", "style", "scale", "resistclasses", "port", "node",
                 "equiv", "substrate"}
@@ -36,6 +38,19 @@ class NetCapacitance:
     net: str
     capacitance: float      # file units
     labels: frozenset
+    classes: tuple          # sheet resistance of each resist class, milliohm per square
+    geometry: tuple         # (area, perimeter) per resist class, in internal units
+
+
+class ExtractionMismatch(LayoutError):
+    """Magic's network disagrees with the drawing; items are (where, Magic's value, ours, unit)."""
+
+    def __init__(self, net, items):
+        self.net = net
+        self.items = list(items)
+        listed = "; ".join(f"{where}: Magic {magic:.6g} {unit}, drawn {drawn:.6g} {unit}"
+                           for where, magic, drawn, unit in self.items)
+        super().__init__(f"net {net}: extraction check failed at {listed}")
 
 
 def _lines(path):
@@ -45,8 +60,9 @@ def _lines(path):
     except FileNotFoundError:
         raise LayoutError(f"{path}: no such file") from None
     for number, line in enumerate(text.splitlines(), 1):
+        # Magic writes no comments, but our copies of its files begin with one
         words = WORD.findall(line)
-        if words:
+        if words and not words[0].startswith("#"):
             yield f"{path}:{number}", words
 
 
@@ -103,7 +119,7 @@ def read_res_ext(path):
 
 def read_ext(path):
     """The one net of a flat, device-free cell: its lumped capacitance and its labels."""
-    scale, style, classes, nets, labels = None, None, None, [], set()
+    scale, style, classes, nets, labels, geometry = None, None, None, [], set(), None
     for where, words in _lines(path):
         keyword = words[0]
         if keyword not in EXT_KEYWORDS:
@@ -124,6 +140,8 @@ def read_ext(path):
             if keyword == "node":
                 nets.append((where, name, numbers[1]))
                 labels.add(name)
+                pairs = numbers[4:]
+                geometry = tuple((pairs[index], pairs[index + 1]) for index in range(0, len(pairs), 2))
         elif keyword == "equiv":
             if len(words) != 3:
                 raise _unparsed(where, words)
@@ -140,25 +158,83 @@ def read_ext(path):
     if len(nets) != 1:
         raise LayoutError(f"{path}: {len(nets)} nets where the drawn wire should make exactly one")
     _, net, capacitance = nets[0]
-    return NetCapacitance(scale, style, net, capacitance, frozenset(labels))
+    return NetCapacitance(scale, style, net, capacitance, frozenset(labels), tuple(classes), geometry)
+
+
+def piece_capacitance_af(plan):
+    """Capacitance to substrate of each piece in aF, as Magic counts it (see capacitance.py)."""
+    tech = technology(plan.spec.kit)
+    rectangles, layers, values = [], {}, []
+    for number, piece in enumerate(plan.pieces):
+        total = 0.0
+        for magic_type, (area, perimeter) in piece.layers.items():
+            if magic_type not in layers:
+                rules = tech.rules(magic_type)
+                layers[magic_type] = LayerCaps(tech.plane_order(magic_type), rules.area_af_um2,
+                                               rules.perimeter_af_um)
+            total += area * layers[magic_type].area_af_um2 + perimeter * layers[magic_type].perimeter_af_um
+        values.append(total)
+        rectangles.extend((magic_type, box, number) for magic_type, box in piece.boxes if magic_type in piece.layers)
+    for number, taken in cuts(rectangles, layers, tech.side_halo_nm()).items():
+        values[number] -= taken
+    return values
 
 
 def spread_capacitance(plan):
-    """Capacitance per node in fF, from each piece's area and fringe with half at either end."""
-    tech = technology(plan.spec.kit)
+    """Capacitance per node in fF, each piece's share split evenly between its two ends."""
     shares = {name: 0.0 for name in plan.nodes}
-    for piece in plan.pieces:
-        rules = tech.rules(piece.magic_type)
-        attofarad = piece.area_um2 * rules.area_af_um2 + piece.perimeter_um * rules.perimeter_af_um
+    for piece, attofarad in zip(plan.pieces, piece_capacitance_af(plan)):
         shares[piece.start] += attofarad / 2000
         shares[piece.end] += attofarad / 2000
     return shares
 
 
+def expected_resistance_mohm(tech, piece):
+    """Sheet resistance times squares along the piece, plus one cut of each via crossed."""
+    total = sum(tech.rules(magic_type).sheet_mohm * length / width for magic_type, length, width in piece.stretches)
+    return total + sum(tech.contact_mohm(contact) for contact in piece.vias)
+
+
+def check_layers(plan, lumped, microns_per_unit):
+    """Mismatches between the drawn area and perimeter per layer and the .ext node line's."""
+    tech = technology(plan.spec.kit)
+    drawn = plan.layer_totals()
+    total = sum(area * tech.rules(t).area_af_um2 + perimeter * tech.rules(t).perimeter_af_um
+                for t, (area, perimeter) in drawn.items())
+    found = {}
+    for magic_type in drawn:
+        index, sheet = tech.resist_class(magic_type)
+        if index >= len(lumped.classes) or lumped.classes[index] != sheet:
+            raise LayoutError(f"net {plan.name}: resist class {index} of the .ext file is not the "
+                              f"{sheet:g} milliohm class of {magic_type}")
+        found[index] = magic_type
+    items = []
+    for index, (area, perimeter) in enumerate(lumped.geometry):
+        if index not in found:
+            if area or perimeter:
+                items.append((f"resist class {index}", area, 0.0, "units of area"))
+            continue
+        magic_type = found[index]
+        rules = tech.rules(magic_type)
+        magic_af = (area * microns_per_unit ** 2 * rules.area_af_um2
+                    + perimeter * microns_per_unit * rules.perimeter_af_um)
+        ours = drawn[magic_type]
+        drawn_af = ours[0] * rules.area_af_um2 + ours[1] * rules.perimeter_af_um
+        if abs(magic_af - drawn_af) > CAPACITANCE_TOLERANCE * total:
+            items.append((f"layer {magic_type} area and perimeter", magic_af / 1000, drawn_af / 1000, "fF"))
+    return items
+
+
 def build_tree(plan, network, lumped, microns_per_unit, source="extraction"):
-    """Check Magic's network against the plan and build the RC tree (kOhm, fF)."""
+    """Check Magic's network against the plan and build the RC tree (kOhm, fF).
+
+    A malformed file or a network of another shape raises LayoutError. A network of the planned
+    shape whose values disagree with the drawing raises ExtractionMismatch, which lists every
+    resistor and capacitance that is off with both values.
+    """
     name = plan.name
     expected = set(plan.nodes)
+    tech = technology(plan.spec.kit)
 
     # Magic writes resistance in units of rscale milliohm and capacitance in units of cscale aF
     # (the files' scale lines), and coordinates in internal units, whose size in microns comes
@@ -166,7 +242,8 @@ def build_tree(plan, network, lumped, microns_per_unit, source="extraction"):
     ohms_to_kohm = network.scale.milliohm / 1e6
     total_ff = lumped.capacitance * lumped.scale.attofarad / 1000
 
-    style = technology(plan.spec.kit).rules(plan.pieces[0].magic_type).style
+    first_type = next(iter(plan.pieces[0].layers))
+    style = tech.rules(first_type).style
     if lumped.style != style:
         raise LayoutError(f"net {name}: Magic extracted with style {lumped.style}, but the "
                           f"capacitance rules were read from style {style}")
@@ -188,7 +265,7 @@ def build_tree(plan, network, lumped, microns_per_unit, source="extraction"):
             raise LayoutError(f"net {name}: rnode {node} sits at ({x:g}, {y:g}), away from its label")
 
     pieces = {frozenset((piece.start, piece.end)): piece for piece in plan.pieces}
-    resistors, seen = [], set()
+    resistors, seen, mismatches = [], set(), []
     for a, b, value in network.resistors:
         key = frozenset((a, b))
         if key not in pieces:
@@ -196,6 +273,11 @@ def build_tree(plan, network, lumped, microns_per_unit, source="extraction"):
         if key in seen:
             raise LayoutError(f"net {name}: two resistors join {a} and {b}")
         seen.add(key)
+        piece = pieces[key]
+        drawn = expected_resistance_mohm(tech, piece) / 1000
+        magic = value * network.scale.milliohm / 1000
+        if abs(magic - drawn) > RESISTANCE_TOLERANCE * drawn:
+            mismatches.append((f"segment {piece.segment} resistor {piece.start} - {piece.end}", magic, drawn, "Ohm"))
         resistors.append((a, b, value * ohms_to_kohm))
     if len(seen) != len(pieces):
         lost = next(piece for key, piece in pieces.items() if key not in seen)
@@ -204,8 +286,10 @@ def build_tree(plan, network, lumped, microns_per_unit, source="extraction"):
     capacitance = spread_capacitance(plan)
     spread = sum(capacitance.values())
     if abs(spread - total_ff) > CAPACITANCE_TOLERANCE * abs(total_ff):
-        raise LayoutError(f"net {name}: capacitance shares add up to {spread:.6g} fF, but Magic "
-                          f"printed {total_ff:.6g} fF")
+        mismatches.append(("net total capacitance", total_ff, spread, "fF"))
+    mismatches.extend(check_layers(plan, lumped, microns_per_unit))
+    if mismatches:
+        raise ExtractionMismatch(name, mismatches)
     try:
         return RCTree(name=name, root=ROOT, capacitance=capacitance, resistors=resistors,
                       taps=dict(plan.taps), sinks=dict(plan.sinks))
