@@ -1,0 +1,18 @@
+# SPEF read-back of the wire bench on {{ kit }}, one design per net
+read_liberty {{ liberty | tcl }}
+puts "osric liberty"
+
+{% for net in nets %}
+puts "osric net {{ net }}"
+read_verilog {{ net }}.v
+link_design {{ net }}
+read_spef {{ net }}.spef
+# wire_capacitance is in farads whatever the Liberty's capacitive_load_unit, so scale it to fF here
+set farads [[get_nets {{ net }}] wire_capacitance [sta::cmd_scene] max]
+puts "osric cap {{ net }} [format %.10e [expr {$farads * 1e15}]]"
+puts "osric annotation {{ net }}"
+report_parasitic_annotation -report_unannotated
+puts "osric end {{ net }}"
+
+{% endfor %}
+puts "osric done"

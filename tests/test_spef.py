@@ -1,0 +1,219 @@
+"""SPEF and netlist writing, and OpenSTA's read-back of the wire capacitance."""
+
+import importlib.util
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from osric import spef, sta
+from osric.kits import KitError
+from osric.rctree import RCTree
+from osric.spef import SpefError
+from osric.sta import Readback, ReadbackRun, StaError, Worst
+
+CASES = Path(__file__).parent / "cases"
+REPOSITORY = Path(__file__).parents[1]
+FAULT = Path(__file__).parent / "faults" / "spef_cap_unit.patch"
+
+# the node capacitances of branch_tree, added up by hand
+HAND_TOTAL_FF = 40.0        # 1.25 + 6.5 + 0 + 11.75 + 3.0 + 17.5 fF
+
+
+def branch_tree(name="branch"):
+    return RCTree(
+        name=name,
+        root="in",
+        capacitance={"in": 1.25, "n1": 6.5, "n2": 0.0, "n3": 11.75, "s1": 3.0, "s2": 17.5},
+        resistors=[("in", "n1", 0.4), ("n1", "n2", 1.1), ("n2", "s1", 0.3),
+                   ("n1", "n3", 2.7), ("n3", "s2", 0.9)],
+        taps={"tap1": "n1"},
+        sinks={"sink1": "s1", "sink2": "s2"},
+    )
+
+
+# text
+
+def test_spef_text_has_units_sections_and_names():
+    text = spef.spef_text(branch_tree(), "sky130hd")
+    lines = text.splitlines()
+    for line in ('*SPEF "IEEE 1481-1998"', '*DESIGN "branch"', "*DIVIDER /", "*DELIMITER :",
+                 "*BUS_DELIMITER [ ]", "*T_UNIT 1 PS", "*C_UNIT 1 FF", "*R_UNIT 1 KOHM", "*L_UNIT 1 HENRY"):
+        assert line in lines
+    assert lines.index("*C_UNIT 1 FF") < lines.index("*D_NET branch 40.0")
+
+    start = lines.index("*D_NET branch 40.0")
+    assert lines[start + 1:start + 5] == [
+        "*CONN",
+        "*I driver:X O *D sky130_fd_sc_hd__buf_8",
+        "*I receiver_sink1:A I *D sky130_fd_sc_hd__inv_2",
+        "*I receiver_sink2:A I *D sky130_fd_sc_hd__inv_2",
+    ]
+    cap = lines.index("*CAP")
+    res = lines.index("*RES")
+    assert lines[cap + 1:res] == [
+        "1 driver:X 1.25",
+        "2 branch:1 6.5",
+        "3 branch:3 11.75",
+        "4 receiver_sink1:A 3.0",
+        "5 receiver_sink2:A 17.5",
+    ]
+    assert lines[res + 1:] == [
+        "1 driver:X branch:1 0.4",
+        "2 branch:1 branch:2 1.1",
+        "3 branch:2 receiver_sink1:A 0.3",
+        "4 branch:1 branch:3 2.7",
+        "5 branch:3 receiver_sink2:A 0.9",
+        "*END",
+    ]
+    assert "// branch:2 n2" in lines
+    assert '*DATE "undated"' in lines and text == spef.spef_text(branch_tree(), "sky130hd")
+
+
+def test_verilog_links_buffer_and_inverters():
+    text = spef.verilog_text(branch_tree(), "sg13g2")
+    assert "module branch (drive_in, out_sink1, out_sink2);" in text
+    assert "  sg13g2_buf_8 driver (.A(drive_in), .X(branch));" in text
+    assert "  sg13g2_inv_1 receiver_sink2 (.A(branch), .Y(out_sink2));" in text
+    assert text.rstrip().endswith("endmodule")
+
+
+@pytest.mark.parametrize("name", ["module", "met1 1mm", "1mm", "driver"])
+def test_illegal_or_clashing_names_are_refused(name):
+    with pytest.raises(SpefError, match="identifier|used twice"):
+        spef.spef_text(branch_tree(name), "sky130hd")
+
+
+def test_unknown_kit_is_refused(tmp_path):
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        spef.spef_text(branch_tree(), "nokit")
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        sta.readback("nokit", [branch_tree()], tmp_path)
+
+
+# OpenSTA
+
+@pytest.mark.parametrize("kit_name", ["sky130hd", "sg13g2"])
+def test_opensta_reads_back_the_hand_sum(kit_name, tmp_path):
+    # both kits' Liberty files count capacitance in pF, so a number in Liberty units would be 0.04
+    run = sta.readback(kit_name, [branch_tree()], tmp_path)
+    assert run.nets["branch"].wire_cap_ff == pytest.approx(HAND_TOTAL_FF, rel=1e-6)
+    assert run.nets["branch"].warnings == ()
+    assert sta.spef_warnings(run) == 0
+    assert run.seconds > 0 and run.log.exists()
+
+
+def test_opensta_value_is_in_ff_with_an_ff_liberty(tmp_path):
+    run = sta.readback("sky130hd", [branch_tree()], tmp_path, liberty=CASES / "spef_ff_units.lib")
+    assert run.nets["branch"].wire_cap_ff == pytest.approx(HAND_TOTAL_FF, rel=1e-6)
+    assert sta.spef_warnings(run) == 0
+
+
+def test_missing_sta_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(StaError, match=r"sta \(OpenSTA\) is not on PATH"):
+        sta.readback("sg13g2", [branch_tree()], tmp_path / "run")
+
+
+def fake_sta(folder, monkeypatch, body):
+    folder.mkdir()
+    script = folder / "sta"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", str(folder))
+
+
+def test_sta_exit_status_fails(monkeypatch, tmp_path):
+    fake_sta(tmp_path / "bin", monkeypatch,
+             "echo 'osric net branch'\necho 'Error: 1670 branch.spef line 3, syntax error'\nexit 1\n")
+    with pytest.raises(StaError, match="exited with 1 .* at net branch: Error: 1670"):
+        sta.readback("sg13g2", [branch_tree()], tmp_path / "run")
+
+
+def test_hanging_sta_fails(monkeypatch, tmp_path):
+    fake_sta(tmp_path / "bin", monkeypatch, f"exec {shutil.which('sleep')} 5\n")
+    monkeypatch.setattr(sta, "STA_TIMEOUT_S", 0.2)
+    with pytest.raises(StaError, match="did not finish .*readback.tcl within 0.2 s"):
+        sta.readback("sg13g2", [branch_tree()], tmp_path / "run")
+
+
+def test_silent_sta_fails(monkeypatch, tmp_path):
+    fake_sta(tmp_path / "bin", monkeypatch, "exit 0\n")
+    with pytest.raises(StaError, match="no wire capacitance line for net branch"):
+        sta.readback("sg13g2", [branch_tree()], tmp_path / "run")
+
+
+ANNOTATION = ["osric annotation branch", "Found 1 unannotated drivers.", " drive_in",
+              "Found 0 partially unannotated drivers.", "osric end branch", "osric done"]
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["osric net branch", "osric cap branch 4.0000000e+01x"] + ANNOTATION, "not a number"),
+    (["osric net branch", "osric cap branch"] + ANNOTATION, "garbled marker"),
+    (["osric net branch", "osric cap other 40.0"] + ANNOTATION, "garbled marker"),
+    (["osric net branch"] + ANNOTATION, "no wire capacitance line for net branch"),
+    (["osric net branch", "osric cap branch 40.0", "osric annotation branch", "Found 1 unannotated drivers.",
+      " driver/X", "Found 0 partially unannotated drivers.", "osric end branch", "osric done"],
+     "no full parasitic network on driver/X"),
+    (["osric net branch", "osric cap branch 40.0"] + ANNOTATION[:-1], "stops before its end"),
+])
+def test_bad_report_fails(lines, message):
+    with pytest.raises(StaError, match=message):
+        sta.parse_report("\n".join(lines), ["branch"], "readback.log")
+
+
+def test_report_counts_complaints_per_net():
+    lines = ["Warning 1: liberty", "osric net branch", "Warning 1648: branch.spef line 19, instance x:A not found.",
+             "osric cap branch 40.0"] + ANNOTATION
+    nets, outside = sta.parse_report("\n".join(lines), ["branch"], "readback.log")
+    assert nets["branch"].wire_cap_ff == 40.0
+    assert len(nets["branch"].warnings) == 1 and outside == ("Warning 1: liberty",)
+
+
+# figures
+
+def test_figure_picks_the_worst_net_in_either_order():
+    first, second = branch_tree("first"), branch_tree("second")
+    nets = {"first": Readback(40.4, ()), "second": Readback(39.2, ())}
+    assert sta.spef_cap_rel_err([first, second], nets) == Worst(pytest.approx(0.02), "second")
+    assert sta.spef_cap_rel_err([second, first], nets) == Worst(pytest.approx(0.02), "second")
+    nets = {"first": Readback(38.0, ()), "second": Readback(40.4, ())}
+    assert sta.spef_cap_rel_err([first, second], nets) == Worst(pytest.approx(0.05), "first")
+    assert sta.spef_cap_rel_err([second, first], nets) == Worst(pytest.approx(0.05), "first")
+    with pytest.raises(StaError, match="net first: no OpenSTA read-back"):
+        sta.spef_cap_rel_err([first], {})
+
+
+def test_warnings_figure_adds_nets_and_liberty():
+    run = ReadbackRun({"first": Readback(1.0, ("Warning 1648: a",)), "second": Readback(1.0, ("Error: b", "c"))},
+                      ("Warning 2: liberty",), 0.1, Path("readback.log"))
+    assert sta.spef_warnings(run) == 4
+
+
+# planted fault
+
+def test_cap_unit_fault_changes_the_unit_line_and_the_figure(monkeypatch, tmp_path):
+    assert shutil.which("patch"), "patch is not on PATH"
+    copy = tmp_path / "copy"
+    (copy / "osric").mkdir(parents=True)
+    shutil.copy(REPOSITORY / "osric" / "spef.py", copy / "osric" / "spef.py")
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(FAULT)], cwd=copy, check=True)
+    assert FAULT.read_text().startswith("Deliberate test bug")
+
+    # load the patched copy inside the osric package, so its relative imports resolve
+    location = importlib.util.spec_from_file_location("osric.spef_cap_unit", copy / "osric" / "spef.py")
+    patched = importlib.util.module_from_spec(location)
+    location.loader.exec_module(patched)
+
+    clean = spef.spef_text(branch_tree(), "sg13g2").splitlines()
+    planted = patched.spef_text(branch_tree(), "sg13g2").splitlines()
+    changed = [(a, b) for a, b in zip(clean, planted) if a != b]
+    assert changed == [("*C_UNIT 1 FF", "*C_UNIT 1 PF")] and len(clean) == len(planted)
+
+    monkeypatch.setattr(spef, "spef_text", patched.spef_text)
+    tree = branch_tree()
+    run = sta.readback("sg13g2", [tree], tmp_path / "run")
+    worst = sta.spef_cap_rel_err([tree], run.nets)
+    assert worst.value > 1e-4
+    assert worst.value == pytest.approx(999, rel=1e-5)
