@@ -4,6 +4,7 @@ import math
 from collections import Counter
 from pathlib import Path
 
+from .findings import worst_nets
 from .projection import MAX_ORDER, METHODS
 
 EDGES = (0.01, 0.1, 0.5, 1.0, 2.0, 10.0)
@@ -74,6 +75,12 @@ def text_report(summary):
                 text = (f"q={choice['order']:<3} seen {choice['seen_delay']:.3f}/{choice['seen_slew']:.3f}"
                         f"  unseen {choice['unseen_delay']:.3f}/{choice['unseen_slew']:.3f}")
             lines.append(f"  {net['name']:<22}{method:<11}{text}")
+    lines.append("")
+    lines.append("nets by worst bound ratio (unseen points at the chosen order, or best seen order of a miss)")
+    for finding in worst_nets(summary):
+        order = f"q={finding.order}" if finding.order else "no order"
+        lines.append(f"  {finding.ratio:>9.3g}  {finding.net:<22}{finding.method:<11}{finding.measure:<6}{order}"
+                     + ("  miss" if finding.miss else ""))
     lines.append("")
     if summary["misses"]:
         lines.append("misses")
