@@ -241,9 +241,13 @@ def test_parse_rejects(header, old, new, message):
 @pytest.mark.parametrize("full, largest, step, stop", [
     (33.0, 90.0, 33.0 / 50, 33.0 + 12 * 90.0),
     (90.0, 33.0, 33.0 / 50, 90.0 + 12 * 33.0),
-    (1000.0, 1.9, 2.0 / 50, 1000.0 + 12 * 1.9),
-    (1000.0, 2.1, 2.1 / 50, 1000.0 + 12 * 2.1),
+    (100.0, 1.9, 2.0 / 50, 100.0 + 12 * 1.9),
+    (100.0, 2.1, 2.1 / 50, 100.0 + 12 * 2.1),
     (1.5, 0.5, 1.5 / 50, 1.5 + 12 * 0.5),
+    # a slow ramp on a fast net: the span is 1% of the ramp, just past and just under the Elmore delay
+    (1000.0, 9.9, 10.0 / 50, 1000.0 + 12 * 9.9),
+    (1000.0, 10.1, 10.1 / 50, 1000.0 + 12 * 10.1),
+    (2500.0, 0.4, 25.0 / 50, 2500.0 + 12 * 0.4),
 ])
 def test_step_rule(full, largest, step, stop):
     assert decks.step_rule(full, largest) == (pytest.approx(step), pytest.approx(stop))
@@ -289,6 +293,26 @@ def test_step_rule_on_met1_wire(tmp_path):
     sessions = []
     for name, scale in (("chosen", 1.0), ("fine", 0.1)):
         points = [decks.make_point(header, ramp, "rise", largest, step_scale=scale) for ramp in (20, 1500)]
+        sessions.append(run.Session(name, decks.FullDeck(tree, outputs), outputs, points))
+    measures = play(sessions, tmp_path)
+    assert len(measures["chosen"]) == 4
+    for point, measure in measures["chosen"].items():
+        assert_measure(measure, measures["fine"][point], relative=1e-3)
+
+
+def test_step_rule_on_short_wire(tmp_path):
+    # the span of 1% of the ramp acts on the 100 um wire at the 200 ps ramp and up
+    from osric.layout import build_net
+
+    tree = build_net(REPOSITORY / "nets" / "sky130hd" / "met1_100um.toml", tmp_path / "build")
+    header = kits.kit_header("sky130hd")
+    outputs = [next(iter(tree.sinks)), "tap1"]
+    largest = largest_elmore(tree)
+    assert decks.make_point(header, 1500, "rise", largest).step == pytest.approx(2500 / 100 / 50)
+
+    sessions = []
+    for name, scale in (("chosen", 1.0), ("fine", 0.1)):
+        points = [decks.make_point(header, ramp, "rise", largest, step_scale=scale) for ramp in (200, 1500)]
         sessions.append(run.Session(name, decks.FullDeck(tree, outputs), outputs, points))
     measures = play(sessions, tmp_path)
     assert len(measures["chosen"]) == 4

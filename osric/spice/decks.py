@@ -10,6 +10,7 @@ import scipy.linalg
 STEPS_PER_SPAN = 50
 STOP_ELMORE_MULTIPLE = 12
 STEP_FLOOR_PS = 2.0
+STEP_FLOOR_RAMP_SHARE = 0.01
 DC_GAIN_LIMIT = 1e-6
 
 
@@ -67,7 +68,10 @@ class Point:
 
 def step_rule(full_ramp_ps, largest_elmore_ps):
     """Maximum step and stop time in ps for one ramp."""
-    span = min(full_ramp_ps, max(largest_elmore_ps, STEP_FLOOR_PS))
+    # On a net much faster than a slow ramp the output follows the input in a straight line,
+    # so a span of 1% of the ramp holds a point to about 5,600 steps with no change in the measures.
+    floor = max(STEP_FLOOR_PS, STEP_FLOOR_RAMP_SHARE * full_ramp_ps)
+    span = min(full_ramp_ps, max(largest_elmore_ps, floor))
     return span / STEPS_PER_SPAN, full_ramp_ps + STOP_ELMORE_MULTIPLE * largest_elmore_ps
 
 
@@ -134,7 +138,20 @@ class ReducedDeck:
     """A ReducedModel written as controlled sources, measuring only the named outputs."""
 
     def __init__(self, model, outputs):
-        self.values = _reduced_values(model, outputs)
+        self.models = [_reduced_values(model, outputs)]
+        self.values = _group_values(self.models)
+
+    @classmethod
+    def group(cls, decks):
+        """One deck of several models of one net, method and order, each measuring its own outputs.
+
+        The models share the time steps of one ngspice run, which costs a fraction of a run each
+        for the small models of the oblique method.
+        """
+        deck = cls.__new__(cls)
+        deck.models = [model for item in decks for model in item.models]
+        deck.values = _group_values(deck.models)
+        return deck
 
     def render(self, points):
         return _environment.get_template("reduced.sp.j2").render(points=points, **self.values)
@@ -174,11 +191,33 @@ def _reduced_values(model, outputs):
     rendered_outputs = []
     for position, label in enumerate(outputs):
         weights = [(column, Lw[column, position]) for column in range(len(scale)) if Lw[column, position] != 0]
-        rendered_outputs.append({"name": f"y{position}", "weights": weights})
-    return dict(
-        net=model.net, method=model.method, order=model.order, target=model.target,
-        states=states, outputs=rendered_outputs,
-        measured=[(label, f"y{position}") for position, label in enumerate(outputs)])
+        rendered_outputs.append({"position": position, "label": label, "weights": weights})
+    return dict(net=model.net, method=model.method, order=model.order, requested=model.requested,
+                target=model.target, states=states, outputs=rendered_outputs)
+
+
+def _group_values(models):
+    """Template values of one or more models; a lone model keeps its plain node names."""
+    first = models[0]
+    for model in models[1:]:
+        if (model["net"], model["method"], model["requested"]) != (first["net"], first["method"], first["requested"]):
+            raise DeckError(f"a deck holds models of one net, method and order, not {model['net']} "
+                            f"{model['method']} q={model['requested']} beside {first['net']} "
+                            f"{first['method']} q={first['requested']}")
+    rendered, measured = [], []
+    for number, model in enumerate(models):
+        suffix = "" if len(models) == 1 else f"_m{number}"
+        outputs = [{"name": f"y{item['position']}{suffix}", "weights": item["weights"]} for item in model["outputs"]]
+        measured += [(item["label"], f"y{item['position']}{suffix}") for item in model["outputs"]]
+        rendered.append(dict(model, suffix=suffix, outputs=outputs))
+    labels = [label for label, _ in measured]
+    twice = sorted({label for label in labels if labels.count(label) > 1})
+    if twice:
+        raise DeckError(f"{first['net']} {first['method']} q={first['requested']}: output {twice[0]} is measured twice")
+    return dict(net=first["net"], method=first["method"],
+                order=first["order"] if len(models) == 1 else first["requested"],
+                targets=[model["target"] for model in models if model["target"]],
+                models=rendered, measured=measured)
 
 
 def deck_hash(text, version, model_files=()):
