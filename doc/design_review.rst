@@ -24,7 +24,7 @@ First review
      - serious
      - The per-segment resistance check fails every segment with a via unless contact resistance is added, and the capacitance shares cannot meet 1e-9 against Magic's six printed digits.
      - Contact resistance per via cut from the tech file, and capacitance shares within 1e-4 of Magic's total and of the ``.ext`` per-layer area and perimeter.
-     - Partly built. The shares are checked against Magic's printed total (``test_layout.py::test_capacitance_must_match_magic``, ``test_draw_and_extract_short_wire``). The per-segment resistance check, the per-layer check and the via case are not built yet (``osric:todo:extraction/checks``).
+     - ``test_layout.py::test_via_case_passes`` (a met3 stem with met1 and met2 branches on sky130A, and a Metal4 stem with Metal2 and Metal3 branches on ihp-sg13g2, each resistor with its vias within 2% and the shares within 1e-4), ``test_planted_resistance_error_fails`` (5% on the resistor through a via stack), ``test_planted_capacitance_error_fails`` (1e-3 on Magic's total), ``test_resistance_limit``, ``test_capacitance_limit`` and ``test_layer_geometry_limit`` (just past and just under each limit), ``test_draw_and_extract_via_tree`` (both kits through Magic). The wire bench leaves out a net that fails and gates the count of such nets that ``signoff/pending`` does not list (row ``extraction_checks``).
    * - DR3
      - serious
      - A reduced model that draws no current from its input makes buf_8 see no load (39% low at every order).
@@ -39,12 +39,12 @@ First review
      - serious
      - Release 1 read no SPEF in OpenSTA, so the SPEF fault had nothing to fail.
      - The wire bench reads each SPEF back in OpenSTA and prints the capacitance error and the warning count.
-     - Not built yet (``osric:todo:spef``, ``osric:todo:fault/spef_cap_unit``).
+     - The ``spef_cap_unit`` fault in both configurations fails ``spec:spef_capacitance`` on its value (about 999). ``test_spef.py`` reads a hand-built tree back through OpenSTA on both kits and compares the wire capacitance with its total summed by hand (40.0 fF within 1e-6), and fails on a missing sta, a garbled or missing report line and an unannotated driver.
    * - DR6
      - serious
      - Choosing the order at the sinks alone gave q = 2 on a 5 mm met1 wire whose taps 1 mm from the driver needed q = 5 (unseen ratio 12.8).
      - Odd taps are seen with the sinks; even taps, and the sinks at the unseen ramps, are unseen.
-     - ``test_playback.py::test_point_sets`` and the order-choice tests. The 5 mm met1 wire is in the sample, and ``python -m osric report`` prints its chosen order and its seen and unseen ratios for every method.
+     - ``test_playback.py::test_point_sets`` and the order-choice tests. A 5 mm wire on each of the three layers of both kits is in the sample, and ``python -m osric report`` prints the chosen order and the seen and unseen ratios of every net and method.
    * - DR7
      - serious
      - Rescaling W to W^T V = I hid the conditioning and cost up to 3e-4 in the moments, and per-node relative errors blew up near the driver.
@@ -79,7 +79,7 @@ First review
      - minor
      - Unstable oblique orders on the pending list would block every release.
      - Unstable and broken-down orders are counted in the report and its histograms; only a net and method with no usable order is a listed miss.
-     - The report's unstable and breakdown columns. The branched 300/200/700 um tree is not drawn yet (``osric:todo:nets/branched``).
+     - ``test_wires.py::test_unstable_oblique_orders_of_the_stem_tree``: on the sky130A tree (``met3_stem_tree``) the oblique models of order 4 built for tap2, tap6 and sink2 have a pole in the right half plane while every model of order 2 is usable. In the wire bench that tree and its ihp-sg13g2 counterpart (``metal4_stem_tree``) choose an oblique order of 2 and are not misses, and the report counts their unstable orders.
    * - DR14
      - minor
      - The ebufn_2 disable arc has no 50% crossing.

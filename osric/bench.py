@@ -10,13 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import compare, elmore, kits, mna
+from . import compare, elmore, kits, mna, sta
 from .projection import MAX_ORDER, METHODS, Reducer
 from .rctree import RCTree
 from .spice import decks, run
 
 HAND_TREE = Path("tests/cases/hand_tree.json")
 MISS_KEY = re.compile(r"^osric:miss:([^/\s]+)/([^/\s]+)/([^/\s]+)$")
+EXTRACTION = "extraction"
 
 
 class BenchError(RuntimeError):
@@ -70,7 +71,7 @@ def read_listed_misses(path, kit):
         match = MISS_KEY.match(key)
         if not match:
             raise BenchError(f"{path}:{number}: miss key {key!r} is not osric:miss:KIT/NET/METHOD")
-        if match.group(3) not in METHODS:
+        if match.group(3) not in METHODS + (EXTRACTION,):
             raise BenchError(f"{path}:{number}: unknown method {match.group(3)!r}")
         if match.group(1) != kit:
             continue
@@ -82,18 +83,29 @@ def read_listed_misses(path, kit):
 
 
 def load_nets(kit_name, build_root, nets_root="nets"):
-    """The hand-built tree and every drawn net of the kit, extracted by Magic."""
+    """The hand-built tree and every drawn net of the kit that passes the extraction checks.
+
+    Returns the trees with their extraction time, and {net: message} for the nets whose
+    extracted values disagree with their drawing, which are left out.
+    """
     from .layout import build_net
+    from .layout.extract import ExtractionMismatch
 
     trees = [(RCTree.read(HAND_TREE), 0.0)]
+    failed = {}
     specs = sorted(Path(nets_root, kit_name).glob("*.toml"))
     if not specs:
         raise BenchError(f"no net specs in {Path(nets_root, kit_name)}")
     for spec in specs:
         start = time.monotonic()
-        tree = build_net(spec, build_root=build_root)
+        try:
+            tree = build_net(spec, build_root=build_root)
+        except ExtractionMismatch as error:
+            failed[error.net] = str(error)
+            log(f"{kit_name}: {error}")
+            continue
         trees.append((tree, time.monotonic() - start))
-    return trees
+    return trees, failed
 
 
 def elmore_error(tree, network):
@@ -131,6 +143,7 @@ def bench_net(tree, header, jobs, build_root, checks):
     for method in METHODS:
         targets = outputs if method == "oblique" else [None]
         for q in range(1, MAX_ORDER + 1):
+            group = []
             for target in targets:
                 model = reducer.reduce(method, q, target=target)
                 where = f"{tree.name} {method} q={q}" + (f" for {target}" if target else "")
@@ -145,13 +158,17 @@ def bench_net(tree, header, jobs, build_root, checks):
                     result.unusable.append((method, q, target, reason))
                     continue
                 try:
-                    deck = decks.ReducedDeck(model, measured)
+                    group.append((decks.ReducedDeck(model, measured), measured))
                 except decks.DeckError as error:
                     result.unusable.append((method, q, target, str(error)))
-                    continue
-                name = f"{tree.name}/{method}/{q}/{target or 'all'}"
-                models[name] = (method, q)
-                sessions.append(run.Session(name, deck, measured, rising))
+            if not group:
+                continue
+
+            # the oblique models of one order, one per output, share one session
+            deck = group[0][0] if len(group) == 1 else decks.ReducedDeck.group([item for item, _ in group])
+            name = f"{tree.name}/{method}/{q}"
+            models[name] = (method, q)
+            sessions.append(run.Session(name, deck, [label for _, labels in group for label in labels], rising))
     result.seconds["reduce"] = time.monotonic() - started
 
     started = time.monotonic()
@@ -206,11 +223,20 @@ def run_wires(kit_name, jobs=None, build_root="build", pending="signoff/pending"
     listed = read_listed_misses(pending, kit_name)
 
     started = time.monotonic()
-    trees = load_nets(kit_name, build_root)
-    log(f"{kit_name}: extraction of {len(trees) - 1} drawn nets took {time.monotonic() - started:.1f} s")
+    trees, failed = load_nets(kit_name, build_root)
+    log(f"{kit_name}: extraction of {len(trees) - 1 + len(failed)} drawn nets took "
+        f"{time.monotonic() - started:.1f} s")
     checks = {
         "elmore": Worst(), "moments": Worst(), "psd": Worst(least=True), "mirror": Worst(),
     }
+
+    # SPEF of every net read back by OpenSTA
+    readback = sta.readback(kit_name, [tree for tree, _ in trees], Path(build_root, "spef", kit_name))
+    spef = {"error": sta.spef_cap_rel_err([tree for tree, _ in trees], readback.nets),
+            "warnings": sta.spef_warnings(readback)}
+    log(f"{kit_name}: OpenSTA read {len(trees)} SPEF files in {readback.seconds:.1f} s, "
+        f"{spef['warnings']} warnings")
+
     results = []
     for tree, extract_seconds in trees:
         result = bench_net(tree, header, jobs, build_root, checks)
@@ -220,10 +246,12 @@ def run_wires(kit_name, jobs=None, build_root="build", pending="signoff/pending"
         log(f"{kit_name}: net {tree.name} ({result.nodes} nodes): extract {extract_seconds:.1f} s, "
             f"reduce {seconds['reduce']:.1f} s, playback {seconds['playback']:.1f} s "
             f"({seconds['sessions']} sessions)")
-    return summarise(kit_name, results, checks, listed, build_root)
+    log(f"{kit_name}: wire bench took {time.monotonic() - started:.1f} s")
+    return summarise(kit_name, results, checks, listed, build_root, failed, spef)
 
 
-def summarise(kit_name, results, checks, listed, build_root):
+def summarise(kit_name, results, checks, listed, build_root, failed=None, spef=None):
+    failed = failed or {}
     figures = {"nets": len(results)}
     figures["elmore_m1_rel_err"] = checks["elmore"].value
     figures["moment_rel_err"] = checks["moments"].value
@@ -235,6 +263,10 @@ def summarise(kit_name, results, checks, listed, build_root):
         "orthogonal_min_eig_ratio": checks["psd"].where,
         "mirror_rel_err": checks["mirror"].where,
     }
+    if spef is not None:
+        figures["spef_cap_rel_err"] = spef["error"].value
+        figures["spef_warnings"] = spef["warnings"]
+        notes["spef_cap_rel_err"] = spef["error"].net
 
     misses = []
     seen_pairs = set()
@@ -257,7 +289,9 @@ def summarise(kit_name, results, checks, listed, build_root):
         notes[f"{method}_slew_ratio"] = slew.where
 
     missed_pairs = {(net, method) for net, method, _ in misses}
+    missed_pairs |= {(net, EXTRACTION) for net in failed}
     stale = [pair for pair in listed if pair not in missed_pairs]
+    figures["extraction_mismatches"] = sum(1 for net in failed if (net, EXTRACTION) not in listed)
     figures["stale_miss_rows"] = len(stale)
     figures["unlisted_misses"] = len(missed_pairs - set(listed))
     figures["unstable_models"] = sum(1 for r in results for item in r.unusable if item[3] == "unstable")
@@ -265,7 +299,9 @@ def summarise(kit_name, results, checks, listed, build_root):
 
     summary = {
         "kit": kit_name, "figures": figures, "notes": notes,
-        "misses": [miss_row(kit_name, net, method, choice) for net, method, choice in misses],
+        "misses": [miss_row(kit_name, net, method, choice) for net, method, choice in misses]
+        + [{"key": f"osric:miss:{kit_name}/{net}/{EXTRACTION}", "reason": message}
+           for net, message in sorted(failed.items())],
         "stale_rows": [f"osric:miss:{kit_name}/{net}/{method}" for net, method in stale],
         "nets": [net_summary(result) for result in results],
     }
@@ -302,6 +338,8 @@ def net_summary(result):
             "seen_slew": choice.seen.slew if choice.seen else None,
             "unseen_delay": choice.delay_ratio if choice.order else None,
             "unseen_slew": choice.slew_ratio if choice.order else None,
+            "delay_ratio": choice.delay_ratio,
+            "slew_ratio": choice.slew_ratio,
             "miss": choice.miss,
         }
     return {

@@ -37,3 +37,18 @@ def test_other_methods_5mm_wire_at_order_12(wire_5mm):
         model = reducer.reduce(method, 12)
         assert model.usable
         assert model.moment_error < MOMENT_LIMIT
+
+
+def test_unstable_oblique_orders_of_the_stem_tree(tmp_path):
+    # the 300 um met3 stem with met1 branches of 200 and 700 um: some oblique models of order 4
+    # have a pole in the right half plane, and are left out at that order only
+    tree = build_net(NETS / "sky130hd" / "met3_stem_tree.toml", build_root=tmp_path)
+    reducer = Reducer(mna.build(tree), tree.name)
+    unstable = []
+    for output in tree.outputs:
+        model = reducer.reduce("oblique", 4, target=output)
+        if not model.stable:
+            assert max(model.poles.real) > 0
+            unstable.append(output)
+        assert reducer.reduce("oblique", 2, target=output).usable
+    assert unstable == ["tap2", "tap6", "sink2"]

@@ -6,7 +6,7 @@ Release 1 covers wires driven by an ideal ramp on sky130A and ihp-sg13g2. Driver
 
 ## Commands
 
-The main job runs the wire bench on the sample that ships in the repository (the hand-built tree in `tests/cases/` and the nets in `nets/KIT/`) for both kits. It prints a histogram of the bound ratio per method and per order, the chosen order of each net and method, and the list of misses, and writes PNG plots under `build/wires/KIT/`:
+The main job runs the wire bench on the sample that ships in the repository (the hand-built tree in `tests/cases/` and the nets in `nets/KIT/`: straight wires of 100 um, 1 mm and 5 mm on three layers, and two branched trees that change layer through vias, in each kit). It prints a histogram of the bound ratio per method and per order, the chosen order of each net and method, the nets ranked by their worst bound ratio, and the list of misses, and writes PNG plots under `build/wires/KIT/`:
 
     python -m osric report
 
@@ -22,7 +22,7 @@ A bound ratio is |error| / max(5% of the full-network value, 2 ps), so a ratio a
 |---|---|
 | ngspice 45 | playback of every full and reduced network |
 | Magic 8.3 | drawing and extracting the nets (`magic -dnull -noconsole`) |
-| OpenSTA | reading our SPEF back and timing stages (neither is built yet) |
+| OpenSTA | reading each net's SPEF back in the wire bench; timing stages is not built yet |
 | Yosys | mapping a design with our Liberty (release 2, not built yet) |
 | signoff | the project's sign-off |
 
@@ -36,7 +36,7 @@ The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Python 3.11
 
 | path | holds |
 |---|---|
-| `osric/` | the package, one module per stage (`rctree`, `mna`, `elmore`, `krylov`, `projection`, `spice/`, `compare`, `report`, `bench`, `layout/`) |
+| `osric/` | the package, one module per stage (`rctree`, `mna`, `elmore`, `krylov`, `projection`, `spice/`, `compare`, `findings`, `report`, `bench`, `layout/`, `spef`, `sta/`) |
 | `nets/KIT/` | net specs of the sample |
 | `signoff/` | configurations, locked limits, `pending` |
 | `tests/cases/`, `tests/fixtures/`, `tests/faults/` | our own inputs, files from elsewhere, deliberate test bugs |
