@@ -85,14 +85,15 @@ def read_listed_misses(path, kit):
 def load_nets(kit_name, build_root, nets_root="nets"):
     """The hand-built tree and every drawn net of the kit that passes the extraction checks.
 
-    Returns the trees with their extraction time, and {net: message} for the nets whose
-    extracted values disagree with their drawing, which are left out.
+    Returns the trees with their extraction time, {net: message} for the nets whose extracted
+    network disagrees with their drawing, which are left out, and the names of the trees that
+    hold more than one sink on more than one layer.
     """
-    from .layout import build_net
-    from .layout.extract import ExtractionMismatch
+    from .layout import build_net, read_spec
+    from .layout.extract import ExtractionMismatch, ShapeMismatch
 
     trees = [(RCTree.read(HAND_TREE), 0.0)]
-    failed = {}
+    failed, branched = {}, set()
     specs = sorted(Path(nets_root, kit_name).glob("*.toml"))
     if not specs:
         raise BenchError(f"no net specs in {Path(nets_root, kit_name)}")
@@ -104,8 +105,14 @@ def load_nets(kit_name, build_root, nets_root="nets"):
             failed[error.net] = str(error)
             log(f"{kit_name}: {error}")
             continue
+        except ShapeMismatch as error:
+            failed[spec.stem] = str(error)
+            log(f"{kit_name}: {error}")
+            continue
+        if len(tree.sinks) > 1 and len({segment.layer for segment in read_spec(spec).segments}) > 1:
+            branched.add(tree.name)
         trees.append((tree, time.monotonic() - start))
-    return trees, failed
+    return trees, failed, branched
 
 
 def elmore_error(tree, network):
@@ -223,7 +230,7 @@ def run_wires(kit_name, jobs=None, build_root="build", pending="signoff/pending"
     listed = read_listed_misses(pending, kit_name)
 
     started = time.monotonic()
-    trees, failed = load_nets(kit_name, build_root)
+    trees, failed, branched = load_nets(kit_name, build_root)
     log(f"{kit_name}: extraction of {len(trees) - 1 + len(failed)} drawn nets took "
         f"{time.monotonic() - started:.1f} s")
     checks = {
@@ -232,7 +239,9 @@ def run_wires(kit_name, jobs=None, build_root="build", pending="signoff/pending"
 
     # SPEF of every net read back by OpenSTA
     readback = sta.readback(kit_name, [tree for tree, _ in trees], Path(build_root, "spef", kit_name))
-    spef = {"error": sta.spef_cap_rel_err([tree for tree, _ in trees], readback.nets),
+    read = [tree for tree, _ in trees]
+    spef = {"error": sta.spef_cap_rel_err(read, readback.nets),
+            "elmore": sta.spef_elmore_rel_err(read, readback.nets, sta.receiver_pin_caps(kit_name)),
             "warnings": sta.spef_warnings(readback)}
     log(f"{kit_name}: OpenSTA read {len(trees)} SPEF files in {readback.seconds:.1f} s, "
         f"{spef['warnings']} warnings")
@@ -247,12 +256,14 @@ def run_wires(kit_name, jobs=None, build_root="build", pending="signoff/pending"
             f"reduce {seconds['reduce']:.1f} s, playback {seconds['playback']:.1f} s "
             f"({seconds['sessions']} sessions)")
     log(f"{kit_name}: wire bench took {time.monotonic() - started:.1f} s")
-    return summarise(kit_name, results, checks, listed, build_root, failed, spef)
+    return summarise(kit_name, results, checks, listed, build_root, failed, spef, len(branched))
 
 
-def summarise(kit_name, results, checks, listed, build_root, failed=None, spef=None):
+def summarise(kit_name, results, checks, listed, build_root, failed=None, spef=None, branched=None):
     failed = failed or {}
     figures = {"nets": len(results)}
+    if branched is not None:
+        figures["branched_multilayer_nets"] = branched
     figures["elmore_m1_rel_err"] = checks["elmore"].value
     figures["moment_rel_err"] = checks["moments"].value
     figures["orthogonal_min_eig_ratio"] = checks["psd"].value
@@ -265,8 +276,10 @@ def summarise(kit_name, results, checks, listed, build_root, failed=None, spef=N
     }
     if spef is not None:
         figures["spef_cap_rel_err"] = spef["error"].value
+        figures["spef_elmore_rel_err"] = spef["elmore"].value
         figures["spef_warnings"] = spef["warnings"]
         notes["spef_cap_rel_err"] = spef["error"].net
+        notes["spef_elmore_rel_err"] = spef["elmore"].net
 
     misses = []
     seen_pairs = set()

@@ -41,10 +41,18 @@ def rank(findings):
 
 
 def worst_nets(summary):
-    """One finding per net, its largest bound ratio over methods and measures, worst net first."""
+    """One finding per net, its largest bound ratio over methods and measures, worst net first.
+
+    A net left out because its extraction disagrees with its drawing has no ratio, so it ranks
+    first, with an infinite one.
+    """
     worst = {}
     for net in summary["nets"]:
         findings = net_findings(net)
         if findings:
             worst[net["name"]] = rank(findings)[0]
+    for miss in summary.get("misses", ()):
+        *_, net, method = miss["key"].split("/")
+        if method == "extraction":
+            worst[net] = Finding(net, method, "", math.inf, None, miss["reason"])
     return rank(worst.values())

@@ -12,7 +12,7 @@ def checks():
 
 
 def run(tmp_path, failed, listed):
-    spef = {"error": SpefWorst(2e-8, "met1_1mm"), "warnings": 0}
+    spef = {"error": SpefWorst(2e-8, "met1_1mm"), "elmore": SpefWorst(3e-8, "hand_tree"), "warnings": 0}
     return summarise("sky130hd", [], checks(), listed, tmp_path, failed, spef)
 
 
@@ -40,6 +40,7 @@ def test_listed_extraction_miss_that_passes_is_stale(tmp_path):
 def test_spef_figures_are_printed(tmp_path):
     summary = run(tmp_path, {}, {})
     assert summary["figures"]["spef_cap_rel_err"] == 2e-8
+    assert summary["figures"]["spef_elmore_rel_err"] == 3e-8
     assert summary["figures"]["spef_warnings"] == 0
     assert summary["notes"]["spef_cap_rel_err"] == "met1_1mm"
 

@@ -63,3 +63,12 @@ def test_missing_ratio_key_fails():
     del broken["delay_ratio"]
     with pytest.raises(FindingError, match="has no delay bound ratio"):
         net_findings(net("wire_a", ginv=broken))
+
+
+def test_a_net_left_out_by_extraction_ranks_first():
+    summary = {"nets": [net("wire_a", orthogonal=choice(3.0, 0.1))],
+               "misses": [{"key": "osric:miss:sky130hd/wire_b/extraction", "reason": "resistor off by 3%"},
+                          {"key": "osric:miss:sky130hd/wire_a/orthogonal", "reason": "unseen points miss"}]}
+    ranked = worst_nets(summary)
+    assert [(item.net, item.method, item.ratio) for item in ranked] == [("wire_b", "extraction", math.inf),
+                                                                       ("wire_a", "orthogonal", 3.0)]

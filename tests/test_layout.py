@@ -9,7 +9,7 @@ import pytest
 from osric.layout import LayoutError, SpecError, build_net, plan_net, read_spec
 from osric.layout.draw import technology
 from osric.layout.extract import (ExtractionMismatch, build_tree, expected_resistance_mohm, read_ext,
-                                  read_res_ext, spread_capacitance)
+                                  read_res_ext, resistor_pairs, spread_capacitance)
 
 CASES = Path(__file__).parent / "cases"
 MICRONS_PER_UNIT = 0.005
@@ -83,6 +83,38 @@ def test_plan_rejects_crossing_segments(tmp_path):
         plan_net(read_spec(write_spec(tmp_path, text)))
 
 
+def segments_spec(segments, kit="sky130hd"):
+    return f'name = "wire"\nkit = "{kit}"\n' + "".join(
+        f'[[segment]]\nname = "{name}"\nfrom = "{parent}"\nlayer = "{layer}"\nwidth_um = {width}\n'
+        f'length_um = {length}\ndirection = "{direction}"\n'
+        for name, parent, layer, width, direction, length in segments)
+
+
+@pytest.mark.parametrize("directions, fails", [(("east", "west"), False), (("east", "north"), True),
+                                               (("north", "south"), False), (("south", "east"), True)])
+def test_segments_from_the_root_go_in_opposite_directions(tmp_path, directions, fails):
+    text = segments_spec([("a", "root", "met1", 0.14, directions[0], 100.0),
+                          ("b", "root", "met2", 0.14, directions[1], 100.0)])
+    path = write_spec(tmp_path, text)
+    if fails:
+        with pytest.raises(SpecError, match="only in opposite directions"):
+            read_spec(path)
+    else:
+        assert len(plan_net(read_spec(path)).sinks) == 2
+
+
+@pytest.mark.parametrize("width, fails", [(9.0, True), (4.0, False)])
+def test_parent_too_wide_for_the_via(tmp_path, width, fails):
+    # the via sits 5 um into the child, so the parent's half width and the pad must end before it
+    text = segments_spec([("a", "root", "met2", width, "east", 100.0), ("b", "a", "met1", 0.14, "north", 100.0)])
+    path = write_spec(tmp_path, text)
+    if fails:
+        with pytest.raises(SpecError, match="segment 'b': the parent is too wide for a via 5 um into the segment"):
+            plan_net(read_spec(path))
+    else:
+        assert plan_net(read_spec(path)).pieces[10].vias == ("via1",)
+
+
 def test_spec_rejects_missing_file(tmp_path):
     with pytest.raises(SpecError, match="no such net spec"):
         read_spec(tmp_path / "absent.toml")
@@ -122,7 +154,7 @@ def test_parse_case():
 
 @pytest.mark.parametrize("suffix, old, new", [
     (".res.ext", '"trunk_40" 8.92857', '"trunk_40" 8.9z857'),
-    (".res.ext", 'rnode "trunk_50" 0 0 10000 -14 0', 'rnode trunk_50 0 0 10000 -14 0'),
+    (".res.ext", 'rnode "trunk_50" 0 0 10000 0 0', 'rnode trunk_50 0 0 10000 0 0'),
     (".ext", 'equiv "root" "trunk_30"', 'fet "root" "trunk_30"'),
 ])
 def test_parse_rejects_garbled_line(tmp_path, suffix, old, new):
@@ -199,7 +231,7 @@ def test_planted_resistance_error_fails(tmp_path):
     changed = " ".join(line.split()[:3] + [f"{value * 1.05:g}"])
     plan, network, lumped = via_case(tmp_path, ".res.ext", line, changed)
     with pytest.raises(ExtractionMismatch, match=rf"segment up resistor stem_100 - up_10: Magic {value * 1.05:.6g} Ohm, "
-                                                 rf"drawn 13\.06\d* Ohm") as caught:
+                                                 rf"drawn 13\.03\d* Ohm") as caught:
         build_tree(plan, network, lumped, MICRONS_PER_UNIT)
     assert len(caught.value.items) == 1
 
@@ -325,3 +357,18 @@ def test_missing_magic_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(LayoutError, match="magic is not on PATH"):
         build_net(spec, build_root=tmp_path / "build")
+
+
+@pytest.mark.parametrize("case", ["layout_turns", "layout_turns_ihp"])
+def test_turns_and_widths_extract_as_drawn(tmp_path, case):
+    # every turn on one layer and through vias after a 2 um wide start; away from vias the
+    # estimate from Magic's node positions is exact, and across a via stack the pads are approximate
+    shutil.copy(CASES / f"{case}.toml", tmp_path)
+    build_net(tmp_path / f"{case}.toml", tmp_path / "build")
+    plan = plan_net(read_spec(tmp_path / f"{case}.toml"))
+    folder = tmp_path / "build" / "nets" / plan.spec.kit / case
+    network = read_res_ext(folder / f"{case}.res.ext")
+    pairs = resistor_pairs(plan, network, MICRONS_PER_UNIT)
+    assert len(pairs) == len(plan.pieces)
+    for piece, _, _, magic, drawn in pairs:
+        assert magic == pytest.approx(drawn, rel=0.01 if piece.vias else 1e-4), (piece.start, piece.end)

@@ -15,7 +15,6 @@ from osric.sta import Readback, ReadbackRun, StaError, Worst
 
 CASES = Path(__file__).parent / "cases"
 REPOSITORY = Path(__file__).parents[1]
-FAULT = Path(__file__).parent / "faults" / "spef_cap_unit.patch"
 
 # the node capacitances of branch_tree, added up by hand
 HAND_TOTAL_FF = 40.0        # 1.25 + 6.5 + 0 + 11.75 + 3.0 + 17.5 fF
@@ -98,16 +97,46 @@ def test_unknown_kit_is_refused(tmp_path):
 def test_opensta_reads_back_the_hand_sum(kit_name, tmp_path):
     # both kits' Liberty files count capacitance in pF, so a number in Liberty units would be 0.04
     run = sta.readback(kit_name, [branch_tree()], tmp_path)
-    assert run.nets["branch"].wire_cap_ff == pytest.approx(HAND_TOTAL_FF, rel=1e-6)
-    assert run.nets["branch"].warnings == ()
+    readback = run.nets["branch"]
+    assert readback.wire_cap_ff == pytest.approx(HAND_TOTAL_FF, rel=1e-6)
+    assert readback.warnings == ()
     assert sta.spef_warnings(run) == 0
     assert run.seconds > 0 and run.log.exists()
+
+    # the Elmore delay to sink1 is 19.7 + 2.2 c ps with the receiver's pin capacitance c of the
+    # edge at both sinks; see test_elmore_by_hand
+    rise, fall = sta.receiver_pin_caps(kit_name)
+    assert {"sky130hd": (4.642, 4.276), "sg13g2": (3.26597, 3.24534)}[kit_name] == \
+        (pytest.approx(rise, rel=1e-4), pytest.approx(fall, rel=1e-4))
+    assert readback.elmore_ps["receiver_sink1/A"] == (pytest.approx(19.7 + 2.2 * rise, rel=1e-6),
+                                                      pytest.approx(19.7 + 2.2 * fall, rel=1e-6))
+    assert sta.spef_elmore_rel_err([branch_tree()], run.nets, (rise, fall)).value < 1e-6
 
 
 def test_opensta_value_is_in_ff_with_an_ff_liberty(tmp_path):
     run = sta.readback("sky130hd", [branch_tree()], tmp_path, liberty=CASES / "spef_ff_units.lib")
     assert run.nets["branch"].wire_cap_ff == pytest.approx(HAND_TOTAL_FF, rel=1e-6)
     assert sta.spef_warnings(run) == 0
+
+    # a pin with one capacitance of 4.5 fF loads both edges with it
+    assert sta.receiver_pin_caps("sky130hd", CASES / "spef_ff_units.lib") == (4.5, 4.5)
+    assert run.nets["branch"].elmore_ps["receiver_sink2/A"] == (pytest.approx(110.225 + 4.4 * 4.5, rel=1e-6),) * 2
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("capacitive_load_unit (1, ff);", "", "no capacitive_load_unit in ff or pf"),
+    ("cell (sky130_fd_sc_hd__inv_2)", "cell (sky130_fd_sc_hd__inv_4)", "no cell sky130_fd_sc_hd__inv_2"),
+    ("      capacitance : 4.5;\n", "", "has no rise capacitance"),
+])
+def test_receiver_pin_caps_fail_on_a_broken_liberty(tmp_path, old, new, message):
+    text = (CASES / "spef_ff_units.lib").read_text()
+    assert old in text
+    path = tmp_path / "broken.lib"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(StaError, match=message):
+        sta.receiver_pin_caps("sky130hd", path)
+    with pytest.raises(StaError, match="no such Liberty file"):
+        sta.receiver_pin_caps("sky130hd", tmp_path / "absent.lib")
 
 
 def test_missing_sta_fails(monkeypatch, tmp_path):
@@ -144,7 +173,9 @@ def test_silent_sta_fails(monkeypatch, tmp_path):
         sta.readback("sg13g2", [branch_tree()], tmp_path / "run")
 
 
-ANNOTATION = ["osric annotation branch", "Found 1 unannotated drivers.", " drive_in",
+ANNOTATION = ["osric elmore branch receiver_sink1/A 28.5 28.6",
+              "osric elmore branch receiver_sink2/A 128.0 127.1",
+              "osric annotation branch", "Found 1 unannotated drivers.", " drive_in",
               "Found 0 partially unannotated drivers.", "osric end branch", "osric done"]
 
 
@@ -153,9 +184,14 @@ ANNOTATION = ["osric annotation branch", "Found 1 unannotated drivers.", " drive
     (["osric net branch", "osric cap branch"] + ANNOTATION, "garbled marker"),
     (["osric net branch", "osric cap other 40.0"] + ANNOTATION, "garbled marker"),
     (["osric net branch"] + ANNOTATION, "no wire capacitance line for net branch"),
-    (["osric net branch", "osric cap branch 40.0", "osric annotation branch", "Found 1 unannotated drivers.",
-      " driver/X", "Found 0 partially unannotated drivers.", "osric end branch", "osric done"],
-     "no full parasitic network on driver/X"),
+    (["osric net branch", "osric cap branch 40.0"] + ANNOTATION[:2] + ["osric annotation branch",
+      "Found 1 unannotated drivers.", " driver/X", "Found 0 partially unannotated drivers.", "osric end branch",
+      "osric done"], "no full parasitic network on driver/X"),
+    (["osric net branch", "osric cap branch 40.0"] + ANNOTATION[2:], "no Elmore delay lines for net branch"),
+    (["osric net branch", "osric cap branch 40.0", "osric elmore branch receiver_sink1/A 28.5"] + ANNOTATION[1:],
+     "garbled marker"),
+    (["osric net branch", "osric cap branch 40.0", "osric elmore branch receiver_sink1/A 28.5 nan"]
+     + ANNOTATION[1:], "not numbers"),
     (["osric net branch", "osric cap branch 40.0"] + ANNOTATION[:-1], "stops before its end"),
 ])
 def test_bad_report_fails(lines, message):
@@ -185,6 +221,39 @@ def test_figure_picks_the_worst_net_in_either_order():
         sta.spef_cap_rel_err([first], {})
 
 
+def elmore_readback(sink1, sink2):
+    return Readback(40.0, (), {"receiver_sink1/A": sink1, "receiver_sink2/A": sink2})
+
+
+def test_elmore_by_hand():
+    # Elmore delay with a pin capacitance c at both sinks, summed by hand over branch_tree:
+    # sink1 = 0.4 (38.75 + 2c) + 1.1 (3 + c) + 0.3 (3 + c) = 19.7 + 2.2 c
+    # sink2 = 0.4 (38.75 + 2c) + 2.7 (29.25 + c) + 0.9 (17.5 + c) = 110.225 + 4.4 c
+    tree = branch_tree()
+    exact = elmore_readback((19.7 + 2.2 * 4.5, 19.7 + 2.2 * 4.0), (110.225 + 4.4 * 4.5, 110.225 + 4.4 * 4.0))
+    assert sta.spef_elmore_rel_err([tree], {"branch": exact}, (4.5, 4.0)).value == pytest.approx(0.0, abs=1e-12)
+    # the rise and fall delays swapped
+    swapped = elmore_readback((19.7 + 2.2 * 4.0, 19.7 + 2.2 * 4.5), (110.225 + 4.4 * 4.0, 110.225 + 4.4 * 4.5))
+    assert sta.spef_elmore_rel_err([tree], {"branch": swapped}, (4.5, 4.0)).value > 0.01
+
+
+def test_elmore_figure_picks_the_worst_net_in_either_order():
+    first, second = branch_tree("first"), branch_tree("second")
+    near = elmore_readback((29.6 * 1.001, 28.5), (130.025, 127.825))
+    far = elmore_readback((29.6, 28.5), (130.025 * 1.01, 127.825))
+    for order in ([first, second], [second, first]):
+        found = sta.spef_elmore_rel_err(order, {"first": near, "second": far}, (4.5, 4.0))
+        assert found == Worst(pytest.approx(0.01), "second")
+        found = sta.spef_elmore_rel_err(order, {"first": far, "second": near}, (4.5, 4.0))
+        assert found == Worst(pytest.approx(0.01), "first")
+
+
+def test_elmore_figure_needs_every_receiver():
+    readback = Readback(40.0, (), {"receiver_sink1/A": (28.5, 28.6)})
+    with pytest.raises(StaError, match="no OpenSTA Elmore delay to receiver_sink2/A"):
+        sta.spef_elmore_rel_err([branch_tree()], {"branch": readback}, (4.5, 4.0))
+
+
 def test_warnings_figure_adds_nets_and_liberty():
     run = ReadbackRun({"first": Readback(1.0, ("Warning 1648: a",)), "second": Readback(1.0, ("Error: b", "c"))},
                       ("Warning 2: liberty",), 0.1, Path("readback.log"))
@@ -193,27 +262,35 @@ def test_warnings_figure_adds_nets_and_liberty():
 
 # planted fault
 
-def test_cap_unit_fault_changes_the_unit_line_and_the_figure(monkeypatch, tmp_path):
+@pytest.mark.parametrize("fault, old, new, expected", [
+    ("spef_cap_unit", "*C_UNIT 1 FF", "*C_UNIT 1 PF", 999.0),
+    ("spef_res_unit", "*R_UNIT 1 KOHM", "*R_UNIT 1 OHM", 0.999),
+])
+def test_unit_fault_changes_the_unit_line_and_the_figure(monkeypatch, tmp_path, fault, old, new, expected):
     assert shutil.which("patch"), "patch is not on PATH"
+    patch = REPOSITORY / "tests" / "faults" / f"{fault}.patch"
     copy = tmp_path / "copy"
     (copy / "osric").mkdir(parents=True)
     shutil.copy(REPOSITORY / "osric" / "spef.py", copy / "osric" / "spef.py")
-    subprocess.run(["patch", "-p1", "--quiet", "-i", str(FAULT)], cwd=copy, check=True)
-    assert FAULT.read_text().startswith("Deliberate test bug")
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=copy, check=True)
+    assert patch.read_text().startswith("Deliberate test bug")
 
     # load the patched copy inside the osric package, so its relative imports resolve
-    location = importlib.util.spec_from_file_location("osric.spef_cap_unit", copy / "osric" / "spef.py")
+    location = importlib.util.spec_from_file_location(f"osric.{fault}", copy / "osric" / "spef.py")
     patched = importlib.util.module_from_spec(location)
     location.loader.exec_module(patched)
 
     clean = spef.spef_text(branch_tree(), "sg13g2").splitlines()
     planted = patched.spef_text(branch_tree(), "sg13g2").splitlines()
     changed = [(a, b) for a, b in zip(clean, planted) if a != b]
-    assert changed == [("*C_UNIT 1 FF", "*C_UNIT 1 PF")] and len(clean) == len(planted)
+    assert changed == [(old, new)] and len(clean) == len(planted)
 
     monkeypatch.setattr(spef, "spef_text", patched.spef_text)
     tree = branch_tree()
     run = sta.readback("sg13g2", [tree], tmp_path / "run")
-    worst = sta.spef_cap_rel_err([tree], run.nets)
+    if fault == "spef_cap_unit":
+        worst = sta.spef_cap_rel_err([tree], run.nets)
+    else:
+        worst = sta.spef_elmore_rel_err([tree], run.nets, sta.receiver_pin_caps("sg13g2"))
     assert worst.value > 1e-4
-    assert worst.value == pytest.approx(999, rel=1e-5)
+    assert worst.value == pytest.approx(expected, rel=1e-5)

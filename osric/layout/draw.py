@@ -439,6 +439,11 @@ def read_spec(path):
             raise SpecError(f"{where}: width_um = {width / 1000:g} is wider than segment {parent!r} on the same "
                             f"layer, which would leave a notch at their junction")
         segments[segment_name] = Segment(segment_name, parent, layer, width, length, direction)
+    from_root = [DIRECTIONS[segment.direction] for segment in segments.values() if segment.parent == ROOT]
+    opposite = len(from_root) == 2 and from_root[0] == tuple(-value for value in from_root[1])
+    if len(from_root) > 2 or len(from_root) == 2 and not opposite:
+        raise SpecError(f"{path}: at most two segments may leave the root, and only in opposite directions, "
+                        f"because the driver point has no width to join them")
     return NetSpec(name, kit_name, tuple(segments.values()), str(path))
 
 
@@ -467,6 +472,7 @@ class Piece:
     stretches: tuple        # (magic type, length nm, width nm) in series along the centre line
     vias: tuple             # contact types crossed, one cut each
     layers: dict            # magic type -> (area um2, perimeter um) after joins
+    direction: tuple = (1, 0)
 
     @property
     def width_nm(self):
@@ -554,6 +560,8 @@ def _via_piece(tech, kit_layers, parent_type, magic_type, stub_width, width, ori
         if metal == magic_type:
             need.append(width / 2)
         halves[metal] = _up(max(need), WIDTH_GRID_NM // 2)
+    if middle - halves[parent_type] <= lead:
+        raise SpecError(f"the parent is too wide for a via {middle / 1000:g} um into the segment")
 
     boxes = [(parent_type, _box(origin, direction, (lead, middle - halves[parent_type]),
                                 (-stub_width // 2, stub_width // 2)))]
@@ -603,6 +611,7 @@ def plan_net(spec):
     leaves = [segment.name for segment in spec.segments
               if not any(other.parent == segment.name for other in spec.segments)]
     root_type = tech.magic_type(spec.segments[0].layer)
+    spec_segments = {segment.name: segment for segment in spec.segments}
     contact_types = set()
     offset = 0
 
@@ -612,11 +621,12 @@ def plan_net(spec):
         half = segment.width_nm // 2
         across = (-half, half)
         if segment.parent == ROOT:
-            origin, previous, lead, parent_type = (0, 0), ROOT, 0, root_type
+            origin, previous, lead, parent_type, straight = (0, 0), ROOT, 0, root_type, True
         else:
             parent = ends[segment.parent]
             origin, previous, lead = (parent.x_nm, parent.y_nm), parent.name, halves[segment.parent]
             parent_type = types[segment.parent]
+            straight = spec_segments[segment.parent].direction == segment.direction
         if not labels:
             labels.append((ROOT, magic_type, _box(origin, direction, (0, 0), across)))
         # the stub to a via carries on the parent's width, so that it leaves no notch beside a sibling
@@ -634,7 +644,9 @@ def plan_net(spec):
             name = f"{segment.name}_{along // 1000}"
             x, y = origin[0] + direction[0] * along, origin[1] + direction[1] * along
             nodes[name] = Node(name, x, y, offset + along)
-            labels.append((name, magic_type, _box(origin, direction, (along, along), across)))
+            # A label across the wire puts extresist's node at one end of it, where a child
+            # leaving to that side gets a node of its own, so the label is the centre point.
+            labels.append((name, magic_type, _box(origin, direction, (along, along), (0, 0))))
             start = max(along - NODE_PITCH_NM, lead)
             stop = along + (half if index == count else 0)
             cuts = []
@@ -647,14 +659,21 @@ def plan_net(spec):
             # resistance lies inside one resistor between two labels. A via on a labelled node
             # leaves Magic free to add a node of its own under the stack.
             if index == 1 and parent_type != magic_type:
-                boxes, stretches, vias = _via_piece(tech, kit_layers, parent_type, magic_type, stub_width,
-                                                    segment.width_nm, origin, direction, lead, stop)
+                try:
+                    boxes, stretches, vias = _via_piece(tech, kit_layers, parent_type, magic_type, stub_width,
+                                                        segment.width_nm, origin, direction, lead, stop)
+                except SpecError as error:
+                    raise SpecError(f"{spec.source}: segment {segment.name!r}: {error}") from None
                 contact_types.update(vias)
             else:
                 boxes = [(magic_type, _box(origin, direction, (start, stop), across))]
                 stretches, vias = ((magic_type, NODE_PITCH_NM, segment.width_nm),), ()
+
+                # going straight on, the parent's end counts at the parent's width
+                if index == 1 and lead and straight:
+                    stretches = ((magic_type, lead, 2 * lead), (magic_type, NODE_PITCH_NM - lead, segment.width_nm))
             layers = _layers(boxes, contact_types, cuts)
-            own.append(Piece(segment.name, previous, name, tuple(boxes), stretches, vias, layers))
+            own.append(Piece(segment.name, previous, name, tuple(boxes), stretches, vias, layers, direction))
             previous = name
         ends[segment.name] = nodes[previous]
         halves[segment.name] = half

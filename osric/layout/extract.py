@@ -42,6 +42,10 @@ class NetCapacitance:
     geometry: tuple         # (area, perimeter) per resist class, in internal units
 
 
+class ShapeMismatch(LayoutError):
+    """Magic's network has another shape than the drawing: other nodes, or resistors elsewhere."""
+
+
 class ExtractionMismatch(LayoutError):
     """Magic's network disagrees with the drawing; items are (where, Magic's value, ours, unit)."""
 
@@ -189,9 +193,18 @@ def spread_capacitance(plan):
     return shares
 
 
-def expected_resistance_mohm(tech, piece):
-    """Sheet resistance times squares along the piece, plus one cut of each via crossed."""
-    total = sum(tech.rules(magic_type).sheet_mohm * length / width for magic_type, length, width in piece.stretches)
+def expected_resistance_mohm(tech, piece, shifts=(0.0, 0.0)):
+    """Sheet resistance times squares along the piece, plus one cut of each via crossed.
+
+    shifts are how far Magic's nodes at the start and the end of the piece lie from the planned
+    nodes along the piece, in nm. At a turn or a branch extresist puts the node on the edge of
+    the corner rather than at its centre, which moves up to half a wire width of resistance from
+    one piece to its neighbour.
+    """
+    stretches = [list(item) for item in piece.stretches]
+    stretches[0][1] -= shifts[0]
+    stretches[-1][1] += shifts[1]
+    total = sum(tech.rules(magic_type).sheet_mohm * length / width for magic_type, length, width in stretches)
     return total + sum(tech.contact_mohm(contact) for contact in piece.vias)
 
 
@@ -225,12 +238,46 @@ def check_layers(plan, lumped, microns_per_unit):
     return items
 
 
+def resistor_pairs(plan, network, microns_per_unit):
+    """Each of Magic's resistors with its piece, as (piece, a, b, Magic's Ohm, drawn Ohm)."""
+    name = plan.name
+    tech = technology(plan.spec.kit)
+    reach = max(piece.width_nm for piece in plan.pieces) / 2 + 1000 * microns_per_unit
+    moved = {}
+    for node, (x, y) in network.rnodes.items():
+        planned = plan.nodes[node]
+        dx = x * microns_per_unit * 1000 - planned.x_nm
+        dy = y * microns_per_unit * 1000 - planned.y_nm
+        if abs(dx) > reach or abs(dy) > reach:
+            raise ShapeMismatch(f"net {name}: rnode {node} sits at ({x:g}, {y:g}), away from its label")
+        moved[node] = (dx, dy)
+
+    pieces = {frozenset((piece.start, piece.end)): piece for piece in plan.pieces}
+    pairs, seen = [], set()
+    for a, b, value in network.resistors:
+        key = frozenset((a, b))
+        if key not in pieces:
+            raise ShapeMismatch(f"net {name}: resistor {a} - {b} joins no two neighbouring nodes")
+        if key in seen:
+            raise ShapeMismatch(f"net {name}: two resistors join {a} and {b}")
+        seen.add(key)
+        piece = pieces[key]
+        shifts = [moved[node][0] * piece.direction[0] + moved[node][1] * piece.direction[1]
+                  for node in (piece.start, piece.end)]
+        pairs.append((piece, a, b, value * network.scale.milliohm / 1000,
+                      expected_resistance_mohm(tech, piece, shifts) / 1000))
+    if len(seen) != len(pieces):
+        lost = next(piece for key, piece in pieces.items() if key not in seen)
+        raise ShapeMismatch(f"net {name}: no resistor between {lost.start} and {lost.end}")
+    return pairs
+
+
 def build_tree(plan, network, lumped, microns_per_unit, source="extraction"):
     """Check Magic's network against the plan and build the RC tree (kOhm, fF).
 
-    A malformed file or a network of another shape raises LayoutError. A network of the planned
-    shape whose values disagree with the drawing raises ExtractionMismatch, which lists every
-    resistor and capacitance that is off with both values.
+    A malformed file raises LayoutError and a network of another shape ShapeMismatch. A network
+    of the planned shape whose values disagree with the drawing raises ExtractionMismatch, which
+    lists every resistor and capacitance that is off with both values.
     """
     name = plan.name
     expected = set(plan.nodes)
@@ -239,7 +286,6 @@ def build_tree(plan, network, lumped, microns_per_unit, source="extraction"):
     # Magic writes resistance in units of rscale milliohm and capacitance in units of cscale aF
     # (the files' scale lines), and coordinates in internal units, whose size in microns comes
     # from 'cif scale out' because the lscale field follows the kit's extract lambda instead.
-    ohms_to_kohm = network.scale.milliohm / 1e6
     total_ff = lumped.capacitance * lumped.scale.attofarad / 1000
 
     first_type = next(iter(plan.pieces[0].layers))
@@ -251,37 +297,16 @@ def build_tree(plan, network, lumped, microns_per_unit, source="extraction"):
         raise LayoutError(f"net {name}: the extracted net is named {lumped.net!r}, not {ROOT!r}")
     if lumped.labels != expected:
         missing = sorted(expected - lumped.labels) or sorted(lumped.labels - expected)
-        raise LayoutError(f"net {name}: labels on the extracted net differ from the plan at {missing[0]!r}")
+        raise ShapeMismatch(f"net {name}: labels on the extracted net differ from the plan at {missing[0]!r}")
     if set(network.rnodes) != expected:
         odd = sorted(expected ^ set(network.rnodes))
-        raise LayoutError(f"net {name}: extresist nodes differ from the labels at {odd[0]!r}")
+        raise ShapeMismatch(f"net {name}: extresist nodes differ from the labels at {odd[0]!r}")
 
-    reach = max(piece.width_nm for piece in plan.pieces) / 2 + 1000 * microns_per_unit
-    for node, (x, y) in network.rnodes.items():
-        planned = plan.nodes[node]
-        dx = abs(x * microns_per_unit * 1000 - planned.x_nm)
-        dy = abs(y * microns_per_unit * 1000 - planned.y_nm)
-        if dx > reach or dy > reach:
-            raise LayoutError(f"net {name}: rnode {node} sits at ({x:g}, {y:g}), away from its label")
-
-    pieces = {frozenset((piece.start, piece.end)): piece for piece in plan.pieces}
-    resistors, seen, mismatches = [], set(), []
-    for a, b, value in network.resistors:
-        key = frozenset((a, b))
-        if key not in pieces:
-            raise LayoutError(f"net {name}: resistor {a} - {b} joins no two neighbouring nodes")
-        if key in seen:
-            raise LayoutError(f"net {name}: two resistors join {a} and {b}")
-        seen.add(key)
-        piece = pieces[key]
-        drawn = expected_resistance_mohm(tech, piece) / 1000
-        magic = value * network.scale.milliohm / 1000
+    resistors, mismatches = [], []
+    for piece, a, b, magic, drawn in resistor_pairs(plan, network, microns_per_unit):
         if abs(magic - drawn) > RESISTANCE_TOLERANCE * drawn:
             mismatches.append((f"segment {piece.segment} resistor {piece.start} - {piece.end}", magic, drawn, "Ohm"))
-        resistors.append((a, b, value * ohms_to_kohm))
-    if len(seen) != len(pieces):
-        lost = next(piece for key, piece in pieces.items() if key not in seen)
-        raise LayoutError(f"net {name}: no resistor between {lost.start} and {lost.end}")
+        resistors.append((a, b, magic / 1000))
 
     capacitance = spread_capacitance(plan)
     spread = sum(capacitance.values())

@@ -68,8 +68,8 @@ class Point:
 
 def step_rule(full_ramp_ps, largest_elmore_ps):
     """Maximum step and stop time in ps for one ramp."""
-    # On a net much faster than a slow ramp the output follows the input in a straight line,
-    # so a span of 1% of the ramp holds a point to about 5,600 steps with no change in the measures.
+    # On a net much faster than a slow ramp the output follows the input in a straight line, so a
+    # span of 1% of the ramp keeps such a point to about 5,000 steps with no change in the measures.
     floor = max(STEP_FLOOR_PS, STEP_FLOOR_RAMP_SHARE * full_ramp_ps)
     span = min(full_ramp_ps, max(largest_elmore_ps, floor))
     return span / STEPS_PER_SPAN, full_ramp_ps + STOP_ELMORE_MULTIPLE * largest_elmore_ps

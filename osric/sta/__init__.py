@@ -5,12 +5,12 @@ import re
 import shutil
 import subprocess
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import jinja2
 
-from .. import spef
+from .. import elmore, spef
 from ..kits import kit, kit_path
 
 STA_TIMEOUT_S = 600
@@ -29,6 +29,7 @@ class StaError(RuntimeError):
 class Readback:
     wire_cap_ff: float
     warnings: tuple         # OpenSTA's Warning and Error lines while this net was read
+    elmore_ps: dict = None  # receiver pin -> (rise, fall) Elmore delay from the driver pin
 
 
 @dataclass(frozen=True)
@@ -72,7 +73,7 @@ def render(template, **values):
 
 def parse_report(text, nets, source):
     """Wire capacitance and complaints per net from a read-back log; every net must be there."""
-    found, complaints, outside = {}, {}, []
+    found, complaints, outside, delays = {}, {}, [], {}
     annotation, current, done = {}, None, False
     for raw in text.splitlines():
         line = raw.rstrip()
@@ -97,6 +98,13 @@ def parse_report(text, nets, source):
             if current in found:
                 raise StaError(f"{source}: net {current}: two capacitance lines")
             found[current] = float(words[1])
+        elif key == "elmore":
+            words = rest.split()
+            if len(words) != 4 or words[0] != current:
+                raise StaError(f"{source}: garbled marker line {line.strip()!r}")
+            if not all(NUMBER.match(value) and math.isfinite(float(value)) for value in words[2:]):
+                raise StaError(f"{source}: net {current}: Elmore delays {' '.join(words[2:])!r} are not numbers")
+            delays.setdefault(current, {})[words[1]] = (float(words[2]), float(words[3]))
         elif key == "annotation" and rest == current:
             annotation[current] = []
         elif key == "end" and rest == current:
@@ -111,7 +119,9 @@ def parse_report(text, nets, source):
         if net not in found:
             raise StaError(f"{source}: no wire capacitance line for net {net}")
         _check_annotation(annotation.get(net), net, source)
-        result[net] = Readback(found[net], tuple(complaints.get(net, ())))
+        if net not in delays:
+            raise StaError(f"{source}: no Elmore delay lines for net {net}")
+        result[net] = Readback(found[net], tuple(complaints.get(net, ())), delays[net])
     if not done:
         raise StaError(f"{source}: the report stops before its end")
     return result, tuple(outside)
@@ -158,7 +168,10 @@ def readback(kit_name, trees, folder, liberty=None):
     for tree in trees:
         spef.write_net(tree, kit_name, folder)
     script = folder / SCRIPT
-    script.write_text(render("readback.tcl.j2", kit=kit_name, liberty=liberty.resolve(), nets=names))
+    receivers = [(tree.name, [f"{spef.receiver(label)}/{spef.INVERTER_PINS[0]}" for label in tree.sinks])
+                 for tree in trees]
+    script.write_text(render("readback.tcl.j2", kit=kit_name, liberty=liberty.resolve(), nets=receivers,
+                             driver=spef.driver_pin()))
 
     log = folder / LOG
     command = ["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", SCRIPT]
@@ -196,6 +209,83 @@ def spef_cap_rel_err(trees, nets):
         error = abs(nets[tree.name].wire_cap_ff - total) / total
         if worst is None or error > worst.value:
             worst = Worst(error, tree.name)
+    if worst is None:
+        raise StaError("no net to judge")
+    return worst
+
+
+def receiver_pin_caps(kit_name, liberty=None):
+    """Rise and fall input capacitance of the kit's receiver inverter in fF, as OpenSTA loads a
+    sink with them for a late (max) delay: the top of the edge's range where the Liberty gives one.
+    """
+    from liberty.parser import parse_liberty
+
+    cells = kit(kit_name)
+    liberty = Path(liberty) if liberty else kit_path(kit_name, cells.liberty)
+    try:
+        text = liberty.read_text()
+    except FileNotFoundError:
+        raise StaError(f"{liberty}: no such Liberty file") from None
+    unit = re.search(r'capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?(\w+)"?\s*\)', text)
+    scales = {"ff": 1.0, "pf": 1000.0}
+    if not unit or unit.group(2).lower() not in scales:
+        raise StaError(f"{liberty}: no capacitive_load_unit in ff or pf")
+    scale = float(unit.group(1)) * scales[unit.group(2).lower()]
+
+    # cut the inverter's cell group out, because the whole library takes long to parse
+    start = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cells.inverter)}"?\s*\)', text, flags=re.MULTILINE)
+    if not start:
+        raise StaError(f"{liberty}: no cell {cells.inverter}")
+    depth, index = 0, text.index("{", start.end())
+    for index in range(index, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        if depth == 0:
+            break
+    try:
+        library = parse_liberty("library (cut) {\n" + text[start.start():index + 1] + "\n}\n")
+        pins = [pin for pin in library.get_groups("cell")[0].get_groups("pin")
+                if str(pin.args[0]).strip('"') == spef.INVERTER_PINS[0]]
+    except Exception as error:
+        raise StaError(f"{liberty}: cell {cells.inverter} does not parse ({type(error).__name__}: {error})") from None
+    if len(pins) != 1:
+        raise StaError(f"{liberty}: cell {cells.inverter} has no single pin {spef.INVERTER_PINS[0]}")
+    pin = pins[0]
+    found = []
+    for edge in ("rise", "fall"):
+        value = pin.get(f"{edge}_capacitance_range")
+        value = max(value) if value else pin.get(f"{edge}_capacitance", pin.get("capacitance"))
+        if value is None:
+            raise StaError(f"{liberty}: pin {cells.inverter}/{spef.INVERTER_PINS[0]} has no {edge} capacitance")
+        found.append(float(value) * scale)
+    return tuple(found)
+
+
+def spef_elmore_rel_err(trees, nets, pin_caps):
+    """Worst relative difference between OpenSTA's Elmore delays and our tree walk, and its net.
+
+    OpenSTA loads each sink with the receiver's input capacitance of the edge (pin_caps, rise and
+    fall in fF), so each edge is compared with our walk under the same load.
+    """
+    worst = None
+    for tree in trees:
+        if tree.name not in nets:
+            raise StaError(f"net {tree.name}: no OpenSTA read-back")
+        readback = nets[tree.name]
+        ours = []
+        for pin_cap in pin_caps:
+            loaded = dict(tree.capacitance)
+            for node in tree.sinks.values():
+                loaded[node] += pin_cap
+            walk = elmore.elmore(replace(tree, capacitance=loaded))
+            ours.append({label: walk[node] for label, node in tree.sinks.items()})
+        for label in tree.sinks:
+            pin = f"{spef.receiver(label)}/{spef.INVERTER_PINS[0]}"
+            if pin not in (readback.elmore_ps or {}):
+                raise StaError(f"net {tree.name}: no OpenSTA Elmore delay to {pin}")
+            for theirs, mine in zip(readback.elmore_ps[pin], (ours[0][label], ours[1][label])):
+                error = abs(theirs - mine) / mine
+                if worst is None or error > worst.value:
+                    worst = Worst(error, tree.name)
     if worst is None:
         raise StaError("no net to judge")
     return worst

@@ -1,0 +1,64 @@
+Nets, vias and extraction
+=========================
+
+Every net of the sample is drawn from its spec in ``nets/KIT/`` by a Magic script, extracted with ``extresist``, and read back into an RC tree only after its resistors and capacitance agree with the drawing. This note covers what the drawing holds, how we check Magic's numbers, and how the SPEF of each net is read back by OpenSTA.
+
+The sample
+----------
+
+Each kit has the hand-built tree of ``tests/cases/`` and eleven drawn nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - sky130A
+     - ihp-sg13g2
+   * - straight wires of 100 um, 1 mm and 5 mm
+     - met1 and met2 at 0.14 um, met3 at 0.3 um
+     - Metal2, Metal3 and Metal4 at 0.2 um
+   * - stem tree
+     - ``met3_stem_tree``: 300 um met3 stem, met1 branches of 200 and 700 um
+     - ``metal4_stem_tree``: 300 um Metal4 stem, Metal2 branches of 200 and 700 um
+   * - trunk tree
+     - ``met2_trunk_tree``: met2 trunk of 0.28, 0.28 and 0.2 um with branches on met1 and met3
+     - ``metal3_trunk_tree``: Metal3 trunk of 0.4, 0.4 and 0.3 um with branches on Metal2 and Metal4
+
+Vias
+----
+
+A segment on another layer than its parent changes layer in the middle of its first piece, 5 um from the junction at the 10 um node pitch. A stub on the parent's layer, as wide as the parent, runs from the junction to a via stack, and the segment's own layer leaves the stack on the far side. We put the via there and not on the junction because Magic's ``extresist`` adds a node of its own under a stack that sits on a labelled node (an unlabelled ``root.n0`` between the stack and the branches). A label placed on the lower pad took that node's place on sky130A but not on ihp-sg13g2. With the stack inside a piece, its resistance lies inside one resistor between two of our labels in both kits.
+
+Each layer of the stack gets a square pad. Its half size is the largest of half the via's minimum width plus the via's surround on that layer, half the square root of the layer's minimum area, and half the width of a wire entering it, all read from the DRC section of the kit's Magic tech file. Each via is drawn at its minimum width, which holds one cut. On sky130A the stack from met3 to met1 has pads of 0.49, 0.37 and 0.32 um (met3's pad is set by its 0.24 um^2 minimum area) around a via2 of 0.28 um and a via1 of 0.26 um.
+
+A branch on the same layer may not be wider than the segment it leaves, because the step between them leaves a notch that breaks the spacing rule. Boxes of different segments may not overlap on one layer or cross on two.
+
+Extraction checks
+-----------------
+
+Every resistor that Magic writes must lie within 2% of the drawn estimate, which is sheet resistance times squares along the piece plus one cut of each via crossed. The stub and the wire count at their widths, and each pad counts as a square plate from the via's centre to its edge. The contact resistance per cut is the tech file's ``contact`` value (4.5 Ohm for via1 and 3.41 Ohm for via2 on sky130A, 9 Ohm for Via2 and Via3 on ihp-sg13g2). On the sample the estimate is off by 1% at most, on the branch of ``met2_trunk_tree`` that climbs from the 0.28 um trunk to met3.
+
+Magic prints one lumped capacitance per net. We spread it over the pieces from their drawn area and perimeter on each layer, half of each piece's share on either end. The shares must add up to Magic's printed total within 1e-4. Per layer, the drawn area and perimeter times the layer's coefficients must also agree within 1e-4 of the net's total with the same product of the area and perimeter that the ``.ext`` node line gives for that layer's resist class. A net that fails either check is left out of the bench and printed as ``osric:miss:KIT/NET/extraction`` with each resistor or capacitance and both values, and the row ``extraction_checks`` fails until ``signoff/pending`` lists it.
+
+Magic's capacitance model
+-------------------------
+
+Area times ``defaultareacap`` plus perimeter times ``defaultperimeter`` is exact for a straight wire but not for a via. Magic 8.3 takes three amounts off, even where the shielding conductor belongs to the same net, and ``osric/layout/capacitance.py`` reproduces them on our rectangles.
+
+#. The area of an upper layer over the union of the lower layers, times the upper layer's area capacitance.
+#. For each exposed edge, and for each lower layer on its own, the perimeter capacitance times the edge length times F(far) - F(near) over the stretches of that layer along the outward normal. F(d) = 0.6366 atan(0.02 A d), with A the edge layer's area capacitance and d in um.
+#. Where a shape of the edge's own layer faces it at a gap b within the side halo (``sidehalo``, 8 um in both kits), the perimeter capacitance times the length times 1 - F(b). The search for lower layers then stops at b.
+
+Each cut goes to the piece that owns the edge or area. On the four trees of the sample the shares then match Magic's total to within 4e-6 (``python -m osric bench wires``), against 3e-4 to 8e-4 without the cuts. ``tests/test_capacitance.py`` checks each cut against a hand calculation.
+
+SPEF read-back
+--------------
+
+``osric/spef.py`` writes each tree as SPEF (``*T_UNIT 1 PS``, ``*C_UNIT 1 FF``, ``*R_UNIT 1 KOHM``) with a Verilog netlist of the kit's buf_8 driving the net and the kit's receiver inverter at each sink. The root's capacitance sits on the driver pin and each sink's on its receiver pin. One sta process per kit reads the kit's Liberty once, then links each net, reads its SPEF, prints the net's wire capacitance in fF and checks that the driver is annotated. The wire bench prints the worst relative difference from the tree's total (``spef_cap_rel_err``, at most 1e-4) and the count of OpenSTA's warnings and errors (``spef_warnings``, none allowed). The differences left on the sample, about 1e-7, come from OpenSTA's single-precision arithmetic. The ``spef_cap_unit`` fault declares picofarads over the same numbers and reads back about 999.
+
+Playback cost
+-------------
+
+The maximum step is a fiftieth of the shorter of the full ramp and the largest of the net's Elmore delay, 2 ps and 1% of the full ramp. The last term is new. Without it a 100 um wire, whose Elmore delay is 0.4 ps, took 62,600 steps at the 1500 ps ramp, and the wire bench of both kits would have taken about 14 minutes on 2 cores. On that wire the delay and slew at every tap agree to five digits between the new step and one of 0.004 ps at the 200, 500 and 1500 ps ramps (``tests/test_playback.py::test_step_rule_on_short_wire`` holds them to 0.1% of a ten times smaller step).
+
+The oblique method builds one model per output. The models of one order share one ngspice session, each measuring its own output, so a net takes 37 sessions instead of about 130. A lone model keeps the deck text it had before. The models of a group share their time steps, so their measures move a little. On the sky130A bench every gated figure stayed the same to six digits, and the largest change we saw was 0.0015 ps in an oblique delay on ``met1_1mm`` (a seen delay ratio of 0.0033 became 0.00405).
