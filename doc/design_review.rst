@@ -19,7 +19,7 @@ First review
      - serious
      - A maximum step of a fiftieth of the least Elmore delay needs about 197,000 steps on a 1 mm met1 wire at a 1500 ps ramp, and hours on a 20 um wire.
      - The step is a fiftieth of the shorter of the full ramp and max(largest Elmore delay, 2 ps). Outputs are transconductance sums into 1 Ohm, a deck carries only measured outputs, one session runs all ramps of a model, and only one falling run per net checks the mirror.
-     - ``test_playback.py::test_step_rule_on_met1_wire`` (chosen step against a ten times smaller one on the 1 mm met1 wire, within 0.1%) and ``test_step_rule``. The wire bench logs extraction, reduction and playback time per net (``python -m osric report`` in ``.ci/run``).
+     - ``test_playback.py::test_step_rule_on_met1_wire`` (chosen step against a ten times smaller one on the 1 mm met1 wire, within 0.1%), ``test_step_rule_on_short_wire`` (the same on the 100 um met1 wire, where the floor of 1% of the ramp from NR4 sets the step) and ``test_step_rule``. The wire bench logs extraction, reduction and playback time per net (``python -m osric report`` in ``.ci/run``).
    * - DR2
      - serious
      - The per-segment resistance check fails every segment with a via unless contact resistance is added, and the capacitance shares cannot meet 1e-9 against Magic's six printed digits.
@@ -95,6 +95,81 @@ First review
      - prima and ccs_ceff fall back to dmp_ceff_elmore without CCS tables and a VDD supply, which neither kit ships.
      - Our libraries carry CCS driver tables and ``voltage_map``; a short-net check proves the CCS path ran.
      - Not built yet (``osric:todo:cell/ccs``).
+
+Third review: release 1 nets and SPEF
+-------------------------------------
+
+The vias, the extraction checks, the capacitance model, the SPEF read-back and a new step floor were put to one reviewer who had the plan, the issue and the proposed changes. The reviewer worked cases in Magic, ngspice and OpenSTA on this machine. The first three rows were found while building, before the review. Every finding is accepted and fixed, except where the last column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - NB1
+     - serious
+     - A via stack on a labelled junction makes Magic's ``extresist`` add a node of its own (``root.n0``) between the stack and the branches of a met3 stem with two met1 branches, in both kits. A label on the lower pad took its place on sky130A but not on ihp-sg13g2.
+     - A layer change sits in the middle of the child's first piece, with a stub on the parent's layer, so that the stack lies inside one resistor between two labels.
+     - ``test_layout.py::test_via_case_passes`` and ``test_draw_and_extract_via_tree`` in both kits.
+   * - NB2
+     - serious
+     - A 0.5 um stub beside a 0.3 um sibling on Metal3 left a notch that Magic flags as a Metal3 spacing error (M3.b).
+     - The stub keeps the parent's width, and a child on the parent's layer may not be wider than its parent.
+     - ``test_layout.py::test_spec_rejects_wider_child_on_the_same_layer``. Every net of the sample draws with no DRC error.
+   * - NB3
+     - serious
+     - Area and perimeter times the layer coefficients miss Magic's total by 3e-4 to 8e-4 on the trees of the sample, above the 1e-4 check, because Magic takes off the area of an upper layer over a lower one and fringe that lands on a lower layer or faces the same layer, even on one net.
+     - ``osric/layout/capacitance.py`` takes the same three amounts off each piece (see ``doc/nets.rst``). The trees then match Magic's total within 4e-6.
+     - ``test_capacitance.py`` (each cut against a hand calculation, the nearest facing shape in either order, the halo just past and just under), ``test_layout.py::test_capacitance_limit``.
+   * - NR1
+     - serious
+     - A label drawn across the wire puts extresist's node at one end of it. Where a vertical segment has a child going east, Magic adds ``root.n0`` at the corner, in both kits (north then east, and south then east, on one layer and through a via).
+     - Node labels are points at the node centre.
+     - ``test_layout.py::test_turns_and_widths_extract_as_drawn`` draws every turn on one layer and through vias in both kits.
+   * - NR2
+     - serious
+     - The resistance estimate was off by 5% to 20% where a narrow child leaves a wide parent on one layer (0.14 um from 2 um met1, 9.3% low) and at wide U-turns (20%).
+     - A straight child counts the parent's end at the parent's width. Squares are counted from where Magic placed each node along the piece, which at a turn or branch is the edge of the corner, not its centre. Away from vias the estimate is then exact on every case of the review, and across a via stack within 1.5%.
+     - ``test_layout.py::test_turns_and_widths_extract_as_drawn`` (1e-4 away from vias, 1% across them), ``test_resistance_limit``.
+   * - NR3
+     - serious
+     - OpenSTA read a SPEF with ``*R_UNIT 1 OHM`` over values in kOhm, or with every resistor 1000 times too large, with no warning and the same capacitance, so a resistance error had no row to fail.
+     - The read-back prints OpenSTA's Elmore delay from the driver to every receiver on each edge, and the wire bench compares it with our tree walk under the receiver's pin capacitance of that edge (``spef_elmore_rel_err``, at most 1e-4).
+     - ``test_spef.py::test_elmore_by_hand``, the OpenSTA read-back of a hand-summed tree in both kits, and the fault ``spef_res_unit`` in both configurations, which fails ``spec:spef_elmore`` on its value (0.999).
+   * - NR4
+     - serious
+     - With the old step rule a 100 um wire took 62,600 steps at the 1500 ps ramp, and the wire bench of both kits took about 14 minutes on 2 cores. With the 1% floor alone it still took 6.8 minutes, against the 5-minute line.
+     - The step floor is also 1% of the full ramp, and the oblique models of one order share one session. The reviewer's other proposal, a floor of 10% of the ramp, was not taken, because the measured time is now within the line.
+     - The wire bench time per kit in the CI log.
+   * - NR5
+     - minor
+     - A net whose extracted network has another shape stopped the whole kit's bench, so a fault run would fail by a crash.
+     - Shape mismatches are listed per net like value mismatches. A missing tool, a Magic error or a DRC error still stops the bench.
+     - ``test_bench.py`` tests of the listing and its rows.
+   * - NR6
+     - minor
+     - A listed extraction miss hides its net whatever it later fails on, no figure shows that a branched net on several layers was benched, and nets left out were missing from the ranking.
+     - The figure ``branched_multilayer_nets`` is gated at 2 per kit, and a net left out ranks first with an infinite ratio. The listed row is still matched by name only, as every ``osric:miss`` row is.
+     - ``test_findings.py::test_a_net_left_out_by_extraction_ranks_first``. Matching by name only stays as it is.
+   * - NR7
+     - minor
+     - A parent wider than about 5 um with a child on another layer gave an internal error about overlapping boxes.
+     - Such a spec is refused with its reason.
+     - ``test_layout.py::test_parent_too_wide_for_the_via``.
+   * - NR8
+     - minor
+     - Two segments leaving the root at right angles were refused as an overlap, with no reason given.
+     - At most two segments may leave the root, in opposite directions, and the message says so.
+     - ``test_layout.py::test_segments_from_the_root_go_in_opposite_directions``.
+   * - NR9
+     - minor
+     - OpenSTA ignores the ``*D_NET`` total, so a wrong one passes.
+     - The total is written from the same sum as the ``*CAP`` entries.
+     - ``test_spef.py::test_d_net_total_is_the_sum_of_the_caps``.
 
 Second review
 -------------

@@ -31,14 +31,16 @@ A segment on another layer than its parent changes layer in the middle of its fi
 
 Each layer of the stack gets a square pad. Its half size is the largest of half the via's minimum width plus the via's surround on that layer, half the square root of the layer's minimum area, and half the width of a wire entering it, all read from the DRC section of the kit's Magic tech file. Each via is drawn at its minimum width, which holds one cut. On sky130A the stack from met3 to met1 has pads of 0.49, 0.37 and 0.32 um (met3's pad is set by its 0.24 um^2 minimum area) around a via2 of 0.28 um and a via1 of 0.26 um.
 
-A branch on the same layer may not be wider than the segment it leaves, because the step between them leaves a notch that breaks the spacing rule. Boxes of different segments may not overlap on one layer or cross on two.
+A branch on the same layer may not be wider than the segment it leaves, because the step between them leaves a notch that breaks the spacing rule. Boxes of different segments may not overlap on one layer or cross on two. At most two segments leave the root, in opposite directions, because the driver point has no width to join them. Every node label is a point at the node's centre. A label drawn across the wire let ``extresist`` put its node at one end of the label, and a child leaving to that side then got a node of its own.
 
 Extraction checks
 -----------------
 
-Every resistor that Magic writes must lie within 2% of the drawn estimate, which is sheet resistance times squares along the piece plus one cut of each via crossed. The stub and the wire count at their widths, and each pad counts as a square plate from the via's centre to its edge. The contact resistance per cut is the tech file's ``contact`` value (4.5 Ohm for via1 and 3.41 Ohm for via2 on sky130A, 9 Ohm for Via2 and Via3 on ihp-sg13g2). On the sample the estimate is off by 1% at most, on the branch of ``met2_trunk_tree`` that climbs from the 0.28 um trunk to met3.
+Every resistor that Magic writes must lie within 2% of the drawn estimate, which is sheet resistance times squares along the piece plus one cut of each via crossed. The stub and the wire count at their widths, each pad counts as a square plate from the via's centre to its edge, and a child that carries straight on counts the parent's end at the parent's width. The contact resistance per cut is the tech file's ``contact`` value (4.5 Ohm for via1 and 3.41 Ohm for via2 on sky130A, 9 Ohm for Via2 and Via3 on ihp-sg13g2).
 
-Magic prints one lumped capacitance per net. We spread it over the pieces from their drawn area and perimeter on each layer, half of each piece's share on either end. The shares must add up to Magic's printed total within 1e-4. Per layer, the drawn area and perimeter times the layer's coefficients must also agree within 1e-4 of the net's total with the same product of the area and perimeter that the ``.ext`` node line gives for that layer's resist class. A net that fails either check is left out of the bench and printed as ``osric:miss:KIT/NET/extraction`` with each resistor or capacitance and both values, and the row ``extraction_checks`` fails until ``signoff/pending`` lists it.
+Squares are counted from where Magic placed each node, measured along the piece. At a turn or a branch ``extresist`` puts the node on the edge of the corner square rather than at its centre, which moves up to half a wire width of resistance from one piece to the next. A node more than half the widest wire away from its label is an error of shape. With the nodes where Magic put them, the estimate is exact away from vias and within 1.5% across a via stack on every case we tried, the sample and ``tests/cases/layout_turns*.toml`` among them.
+
+Magic prints one lumped capacitance per net. We spread it over the pieces from their drawn area and perimeter on each layer, half of each piece's share on either end. The shares must add up to Magic's printed total within 1e-4. Per layer, the drawn area and perimeter times the layer's coefficients must also agree within 1e-4 of the net's total with the same product of the area and perimeter that the ``.ext`` node line gives for that layer's resist class. A net that fails either check, or whose network has another shape than the drawing (other nodes, or a resistor between nodes that are not neighbours), is left out of the bench and printed as ``osric:miss:KIT/NET/extraction`` with its reason, and the row ``extraction_checks`` fails until ``signoff/pending`` lists it. A listed net is matched by name only, so it stays hidden whatever it fails on later. A missing tool, a Magic error or a DRC error stops the bench.
 
 Magic's capacitance model
 -------------------------
@@ -54,7 +56,7 @@ Each cut goes to the piece that owns the edge or area. On the four trees of the 
 SPEF read-back
 --------------
 
-``osric/spef.py`` writes each tree as SPEF (``*T_UNIT 1 PS``, ``*C_UNIT 1 FF``, ``*R_UNIT 1 KOHM``) with a Verilog netlist of the kit's buf_8 driving the net and the kit's receiver inverter at each sink. The root's capacitance sits on the driver pin and each sink's on its receiver pin. One sta process per kit reads the kit's Liberty once, then links each net, reads its SPEF, prints the net's wire capacitance in fF and checks that the driver is annotated. The wire bench prints the worst relative difference from the tree's total (``spef_cap_rel_err``, at most 1e-4) and the count of OpenSTA's warnings and errors (``spef_warnings``, none allowed). The differences left on the sample, about 1e-7, come from OpenSTA's single-precision arithmetic. The ``spef_cap_unit`` fault declares picofarads over the same numbers and reads back about 999.
+``osric/spef.py`` writes each tree as SPEF (``*T_UNIT 1 PS``, ``*C_UNIT 1 FF``, ``*R_UNIT 1 KOHM``) with a Verilog netlist of the kit's buf_8 driving the net and the kit's receiver inverter at each sink. The root's capacitance sits on the driver pin and each sink's on its receiver pin. One sta process per kit reads the kit's Liberty once, then links each net, reads its SPEF, prints the net's wire capacitance in fF and the Elmore delay from the driver to every receiver on each edge, and checks that the driver is annotated. OpenSTA loads each receiver with its pin capacitance for the edge (the top of the edge's range where the Liberty gives one, as for a late delay), so we add the same at the sinks of our tree walk. The wire bench prints the worst relative difference from the tree's total capacitance (``spef_cap_rel_err``) and from our Elmore delays (``spef_elmore_rel_err``), each at most 1e-4, and the count of OpenSTA's warnings and errors (``spef_warnings``, none allowed). The differences left on the sample, about 1e-7, come from OpenSTA's single-precision arithmetic. The fault ``spef_cap_unit`` declares picofarads over the same numbers and reads back about 999 times too much, and ``spef_res_unit`` declares Ohm over kOhm and gives Elmore delays 0.999 short.
 
 Playback cost
 -------------

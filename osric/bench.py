@@ -235,7 +235,13 @@ def run_wires(kit_name, jobs=None, build_root="build", pending="signoff/pending"
         f"{time.monotonic() - started:.1f} s")
     checks = {
         "elmore": Worst(), "moments": Worst(), "psd": Worst(least=True), "mirror": Worst(),
+        "resistance": Worst(), "capacitance": Worst(),
     }
+    for tree, _ in trees:
+        agreement = getattr(tree, "agreement", None)
+        if agreement:
+            checks["resistance"].offer(agreement["resistance"], tree.name)
+            checks["capacitance"].offer(agreement["capacitance"], tree.name)
 
     # SPEF of every net read back by OpenSTA
     readback = sta.readback(kit_name, [tree for tree, _ in trees], Path(build_root, "spef", kit_name))
@@ -274,6 +280,10 @@ def summarise(kit_name, results, checks, listed, build_root, failed=None, spef=N
         "orthogonal_min_eig_ratio": checks["psd"].where,
         "mirror_rel_err": checks["mirror"].where,
     }
+    for name, key in (("extraction_res_rel_err", "resistance"), ("extraction_cap_rel_err", "capacitance")):
+        if key in checks and checks[key].value is not None:
+            figures[name] = checks[key].value
+            notes[name] = checks[key].where
     if spef is not None:
         figures["spef_cap_rel_err"] = spef["error"].value
         figures["spef_elmore_rel_err"] = spef["elmore"].value

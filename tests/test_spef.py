@@ -91,6 +91,15 @@ def test_unknown_kit_is_refused(tmp_path):
         sta.readback("nokit", [branch_tree()], tmp_path)
 
 
+def test_d_net_total_is_the_sum_of_the_caps():
+    # OpenSTA ignores the *D_NET total, so it is checked here
+    lines = spef.spef_text(branch_tree(), "sg13g2").splitlines()
+    total = float(next(line for line in lines if line.startswith("*D_NET ")).split()[2])
+    section = lines[lines.index("*CAP") + 1:lines.index("*RES")]
+    assert total == pytest.approx(sum(float(line.split()[2]) for line in section), rel=1e-12)
+    assert total == pytest.approx(HAND_TOTAL_FF, rel=1e-12)
+
+
 # OpenSTA
 
 @pytest.mark.parametrize("kit_name", ["sky130hd", "sg13g2"])

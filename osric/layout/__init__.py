@@ -1,4 +1,4 @@
-"""Straight wires drawn and extracted with Magic, read into RC trees."""
+"""Nets drawn and extracted with Magic, read into RC trees."""
 
 from pathlib import Path
 
@@ -12,7 +12,8 @@ def build_net(spec_path, build_root="build"):
     """Draw, extract and store one net; returns its RCTree.
 
     The tree's timing attribute holds the seconds spent in Magic for drawing (draw_s) and for
-    extraction (extract_s), so that a bench can log them.
+    extraction (extract_s), so that a bench can log them, and its agreement attribute the
+    largest relative differences that the extraction checks found.
     """
     spec = read_spec(spec_path)
     plan = plan_net(spec)

@@ -302,8 +302,9 @@ def build_tree(plan, network, lumped, microns_per_unit, source="extraction"):
         odd = sorted(expected ^ set(network.rnodes))
         raise ShapeMismatch(f"net {name}: extresist nodes differ from the labels at {odd[0]!r}")
 
-    resistors, mismatches = [], []
+    resistors, mismatches, worst = [], [], 0.0
     for piece, a, b, magic, drawn in resistor_pairs(plan, network, microns_per_unit):
+        worst = max(worst, abs(magic - drawn) / drawn)
         if abs(magic - drawn) > RESISTANCE_TOLERANCE * drawn:
             mismatches.append((f"segment {piece.segment} resistor {piece.start} - {piece.end}", magic, drawn, "Ohm"))
         resistors.append((a, b, magic / 1000))
@@ -316,10 +317,14 @@ def build_tree(plan, network, lumped, microns_per_unit, source="extraction"):
     if mismatches:
         raise ExtractionMismatch(name, mismatches)
     try:
-        return RCTree(name=name, root=ROOT, capacitance=capacitance, resistors=resistors,
+        tree = RCTree(name=name, root=ROOT, capacitance=capacitance, resistors=resistors,
                       taps=dict(plan.taps), sinks=dict(plan.sinks))
     except TreeError as error:
         raise LayoutError(f"{source}: {error}") from None
+
+    # how close the checks came, for the bench to report
+    tree.agreement = {"resistance": worst, "capacitance": abs(spread - total_ff) / abs(total_ff)}
+    return tree
 
 
 @dataclass(frozen=True)
