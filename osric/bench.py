@@ -231,8 +231,8 @@ def run_wires(kit_name, jobs=None, build_root="build", pending="signoff/pending"
 
     started = time.monotonic()
     trees, failed, branched = load_nets(kit_name, build_root)
-    log(f"{kit_name}: extraction of {len(trees) - 1 + len(failed)} drawn nets took "
-        f"{time.monotonic() - started:.1f} s")
+    extraction = time.monotonic() - started
+    log(f"{kit_name}: extraction of {len(trees) - 1 + len(failed)} drawn nets took {extraction:.1f} s")
     checks = {
         "elmore": Worst(), "moments": Worst(), "psd": Worst(least=True), "mirror": Worst(),
         "resistance": Worst(), "capacitance": Worst(),
@@ -244,8 +244,8 @@ def run_wires(kit_name, jobs=None, build_root="build", pending="signoff/pending"
             checks["capacitance"].offer(agreement["capacitance"], tree.name)
 
     # SPEF of every net read back by OpenSTA
-    readback = sta.readback(kit_name, [tree for tree, _ in trees], Path(build_root, "spef", kit_name))
     read = [tree for tree, _ in trees]
+    readback = sta.readback(kit_name, read, Path(build_root, "spef", kit_name))
     spef = {"error": sta.spef_cap_rel_err(read, readback.nets),
             "elmore": sta.spef_elmore_rel_err(read, readback.nets, sta.receiver_pin_caps(kit_name)),
             "warnings": sta.spef_warnings(readback)}
@@ -261,7 +261,7 @@ def run_wires(kit_name, jobs=None, build_root="build", pending="signoff/pending"
         log(f"{kit_name}: net {tree.name} ({result.nodes} nodes): extract {extract_seconds:.1f} s, "
             f"reduce {seconds['reduce']:.1f} s, playback {seconds['playback']:.1f} s "
             f"({seconds['sessions']} sessions)")
-    log(f"{kit_name}: wire bench took {time.monotonic() - started:.1f} s")
+    log(f"{kit_name}: wire bench took {time.monotonic() - started:.1f} s, of which extraction {extraction:.1f} s")
     return summarise(kit_name, results, checks, listed, build_root, failed, spef, len(branched))
 
 

@@ -472,7 +472,7 @@ class Piece:
     stretches: tuple        # (magic type, length nm, width nm) in series along the centre line
     vias: tuple             # contact types crossed, one cut each
     layers: dict            # magic type -> (area um2, perimeter um) after joins
-    direction: tuple = (1, 0)
+    direction: tuple        # unit step along the segment, as in DIRECTIONS
 
     @property
     def width_nm(self):
@@ -607,7 +607,7 @@ def plan_net(spec):
     kit_layers = kit(spec.kit).layers
     nodes = {ROOT: Node(ROOT, 0, 0, 0)}
     ends, halves, types = {}, {}, {}
-    labels, drawn, pieces, by_segment = [], [], [], {}
+    labels, pieces, by_segment = [], [], {}
     leaves = [segment.name for segment in spec.segments
               if not any(other.parent == segment.name for other in spec.segments)]
     root_type = tech.magic_type(spec.segments[0].layer)
