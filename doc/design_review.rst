@@ -19,7 +19,7 @@ First review
      - serious
      - A maximum step of a fiftieth of the least Elmore delay needs about 197,000 steps on a 1 mm met1 wire at a 1500 ps ramp, and hours on a 20 um wire.
      - The step is a fiftieth of the shorter of the full ramp and max(largest Elmore delay, 2 ps). Outputs are transconductance sums into 1 Ohm, a deck carries only measured outputs, one session runs all ramps of a model, and only one falling run per net checks the mirror.
-     - ``test_playback.py::test_step_rule_on_met1_wire`` (chosen step against a ten times smaller one on the 1 mm met1 wire, within 0.1%), ``test_step_rule_on_short_wire`` (the same on the 100 um met1 wire, where the floor of 1% of the ramp from NR4 sets the step) and ``test_step_rule``. The wire bench logs extraction, reduction and playback time per net (``python -m osric report`` in ``.ci/run``).
+     - ``test_playback.py::test_step_rule_against_a_ten_times_smaller_step`` (the chosen step against a ten times smaller one within 0.1%, for the full network and an orthogonal model of order 2, on the 1 mm met1 wire and on the 100 um met1 wire, where the floor of 1% of the ramp from NR4 sets the step) and ``test_step_rule``. The wire bench logs extraction, reduction and playback time per net (``python -m osric report`` in ``.ci/run``).
    * - DR2
      - serious
      - The per-segment resistance check fails every segment with a via unless contact resistance is added, and the capacitance shares cannot meet 1e-9 against Magic's six printed digits.
@@ -122,8 +122,8 @@ The vias, the extraction checks, the capacitance model, the SPEF read-back and a
      - ``test_layout.py::test_spec_rejects_wider_child_on_the_same_layer``. Every net of the sample draws with no DRC error.
    * - NB3
      - serious
-     - Area and perimeter times the layer coefficients miss Magic's total by 3e-4 to 8e-4 on the trees of the sample, above the 1e-4 check, because Magic takes off the area of an upper layer over a lower one and fringe that lands on a lower layer or faces the same layer, even on one net.
-     - ``osric/layout/capacitance.py`` takes the same three amounts off each piece (see ``doc/nets.rst``). The trees then match Magic's total within 4e-6.
+     - Area and perimeter times the layer coefficients miss Magic's total by 2.4e-4 to 3.3e-4 on the four trees of the sample, and by up to 7.5e-4 on a single via stack between two 100 um wires, above the 1e-4 check, because Magic takes off the area of an upper layer over a lower one and fringe that lands on a lower layer or faces the same layer, even on one net.
+     - ``osric/layout/capacitance.py`` takes the same three amounts off each piece (see ``doc/nets.rst``). Every net of the sample then matches Magic's total within 3.6e-6.
      - ``test_capacitance.py`` (each cut against a hand calculation, the nearest facing shape in either order, the halo just past and just under), ``test_layout.py::test_capacitance_limit``.
    * - NR1
      - serious
@@ -142,9 +142,9 @@ The vias, the extraction checks, the capacitance model, the SPEF read-back and a
      - ``test_spef.py::test_elmore_by_hand``, the OpenSTA read-back of a hand-summed tree in both kits, and the fault ``spef_res_unit`` in both configurations, which fails ``spec:spef_elmore`` on its value (0.999).
    * - NR4
      - serious
-     - With the old step rule a 100 um wire took 62,600 steps at the 1500 ps ramp, and the wire bench of both kits took about 14 minutes on 2 cores. With the 1% floor alone it still took 6.8 minutes, against the 5-minute line.
+     - With the old step rule a 100 um wire took 62,600 steps at the 1500 ps ramp and 41 s of playback on 4 cores. With the 1% floor alone the wire bench of both kits still took 6.8 minutes on 2 cores, against the 5-minute line.
      - The step floor is also 1% of the full ramp, and the oblique models of one order share one session. The reviewer's other proposal, a floor of 10% of the ramp, was not taken, because the measured time is now within the line.
-     - The wire bench time per kit in the CI log.
+     - The wire bench time per kit in the CI log. Measured with both changes on 2 cores (``taskset -c 6,7 python -m osric bench wires``, empty cache): 166 s for sky130A and 151 s for ihp-sg13g2, of which extraction took 26 s and 23 s. The CI log gives the same split for its own run.
    * - NR5
      - minor
      - A net whose extracted network has another shape stopped the whole kit's bench, so a fault run would fail by a crash.

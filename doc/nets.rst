@@ -51,7 +51,7 @@ Area times ``defaultareacap`` plus perimeter times ``defaultperimeter`` is exact
 #. For each exposed edge, and for each lower layer on its own, the perimeter capacitance times the edge length times F(far) - F(near) over the stretches of that layer along the outward normal. F(d) = 0.6366 atan(0.02 A d), with A the edge layer's area capacitance and d in um.
 #. Where a shape of the edge's own layer faces it at a gap b within the side halo (``sidehalo``, 8 um in both kits), the perimeter capacitance times the length times 1 - F(b). The search for lower layers then stops at b.
 
-Each cut goes to the piece that owns the edge or area. On the four trees of the sample the shares then match Magic's total to within 4e-6 (``python -m osric bench wires``), against 3e-4 to 8e-4 without the cuts. ``tests/test_capacitance.py`` checks each cut against a hand calculation.
+Each cut goes to the piece that owns the edge or area. On every net of the sample the shares then match Magic's total within 3.6e-6 on sky130A and 1.3e-6 on ihp-sg13g2 (the figure ``extraction_cap_rel_err`` of ``python -m osric bench wires``), and every resistor lies within 0.4% of its estimate (``extraction_res_rel_err``). Without the cuts the four trees missed Magic's total by 2.4e-4 to 3.3e-4. ``tests/test_capacitance.py`` checks each cut against a hand calculation.
 
 SPEF read-back
 --------------
@@ -61,6 +61,6 @@ SPEF read-back
 Playback cost
 -------------
 
-The maximum step is a fiftieth of the shorter of the full ramp and the largest of the net's Elmore delay, 2 ps and 1% of the full ramp. The last term is new. Without it a 100 um wire, whose Elmore delay is 0.4 ps, took 62,600 steps at the 1500 ps ramp, and the wire bench of both kits would have taken about 14 minutes on 2 cores. On that wire the delay and slew at every tap agree to five digits between the new step and one of 0.004 ps at the 200, 500 and 1500 ps ramps (``tests/test_playback.py::test_step_rule_on_short_wire`` holds them to 0.1% of a ten times smaller step).
+The maximum step is a fiftieth of the shorter of the full ramp and the largest of the net's Elmore delay, 2 ps and 1% of the full ramp. The last term is new. Without it a 100 um wire, whose Elmore delay is 0.4 ps, took 62,600 steps at the 1500 ps ramp (0.65 s a session), and 41 s of playback a net on 4 cores. On that wire the delay and slew of the full network at tap1, tap8 and the sink agree to five digits between the new step and one of 0.004 ps at the 200, 500 and 1500 ps ramps (``tests/test_playback.py::test_step_rule_against_a_ten_times_smaller_step`` holds the full network and a reduced model to 0.1% of a ten times smaller step).
 
 The oblique method builds one model per output. The models of one order share one ngspice session, each measuring its own output, so a net takes 37 sessions instead of about 130. A lone model keeps the deck text it had before. The models of a group share their time steps, so their measures move a little. On the sky130A bench every gated figure stayed the same to six digits, and the largest change we saw was 0.0015 ps in an oblique delay on ``met1_1mm`` (a seen delay ratio of 0.0033 became 0.00405).

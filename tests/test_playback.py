@@ -279,45 +279,30 @@ def test_make_point_rejects(header, transition, edge, message):
         decks.make_point(header, transition, edge, 90.0)
 
 
-def test_step_rule_on_met1_wire(tmp_path):
+@pytest.mark.parametrize("net, ramps", [("met1_1mm", (20, 1500)), ("met1_100um", (200, 1500))])
+def test_step_rule_against_a_ten_times_smaller_step(tmp_path, net, ramps):
+    # on the 100 um wire the span of 1% of the ramp sets the step at these ramps
     from osric.layout import build_net
 
-    tree = build_net(REPOSITORY / "nets" / "sky130hd" / "met1_1mm.toml", tmp_path / "build")
+    tree = build_net(REPOSITORY / "nets" / "sky130hd" / f"{net}.toml", tmp_path / "build")
     header = kits.kit_header("sky130hd")
-    sink = next(iter(tree.sinks))
     taps = list(tree.taps)
-    assert taps, "the 1 mm wire has no tap"
-    outputs = [sink, taps[len(taps) // 2]]
+    outputs = [next(iter(tree.sinks)), taps[len(taps) // 2]]
     largest = largest_elmore(tree)
+    if net == "met1_100um":
+        assert decks.make_point(header, 1500, "rise", largest).step == pytest.approx(2500 / 100 / 50)
 
+    model = Reducer(mna.build(tree, outputs), tree.name).reduce("orthogonal", 2)
     sessions = []
-    for name, scale in (("chosen", 1.0), ("fine", 0.1)):
-        points = [decks.make_point(header, ramp, "rise", largest, step_scale=scale) for ramp in (20, 1500)]
-        sessions.append(run.Session(name, decks.FullDeck(tree, outputs), outputs, points))
+    for kind, deck in (("full", decks.FullDeck(tree, outputs)), ("reduced", decks.ReducedDeck(model, outputs))):
+        for name, scale in (("chosen", 1.0), ("fine", 0.1)):
+            points = [decks.make_point(header, ramp, "rise", largest, step_scale=scale) for ramp in ramps]
+            sessions.append(run.Session(f"{kind}/{name}", deck, outputs, points))
     measures = play(sessions, tmp_path)
-    assert len(measures["chosen"]) == 4
-    for point, measure in measures["chosen"].items():
-        assert_measure(measure, measures["fine"][point], relative=1e-3)
-
-
-def test_step_rule_on_short_wire(tmp_path):
-    # the span of 1% of the ramp acts on the 100 um wire at the 200 ps ramp and up
-    from osric.layout import build_net
-
-    tree = build_net(REPOSITORY / "nets" / "sky130hd" / "met1_100um.toml", tmp_path / "build")
-    header = kits.kit_header("sky130hd")
-    outputs = [next(iter(tree.sinks)), "tap1"]
-    largest = largest_elmore(tree)
-    assert decks.make_point(header, 1500, "rise", largest).step == pytest.approx(2500 / 100 / 50)
-
-    sessions = []
-    for name, scale in (("chosen", 1.0), ("fine", 0.1)):
-        points = [decks.make_point(header, ramp, "rise", largest, step_scale=scale) for ramp in (200, 1500)]
-        sessions.append(run.Session(name, decks.FullDeck(tree, outputs), outputs, points))
-    measures = play(sessions, tmp_path)
-    assert len(measures["chosen"]) == 4
-    for point, measure in measures["chosen"].items():
-        assert_measure(measure, measures["fine"][point], relative=1e-3)
+    for kind in ("full", "reduced"):
+        assert len(measures[f"{kind}/chosen"]) == 4
+        for point, measure in measures[f"{kind}/chosen"].items():
+            assert_measure(measure, measures[f"{kind}/fine"][point], relative=1e-3)
 
 
 # reduced models against a second calculation
