@@ -58,6 +58,11 @@ def output_port(label):
     return f"out_{label}"
 
 
+def receiver_pin(label):
+    """A receiver's input pin as OpenSTA names it in a flat design."""
+    return f"{receiver(label)}/{INVERTER_PINS[0]}"
+
+
 def driver_pin():
     """The driver's output pin as OpenSTA names it in a flat design."""
     return f"{DRIVER}/{BUFFER_PINS[1]}"

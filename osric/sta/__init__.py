@@ -168,7 +168,7 @@ def readback(kit_name, trees, folder, liberty=None):
     for tree in trees:
         spef.write_net(tree, kit_name, folder)
     script = folder / SCRIPT
-    receivers = [(tree.name, [f"{spef.receiver(label)}/{spef.INVERTER_PINS[0]}" for label in tree.sinks])
+    receivers = [(tree.name, [spef.receiver_pin(label) for label in tree.sinks])
                  for tree in trees]
     script.write_text(render("readback.tcl.j2", kit=kit_name, liberty=liberty.resolve(), nets=receivers,
                              driver=spef.driver_pin()))
@@ -279,7 +279,7 @@ def spef_elmore_rel_err(trees, nets, pin_caps):
             walk = elmore.elmore(replace(tree, capacitance=loaded))
             ours.append({label: walk[node] for label, node in tree.sinks.items()})
         for label in tree.sinks:
-            pin = f"{spef.receiver(label)}/{spef.INVERTER_PINS[0]}"
+            pin = spef.receiver_pin(label)
             if pin not in (readback.elmore_ps or {}):
                 raise StaError(f"net {tree.name}: no OpenSTA Elmore delay to {pin}")
             for theirs, mine in zip(readback.elmore_ps[pin], (ours[0][label], ours[1][label])):
