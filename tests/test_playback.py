@@ -684,3 +684,30 @@ def test_elmore_error_on_branch_without_capacitance():
     assert walk["b"] == 0.0
     assert walk["c"] == pytest.approx(15.0)
     assert error < 1e-12
+
+
+# oblique models of one order in one session
+
+def test_grouped_oblique_models_measure_as_alone(tmp_path, header):
+    tree = hand_tree()
+    reducer = Reducer(mna.build(tree), tree.name)
+    targets = ["sink1", "sink4"]
+    alone = [decks.ReducedDeck(reducer.reduce("oblique", 2, target=target), [target]) for target in targets]
+    points = [decks.make_point(header, ramp, "rise", largest_elmore(tree)) for ramp in (20, 200)]
+    sessions = [run.Session(target, deck, [target], points) for target, deck in zip(targets, alone)]
+    sessions.append(run.Session("group", decks.ReducedDeck.group(alone), targets, points))
+    measures = play(sessions, tmp_path)
+    assert len(measures["group"]) == 4
+    for (key, label), measure in measures["group"].items():
+        assert_measure(measure, measures[label][(key, label)], relative=1e-3)
+
+
+def test_group_refuses_mixed_orders_and_twice_measured_outputs():
+    tree = hand_tree()
+    reducer = Reducer(mna.build(tree), tree.name)
+    second = decks.ReducedDeck(reducer.reduce("oblique", 2, target="sink1"), ["sink1"])
+    third = decks.ReducedDeck(reducer.reduce("oblique", 3, target="sink4"), ["sink4"])
+    with pytest.raises(decks.DeckError, match="models of one net, method and order"):
+        decks.ReducedDeck.group([second, third])
+    with pytest.raises(decks.DeckError, match="output sink1 is measured twice"):
+        decks.ReducedDeck.group([second, second])
