@@ -711,3 +711,69 @@ def test_group_refuses_mixed_orders_and_twice_measured_outputs():
         decks.ReducedDeck.group([second, third])
     with pytest.raises(decks.DeckError, match="output sink1 is measured twice"):
         decks.ReducedDeck.group([second, second])
+
+
+# unreadable cache entries
+
+BAD_ENTRIES = {
+    "garbled": "garbage{",
+    "empty": "",
+    "missing output": '{"tap1": [1.0, 2.0]}',
+    "unknown output": '{"sink1": [1.0, 2.0], "sink9": [1.0, 2.0]}',
+    "not finite": '{"sink1": [NaN, 2.0]}',
+    "one number": '{"sink1": [1.0]}',
+    "text value": '{"sink1": ["1.0", 2.0]}',
+    "not an object": '[[1.0, 2.0]]',
+}
+
+
+@pytest.mark.parametrize("content", BAD_ENTRIES.values(), ids=BAD_ENTRIES.keys())
+def test_unreadable_cache_entry_is_removed(tmp_path, capsys, content):
+    cache = run.Cache(tmp_path)
+    good = "ab" + "0" * 62
+    cache.put(good, {"sink1": Measure(3.0, 4.0)})
+    kept = (tmp_path / "ab" / f"{good}.json").read_bytes()
+    bad = "cd" + "0" * 62
+    path = tmp_path / "cd" / f"{bad}.json"
+    path.parent.mkdir()
+    path.write_text(content)
+
+    assert cache.get(bad, ["sink1"]) is None
+    assert not path.exists()
+    message = capsys.readouterr().err
+    assert str(path) in message and "removed, the point runs again" in message
+    assert cache.get(good, ["sink1"]) == {"sink1": Measure(3.0, 4.0)}
+    assert (tmp_path / "ab" / f"{good}.json").read_bytes() == kept
+
+
+def test_missing_cache_entry_is_silent(tmp_path, capsys):
+    assert run.Cache(tmp_path).get("ef" + "0" * 62, ["sink1"]) is None
+    assert capsys.readouterr().err == ""
+
+
+def test_bench_runs_again_over_unreadable_entries(tmp_path, header, capsys):
+    from osric.bench import bench_net, net_summary
+
+    def bench(build):
+        checks = {"elmore": Worst(), "moments": Worst(), "psd": Worst(least=True), "mirror": Worst()}
+        result = bench_net(hand_tree(), header, 2, build, checks)
+        summary = net_summary(result)
+        del summary["seconds"]
+        return summary, {name: (check.value, check.where) for name, check in checks.items()}
+
+    clean = bench(tmp_path / "clean")
+    entries = cache_files(tmp_path / "clean" / "cache")
+    stored = {path: (tmp_path / "clean" / "cache" / path).read_bytes() for path in entries}
+    damaged = dict(zip(entries[:3], ["garbage{", "", '{"tap1": [1.0, 2.0]}']))
+    for path, content in damaged.items():
+        (tmp_path / "clean" / "cache" / path).write_text(content)
+    capsys.readouterr()
+
+    again = bench(tmp_path / "clean")
+    assert again == clean
+    message = capsys.readouterr().err
+    for path in damaged:
+        assert str(tmp_path / "clean" / "cache" / path) in message
+    assert cache_files(tmp_path / "clean" / "cache") == entries
+    for path in entries:
+        assert (tmp_path / "clean" / "cache" / path).read_bytes() == stored[path]

@@ -3,6 +3,7 @@
 import concurrent.futures
 import functools
 import json
+import math
 import os
 import re
 import shutil
@@ -94,12 +95,42 @@ class Cache:
     def _path(self, key):
         return self.folder / key[:2] / f"{key}.json"
 
-    def get(self, key):
+    def get(self, key, outputs):
+        """The stored measures of every output, or None when the point must run.
+
+        The cache holds derived values only, so an entry that cannot be read is reported,
+        removed and run again rather than stopping the bench.
+        """
         path = self._path(key)
-        if not path.exists():
+        try:
+            text = path.read_text(encoding="utf-8")
+        except FileNotFoundError:
             return None
-        data = json.loads(path.read_text())
-        return {label: Measure(*values) for label, values in data.items()}
+        except (OSError, UnicodeDecodeError) as error:
+            return self._drop(path, f"cannot be read ({error})")
+        try:
+            data = json.loads(text)
+        except json.JSONDecodeError as error:
+            return self._drop(path, f"is not JSON ({error})")
+        if not isinstance(data, dict):
+            return self._drop(path, "is not a JSON object")
+        if set(data) != set(outputs):
+            missing = sorted(set(outputs) - set(data))
+            extra = sorted(set(data) - set(outputs))
+            what = f"lacks output {missing[0]!r}" if missing else f"holds unknown output {extra[0]!r}"
+            return self._drop(path, what)
+        values = {}
+        for label in outputs:
+            item = data[label]
+            if not (isinstance(item, list) and len(item) == 2 and all(_finite(value) for value in item)):
+                return self._drop(path, f"holds {item!r} for {label!r}, not two finite numbers")
+            values[label] = Measure(float(item[0]), float(item[1]))
+        return values
+
+    def _drop(self, path, reason):
+        print(f"osric: cache entry {path} {reason}; removed, the point runs again", file=sys.stderr, flush=True)
+        path.unlink(missing_ok=True)
+        return None
 
     def put(self, key, values):
         path = self._path(key)
@@ -108,6 +139,10 @@ class Cache:
         with os.fdopen(handle, "w") as stream:
             json.dump({label: [m.delay_ps, m.slew_ps] for label, m in values.items()}, stream)
         os.replace(temporary, path)
+
+
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 @dataclass
@@ -139,8 +174,8 @@ def run_sessions(sessions, cache_folder="build/cache", run_root="build/run", job
         missing = []
         for point in session.points:
             key = deck_hash(session.deck.render([point]), version)
-            stored = cache.get(key)
-            if stored is None or set(stored) != set(session.outputs):
+            stored = cache.get(key, session.outputs)
+            if stored is None:
                 missing.append((point, key))
             else:
                 for label, measure in stored.items():
@@ -176,4 +211,8 @@ def run_sessions(sessions, cache_folder="build/cache", run_root="build/run", job
     finally:
         # on a failure, queued sessions are dropped rather than run to the end
         pool.shutdown(wait=True, cancel_futures=True)
-    return results
+
+    # point order, whichever points came from the cache
+    return {session.name: {(point.key, label): results[session.name][(point.key, label)]
+                           for point in session.points for label in session.outputs}
+            for session in sessions}
