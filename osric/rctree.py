@@ -76,9 +76,6 @@ class RCTree:
         floating = [node for node in self.capacitance if node not in parent]
         if floating:
             raise TreeError(f"{where}: node {floating[0]!r} is floating (no resistive path to the root)")
-        for label, node in self.sinks.items():
-            if len(adjacency[node]) != 1:
-                raise TreeError(f"{where}: sink {label!r} at node {node!r} is not a leaf")
 
     # structure
     def adjacency(self):

@@ -106,7 +106,6 @@ REFUSALS = [
     ("unknown_resistor_node", "resistors", [["in", "a", 0.4], ["a", "z", 1.3]], "unknown node 'z'"),
     ("unknown_tap_node", "taps", {"tap_a": "z"}, "tap 'tap_a' names unknown node 'z'"),
     ("unknown_sink_node", "sinks", {"sink_b": "z"}, "sink 'sink_b' names unknown node 'z'"),
-    ("sink_not_leaf", "sinks", {"sink_a": "a"}, "sink 'sink_a' at node 'a' is not a leaf"),
     ("tap_on_root", "taps", {"tap_in": "in"}, "sits on the root"),
     ("no_sink", "sinks", {}, "has no sink"),
     ("unknown_root", "root", "drv", "root 'drv' is not a node"),
@@ -139,6 +138,44 @@ def test_tree_missing_key(key):
 def test_tree_not_an_object():
     with pytest.raises(TreeError, match="expected a JSON object"):
         RCTree.from_json([case_data("math_three_node.json")])
+
+
+def test_sink_on_an_inner_node_by_hand():
+    # a receiver pin on b, which the route passes through on its way to d and e
+    tree = RCTree.read(CASES / "inner_sink_tree.json")
+    assert tree.sinks["sink1"] == "b" and len(tree.adjacency()["b"]) == 2
+
+    # downstream C: e 5, d 3, c 9, b 13, a 15 fF
+    delay = {"in": 0.0, "a": 1.0 * 15}
+    delay["b"] = delay["a"] + 2.0 * 13
+    delay["c"] = delay["b"] + 0.5 * 9
+    delay["d"] = delay["c"] + 1.5 * 3
+    delay["e"] = delay["c"] + 3.0 * 5
+    assert (delay["b"], delay["d"], delay["e"]) == (41.0, 50.0, 60.5)
+    assert elmore(tree) == pytest.approx(delay, rel=1e-12)
+
+    network = build(tree)
+    first = -network.moments(2)[1]
+    assert first[network.outputs.index("sink1")] == pytest.approx(41.0, rel=1e-12)
+
+    reducer = Reducer(network, tree.name)
+    for method in METHODS:
+        targets = network.outputs if method == "oblique" else [None]
+        for q in (1, 2, 3):
+            for target in targets:
+                model = reducer.reduce(method, q, target=target)
+                assert not model.breakdown, (method, q, target, model.note)
+                assert model.moment_error <= 1e-9, (method, q, target)
+
+                # an oblique model may be unstable (sink2 at q = 2 is), a congruence never
+                assert model.stable or method == "oblique"
+
+
+def test_sink_on_an_unknown_node_is_named():
+    data = case_data("inner_sink_tree.json")
+    data["sinks"]["sink4"] = "n31"
+    with pytest.raises(TreeError, match="sink 'sink4' names unknown node 'n31'"):
+        RCTree.from_json(data, source="inner_sink_tree.json")
 
 
 def test_tree_accepts_values_at_the_limits():

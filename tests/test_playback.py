@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import scipy.linalg
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
@@ -351,6 +352,31 @@ def test_higher_order_model_against_integration(tmp_path, header, q):
             weights = model.Lr[:, network.outputs.index(label)]
             expected = reference_measure(lambda time: weights @ states(time), header, point.full_ramp, stop)
             assert_measure(measures[(point.key, label)], expected)
+
+
+def test_sink_on_an_inner_node_plays_back(tmp_path, header):
+    tree = RCTree.read(CASES / "inner_sink_tree.json")
+    network = mna.build(tree)
+    outputs = ["sink1", "sink3"]
+    largest = largest_elmore(tree)
+    model = Reducer(network, tree.name).reduce("orthogonal", 2)
+    points = [decks.make_point(header, ramp, "rise", largest) for ramp in (20, 500)]
+    sessions = [run.Session("full", decks.FullDeck(tree, outputs), outputs, points),
+                run.Session("model", decks.ReducedDeck(model, outputs), outputs, points)]
+    measures = play(sessions, tmp_path)
+
+    # the whole network integrated as a model of full order
+    whole = dataclasses.replace(model, Gr=network.G.toarray(), Cr=network.C.toarray(), Br=network.B,
+                                Lr=network.L)
+    for name, reference in (("full", whole), ("model", model)):
+        slowest = 1 / np.min(np.abs(scipy.linalg.eigvals(-reference.Gr, reference.Cr)))
+        for point in points:
+            stop = point.full_ramp + 15 * slowest
+            states = model_states(reference, point.full_ramp, stop)
+            for label in outputs:
+                weights = reference.Lr[:, network.outputs.index(label)]
+                expected = reference_measure(lambda time: weights @ states(time), header, point.full_ramp, stop)
+                assert_measure(measures[name][(point.key, label)], expected)
 
 
 def test_reduced_deck_checks_dc_gain():

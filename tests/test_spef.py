@@ -122,6 +122,25 @@ def test_opensta_reads_back_the_hand_sum(kit_name, tmp_path):
     assert sta.spef_elmore_rel_err([branch_tree()], run.nets, (rise, fall)).value < 1e-6
 
 
+def test_opensta_reads_a_receiver_on_an_inner_node(tmp_path):
+    # sink1 sits on b, which the route passes through to d and e; hand Elmore delays are
+    # 41, 50 and 60.5 ps before the receivers' pin capacitance (tests/test_math.py)
+    tree = RCTree.read(CASES / "inner_sink_tree.json")
+    run = sta.readback("sky130hd", [tree], tmp_path)
+    rise, fall = sta.receiver_pin_caps("sky130hd")
+    readback = run.nets["inner_sink_tree"]
+    assert readback.warnings == ()
+    assert readback.wire_cap_ff == pytest.approx(15.0, rel=1e-6)
+
+    # a pin's capacitance adds the resistance that its path shares with each node's path
+    loads = {"b": 3.0 + 3.0 + 3.0, "d": 3.0 + 5.0 + 3.5, "e": 3.0 + 3.5 + 6.5}
+    for label, node, base in (("sink1", "b", 41.0), ("sink2", "d", 50.0), ("sink3", "e", 60.5)):
+        expected = tuple(base + loads[node] * pin for pin in (rise, fall))
+        assert readback.elmore_ps[spef.receiver_pin(label)] == (pytest.approx(expected[0], rel=1e-6),
+                                                                pytest.approx(expected[1], rel=1e-6))
+    assert sta.spef_elmore_rel_err([tree], run.nets, (rise, fall)).value < 1e-6
+
+
 def test_opensta_value_is_in_ff_with_an_ff_liberty(tmp_path):
     run = sta.readback("sky130hd", [branch_tree()], tmp_path, liberty=CASES / "spef_ff_units.lib")
     assert run.nets["branch"].wire_cap_ff == pytest.approx(HAND_TOTAL_FF, rel=1e-6)
