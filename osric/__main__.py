@@ -1,4 +1,4 @@
-"""Command line: python -m osric bench wires --kit KIT, python -m osric report --kit KIT."""
+"""Command line: python -m osric bench wires --kit KIT, bench scale, report --kit KIT."""
 
 import argparse
 import json
@@ -13,8 +13,10 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     bench = commands.add_parser("bench", help="run a bench and print its figures as name = value")
-    bench.add_argument("bench", choices=["wires"])
-    bench.add_argument("--kit", required=True)
+    bench.add_argument("bench", choices=["wires", "scale"])
+    bench.add_argument("--kit", help="kit of the wire bench")
+    bench.add_argument("--nodes", type=int, action="append",
+                       help="RC line size of the scale bench (repeatable); default 1000, 10000 and 100000")
     bench.add_argument("--jobs", type=int, default=None)
     bench.add_argument("--build", default="build")
 
@@ -38,9 +40,25 @@ def main(argv=None):
 def run_bench(arguments):
     from .bench import print_figures, run_wires
 
+    if arguments.bench == "scale":
+        return run_scale(arguments.nodes)
+    if arguments.kit is None:
+        raise ValueError("the wire bench needs --kit")
     summary = run_wires(arguments.kit, jobs=arguments.jobs, build_root=arguments.build)
     print_figures(summary)
     return 0
+
+
+def run_scale(sizes):
+    from . import scale
+
+    results = []
+    for nodes in sizes or scale.SIZES:
+        results.append(scale.run_size(nodes))
+        print(f"scale: {nodes} nodes reduced in {results[-1]['seconds']:.2f} s", file=sys.stderr, flush=True)
+    lines, passed = scale.figures(results)
+    print("\n".join(lines))
+    return 0 if passed else 1
 
 
 def run_report(arguments):

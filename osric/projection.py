@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 import scipy.linalg
+import scipy.sparse as sparse
 
 from .krylov import arnoldi
 
@@ -74,8 +75,9 @@ class Reducer:
         self.mna = mna
         self.net = net
         self.max_order = max_order
-        self.C = mna.C.toarray() if hasattr(mna.C, "toarray") else np.asarray(mna.C)
-        self.G = mna.G.toarray() if hasattr(mna.G, "toarray") else np.asarray(mna.G)
+        # G and C stay sparse, so the cost grows with the node count and not its square
+        self.C = sparse.csc_matrix(mna.C)
+        self.G = sparse.csc_matrix(mna.G)
         self.V = arnoldi(self._apply, mna.solve(mna.B), max_order)
         self.full_moments = mna.moments(2 * max_order)
         self._left = {}

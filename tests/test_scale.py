@@ -1,0 +1,107 @@
+"""The scale bench: RC lines, the child run and its figures."""
+
+import subprocess
+import sys
+
+import pytest
+
+from osric import scale
+from osric.elmore import elmore
+from osric.projection import MOMENT_LIMIT
+
+
+def result(nodes, error, where="oblique for tap8"):
+    return {"nodes": nodes, "order": 12, "seconds": 0.5, "peak_mib": 90.0, "baseline_mib": 60.0,
+            "moment_rel_err": error, "worst_model": where, "models": 11, "breakdowns": 1}
+
+
+def test_line_holds_the_wire_it_stands_for():
+    tree = scale.rc_line(1000)
+    assert len(tree.capacitance) == 1001 and len(tree.resistors) == 1000
+    assert list(tree.taps.values())[:2] == ["n111", "n222"] and tree.sinks == {"sink1": "n1000"}
+
+    # draws of mean one over a thousand segments stay within a few percent of the wire
+    total = sum(value for _, _, value in tree.resistors)
+    assert total == pytest.approx(scale.LINE_RESISTANCE_KOHM, rel=0.05)
+    assert tree.total_capacitance == pytest.approx(scale.LINE_CAPACITANCE_FF, rel=0.05)
+    assert len({value for _, _, value in tree.resistors}) == 1000
+
+    # a uniform line has Elmore delay R C / 2 at its far end, 1800 ps for this wire
+    assert elmore(tree)["n1000"] == pytest.approx(1800.0, rel=0.1)
+
+
+def test_line_is_the_same_for_a_seed_and_differs_for_another():
+    assert scale.rc_line(50).resistors == scale.rc_line(50).resistors
+    assert scale.rc_line(50).resistors != scale.rc_line(50, seed=7).resistors
+
+
+def test_line_too_short_for_its_taps():
+    scale.rc_line(scale.TAP_COUNT + 1)
+    with pytest.raises(scale.ScaleError, match="at least 9 nodes, not 8"):
+        scale.rc_line(scale.TAP_COUNT)
+
+
+def test_child_run_reports_every_model():
+    data = scale.run_size(1000)
+    assert data["nodes"] == 1000 and data["order"] == 12
+    assert data["models"] == 11
+    assert 0 <= data["breakdowns"] < data["models"]
+    assert 0 < data["moment_rel_err"] <= MOMENT_LIMIT
+    assert data["peak_mib"] >= data["baseline_mib"] > 0
+
+
+def test_child_run_that_fails_is_an_error():
+    message = r"scale run of 8 nodes exited 1:\nosric: error: an RC line needs at least 9 nodes, not 8$"
+    with pytest.raises(scale.ScaleError, match=message):
+        scale.run_size(8)
+
+
+def test_peak_memory_against_a_known_allocation():
+    # 256 MiB written page by page must show as 256 MiB more peak, not half or twice that
+    code = ("import numpy as np; from osric.scale import peak_rss_mib; before = peak_rss_mib(); "
+            "block = np.ones(256 * 2**20 // 8); print(peak_rss_mib() - before)")
+    grown = float(subprocess.run([sys.executable, "-c", code], capture_output=True, text=True,
+                                 check=True).stdout)
+    assert 240 < grown < 290
+
+
+def test_seconds_are_the_span_of_the_run(monkeypatch):
+    ticks = iter([10.0, 12.5])
+    monkeypatch.setattr(scale.time, "perf_counter", lambda: next(ticks))
+    assert scale.measure(20, order=2)["seconds"] == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("error, passed", [(MOMENT_LIMIT * 0.999, True), (MOMENT_LIMIT * 1.001, False),
+                                           (float("inf"), False)])
+def test_moment_limit(error, passed):
+    lines, ok = scale.figures([result(10_000, error)])
+    assert ok is passed
+    assert f"scale_10000_moment_rel_err = {error:.3g}" in lines
+    assert any("above the limit" in line for line in lines) is not passed
+
+
+def test_one_size_past_the_limit_fails_the_run():
+    for sizes in ((1e-9, 2e-6), (2e-6, 1e-9)):
+        lines, ok = scale.figures([result(1000, sizes[0]), result(10_000, sizes[1])])
+        assert not ok
+        assert sum("above the limit" in line for line in lines) == 1
+
+
+def test_worst_model_is_the_largest_error(monkeypatch):
+    from osric import projection
+
+    # the claims of each model in turn; the pick must not depend on their order
+    original = projection.Reducer.reduce
+    for errors in ([1e-9, 3e-8, 2e-9], [3e-8, 1e-9, 2e-9]):
+        sequence = iter(errors * 20)
+
+        def reduce(self, method, q, target=None):
+            model = original(self, method, q, target=target)
+            model.breakdown = False
+            model.moment_error = next(sequence)
+            return model
+
+        monkeypatch.setattr(projection.Reducer, "reduce", reduce)
+        data = scale.measure(30, order=2)
+        assert data["moment_rel_err"] == 3e-8
+        assert data["breakdowns"] == 0
