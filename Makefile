@@ -1,0 +1,36 @@
+# Set-up and the commands of the README. The virtual environment is built on first use and
+# again whenever pyproject.toml is newer than it.
+PYTHON ?= python3
+VENV := .venv
+INSTALLED := $(VENV)/.installed
+TOOLS := ngspice magic sta yosys signoff
+
+.PHONY: report test scale tools
+
+report: $(INSTALLED) tools
+	$(VENV)/bin/python -m osric report
+
+test: $(INSTALLED) tools
+	$(VENV)/bin/python -m pytest -q
+
+scale: $(INSTALLED)
+	$(VENV)/bin/python -m osric bench scale $(if $(NODES),--nodes $(NODES))
+
+tools:
+	@missing=; \
+	for tool in $(TOOLS); do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	if [ -n "$$missing" ]; then \
+		echo "osric: not on PATH:$$missing (OSRIC needs ngspice 45, Magic 8.3, OpenSTA, Yosys and signoff)" >&2; \
+		exit 1; \
+	fi; \
+	if [ -z "$$PDK_ROOT" ]; then \
+		echo "osric: PDK_ROOT is not set (the folder that holds sky130A and ihp-sg13g2)" >&2; \
+		exit 1; \
+	fi
+
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11) and "osric: Python 3.11 or newer is needed")'
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@

@@ -6,15 +6,19 @@ Release 1 covers wires driven by an ideal ramp on sky130A and ihp-sg13g2. Driver
 
 ## Commands
 
-The main job runs the wire bench on the sample that ships in the repository (the hand-built tree in `tests/cases/` and the nets in `nets/KIT/`: straight wires of 100 um, 1 mm and 5 mm on three layers, and two branched trees that change layer through vias, in each kit). It prints a histogram of the bound ratio per method and per order, the chosen order of each net and method, the nets ranked by their worst bound ratio, and the list of misses, and writes PNG plots under `build/wires/KIT/`:
+Two commands do everything on a fresh clone. Each builds the virtual environment `.venv` with the packages pinned in `pyproject.toml` when it is missing or older than that file, and stops with a message naming any tool below that is not on PATH.
 
-    python -m osric report
+The main job runs the wire bench on the sample that ships in the repository (the hand-built tree in `tests/cases/` and the nets in `nets/KIT/`: straight wires of 100 um, 1 mm and 5 mm on three layers, a short wire under 100 um, and two branched trees that change layer through vias, in each kit). It prints a histogram of the bound ratio per method and per order, the chosen order of each net and method, the nets ranked by their worst bound ratio, and the list of misses, and writes PNG plots under `build/wires/KIT/`:
+
+    make report
 
 The tests:
 
-    python -m pytest -q
+    make test
 
-A bound ratio is |error| / max(5% of the full-network value, 2 ps), so a ratio above 1 is a miss. `python -m osric bench wires --kit sky130hd` (or `sg13g2`) prints the figures that signoff judges as `name = value` lines. Long runs print their progress (extraction and playback time per net) on standard error. `--jobs N` sets the number of ngspice workers, which defaults to the number of cores.
+A bound ratio is |error| / max(5% of the full-network value, 2 ps), so a ratio above 1 is a miss. `.venv/bin/python -m osric bench wires --kit sky130hd` (or `sg13g2`) prints the figures that signoff judges as `name = value` lines. Long runs print their progress (extraction and playback time per net) on standard error. `--jobs N` sets the number of ngspice workers, which defaults to the number of cores.
+
+`make scale` reduces RC lines of 10^3, 10^4 and 10^5 nodes by every method at order 12, each in a process of its own on one core, and prints the time, the peak resident memory and the worst claimed-moment error per size (`make scale NODES=10000` for one size). It fails when a claimed moment misses by more than 1e-6.
 
 ## Tools
 
@@ -26,11 +30,11 @@ A bound ratio is |error| / max(5% of the full-network value, 2 ps), so a ratio a
 | Yosys | mapping a design with our Liberty (release 2, not built yet) |
 | signoff | the project's sign-off |
 
-The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Python 3.11 and the packages pinned in `pyproject.toml` are installed by `pip install -e ".[test]"`. `.ci/run` does all of this on a clean checkout.
+The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Python 3.11 or newer must be on PATH as `python3` (another one can be named with `make PYTHON=...`). `.ci/run` installs make, git, patch and Python where they are missing, then runs `make test`, `make report`, the scale bench at 10^4 nodes and signoff.
 
 ## Sign-off
 
-`signoff run signoff/sky130hd.toml` and `signoff run signoff/sg13g2.toml` judge the wire bench against the specification's locked limits (`signoff/KIT.limits.toml`, copied from the specification and never edited here) and plant the faults of `tests/faults/`. The last line of a run decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
+`signoff run signoff/sky130hd.toml` and `signoff run signoff/sg13g2.toml`, run with `.venv` active (`source .venv/bin/activate`) because the bench they call is `python -m osric`, judge the wire bench against the specification's locked limits (`signoff/KIT.limits.toml`, copied from the specification and never edited here) and plant the faults of `tests/faults/`. The last line of a run decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 
 ## Layout
 
