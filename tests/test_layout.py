@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from osric.layout import LayoutError, SpecError, build_net, plan_net, read_spec
-from osric.layout.draw import technology
+from osric.layout.draw import node_name, pitch_nm, technology
 from osric.layout.extract import (ExtractionMismatch, build_tree, expected_resistance_mohm, read_ext,
                                   read_res_ext, resistor_pairs, spread_capacitance)
 
@@ -46,6 +46,9 @@ def write_spec(folder, text, name="wire"):
     ("width_um = 0.14", "width_um = 0.12", "below the met1 minimum of 0.14 um"),
     ('from = "root"', 'from = "branch"', "neither 'root' nor an earlier segment"),
     ("length_um = 100.0", "length_um = 105.0", "not a multiple of 10 um"),
+    ("length_um = 100.0", "length_um = 20.05", r"length_um = 20.05 is not a multiple of 0.1 um"),
+    ("length_um = 100.0", "length_um = 100.1", "not a multiple of 10 um"),
+    ("width_um = 0.14", "width_um = 10.0", "width_um = 10 leaves no node pitch on a 100 um segment"),
     ('kit = "sky130hd"', 'kit = "sky130hd', "not valid TOML"),
 ])
 def test_spec_rejects(tmp_path, old, new, message):
@@ -115,6 +118,63 @@ def test_parent_too_wide_for_the_via(tmp_path, width, fails):
         assert plan_net(read_spec(path)).pieces[10].vias == ("via1",)
 
 
+# node pitch
+
+@pytest.mark.parametrize("length, width, lead, pitch", [
+    (100_000, 140, 0, 10_000),          # ten pitches or more keep 10 um
+    (99_900, 140, 0, 9_990),            # just under: ten pieces
+    (20_000, 140, 0, 2_000),
+    (80_000, 140, 0, 8_000),
+    (20_000, 1_990, 0, 2_000),          # just under the pitch
+    (20_000, 2_000, 0, 2_500),          # at the pitch: eight pieces, the most that fit on the grid
+    (20_000, 140, 2_000, 2_500),        # half the parent's width at the pitch
+    (9_900, 140, 0, 990),
+    (300, 200, 0, 300),                 # one piece
+    (300, 300, 0, None),
+    (100_000, 10_000, 0, None),
+])
+def test_node_pitch(length, width, lead, pitch):
+    assert pitch_nm(length, width, lead) == pitch
+
+
+def test_short_wire_gets_ten_nodes_and_eight_taps(tmp_path):
+    plan = plan_net(read_spec(write_spec(tmp_path, SPEC.format(name="wire", length="20.0"))))
+    assert list(plan.nodes) == ["root"] + [f"trunk_{index * 2}" for index in range(1, 11)]
+    assert plan.sinks == {"sink1": "trunk_20"}
+    assert len(set(plan.taps.values())) == 8 and "trunk_20" not in plan.taps.values()
+
+
+def test_node_names_off_a_whole_micron(tmp_path):
+    text = segments_spec([("a", "root", "met1", 2.0, "east", 20.0), ("b", "a", "met1", 0.14, "east", 20.0)])
+    plan = plan_net(read_spec(write_spec(tmp_path, text)))
+    assert list(plan.nodes)[1:4] == ["a_2p5", "a_5", "a_7p5"]
+    assert node_name("b", 800) == "b_0p8" and node_name("b", 1_000_000) == "b_1000"
+
+
+@pytest.mark.parametrize("length, pitch", [(2.0, 1_000), (0.5, None)])
+def test_short_child_of_a_wide_parent(tmp_path, length, pitch):
+    # the child's first piece starts half the parent's width (0.5 um) from the junction
+    text = segments_spec([("a", "root", "met2", 1.0, "east", 100.0), ("b", "a", "met2", 0.14, "north", length)])
+    path = write_spec(tmp_path, text)
+    if pitch is None:
+        with pytest.raises(SpecError, match="segment 'b': width_um = 0.14 leaves no node pitch on a 0.5 um segment"):
+            read_spec(path)
+    else:
+        assert read_spec(path).segments[1].pitch_nm == pitch
+
+
+@pytest.mark.parametrize("length, message", [
+    (4.9, "segment 'b': the via pad of 0.49 um does not fit in the 0.49 um first piece"),
+    (5.0, "segments 'a' and 'b' cross over each other"),
+])
+def test_via_pad_must_fit_in_the_first_piece(tmp_path, length, message):
+    # met1 to met3: met3's pad is 0.49 um, centred half a pitch into the child. Any pitch
+    # short enough to push it past the first node also puts it over the parent's end.
+    text = segments_spec([("a", "root", "met1", 0.14, "east", 100.0), ("b", "a", "met3", 0.3, "north", length)])
+    with pytest.raises(SpecError, match=message):
+        plan_net(read_spec(write_spec(tmp_path, text)))
+
+
 def test_spec_rejects_missing_file(tmp_path):
     with pytest.raises(SpecError, match="no such net spec"):
         read_spec(tmp_path / "absent.toml")
@@ -144,18 +204,19 @@ def test_parse_case():
     network = read_res_ext(CASES / "layout_wire90.res.ext")
     lumped = read_ext(CASES / "layout_wire90.ext")
     tree = build_tree(plan, network, lumped, MICRONS_PER_UNIT)
-    assert len(tree.capacitance) == 10
-    assert sum(value for *_, value in tree.resistors) == pytest.approx(9 * 8.92857e-3)
+    # a wire under 100 um is cut into ten pieces, here of 9 um
+    assert len(tree.capacitance) == 11
+    assert sum(value for *_, value in tree.resistors) == pytest.approx(10 * 8.03571e-3)
     assert tree.total_capacitance == pytest.approx(7.64472, rel=1e-6)
-    assert tree.capacitance["root"] == pytest.approx(tree.capacitance["trunk_10"] / 2, rel=1e-2)
+    assert tree.capacitance["root"] == pytest.approx(tree.capacitance["trunk_9"] / 2, rel=1e-2)
     assert tree.sinks == {"sink1": "trunk_90"}
     assert len(set(tree.taps.values())) == 8
 
 
 @pytest.mark.parametrize("suffix, old, new", [
-    (".res.ext", '"trunk_40" 8.92857', '"trunk_40" 8.9z857'),
-    (".res.ext", 'rnode "trunk_50" 0 0 10000 0 0', 'rnode trunk_50 0 0 10000 0 0'),
-    (".ext", 'equiv "root" "trunk_30"', 'fet "root" "trunk_30"'),
+    (".res.ext", '"trunk_36" 8.03571', '"trunk_36" 8.0z571'),
+    (".res.ext", 'rnode "trunk_45" 0 0 9000 0 0', 'rnode trunk_45 0 0 9000 0 0'),
+    (".ext", 'equiv "root" "trunk_63"', 'fet "root" "trunk_63"'),
 ])
 def test_parse_rejects_garbled_line(tmp_path, suffix, old, new):
     for case in CASES.glob("layout_wire90.*"):
@@ -209,13 +270,14 @@ def test_via_case_passes(tmp_path, name):
 
     # each branch's first resistor holds its vias, one cut each
     tech = technology(plan.spec.kit)
-    contacts = {"layout_via_tree": {"up": 4.5 + 3.41, "down": 3.41},
-                "layout_via_tree_ihp": {"up": 9.0 + 9.0, "down": 9.0}}[name]
-    for branch, ohms in contacts.items():
-        piece = next(piece for piece in plan.pieces if piece.end == f"{branch}_10")
+    # the 50 and 60 um branches have node pitches of 5 and 6 um
+    contacts = {"layout_via_tree": {"up_5": 4.5 + 3.41, "down_6": 3.41},
+                "layout_via_tree_ihp": {"up_5": 9.0 + 9.0, "down_6": 9.0}}[name]
+    for first, ohms in contacts.items():
+        piece = next(piece for piece in plan.pieces if piece.end == first)
         assert sum(tech.contact_mohm(contact) for contact in piece.vias) / 1000 == pytest.approx(ohms)
-        assert magic_resistor(network, "stem_100", f"{branch}_10") > ohms
-        assert magic_resistor(network, "stem_100", f"{branch}_10") == \
+        assert magic_resistor(network, "stem_100", first) > ohms
+        assert magic_resistor(network, "stem_100", first) == \
             pytest.approx(expected_resistance_mohm(tech, piece) / 1000, rel=0.02)
 
 
@@ -226,12 +288,14 @@ def resistor_line(a, b, name="layout_via_tree"):
 
 
 def test_planted_resistance_error_fails(tmp_path):
-    line = resistor_line("stem_100", "up_10")
+    # drawn: 10.44 Ohm of met3 stub and pad, met1 pad and wire and the via2 and via1 cuts, less
+    # 0.02 Ohm of stub between the stem's centre line and Magic's node on its edge
+    line = resistor_line("stem_100", "up_5")
     value = float(line.split()[3])
     changed = " ".join(line.split()[:3] + [f"{value * 1.05:g}"])
     plan, network, lumped = via_case(tmp_path, ".res.ext", line, changed)
-    with pytest.raises(ExtractionMismatch, match=rf"segment up resistor stem_100 - up_10: Magic {value * 1.05:.6g} Ohm, "
-                                                 rf"drawn 13\.03\d* Ohm") as caught:
+    with pytest.raises(ExtractionMismatch, match=rf"segment up resistor stem_100 - up_5: Magic {value * 1.05:.6g} Ohm, "
+                                                 rf"drawn 10\.41\d* Ohm") as caught:
         build_tree(plan, network, lumped, MICRONS_PER_UNIT)
     assert len(caught.value.items) == 1
 
@@ -261,7 +325,7 @@ def test_planted_capacitance_error_fails(tmp_path):
     total = float(words[3])
     changed = line.replace(f" {words[3]} ", f" {total * 1.001:.6f} ")
     plan, network, lumped = via_case(tmp_path, ".ext", line, changed)
-    with pytest.raises(ExtractionMismatch, match=r"net total capacitance: Magic 17.76\d* fF, drawn 17.74\d* fF"):
+    with pytest.raises(ExtractionMismatch, match=r"net total capacitance: Magic 17.729\d* fF, drawn 17.711\d* fF"):
         build_tree(plan, network, lumped, MICRONS_PER_UNIT)
 
 
@@ -312,7 +376,7 @@ def test_resist_classes_must_match_the_tech_file(tmp_path):
 
 def test_via_pads_follow_the_design_rules():
     plan = plan_net(read_spec(CASES / "layout_via_tree.toml"))
-    piece = next(piece for piece in plan.pieces if piece.end == "up_10")
+    piece = next(piece for piece in plan.pieces if piece.end == "up_5")
     pads = {magic_type: (box[2] - box[0], box[3] - box[1]) for magic_type, box in piece.boxes
             if (box[2] - box[0]) == (box[3] - box[1]) and box[2] - box[0] < 1000}
     # via1 0.26 and via2 0.28 um; metal1 surrounds via1 by 0.03, metal2 via2 by 0.045, and
@@ -347,7 +411,7 @@ def test_draw_and_extract_via_tree(tmp_path, case):
     shutil.copy(CASES / f"{case}.toml", tmp_path)
     tree = build_net(tmp_path / f"{case}.toml", tmp_path / "build")
     assert set(tree.sinks) == {"sink1", "sink2"}
-    assert len(tree.capacitance) == 22
+    assert len(tree.capacitance) == 31
 
 
 def test_missing_magic_fails(monkeypatch, tmp_path):

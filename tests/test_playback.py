@@ -306,6 +306,52 @@ def test_step_rule_against_a_ten_times_smaller_step(tmp_path, net, ramps):
             assert_measure(measure, measures[f"{kind}/fine"][point], relative=1e-3)
 
 
+SHORT_WIRE = """\
+name = "{name}"
+kit = "{kit}"
+
+[[segment]]
+name = "trunk"
+from = "root"
+layer = "{layer}"
+width_um = {width}
+length_um = {length}
+direction = "east"
+"""
+
+
+@pytest.mark.parametrize("kit_name, layer, width", [("sky130hd", "met1", 0.14), ("sg13g2", "Metal2", 0.2)])
+@pytest.mark.parametrize("length", [20, 80])
+def test_short_wire_draws_extracts_and_plays_back(tmp_path, kit_name, layer, width, length):
+    from osric.layout import build_net
+
+    name = f"wire_{length}um"
+    spec = tmp_path / f"{name}.toml"
+    spec.write_text(SHORT_WIRE.format(name=name, kit=kit_name, layer=layer, width=width, length=float(length)))
+    tree = build_net(spec, tmp_path / "build")
+    assert len(tree.capacitance) == 11 and len(tree.taps) == 8
+    assert tree.sinks == {"sink1": f"trunk_{length}"}
+
+    header = kits.kit_header(kit_name)
+    outputs = ["tap1", "sink1"]
+    largest = largest_elmore(tree)
+    model = Reducer(mna.build(tree, outputs), tree.name).reduce("orthogonal", 3)
+    points = [decks.make_point(header, ramp, "rise", largest) for ramp in (20, 1500)]
+    sessions = [run.Session("full", decks.FullDeck(tree, outputs), outputs, points),
+                run.Session("model", decks.ReducedDeck(model, outputs), outputs, points)]
+    measures = play(sessions, tmp_path)
+
+    # under a ramp far slower than the wire the 50% delay is the Elmore delay, a fraction of a ps
+    walk = elmore.elmore(tree)
+    for label in outputs:
+        delay = walk[tree.output_node(label)]
+        assert 0.001 < delay < 1.0
+        for name in ("full", "model"):
+            assert measures[name][("rise1500", label)].delay_ps == pytest.approx(delay, rel=0.02, abs=2e-4)
+            assert measures[name][("rise20", label)].delay_ps == \
+                pytest.approx(measures["full"][("rise20", label)].delay_ps, rel=1e-3, abs=1e-4)
+
+
 # reduced models against a second calculation
 
 def test_first_order_model_by_hand(tmp_path, header):

@@ -17,6 +17,8 @@ from ..kits import KitError, kit, kit_path
 
 ROOT = "root"
 NODE_PITCH_NM = 10_000
+SHORT_GRID_NM = 100
+NODES_PER_SHORT_SEGMENT = 10
 WIDTH_GRID_NM = 10
 TAP_COUNT = 8
 MAGIC_TIMEOUT_S = 600
@@ -338,6 +340,31 @@ class Segment:
     width_nm: int
     length_nm: int
     direction: str
+    pitch_nm: int
+
+
+def pitch_nm(length_nm, width_nm, lead_nm=0):
+    """Node pitch of a segment, or None when no pitch on the grid fits its width.
+
+    Long segments keep 10 um. A segment under 100 um is cut into ten pieces, or into as
+    many as its width allows, because a piece must be longer than the wire is wide and
+    than the parent's half width that its first piece starts from.
+    """
+    if length_nm >= NODES_PER_SHORT_SEGMENT * NODE_PITCH_NM:
+        candidates = [NODE_PITCH_NM]
+    else:
+        candidates = [length_nm // count for count in range(NODES_PER_SHORT_SEGMENT, 0, -1)
+                      if length_nm % (count * WIDTH_GRID_NM) == 0]
+    for pitch in candidates:
+        if pitch > width_nm and pitch > lead_nm:
+            return pitch
+    return None
+
+
+def node_name(segment, along_nm):
+    """SEGMENT_UM, with p for the decimal point off a whole micron (trunk_20, trunk_2p5)."""
+    microns = format(Decimal(along_nm).scaleb(-3).normalize(), "f")
+    return f"{segment}_{microns.replace('.', 'p')}"
 
 
 @dataclass(frozen=True)
@@ -431,14 +458,21 @@ def read_spec(path):
         if width < minimum - 1e-6:
             raise SpecError(f"{where}: width_um = {width / 1000:g} is below the {layer} minimum "
                             f"of {minimum / 1000:g} um")
-        if width >= NODE_PITCH_NM:
-            raise SpecError(f"{where}: width_um = {width / 1000:g} must be below the "
-                            f"{NODE_PITCH_NM // 1000} um node pitch")
-        length = _nanometers(where, table, "length_um", NODE_PITCH_NM)
+        length = _nanometers(where, table, "length_um", SHORT_GRID_NM)
+        if length >= NODES_PER_SHORT_SEGMENT * NODE_PITCH_NM and length % NODE_PITCH_NM:
+            raise SpecError(f"{where}: length_um = {length / 1000:g} is not a multiple of "
+                            f"{NODE_PITCH_NM // 1000} um, the node pitch of segments of "
+                            f"{NODES_PER_SHORT_SEGMENT * NODE_PITCH_NM // 1000} um or more")
+        lead = segments[parent].width_nm // 2 if parent != ROOT else 0
+        pitch = pitch_nm(length, width, lead)
+        if pitch is None:
+            raise SpecError(f"{where}: width_um = {width / 1000:g} leaves no node pitch on a "
+                            f"{length / 1000:g} um segment; a piece between nodes must be longer than the "
+                            f"wire's width and than half the width of the segment it leaves")
         if parent != ROOT and segments[parent].layer == layer and width > segments[parent].width_nm:
             raise SpecError(f"{where}: width_um = {width / 1000:g} is wider than segment {parent!r} on the same "
                             f"layer, which would leave a notch at their junction")
-        segments[segment_name] = Segment(segment_name, parent, layer, width, length, direction)
+        segments[segment_name] = Segment(segment_name, parent, layer, width, length, direction, pitch)
     from_root = [DIRECTIONS[segment.direction] for segment in segments.values() if segment.parent == ROOT]
     opposite = len(from_root) == 2 and from_root[0] == tuple(-value for value in from_root[1])
     if len(from_root) > 2 or len(from_root) == 2 and not opposite:
@@ -542,9 +576,10 @@ def _stack(tech, kit_layers, start, stop):
     return types[last:first + 1][::-1]
 
 
-def _via_piece(tech, kit_layers, parent_type, magic_type, stub_width, width, origin, direction, lead, stop):
+def _via_piece(tech, kit_layers, parent_type, magic_type, stub_width, width, origin, direction, lead, stop,
+               pitch):
     """Boxes, stretches and contacts of a first piece that changes layer at its middle."""
-    middle = NODE_PITCH_NM // 2
+    middle = pitch // 2
     metals = _stack(tech, kit_layers, parent_type, magic_type)
     contacts = [tech.contact_between(a, b) for a, b in zip(metals, metals[1:])]
 
@@ -562,6 +597,9 @@ def _via_piece(tech, kit_layers, parent_type, magic_type, stub_width, width, ori
         halves[metal] = _up(max(need), WIDTH_GRID_NM // 2)
     if middle - halves[parent_type] <= lead:
         raise SpecError(f"the parent is too wide for a via {middle / 1000:g} um into the segment")
+    if middle + halves[magic_type] >= pitch:
+        raise SpecError(f"the via pad of {2 * halves[magic_type] / 1000:g} um does not fit in the "
+                        f"{pitch / 1000:g} um first piece")
 
     boxes = [(parent_type, _box(origin, direction, (lead, middle - halves[parent_type]),
                                 (-stub_width // 2, stub_width // 2)))]
@@ -576,7 +614,7 @@ def _via_piece(tech, kit_layers, parent_type, magic_type, stub_width, width, ori
     # the pads count as square plates from the via's centre to their edge
     near, far = halves[parent_type], halves[magic_type]
     stretches = ((parent_type, middle - near, stub_width), (parent_type, near, 2 * near),
-                 (magic_type, far, 2 * far), (magic_type, NODE_PITCH_NM - middle - far, width))
+                 (magic_type, far, 2 * far), (magic_type, pitch - middle - far, width))
     return boxes, stretches, tuple(contacts)
 
 
@@ -637,17 +675,18 @@ def plan_net(spec):
 
         # Every segment end is extended by half its width. Magic's extresist drops a label that
         # lies on the outer edge of the metal, and the cap also closes the corner at a turn.
-        count = segment.length_nm // NODE_PITCH_NM
+        pitch = segment.pitch_nm
+        count = segment.length_nm // pitch
         own = []
         for index in range(1, count + 1):
-            along = index * NODE_PITCH_NM
-            name = f"{segment.name}_{along // 1000}"
+            along = index * pitch
+            name = node_name(segment.name, along)
             x, y = origin[0] + direction[0] * along, origin[1] + direction[1] * along
             nodes[name] = Node(name, x, y, offset + along)
             # A label across the wire puts extresist's node at one end of it, where a child
             # leaving to that side gets a node of its own, so the label is the centre point.
             labels.append((name, magic_type, _box(origin, direction, (along, along), (0, 0))))
-            start = max(along - NODE_PITCH_NM, lead)
+            start = max(along - pitch, lead)
             stop = along + (half if index == count else 0)
             cuts = []
             if index > 1:
@@ -661,17 +700,17 @@ def plan_net(spec):
             if index == 1 and parent_type != magic_type:
                 try:
                     boxes, stretches, vias = _via_piece(tech, kit_layers, parent_type, magic_type, stub_width,
-                                                        segment.width_nm, origin, direction, lead, stop)
+                                                        segment.width_nm, origin, direction, lead, stop, pitch)
                 except SpecError as error:
                     raise SpecError(f"{spec.source}: segment {segment.name!r}: {error}") from None
                 contact_types.update(vias)
             else:
                 boxes = [(magic_type, _box(origin, direction, (start, stop), across))]
-                stretches, vias = ((magic_type, NODE_PITCH_NM, segment.width_nm),), ()
+                stretches, vias = ((magic_type, pitch, segment.width_nm),), ()
 
                 # going straight on, the parent's end counts at the parent's width
                 if index == 1 and lead and straight:
-                    stretches = ((magic_type, lead, 2 * lead), (magic_type, NODE_PITCH_NM - lead, segment.width_nm))
+                    stretches = ((magic_type, lead, 2 * lead), (magic_type, pitch - lead, segment.width_nm))
             layers = _layers(boxes, contact_types, cuts)
             own.append(Piece(segment.name, previous, name, tuple(boxes), stretches, vias, layers, direction))
             previous = name
