@@ -4,8 +4,9 @@ PYTHON ?= python3
 VENV := .venv
 INSTALLED := $(VENV)/.installed
 TOOLS := ngspice magic sta yosys signoff
+CONFIGS := signoff/sky130hd.toml signoff/sg13g2.toml
 
-.PHONY: report test scale tools
+.PHONY: report test scale signoff tools
 
 report: $(INSTALLED) tools
 	$(VENV)/bin/python -m osric report
@@ -15,6 +16,10 @@ test: $(INSTALLED) tools
 
 scale: $(INSTALLED)
 	$(VENV)/bin/python -m osric bench scale $(if $(NODES),--nodes $(NODES))
+
+# signoff calls python -m osric, so the environment's bin comes first on its PATH
+signoff: $(INSTALLED) tools
+	for config in $(CONFIGS); do PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; done
 
 tools:
 	@missing=; \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every finding of the plan's design review, and of a second set of cases raised against the plan later, with what the project does about it and the test or run that covers it. Figures in the failing cases of the first table are the reviewers' own measurements as the plan records them. Figures from this project name the test or run that made them. Tests are named by file and function under ``tests/``. Where no test exists yet, the row says so and the part stands in ``signoff/pending``.
+These tables carry every finding of the plan's design review and of the reviews and cases raised later, with what the project does about it and the test or run that covers it. Figures in the failing cases of the first table are the reviewers' own measurements as the plan records them. Figures from this project name the test or run that made them. Tests are named by file and function under ``tests/``. Where no test exists yet, the row says so and the part stands in ``signoff/pending``.
 
 First review
 ------------
@@ -96,6 +96,36 @@ First review
      - Our libraries carry CCS driver tables and ``voltage_map``; a short-net check proves the CCS path ran.
      - Not built yet (``osric:todo:cell/ccs``).
 
+Second review
+-------------
+
+These cases were raised by reading the plan and the specification. The oblique case was then reproduced by the wire bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - SR1
+     - serious
+     - An unstable oblique model at an unseen tap dropped out of the gate, which then passed on the remaining outputs. The wire bench shows exactly this on both 1 mm wires, where the q = 3 model built for tap6 is unstable while the seen outputs choose q = 3.
+     - An order needs a usable model and a measured value at every seen output. An unseen output with no usable model at the chosen order makes the net and method a miss, whose gated delay and slew figures have no finite value, so both oblique rows fail until the pair is listed.
+     - ``test_playback.py::test_unseen_output_without_model_is_a_miss``, ``test_missing_seen_point_blocks_order``. The two 1 mm wires stand in ``signoff/pending`` as ``osric:miss`` rows.
+   * - SR2
+     - serious
+     - The remedy search ended at our own port-model order, which the designer cannot set in OpenSTA, so a buffer was almost never offered.
+     - The port-model order is information only. Whenever no OpenSTA setting brings a finding within bound, the buffer is tried, and offered only if the repeated runs are within bound.
+     - Not built yet; the rule is written into ``osric:todo:stage/remedy``.
+   * - SR3
+     - serious
+     - Eliminating the root drops its grounded capacitance from the port model, so the driver sees 75% of a 20 um wire at any order.
+     - The root's capacitance is a real capacitor at the port model's driver pin. A test checks that the first moment of Y equals the tree's total capacitance plus the receiver pins.
+     - Not built yet; the rule is written into ``osric:todo:stage/port_model``. In release 1 the ideal source drives the root, so its capacitor carries no delay.
+
 Third review: release 1 nets and SPEF
 -------------------------------------
 
@@ -171,10 +201,10 @@ The vias, the extraction checks, the capacitance model, the SPEF read-back and a
      - The total is written from the same sum as the ``*CAP`` entries.
      - ``test_spef.py::test_d_net_total_is_the_sum_of_the_caps``.
 
-Second review
--------------
+Fourth review: set-up, short nets, inner sinks, reduction cost and the cache
+----------------------------------------------------------------------------
 
-These cases were raised by reading the plan and the specification. The oblique case was then reproduced by the wire bench.
+Five faults were found by running the landed code as a new user would and by feeding it nets from outside the sample. They are the rows FR1 to FR5. The proposed fixes were then put to one reviewer who had the plan, the five cases and the proposed design, and who drew, extracted, reduced and played back cases on this machine. The reviewer's findings are the rows FN1 to FN5. Every finding is accepted and fixed, except where the last column says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -185,18 +215,53 @@ These cases were raised by reading the plan and the specification. The oblique c
      - failing case
      - fix
      - test or run
-   * - SR1
+   * - FR1
      - serious
-     - An unstable oblique model at an unseen tap dropped out of the gate, which then passed on the remaining outputs. The wire bench shows exactly this on both 1 mm wires, where the q = 3 model built for tap6 is unstable while the seen outputs choose q = 3.
-     - An order needs a usable model and a measured value at every seen output. An unseen output with no usable model at the chosen order makes the net and method a miss, whose gated delay and slew figures have no finite value, so both oblique rows fail until the pair is listed.
-     - ``test_playback.py::test_unseen_output_without_model_is_a_miss``, ``test_missing_seen_point_blocks_order``. The two 1 mm wires stand in ``signoff/pending`` as ``osric:miss`` rows.
-   * - SR2
+     - On a clean clone the README's ``python -m osric report`` stopped with ``ModuleNotFoundError: No module named 'scipy'``, because the install line was a third step in the prose.
+     - ``make report`` and ``make test`` build ``.venv`` with the pinned packages when it is missing or older than ``pyproject.toml``, and check that ngspice, Magic, OpenSTA, Yosys and signoff are on PATH and that ``PDK_ROOT`` is set, naming what is missing. ``.ci/run`` calls ``make test``, ``make report``, ``make scale`` and ``make signoff``.
+     - ``.ci/run`` on a clean clone with an empty HOME and no ``.venv``.
+   * - FR2
      - serious
-     - The remedy search ended at our own port-model order, which the designer cannot set in OpenSTA, so a buffer was almost never offered.
-     - The port-model order is information only. Whenever no OpenSTA setting brings a finding within bound, the buffer is tried, and offered only if the repeated runs are within bound.
-     - Not built yet; the rule is written into ``osric:todo:stage/remedy``.
-   * - SR3
+     - A straight 80 um met1 wire was refused with ``7 nodes lie off the root and the sinks, too few for 8 taps``, so most nets of a routed block were refused.
+     - A segment under 100 um is cut into ten pieces, or into fewer where its width, the parent's half width or its via needs longer ones. Segments of 100 um or more keep the 10 um pitch, so the figures of the sample's long wires did not move. A short tree of 95 um joins each kit's sample (``met1_short_tree``, ``metal2_short_tree``).
+     - ``test_playback.py::test_short_wire_draws_extracts_and_plays_back`` (20 and 80 um in both kits through Magic and ngspice, the delay at a 1500 ps ramp against the Elmore delay), ``test_layout.py::test_node_pitch``, ``test_short_wire_gets_ten_nodes_and_eight_taps``, ``test_node_names_off_a_whole_micron``, ``test_short_child_of_a_wide_parent``, ``test_spec_rejects`` (lengths off the 0.1 um and 10 um grids). The layout cases were drawn again at the new pitch by ``tests/cases/make_layout_cases.py``.
+   * - FR3
      - serious
-     - Eliminating the root drops its grounded capacitance from the port model, so the driver sees 75% of a 20 um wire at any order.
-     - The root's capacitance is a real capacitor at the port model's driver pin. A test checks that the first moment of Y equals the tree's total capacitance plus the receiver pins.
-     - Not built yet; the rule is written into ``osric:todo:stage/port_model``. In release 1 the ideal source drives the root, so its capacitor carries no delay.
+     - ``RCTree`` refused a receiver pin on a node that the route passes through (``sink 'sink6' at node 'n31' is not a leaf``), on a routed net from a real block.
+     - A sink may sit on any node but the root. The leaf rule had no physical reason.
+     - ``test_math.py::test_sink_on_an_inner_node_by_hand`` (Elmore delays 41, 50 and 60.5 ps by hand, every method's claims at q = 1 to 3), ``test_playback.py::test_sink_on_an_inner_node_plays_back`` (the full network and an orthogonal model against an integration), ``test_spef.py::test_opensta_reads_a_receiver_on_an_inner_node``, ``test_math.py::test_sink_on_an_unknown_node_is_named``.
+   * - FR4
+     - serious
+     - ``Reducer`` turned G and C into dense matrices. An RC line of 10^4 nodes took 24 s and 1.6 GiB to reduce by all three methods at q = 12 on one core (``osric/scale.py`` run against the code before the change), and 10^5 nodes could not be reduced.
+     - G and C stay sparse through the Arnoldi products, the projections and the generalized-inverse columns. ``python -m osric bench scale`` (``make scale``) reports time, peak memory and the worst claimed-moment error per size, and fails above 1e-6. On one core 10^5 nodes take 4.5 s and 246 MiB (``make scale`` on this machine), against the figure of 10 s and 1 GiB.
+     - ``tests/test_scale.py``, ``test_cli.py::test_scale_bench_prints_figures_and_fails_on_a_bad_size``. CI runs ``make scale NODES=10000`` and prints the figures.
+   * - FR5
+     - serious
+     - One cache entry overwritten with ``garbage{`` stopped the bench with ``Expecting value: line 1 column 1 (char 0)``, naming no file.
+     - An entry that is not JSON, has other outputs or holds a value that is not two finite numbers is reported on stderr with its path, removed and run again. Nothing else in the cache is touched. Measures come back in point order, whichever came from the cache.
+     - ``test_playback.py::test_unreadable_cache_entry_is_removed`` (garbled, empty, a missing or an unknown output, NaN, one number, text, not an object), ``test_bench_runs_again_over_unreadable_entries`` (the hand-built tree's figures equal those of a clean run, and every other entry is unchanged byte for byte).
+   * - FN1
+     - serious
+     - The scale bench read ``ru_maxrss``, which a child started from a large parent inherits. A child that allocates nothing under a 1.5 GiB parent reported 1514 MiB, and the memory test failed in the full suite.
+     - The peak is Linux's ``VmHWM`` from ``/proc/self/status``, which starts afresh at exec. A missing or garbled status is an error.
+     - ``test_scale.py::test_peak_memory_against_a_known_allocation`` (256 MiB seen from a child of a parent that holds 512 MiB), ``test_peak_memory_by_hand``, ``test_peak_memory_from_a_garbled_status``.
+   * - FN2
+     - serious
+     - With the via half a pitch into a short child, the lower pad came nearer to the parent's edge than the parent layer's spacing (an 8 um met1 child off a 0.28 um met2 trunk, a 9 um Metal2 child off a Metal4 stem). The plan passed and Magic found 4 DRC errors (met2.2, M4.b), which stopped the whole bench.
+     - A pad wider than its stub must lie at least the parent layer's spacing from the parent's edge (0.14 um for met2, 0.21 um for Metal4, from the tech file's DRC section). A short segment whose via does not fit a tenth of its length takes fewer, longer pieces, and is refused with the reason when no count fits.
+     - ``test_layout.py::test_short_child_that_changes_layer`` and ``test_short_child_that_changes_layer_draws`` (8.8 um takes ten pieces and 8.7 um six on sky130A, 10 um ten and 9.9 um nine on ihp-sg13g2, each drawn clean and extracted), ``test_via_pad_must_fit_in_the_first_piece``, ``test_child_with_fewer_pieces_for_its_via``, ``test_child_too_short_for_its_via``.
+   * - FN3
+     - serious
+     - The Makefile built ``.venv``, but signoff runs ``python -m osric``, which resolved to a Python without SciPy. make also runs recipes with ``/bin/sh``, which cannot ``source``.
+     - ``make signoff`` puts ``.venv/bin`` first on signoff's PATH. Every recipe calls the environment's programs by path.
+     - ``.ci/run`` calls only make targets, as the README writes them.
+   * - FN4
+     - minor
+     - At q = 12 the oblique model built for the far end of the scale bench's RC line always breaks down (condition number of W^T V 1.29e6 to 1.3e6), so the moment figure never covers the sink and did not say so.
+     - Every left-out model is printed with its reason. The model is a breakdown by the same rule as in the wire bench, so its claims are not gated.
+     - ``test_scale.py::test_child_run_reports_every_model`` (exactly the sink's oblique model is left out at 10^3 nodes), ``test_moment_limit``.
+   * - FN5
+     - minor
+     - ``Cache.put`` renames without an fsync, so an entry can reach the disk empty when a machine stops.
+     - Not taken. Such an entry now costs one rerun of its point, while an fsync on each of some 2,400 writes per kit would cost more than the rare rerun.
+     - An empty entry is run again in ``test_playback.py::test_unreadable_cache_entry_is_removed``.

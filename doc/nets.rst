@@ -6,7 +6,7 @@ Every net of the sample is drawn from its spec in ``nets/KIT/`` by a Magic scrip
 The sample
 ----------
 
-Each kit has the hand-built tree of ``tests/cases/`` and eleven drawn nets.
+Each kit has the hand-built tree of ``tests/cases/`` and twelve drawn nets.
 
 .. list-table::
    :header-rows: 1
@@ -23,15 +23,27 @@ Each kit has the hand-built tree of ``tests/cases/`` and eleven drawn nets.
    * - trunk tree
      - ``met2_trunk_tree``: met2 trunk of 0.28, 0.28 and 0.2 um with branches on met1 and met3
      - ``metal3_trunk_tree``: Metal3 trunk of 0.4, 0.4 and 0.3 um with branches on Metal2 and Metal4
+   * - short tree, 95 um in all
+     - ``met1_short_tree``: 40 um met1 trunk, a 30 um met1 branch straight on and a 25 um met2 branch
+     - ``metal2_short_tree``: 40 um Metal2 trunk, a 30 um Metal2 branch straight on and a 25 um Metal3 branch
+
+Nodes
+-----
+
+Nodes are labelled every 10 um along a segment of 100 um or more, whose length must then be a multiple of 10 um. A shorter segment is cut into ten equal pieces, so its length must be a multiple of 0.1 um and a 20 um wire gets a node every 2 um. Most nets of a routed block are shorter than 100 um, and at the 10 um pitch a wire under 90 um had too few nodes for its eight taps. Segments of 100 um or more keep the old pitch, so the figures of the long wires did not move.
+
+A piece must be longer than its wire is wide and than half the width of the segment it leaves, because the first piece starts at the parent's edge. A segment that changes layer also needs room for its via in the first piece (see below). Where ten pieces are too short for that, the segment takes the largest count under ten that still divides its length on the 10 nm grid (eight pieces of 2.5 um on a 20 um wire 2 um wide), and a segment with no such count is refused with the reason. A net still needs eight nodes off the root and the sinks for its taps, so a 20 um wire 2 um wide, with eight pieces, is refused. A node is named after its segment and its distance from the segment's start in um, with ``p`` for the decimal point (``trunk_2p5``). The delays of a net under 100 um are a fraction of a picosecond, far under the 2 ps floor of the bound ratio, so such a net tests drawing, extraction and playback rather than the reduction.
+
+A sink is normally a segment end without a child. Trees read from elsewhere may put a sink on any node but the root, as a receiver pin does where the route passes through it.
 
 Vias
 ----
 
-A segment on another layer than its parent changes layer in the middle of its first piece, 5 um from the junction at the 10 um node pitch. A stub on the parent's layer, as wide as the parent, runs from the junction to a via stack, and the segment's own layer leaves the stack on the far side. We put the via there and not on the junction because Magic's ``extresist`` adds a node of its own under a stack that sits on a labelled node (an unlabelled ``root.n0`` between the stack and the branches). A label placed on the lower pad took that node's place on sky130A but not on ihp-sg13g2. With the stack inside a piece, its resistance lies inside one resistor between two of our labels in both kits.
+A segment on another layer than its parent changes layer in the middle of its first piece, 5 um from the junction at the 10 um node pitch and half a pitch on a short segment. A stub on the parent's layer, as wide as the parent, runs from the junction to a via stack, and the segment's own layer leaves the stack on the far side. We put the via there and not on the junction because Magic's ``extresist`` adds a node of its own under a stack that sits on a labelled node (an unlabelled ``root.n0`` between the stack and the branches). A label placed on the lower pad took that node's place on sky130A but not on ihp-sg13g2. With the stack inside a piece, its resistance lies inside one resistor between two of our labels in both kits.
 
 Each layer of the stack gets a square pad. Its half size is the largest of half the via's minimum width plus the via's surround on that layer, half the square root of the layer's minimum area, and half the width of a wire entering it, all read from the DRC section of the kit's Magic tech file. Each via is drawn at its minimum width, which holds one cut. On sky130A the stack from met3 to met1 has pads of 0.49, 0.37 and 0.32 um (met3's pad is set by its 0.24 um^2 minimum area) around a via2 of 0.28 um and a via1 of 0.26 um.
 
-A branch on the same layer may not be wider than the segment it leaves, because the step between them leaves a notch that breaks the spacing rule. Boxes of different segments may not overlap on one layer or cross on two. At most two segments leave the root, in opposite directions, because the driver point has no width to join them. Every node label is a point at the node's centre. A label drawn across the wire let ``extresist`` put its node at one end of the label, and a child leaving to that side then got a node of its own.
+A branch on the same layer may not be wider than the segment it leaves, because the step between them leaves a notch that breaks the spacing rule. Boxes of different segments may not overlap on one layer or cross on two. A via pad must end before the first node. A pad wider than its stub must also lie at least the parent layer's spacing (the tech file's ``spacing`` rule of the layer to itself) from the parent's edge, because the notch between them is checked like any other gap. At the 10 um pitch that gap is several microns, but half a pitch into a short segment it is not. A met1 child off a 0.28 um met2 trunk on sky130A gets its ten pieces from 8.8 um on (0.14 um gap), and at 8.7 um it takes six, because with ten the gap of 0.135 um was a met2.2 error in Magic. At most two segments leave the root, in opposite directions, because the driver point has no width to join them. Every node label is a point at the node's centre. A label drawn across the wire let ``extresist`` put its node at one end of the label, and a child leaving to that side then got a node of its own.
 
 Extraction checks
 -----------------

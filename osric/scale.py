@@ -3,10 +3,10 @@
 import json
 import math
 import os
-import resource
 import subprocess
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -58,29 +58,44 @@ def measure(nodes, order=MAX_ORDER, seed=SEED):
     tree = rc_line(nodes, seed)
     network = build(tree)
     reducer = Reducer(network, tree.name, max_order=order)
-    worst, where, models, breakdowns = 0.0, "", 0, 0
+    worst, where, models, left_out = 0.0, "", 0, []
     for method in METHODS:
         targets = network.outputs if method == "oblique" else [None]
         for target in targets:
             model = reducer.reduce(method, order, target=target)
             models += 1
+            name = method + (f" for {target}" if target else "")
             if model.breakdown:
-                breakdowns += 1
+                left_out.append(f"{name} ({model.note})")
                 continue
             error = math.inf if math.isnan(model.moment_error) else model.moment_error
             if error > worst or not where:
-                worst, where = error, method + (f" for {target}" if target else "")
+                worst, where = error, name
     seconds = time.perf_counter() - started
     return {
         "nodes": nodes, "order": order, "seconds": seconds, "peak_mib": peak_rss_mib(),
         "baseline_mib": baseline, "moment_rel_err": float(worst), "worst_model": where,
-        "models": models, "breakdowns": breakdowns,
+        "models": models, "breakdowns": len(left_out), "left_out": left_out,
     }
 
 
-def peak_rss_mib():
-    """Peak resident set of this process, interpreter and libraries included (Linux counts KiB)."""
-    return resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024
+def peak_rss_mib(status="/proc/self/status"):
+    """Peak resident set of this process since its exec, interpreter and libraries included.
+
+    We read Linux's VmHWM and not ru_maxrss, because a child started from a large parent
+    inherits the parent's peak in ru_maxrss.
+    """
+    try:
+        text = Path(status).read_text()
+    except OSError as error:
+        raise ScaleError(f"cannot read the peak memory from {status}: {error}") from None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "VmHWM:":
+            if len(words) != 3 or words[2] != "kB" or not words[1].isdigit():
+                raise ScaleError(f"{status}: unparsed line {line.strip()!r}")
+            return int(words[1]) / 1024
+    raise ScaleError(f"{status}: no VmHWM line")
 
 
 def run_size(nodes, order=MAX_ORDER):
@@ -117,6 +132,7 @@ def figures(results):
         ]
         if data["worst_model"]:
             lines.append(f"# {tag}_moment_rel_err set by {data['worst_model']} at q={data['order']}")
+        lines += [f"# {tag} left out {item}, a breakdown, and its claims with it" for item in data["left_out"]]
         if not data["moment_rel_err"] <= MOMENT_LIMIT:
             passed = False
             lines.append(f"# {tag}: claimed moments miss by {data['moment_rel_err']:.3g}, "

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from osric.layout import LayoutError, SpecError, build_net, plan_net, read_spec
-from osric.layout.draw import node_name, pitch_nm, technology
+from osric.layout.draw import node_name, pitches_nm, technology
 from osric.layout.extract import (ExtractionMismatch, build_tree, expected_resistance_mohm, read_ext,
                                   read_res_ext, resistor_pairs, spread_capacitance)
 
@@ -134,7 +134,7 @@ def test_parent_too_wide_for_the_via(tmp_path, width, fails):
     (100_000, 10_000, 0, None),
 ])
 def test_node_pitch(length, width, lead, pitch):
-    assert pitch_nm(length, width, lead) == pitch
+    assert (pitches_nm(length, width, lead) or [None])[0] == pitch
 
 
 def test_short_wire_gets_ten_nodes_and_eight_taps(tmp_path):
@@ -151,27 +151,70 @@ def test_node_names_off_a_whole_micron(tmp_path):
     assert node_name("b", 800) == "b_0p8" and node_name("b", 1_000_000) == "b_1000"
 
 
-@pytest.mark.parametrize("length, pitch", [(2.0, 1_000), (0.5, None)])
-def test_short_child_of_a_wide_parent(tmp_path, length, pitch):
+@pytest.mark.parametrize("length, first", [(2.0, "b_1"), (0.5, None)])
+def test_short_child_of_a_wide_parent(tmp_path, length, first):
     # the child's first piece starts half the parent's width (0.5 um) from the junction
     text = segments_spec([("a", "root", "met2", 1.0, "east", 100.0), ("b", "a", "met2", 0.14, "north", length)])
     path = write_spec(tmp_path, text)
-    if pitch is None:
+    if first is None:
         with pytest.raises(SpecError, match="segment 'b': width_um = 0.14 leaves no node pitch on a 0.5 um segment"):
             read_spec(path)
     else:
-        assert read_spec(path).segments[1].pitch_nm == pitch
+        assert list(plan_net(read_spec(path)).nodes)[11] == first
 
 
-@pytest.mark.parametrize("length, message", [
-    (4.9, "segment 'b': the via pad of 0.49 um does not fit in the 0.49 um first piece"),
-    (5.0, "segments 'a' and 'b' cross over each other"),
+# A child that changes layer off a 0.28 um met2 trunk (sky130A) or a 0.2 um Metal4 stem
+# (ihp-sg13g2), with the trunk carrying on. The lower pad must keep the parent layer's
+# spacing (0.14 and 0.21 um) from the parent's edge, or the child takes fewer pieces.
+STUB_TREES = {
+    "sky130hd": [("trunk", "root", "met2", 0.28, "east", 100.0), ("stub", "trunk", "met1", 0.14, "north", None),
+                 ("tail", "trunk", "met2", 0.28, "east", 100.0)],
+    "sg13g2": [("trunk", "root", "Metal4", 0.2, "east", 100.0), ("stub", "trunk", "Metal2", 0.2, "north", None),
+               ("tail", "trunk", "Metal4", 0.2, "east", 100.0)],
+}
+STUB_CASES = [
+    ("sky130hd", 8.8, "stub_0p88"),     # pad 0.14 um from the trunk, ten pieces
+    ("sky130hd", 8.7, "stub_1p45"),     # 0.135 um at ten pieces, so six
+    ("sg13g2", 10.0, "stub_1"),
+    ("sg13g2", 9.9, "stub_1p1"),        # 0.205 um at ten pieces, so nine
+]
+
+
+def stub_tree(tmp_path, kit_name, length):
+    segments = [item[:5] + (length if item[5] is None else item[5],) for item in STUB_TREES[kit_name]]
+    return write_spec(tmp_path, segments_spec(segments, kit=kit_name))
+
+
+@pytest.mark.parametrize("kit_name, length, first", STUB_CASES)
+def test_short_child_that_changes_layer(tmp_path, kit_name, length, first):
+    plan = plan_net(read_spec(stub_tree(tmp_path, kit_name, length)))
+    assert [node for node in plan.nodes if node.startswith("stub_")][0] == first
+
+
+@pytest.mark.parametrize("pitch, message", [
+    (490, "the via pad of 0.49 um does not fit in the 0.49 um first piece"),
+    (500, "the 0.32 um metal1 pad lies 0.02 um from the parent's edge"),
 ])
-def test_via_pad_must_fit_in_the_first_piece(tmp_path, length, message):
-    # met1 to met3: met3's pad is 0.49 um, centred half a pitch into the child. Any pitch
-    # short enough to push it past the first node also puts it over the parent's end.
-    text = segments_spec([("a", "root", "met1", 0.14, "east", 100.0), ("b", "a", "met3", 0.3, "north", length)])
+def test_via_pad_must_fit_in_the_first_piece(pitch, message):
+    # met1 to met3 off a 0.14 um met1 parent: met3's 0.49 um pad centred half a pitch in
+    from osric.layout.draw import _via_piece
+
+    tech = technology("sky130hd")
     with pytest.raises(SpecError, match=message):
+        _via_piece(tech, ["met1", "met2", "met3"], "metal1", "metal3", 140, 300, (0, 0), (0, 1), 70, pitch, pitch)
+
+
+def test_child_with_fewer_pieces_for_its_via(tmp_path):
+    # at 0.49 um the met3 pad overruns the first piece and at 0.7 um the met1 pad is too near
+    text = segments_spec([("a", "root", "met1", 0.14, "east", 100.0), ("b", "a", "met3", 0.3, "north", 4.9)])
+    plan = plan_net(read_spec(write_spec(tmp_path, text)))
+    assert list(plan.nodes)[11:13] == ["b_0p98", "b_1p96"]
+
+
+def test_child_too_short_for_its_via(tmp_path):
+    text = segments_spec([("a", "root", "met1", 0.14, "east", 100.0), ("b", "a", "met3", 0.3, "north", 0.5)])
+    with pytest.raises(SpecError, match=r"segment 'b': the 0.32 um metal1 pad lies 0.02 um from the parent's edge, "
+                                        r"under the 0.14 um spacing rule"):
         plan_net(read_spec(write_spec(tmp_path, text)))
 
 
@@ -404,6 +447,14 @@ def test_draw_and_extract_short_wire(tmp_path):
     assert tree.total_capacitance == pytest.approx(lumped.capacitance * lumped.scale.attofarad / 1000,
                                                    rel=1e-4)
     assert len(tree.capacitance) == 11
+
+
+@pytest.mark.parametrize("kit_name, length, first", STUB_CASES)
+def test_short_child_that_changes_layer_draws(tmp_path, kit_name, length, first):
+    # a pad under the spacing rule was a Magic DRC error (met2.2, M4.b) that stopped the bench
+    tree = build_net(stub_tree(tmp_path, kit_name, length), tmp_path / "build")
+    assert first in tree.capacitance
+    assert tree.agreement["resistance"] < 0.02 and tree.agreement["capacitance"] < 1e-4
 
 
 @pytest.mark.parametrize("case", ["layout_via_tree", "layout_via_tree_ihp"])

@@ -3,6 +3,7 @@
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from osric import scale
@@ -12,7 +13,8 @@ from osric.projection import MOMENT_LIMIT
 
 def result(nodes, error, where="oblique for tap8"):
     return {"nodes": nodes, "order": 12, "seconds": 0.5, "peak_mib": 90.0, "baseline_mib": 60.0,
-            "moment_rel_err": error, "worst_model": where, "models": 11, "breakdowns": 1}
+            "moment_rel_err": error, "worst_model": where, "models": 11, "breakdowns": 1,
+            "left_out": ["oblique for sink1 (W^T V has condition number 1.3e+06)"]}
 
 
 def test_line_holds_the_wire_it_stands_for():
@@ -45,7 +47,10 @@ def test_child_run_reports_every_model():
     data = scale.run_size(1000)
     assert data["nodes"] == 1000 and data["order"] == 12
     assert data["models"] == 11
-    assert 0 <= data["breakdowns"] < data["models"]
+
+    # the far end's oblique model breaks down at q = 12 on this line, and only that one
+    assert data["breakdowns"] == 1
+    assert data["left_out"][0].startswith("oblique for sink1 (W^T V has condition number 1.")
     assert 0 < data["moment_rel_err"] <= MOMENT_LIMIT
     assert data["peak_mib"] >= data["baseline_mib"] > 0
 
@@ -57,12 +62,36 @@ def test_child_run_that_fails_is_an_error():
 
 
 def test_peak_memory_against_a_known_allocation():
-    # 256 MiB written page by page must show as 256 MiB more peak, not half or twice that
+    # 256 MiB written page by page must show as 256 MiB more peak, not half or twice that,
+    # in a child started from a parent that holds 512 MiB itself
     code = ("import numpy as np; from osric.scale import peak_rss_mib; before = peak_rss_mib(); "
-            "block = np.ones(256 * 2**20 // 8); print(peak_rss_mib() - before)")
-    grown = float(subprocess.run([sys.executable, "-c", code], capture_output=True, text=True,
-                                 check=True).stdout)
-    assert 240 < grown < 290
+            "block = np.ones(256 * 2**20 // 8); print(before, peak_rss_mib())")
+    ballast = np.ones(512 * 2**20 // 8)
+    before, after = map(float, subprocess.run([sys.executable, "-c", code], capture_output=True, text=True,
+                                              check=True).stdout.split())
+    assert ballast.sum() == 512 * 2**20 // 8
+    assert before < 200
+    assert 240 < after - before < 290
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Name:\tpython\nVmPeak:\t 1000 kB\n", "no VmHWM line"),
+    ("VmHWM:\t 12x kB\n", "unparsed line 'VmHWM:"),
+    ("VmHWM:\t 12 MB\n", "unparsed line"),
+])
+def test_peak_memory_from_a_garbled_status(tmp_path, text, message):
+    path = tmp_path / "status"
+    path.write_text(text)
+    with pytest.raises(scale.ScaleError, match=message):
+        scale.peak_rss_mib(path)
+    with pytest.raises(scale.ScaleError, match="cannot read the peak memory"):
+        scale.peak_rss_mib(tmp_path / "absent")
+
+
+def test_peak_memory_by_hand(tmp_path):
+    path = tmp_path / "status"
+    path.write_text("VmPeak:\t 900000 kB\nVmHWM:\t 204800 kB\nVmRSS:\t 1024 kB\n")
+    assert scale.peak_rss_mib(path) == 200.0
 
 
 def test_seconds_are_the_span_of_the_run(monkeypatch):
@@ -77,6 +106,8 @@ def test_moment_limit(error, passed):
     lines, ok = scale.figures([result(10_000, error)])
     assert ok is passed
     assert f"scale_10000_moment_rel_err = {error:.3g}" in lines
+    assert "# scale_10000 left out oblique for sink1 (W^T V has condition number 1.3e+06), a breakdown, " \
+           "and its claims with it" in lines
     assert any("above the limit" in line for line in lines) is not passed
 
 

@@ -223,6 +223,16 @@ class Technology:
             raise LayoutError(f"{self.path}: no DRC surround rule of {contact} by {magic_type}")
         return max(values)
 
+    def spacing_nm(self, magic_type):
+        """Largest DRC spacing of a metal type to itself, notches of one shape included."""
+        lines, unit = self._drc_scale()
+        values = [_number(line, line.words[3]) * unit for line in lines
+                  if line.words[0] == "spacing" and len(line.words) >= 5 and line.words[4] == "touching_ok"
+                  and magic_type in self.members(line.words[1]) and magic_type in self.members(line.words[2])]
+        if not values:
+            raise LayoutError(f"{self.path}: no DRC spacing rule of {magic_type} to itself")
+        return max(values)
+
     def min_area_nm2(self, magic_type):
         lines, unit = self._drc_scale()
         values = [_number(line, line.words[2]) * unit * unit for line in lines
@@ -340,25 +350,21 @@ class Segment:
     width_nm: int
     length_nm: int
     direction: str
-    pitch_nm: int
 
 
-def pitch_nm(length_nm, width_nm, lead_nm=0):
-    """Node pitch of a segment, or None when no pitch on the grid fits its width.
+def pitches_nm(length_nm, width_nm, lead_nm=0):
+    """Node pitches a segment may take, the finest first.
 
     Long segments keep 10 um. A segment under 100 um is cut into ten pieces, or into as
-    many as its width allows, because a piece must be longer than the wire is wide and
-    than the parent's half width that its first piece starts from.
+    few as its width or its via needs, because a piece must be longer than the wire is
+    wide and than the parent's half width that its first piece starts from.
     """
     if length_nm >= NODES_PER_SHORT_SEGMENT * NODE_PITCH_NM:
         candidates = [NODE_PITCH_NM]
     else:
         candidates = [length_nm // count for count in range(NODES_PER_SHORT_SEGMENT, 0, -1)
                       if length_nm % (count * WIDTH_GRID_NM) == 0]
-    for pitch in candidates:
-        if pitch > width_nm and pitch > lead_nm:
-            return pitch
-    return None
+    return [pitch for pitch in candidates if pitch > width_nm and pitch > lead_nm]
 
 
 def node_name(segment, along_nm):
@@ -464,15 +470,14 @@ def read_spec(path):
                             f"{NODE_PITCH_NM // 1000} um, the node pitch of segments of "
                             f"{NODES_PER_SHORT_SEGMENT * NODE_PITCH_NM // 1000} um or more")
         lead = segments[parent].width_nm // 2 if parent != ROOT else 0
-        pitch = pitch_nm(length, width, lead)
-        if pitch is None:
+        if not pitches_nm(length, width, lead):
             raise SpecError(f"{where}: width_um = {width / 1000:g} leaves no node pitch on a "
                             f"{length / 1000:g} um segment; a piece between nodes must be longer than the "
                             f"wire's width and than half the width of the segment it leaves")
         if parent != ROOT and segments[parent].layer == layer and width > segments[parent].width_nm:
             raise SpecError(f"{where}: width_um = {width / 1000:g} is wider than segment {parent!r} on the same "
                             f"layer, which would leave a notch at their junction")
-        segments[segment_name] = Segment(segment_name, parent, layer, width, length, direction, pitch)
+        segments[segment_name] = Segment(segment_name, parent, layer, width, length, direction)
     from_root = [DIRECTIONS[segment.direction] for segment in segments.values() if segment.parent == ROOT]
     opposite = len(from_root) == 2 and from_root[0] == tuple(-value for value in from_root[1])
     if len(from_root) > 2 or len(from_root) == 2 and not opposite:
@@ -601,6 +606,14 @@ def _via_piece(tech, kit_layers, parent_type, magic_type, stub_width, width, ori
         raise SpecError(f"the via pad of {2 * halves[magic_type] / 1000:g} um does not fit in the "
                         f"{pitch / 1000:g} um first piece")
 
+    # a pad wider than its stub leaves a notch against the parent's edge, which must meet spacing
+    gap = middle - halves[parent_type] - lead
+    spacing = tech.spacing_nm(parent_type)
+    if 2 * halves[parent_type] > stub_width and gap < spacing:
+        raise SpecError(f"the {2 * halves[parent_type] / 1000:g} um {parent_type} pad lies {gap / 1000:g} um from "
+                        f"the parent's edge, under the {spacing / 1000:g} um spacing rule; the segment needs a "
+                        f"longer first piece")
+
     boxes = [(parent_type, _box(origin, direction, (lead, middle - halves[parent_type]),
                                 (-stub_width // 2, stub_width // 2)))]
     for metal in metals:
@@ -673,9 +686,27 @@ def plan_net(spec):
         else:
             stub_width = 2 * halves[segment.parent]
 
+        # A layer change sits in the middle of the segment's first piece, so that the via's
+        # resistance lies inside one resistor between two labels. A via on a labelled node
+        # leaves Magic free to add a node of its own under the stack. A short segment takes
+        # fewer, longer pieces where the via does not fit in a tenth of it.
+        pitches = pitches_nm(segment.length_nm, segment.width_nm, lead)
+        pitch, via = pitches[0], None
+        if parent_type != magic_type:
+            for pitch in pitches:
+                stop = pitch + (half if pitch == segment.length_nm else 0)
+                try:
+                    via = _via_piece(tech, kit_layers, parent_type, magic_type, stub_width,
+                                     segment.width_nm, origin, direction, lead, stop, pitch)
+                    break
+                except SpecError as error:
+                    failure = error
+            else:
+                raise SpecError(f"{spec.source}: segment {segment.name!r}: {failure}") from None
+            contact_types.update(via[2])
+
         # Every segment end is extended by half its width. Magic's extresist drops a label that
         # lies on the outer edge of the metal, and the cap also closes the corner at a turn.
-        pitch = segment.pitch_nm
         count = segment.length_nm // pitch
         own = []
         for index in range(1, count + 1):
@@ -694,16 +725,8 @@ def plan_net(spec):
             if index < count:
                 cuts.append((magic_type, segment.width_nm))
 
-            # A layer change sits in the middle of the segment's first piece, so that the via's
-            # resistance lies inside one resistor between two labels. A via on a labelled node
-            # leaves Magic free to add a node of its own under the stack.
-            if index == 1 and parent_type != magic_type:
-                try:
-                    boxes, stretches, vias = _via_piece(tech, kit_layers, parent_type, magic_type, stub_width,
-                                                        segment.width_nm, origin, direction, lead, stop, pitch)
-                except SpecError as error:
-                    raise SpecError(f"{spec.source}: segment {segment.name!r}: {error}") from None
-                contact_types.update(vias)
+            if index == 1 and via:
+                boxes, stretches, vias = via
             else:
                 boxes = [(magic_type, _box(origin, direction, (start, stop), across))]
                 stretches, vias = ((magic_type, pitch, segment.width_nm),), ()

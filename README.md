@@ -8,7 +8,7 @@ Release 1 covers wires driven by an ideal ramp on sky130A and ihp-sg13g2. Driver
 
 Two commands do everything on a fresh clone. Each builds the virtual environment `.venv` with the packages pinned in `pyproject.toml` when it is missing or older than that file, and stops with a message naming any tool below that is not on PATH.
 
-The main job runs the wire bench on the sample that ships in the repository (the hand-built tree in `tests/cases/` and the nets in `nets/KIT/`: straight wires of 100 um, 1 mm and 5 mm on three layers, a short wire under 100 um, and two branched trees that change layer through vias, in each kit). It prints a histogram of the bound ratio per method and per order, the chosen order of each net and method, the nets ranked by their worst bound ratio, and the list of misses, and writes PNG plots under `build/wires/KIT/`:
+The main job runs the wire bench on the sample that ships in the repository (the hand-built tree in `tests/cases/` and the nets in `nets/KIT/`: straight wires of 100 um, 1 mm and 5 mm on three layers, and three branched trees that change layer through vias, one of them 95 um long, in each kit). It prints a histogram of the bound ratio per method and per order, the chosen order of each net and method, the nets ranked by their worst bound ratio, and the list of misses, and writes PNG plots under `build/wires/KIT/`:
 
     make report
 
@@ -34,7 +34,7 @@ The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Python 3.11
 
 ## Sign-off
 
-`signoff run signoff/sky130hd.toml` and `signoff run signoff/sg13g2.toml`, run with `.venv` active (`source .venv/bin/activate`) because the bench they call is `python -m osric`, judge the wire bench against the specification's locked limits (`signoff/KIT.limits.toml`, copied from the specification and never edited here) and plant the faults of `tests/faults/`. The last line of a run decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
+`make signoff` runs `signoff run signoff/sky130hd.toml` and `signoff run signoff/sg13g2.toml` with `.venv/bin` first on PATH, because the bench they call is `python -m osric`. They judge the wire bench against the specification's locked limits (`signoff/KIT.limits.toml`, copied from the specification and never edited here) and plant the faults of `tests/faults/`. The last line of a run decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 
 ## Layout
 
