@@ -390,12 +390,17 @@ def test_higher_order_model_against_integration(tmp_path, header, q):
     points = [decks.make_point(header, ramp, "rise", largest) for ramp in (20, 500)]
     measures = play([run.Session("model", decks.ReducedDeck(model, outputs), outputs, points)], tmp_path)["model"]
 
-    slowest = 1 / np.min(np.abs(model.poles))
+    assert_integrated(measures, model, network.outputs, outputs, points, header)
+
+
+def assert_integrated(measures, model, names, outputs, points, header):
+    """Measures of each point and output against an integration of the model's equations."""
+    slowest = 1 / np.min(np.abs(scipy.linalg.eigvals(-model.Gr, model.Cr)))
     for point in points:
         stop = point.full_ramp + 15 * slowest
         states = model_states(model, point.full_ramp, stop)
         for label in outputs:
-            weights = model.Lr[:, network.outputs.index(label)]
+            weights = model.Lr[:, names.index(label)]
             expected = reference_measure(lambda time: weights @ states(time), header, point.full_ramp, stop)
             assert_measure(measures[(point.key, label)], expected)
 
@@ -414,15 +419,8 @@ def test_sink_on_an_inner_node_plays_back(tmp_path, header):
     # the whole network integrated as a model of full order
     whole = dataclasses.replace(model, Gr=network.G.toarray(), Cr=network.C.toarray(), Br=network.B,
                                 Lr=network.L)
-    for name, reference in (("full", whole), ("model", model)):
-        slowest = 1 / np.min(np.abs(scipy.linalg.eigvals(-reference.Gr, reference.Cr)))
-        for point in points:
-            stop = point.full_ramp + 15 * slowest
-            states = model_states(reference, point.full_ramp, stop)
-            for label in outputs:
-                weights = reference.Lr[:, network.outputs.index(label)]
-                expected = reference_measure(lambda time: weights @ states(time), header, point.full_ramp, stop)
-                assert_measure(measures[name][(point.key, label)], expected)
+    assert_integrated(measures["full"], whole, network.outputs, outputs, points, header)
+    assert_integrated(measures["model"], model, network.outputs, outputs, points, header)
 
 
 def test_reduced_deck_checks_dc_gain():
