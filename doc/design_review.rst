@@ -233,7 +233,7 @@ Five faults were found by running the landed code as a new user would and by fee
    * - FR4
      - serious
      - ``Reducer`` turned G and C into dense matrices. An RC line of 10^4 nodes took 24 s and 1.6 GiB to reduce by all three methods at q = 12 on one core (``osric/scale.py`` run against the code before the change), and 10^5 nodes could not be reduced.
-     - G and C stay sparse through the Arnoldi products, the projections and the generalized-inverse columns. ``python -m osric bench scale`` (``make scale``) reports time, peak memory and the worst claimed-moment error per size, and fails above 1e-6. On one core 10^5 nodes take 4.5 s and 246 MiB (``make scale`` on this machine), against the figure of 10 s and 1 GiB.
+     - G and C stay sparse through the Arnoldi products, the projections and the generalized-inverse columns. ``python -m osric bench scale`` (``make scale``) reports time, peak memory and the worst claimed-moment error per size, and fails above 1e-6. On one core 10^5 nodes take 4.5 s and 246 MiB (``make scale`` on this machine), against the figure of 10 s and 1 GiB. The wire bench of the code before these repairs, run beside the new one on both kits, gave the same measured delay on every point of every net that both hold. The one gated figure that moved was ``moment_rel_err``, from 2.08e-7 to 2.03e-7 (the hand-built tree's oblique model of order 10 for sink4), by the rounding of the sparse products.
      - ``tests/test_scale.py``, ``test_cli.py::test_scale_bench_prints_figures_and_fails_on_a_bad_size``. CI runs ``make scale NODES=10000`` and prints the figures.
    * - FR5
      - serious
