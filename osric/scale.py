@@ -72,6 +72,8 @@ def measure(nodes, order=MAX_ORDER, seed=SEED):
             if error > worst or not where:
                 worst, where = error, name
     seconds = time.perf_counter() - started
+    if not where:
+        raise ScaleError(f"every model of the {nodes}-node line broke down at q = {order}, so no claim was checked")
     return {
         "nodes": nodes, "order": order, "seconds": seconds, "peak_mib": peak_rss_mib(),
         "baseline_mib": baseline, "moment_rel_err": float(worst), "worst_model": where,

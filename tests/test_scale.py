@@ -136,3 +136,18 @@ def test_worst_model_is_the_largest_error(monkeypatch):
         data = scale.measure(30, order=2)
         assert data["moment_rel_err"] == 3e-8
         assert data["breakdowns"] == 0
+
+
+def test_no_model_left_to_check_is_an_error(monkeypatch):
+    from osric import projection
+
+    original = projection.Reducer.reduce
+
+    def reduce(self, method, q, target=None):
+        model = original(self, method, q, target=target)
+        model.breakdown, model.note = True, "planted"
+        return model
+
+    monkeypatch.setattr(projection.Reducer, "reduce", reduce)
+    with pytest.raises(scale.ScaleError, match="every model of the 30-node line broke down at q = 2"):
+        scale.measure(30, order=2)
