@@ -38,12 +38,12 @@ def main(argv=None):
 
 
 def run_bench(arguments):
-    from .bench import print_figures, run_wires
-
     if arguments.bench == "scale":
         return run_scale(arguments.nodes)
     if arguments.kit is None:
         raise ValueError("the wire bench needs --kit")
+
+    from .bench import print_figures, run_wires
     summary = run_wires(arguments.kit, jobs=arguments.jobs, build_root=arguments.build)
     print_figures(summary)
     return 0

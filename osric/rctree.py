@@ -31,7 +31,7 @@ class RCTree:
         if self.root not in self.capacitance:
             raise TreeError(f"{where}: root {self.root!r} is not a node")
         for node, value in self.capacitance.items():
-            if not _is_number(value):
+            if not is_number(value):
                 raise TreeError(f"{where}: node {node!r} has no capacitance value ({value!r})")
             if value < 0:
                 raise TreeError(f"{where}: node {node!r} has negative capacitance {value} fF")
@@ -40,7 +40,7 @@ class RCTree:
             for end in (a, b):
                 if end not in self.capacitance:
                     raise TreeError(f"{where}: {label} names unknown node {end!r}")
-            if not _is_number(value):
+            if not is_number(value):
                 raise TreeError(f"{where}: {label} has no resistance value ({value!r})")
             if value <= 0:
                 raise TreeError(f"{where}: {label} has non-positive resistance {value} kOhm")
@@ -177,5 +177,6 @@ class RCTree:
         return cls.from_json(data, source=str(path))
 
 
-def _is_number(value):
+def is_number(value):
+    """A finite int or float, not a bool."""
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)

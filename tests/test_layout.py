@@ -487,3 +487,15 @@ def test_turns_and_widths_extract_as_drawn(tmp_path, case):
     assert len(pairs) == len(plan.pieces)
     for piece, _, _, magic, drawn in pairs:
         assert magic == pytest.approx(drawn, rel=0.01 if piece.vias else 1e-4), (piece.start, piece.end)
+
+
+def test_drc_rules_from_the_tech_files():
+    sky130, sg13g2 = technology("sky130hd"), technology("sg13g2")
+    assert sky130.spacing_nm("metal2") == pytest.approx(140)
+    assert sky130.spacing_nm("metal3") == pytest.approx(300)
+    assert sg13g2.spacing_nm("metal4") == pytest.approx(210)
+    assert sky130.surround_nm("via1", "metal1") == pytest.approx(30)
+    with pytest.raises(LayoutError, match="no DRC surround rule of via1 by metal3"):
+        sky130.surround_nm("via1", "metal3")
+    with pytest.raises(LayoutError, match="no DRC spacing rule of nokit to itself"):
+        sky130.spacing_nm("nokit")

@@ -213,25 +213,24 @@ class Technology:
                 scale = _number(line, line.words[1])
         return lines, self.lambda_nm / scale
 
-    def surround_nm(self, contact, magic_type):
-        """Largest DRC surround of a contact by a metal type."""
+    def _pair_rule_nm(self, keyword, first, second, what, touching_ok=False):
+        """Largest value of a DRC rule between two type lists that hold first and second."""
         lines, unit = self._drc_scale()
         values = [_number(line, line.words[3]) * unit for line in lines
-                  if line.words[0] == "surround" and len(line.words) >= 4
-                  and contact in self.members(line.words[1]) and magic_type in self.members(line.words[2])]
+                  if line.words[0] == keyword and len(line.words) >= 4
+                  and first in self.members(line.words[1]) and second in self.members(line.words[2])
+                  and (not touching_ok or line.words[4:5] == ("touching_ok",))]
         if not values:
-            raise LayoutError(f"{self.path}: no DRC surround rule of {contact} by {magic_type}")
+            raise LayoutError(f"{self.path}: no DRC {keyword} rule of {what}")
         return max(values)
+
+    def surround_nm(self, contact, magic_type):
+        """Largest DRC surround of a contact by a metal type."""
+        return self._pair_rule_nm("surround", contact, magic_type, f"{contact} by {magic_type}")
 
     def spacing_nm(self, magic_type):
         """Largest DRC spacing of a metal type to itself, notches of one shape included."""
-        lines, unit = self._drc_scale()
-        values = [_number(line, line.words[3]) * unit for line in lines
-                  if line.words[0] == "spacing" and len(line.words) >= 5 and line.words[4] == "touching_ok"
-                  and magic_type in self.members(line.words[1]) and magic_type in self.members(line.words[2])]
-        if not values:
-            raise LayoutError(f"{self.path}: no DRC spacing rule of {magic_type} to itself")
-        return max(values)
+        return self._pair_rule_nm("spacing", magic_type, magic_type, f"{magic_type} to itself", touching_ok=True)
 
     def min_area_nm2(self, magic_type):
         lines, unit = self._drc_scale()

@@ -3,7 +3,6 @@
 import concurrent.futures
 import functools
 import json
-import math
 import os
 import re
 import shutil
@@ -13,6 +12,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..rctree import is_number
 from .decks import deck_hash
 
 HANG_GUARD_S = 600
@@ -122,7 +122,7 @@ class Cache:
         values = {}
         for label in outputs:
             item = data[label]
-            if not (isinstance(item, list) and len(item) == 2 and all(_finite(value) for value in item)):
+            if not (isinstance(item, list) and len(item) == 2 and all(is_number(value) for value in item)):
                 return self._drop(path, f"holds {item!r} for {label!r}, not two finite numbers")
             values[label] = Measure(float(item[0]), float(item[1]))
         return values
@@ -139,10 +139,6 @@ class Cache:
         with os.fdopen(handle, "w") as stream:
             json.dump({label: [m.delay_ps, m.slew_ps] for label, m in values.items()}, stream)
         os.replace(temporary, path)
-
-
-def _finite(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 @dataclass
