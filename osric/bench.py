@@ -82,6 +82,14 @@ def read_listed_misses(path, kit):
     return listed
 
 
+def new_checks():
+    """The worst value of each bench check; the PSD check keeps the least eigenvalue ratio."""
+    return {
+        "elmore": Worst(), "moments": Worst(), "psd": Worst(least=True), "mirror": Worst(),
+        "resistance": Worst(), "capacitance": Worst(),
+    }
+
+
 def load_nets(kit_name, build_root, nets_root="nets"):
     """The hand-built tree and every drawn net of the kit that passes the extraction checks.
 
@@ -130,22 +138,12 @@ def elmore_error(tree, network):
     return worst, walk
 
 
-def bench_net(tree, header, jobs, build_root, checks):
-    """Reduce one net at every order, play everything back and choose the orders."""
-    started = time.monotonic()
-    outputs = tree.outputs
-    network = mna.build(tree, outputs)
-    m1_error, walk = elmore_error(tree, network)
-    largest = max(walk.values())
-    checks["elmore"].offer(m1_error, tree.name)
+def reduce_net(name, reducer, outputs, points, checks, result):
+    """Every method at every order: claims into checks, left-out models into result.unusable.
 
-    points = [decks.make_point(header, ramp, "rise", largest) for ramp in compare.RAMPS]
-    points.append(decks.make_point(header, compare.MIRROR_RAMP, "fall", largest))
-    rising = points[:-1]
-
-    reducer = Reducer(network, tree.name)
-    result = NetResult(name=tree.name, nodes=network.size, elmore_m1_rel_err=m1_error, mirror_rel_err=None)
-    sessions = [run.Session(f"{tree.name}/full", decks.FullDeck(tree, outputs), outputs, points)]
+    Returns the playback sessions and {session name: (method, q)}.
+    """
+    sessions = []
     models = {}
     for method in METHODS:
         targets = outputs if method == "oblique" else [None]
@@ -153,7 +151,7 @@ def bench_net(tree, header, jobs, build_root, checks):
             group = []
             for target in targets:
                 model = reducer.reduce(method, q, target=target)
-                where = f"{tree.name} {method} q={q}" + (f" for {target}" if target else "")
+                where = f"{name} {method} q={q}" + (f" for {target}" if target else "")
                 # a broken-down model is left out at that order, and so are its claims
                 if not model.breakdown:
                     checks["moments"].offer(model.moment_error, where)
@@ -173,9 +171,29 @@ def bench_net(tree, header, jobs, build_root, checks):
 
             # the oblique models of one order, one per output, share one session
             deck = group[0][0] if len(group) == 1 else decks.ReducedDeck.group([item for item, _ in group])
-            name = f"{tree.name}/{method}/{q}"
-            models[name] = (method, q)
-            sessions.append(run.Session(name, deck, [label for _, labels in group for label in labels], rising))
+            session = f"{name}/{method}/{q}"
+            models[session] = (method, q)
+            sessions.append(run.Session(session, deck, [label for _, labels in group for label in labels], points))
+    return sessions, models
+
+
+def bench_net(tree, header, jobs, build_root, checks):
+    """Reduce one net at every order, play everything back and choose the orders."""
+    started = time.monotonic()
+    outputs = tree.outputs
+    network = mna.build(tree, outputs)
+    m1_error, walk = elmore_error(tree, network)
+    largest = max(walk.values())
+    checks["elmore"].offer(m1_error, tree.name)
+
+    points = [decks.make_point(header, ramp, "rise", largest) for ramp in compare.RAMPS]
+    points.append(decks.make_point(header, compare.MIRROR_RAMP, "fall", largest))
+    rising = points[:-1]
+
+    result = NetResult(name=tree.name, nodes=network.size, elmore_m1_rel_err=m1_error, mirror_rel_err=None)
+    sessions = [run.Session(f"{tree.name}/full", decks.FullDeck(tree, outputs), outputs, points)]
+    reduced, models = reduce_net(tree.name, Reducer(network, tree.name), outputs, rising, checks, result)
+    sessions += reduced
     result.seconds["reduce"] = time.monotonic() - started
 
     started = time.monotonic()
@@ -233,10 +251,7 @@ def run_wires(kit_name, jobs=None, build_root="build", pending="signoff/pending"
     trees, failed, branched = load_nets(kit_name, build_root)
     extraction = time.monotonic() - started
     log(f"{kit_name}: extraction of {len(trees) - 1 + len(failed)} drawn nets took {extraction:.1f} s")
-    checks = {
-        "elmore": Worst(), "moments": Worst(), "psd": Worst(least=True), "mirror": Worst(),
-        "resistance": Worst(), "capacitance": Worst(),
-    }
+    checks = new_checks()
     for tree, _ in trees:
         agreement = getattr(tree, "agreement", None)
         if agreement:
@@ -306,10 +321,11 @@ def summarise(kit_name, results, checks, listed, build_root, failed=None, spef=N
                     continue
             delay.offer(choice.delay_ratio, f"{result.name} q={choice.order or choice.best_order}")
             slew.offer(choice.slew_ratio, f"{result.name} q={choice.order or choice.best_order}")
-        figures[f"{method}_delay_ratio"] = delay.value if delay.value is not None else 0.0
-        figures[f"{method}_slew_ratio"] = slew.value if slew.value is not None else 0.0
-        notes[f"{method}_delay_ratio"] = delay.where
-        notes[f"{method}_slew_ratio"] = slew.where
+        for kind, worst in (("delay", delay), ("slew", slew)):
+            # with every pair of the method a listed miss there is nothing to gate, and that must not pass
+            name = f"{method}_{kind}_ratio"
+            figures[name] = worst.value if worst.value is not None else math.inf
+            notes[name] = worst.where if worst.value is not None else "no net outside the listed misses"
 
     missed_pairs = {(net, method) for net, method, _ in misses}
     missed_pairs |= {(net, EXTRACTION) for net in failed}

@@ -1,7 +1,16 @@
+import math
+from pathlib import Path
+
 import pytest
 
-from osric.bench import BenchError, Worst, read_listed_misses, summarise
+from osric import mna
+from osric.bench import BenchError, NetResult, Worst, new_checks, read_listed_misses, reduce_net, summarise
+from osric.compare import Choice, Ratios
+from osric.projection import MAX_ORDER, METHODS, Reducer
+from osric.rctree import RCTree
 from osric.sta import Worst as SpefWorst
+
+CASES = Path(__file__).parent / "cases"
 
 
 def checks():
@@ -57,3 +66,91 @@ def test_pending_refuses_an_unknown_method(tmp_path):
     path.write_text("osric:miss:sky130hd/met3_stem_tree/extracted  typo\n")
     with pytest.raises(BenchError, match="unknown method 'extracted'"):
         read_listed_misses(path, "sky130hd")
+
+
+# worst and least picks
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_psd_check_keeps_the_least_ratio(swap):
+    offers = [(0.25, "met1_1mm"), (-3e-13, "hand_tree")]
+    checks = new_checks()
+    for value, where in (offers[::-1] if swap else offers):
+        checks["psd"].offer(value, where)
+    assert (checks["psd"].value, checks["psd"].where) == (-3e-13, "hand_tree")
+
+
+@pytest.mark.parametrize("name", ["elmore", "moments", "mirror", "resistance", "capacitance"])
+@pytest.mark.parametrize("swap", [False, True])
+def test_other_checks_keep_the_largest_value(name, swap):
+    offers = [(4e-7, "met1_1mm"), (2e-9, "hand_tree")]
+    checks = new_checks()
+    for value, where in (offers[::-1] if swap else offers):
+        checks[name].offer(value, where)
+    assert (checks[name].value, checks[name].where) == (4e-7, "met1_1mm")
+
+
+# gated delay and slew figures
+
+def chosen(net, method, delay, slew, order=3):
+    seen = Ratios(delay=0.1, slew=0.1, delay_at=(20.0, "sink1"), slew_at=(20.0, "sink1"))
+    unseen = Ratios(delay=delay, slew=slew, delay_at=(500.0, "sink1"), slew_at=(50.0, "tap2"))
+    return Choice(net=net, method=method, order=order, seen=seen, unseen=unseen, best_order=order, best_seen=seen)
+
+
+def net_result(net, delay, slew):
+    result = NetResult(name=net, nodes=10, elmore_m1_rel_err=0.0, mirror_rel_err=0.0)
+    result.choices = {method: chosen(net, method, delay, slew) for method in METHODS}
+    return result
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_figures_take_the_worst_delay_and_slew_of_every_method(tmp_path, swap):
+    # the worst delay and the worst slew come from different nets
+    results = [net_result("met1_1mm", 0.62, 0.08), net_result("met2_5mm", 0.11, 0.47)]
+    summary = summarise("sky130hd", results[::-1] if swap else results, new_checks(), {}, tmp_path)
+    for method in METHODS:
+        assert summary["figures"][f"{method}_delay_ratio"] == 0.62
+        assert summary["figures"][f"{method}_slew_ratio"] == 0.47
+        assert summary["notes"][f"{method}_delay_ratio"] == "met1_1mm q=3"
+        assert summary["notes"][f"{method}_slew_ratio"] == "met2_5mm q=3"
+    assert summary["figures"]["unlisted_misses"] == 0
+
+
+def test_listed_miss_is_left_out_of_the_figures(tmp_path):
+    results = [net_result("met1_1mm", 0.3, 0.2), net_result("met2_5mm", 2.5, 1.8)]
+    listed = {("met2_5mm", "oblique"): "unseen points miss"}
+    summary = summarise("sky130hd", results, new_checks(), listed, tmp_path)
+    assert summary["figures"]["oblique_delay_ratio"] == 0.3
+    assert summary["figures"]["oblique_slew_ratio"] == 0.2
+    assert summary["figures"]["orthogonal_delay_ratio"] == 2.5
+    assert summary["figures"]["unlisted_misses"] == 2
+
+
+def test_method_with_only_listed_misses_has_no_passing_figure(tmp_path):
+    results = [net_result("met2_5mm", 2.5, 1.8)]
+    listed = {("met2_5mm", "ginv"): "unseen points miss"}
+    summary = summarise("sky130hd", results, new_checks(), listed, tmp_path)
+    assert summary["figures"]["ginv_delay_ratio"] == math.inf
+    assert summary["figures"]["ginv_slew_ratio"] == math.inf
+    assert summary["notes"]["ginv_slew_ratio"] == "no net outside the listed misses"
+    assert summary["figures"]["orthogonal_slew_ratio"] == 1.8
+
+
+# the reduction loop
+
+def test_reduction_loop_builds_every_method_at_every_order():
+    tree = RCTree.read(CASES / "hand_tree.json")
+    network = mna.build(tree)
+    result = NetResult(name=tree.name, nodes=network.size, elmore_m1_rel_err=0.0, mirror_rel_err=None)
+    checks = new_checks()
+    sessions, models = reduce_net(tree.name, Reducer(network, tree.name), tree.outputs, [], checks, result)
+
+    built = {(method, q) for method, q in models.values()}
+    left_out = {(method, q) for method, q, _, _ in result.unusable}
+    for method in METHODS:
+        assert {q for m, q in built | left_out if m == method} == set(range(1, MAX_ORDER + 1)), method
+    # the hand-built tree's congruence and generalized-inverse models are usable at every order
+    for method in ("orthogonal", "ginv"):
+        assert {q for m, q in built if m == method} == set(range(1, MAX_ORDER + 1))
+    assert [session.name for session in sessions] == list(models)
+    assert checks["moments"].value is not None and checks["psd"].value is not None

@@ -6,11 +6,12 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import scipy.sparse as sparse
 
 from osric import projection
 from osric.elmore import elmore
 from osric.krylov import arnoldi
-from osric.mna import build
+from osric.mna import MNA, MNAError, build
 from osric.projection import METHODS, ReducedModel, Reducer, check
 from osric.rctree import RCTree, TreeError
 
@@ -215,6 +216,15 @@ def test_tree_write_read_round_trip(tmp_path):
     assert sorted(item.name for item in path.parent.iterdir()) == ["hand_tree.json"]
 
 
+@pytest.mark.parametrize("wrong", ["G", "C"])
+def test_mna_refuses_one_matrix_of_the_wrong_size(wrong):
+    network = build(hand_tree())
+    parts = {name: getattr(network, name) for name in ("G", "C", "B", "L", "nodes", "outputs")}
+    parts[wrong] = sparse.identity(network.size + 1, format="csc")
+    with pytest.raises(MNAError, match=f"expected {network.size} x {network.size}"):
+        MNA(**parts)
+
+
 def test_build_refuses_unknown_output():
     with pytest.raises(TreeError, match="no tap or sink named 'sink9'"):
         build(hand_tree(), ["sink1", "sink9"])
@@ -330,6 +340,16 @@ def test_condition_number_at_the_limit(monkeypatch, condition, broken):
         assert "W^T V has condition number" in model.note
     else:
         assert model.note == ""
+
+
+@pytest.mark.parametrize("small, broken", [(np.finfo(float).eps / 2, True), (np.finfo(float).eps * 2, False)])
+def test_numerically_singular_capacitance_is_a_breakdown(small, broken):
+    # the pencil's poles all stay finite here, so only the condition number of Cr tells
+    model = small_model(np.eye(2), np.diag([1.0, small]), [1.0, 1.0], [[1.0], [0.0]], outputs=["far"])
+    check(model, model.moments(4))
+    assert np.all(np.isfinite(model.poles))
+    assert model.breakdown is broken
+    assert model.note == ("Cr is singular" if broken else "")
 
 
 @pytest.mark.parametrize("real, stable", [(1e-9, False), (-1e-9, True)])
