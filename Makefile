@@ -6,7 +6,7 @@ INSTALLED := $(VENV)/.installed
 TOOLS := ngspice magic sta yosys signoff
 CONFIGS := signoff/sky130hd.toml signoff/sg13g2.toml
 
-.PHONY: report test scale signoff tools
+.PHONY: report test scale trees signoff tools
 
 report: $(INSTALLED) tools
 	$(VENV)/bin/python -m osric report
@@ -16,6 +16,10 @@ test: $(INSTALLED) tools
 
 scale: $(INSTALLED)
 	$(VENV)/bin/python -m osric bench scale $(if $(NODES),--nodes $(NODES))
+
+# every method at every order on the random trees of tests/cases/random_trees.toml
+trees: $(INSTALLED)
+	$(VENV)/bin/python -m osric bench trees
 
 # signoff calls python -m osric, so the environment's bin comes first on its PATH
 signoff: $(INSTALLED) tools

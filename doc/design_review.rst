@@ -48,8 +48,8 @@ First review
    * - DR7
      - serious
      - Rescaling W to W^T V = I hid the conditioning and cost up to 3e-4 in the moments, and per-node relative errors blew up near the driver.
-     - W stays orthonormal, breakdown is a condition number of W^T V above 1e6, moment errors are normwise over the outputs.
-     - ``test_wires.py::test_oblique_5mm_wire_at_order_12`` (every oblique model of the 5 mm met1 wire at q = 12 meets its moments, and the one built for the sink, whose W^T V has a condition number just above 1e6, is recorded as a breakdown), ``test_math.py::test_strap_tree_moment_error_is_normwise`` (a tree whose first nodes' moments are about 3e-7 of the sink's), ``test_condition_number_at_the_limit``. The 2 mm met3 wire of the original case is not in the sample yet.
+     - W stays orthonormal and moment errors are normwise over the outputs. Breakdown was a condition number of W^T V above 1e6, and is now the rounding estimate of rows FV1 and FV2, with W orthonormal in the moment form.
+     - ``test_wires.py::test_oblique_5mm_wire_at_order_12`` (every oblique model of the 5 mm met1 wire at q = 12 whose rounding estimate is within the limit meets its moments, and the one built for the sink is recorded as a breakdown), ``test_math.py::test_strap_tree_moment_error_is_normwise`` (a tree whose first nodes' moments are about 3e-7 of the sink's), ``test_rounding_rule_at_the_limit``. The 2 mm met3 wire of the original case is not in the sample yet.
    * - DR8
      - serious
      - A failed moment claim stopped the run, so the projection_transpose fault crashed the bench, which is no catch.
@@ -259,9 +259,59 @@ Five faults were found by running the landed code as a new user would and by fee
      - minor
      - At q = 12 the oblique model built for the far end of the scale bench's RC line always breaks down (condition number of W^T V 1.29e6 to 1.3e6), so the moment figure never covers the sink and did not say so.
      - Every left-out model is printed with its reason. The model is a breakdown by the same rule as in the wire bench, so its claims are not gated.
-     - ``test_scale.py::test_child_run_reports_every_model`` (exactly the sink's oblique model is left out at 10^3 nodes), ``test_moment_limit``.
+     - ``test_scale.py::test_child_run_reports_every_model`` (the sink's oblique model is left out at 10^3 nodes, by the rule of row FV1), ``test_moment_limit``.
    * - FN5
      - minor
      - ``Cache.put`` renames without an fsync, so an entry can reach the disk empty when a machine stops.
      - Not taken. Such an entry now costs one rerun of its point, while an fsync on each of some 2,400 writes per kit would cost more than the rare rerun.
      - An empty entry is run again in ``test_playback.py::test_unreadable_cache_entry_is_removed``.
+
+Fifth review: oblique rounding and the bench's gates under mutation
+-------------------------------------------------------------------
+
+Two weaknesses of the wire bench's own checks came in as one issue, with a routed net from a real block and a mutation run of the landed code. They are the rows MV1 and MV2. The routed net of MV1 is not in the project, so random trees stand in for it. The proposed fix of MV1, a left basis in the moment form and a rounding estimate as the breakdown rule, was put to one reviewer who had the plan, the issue and the proposal. The reviewer ran it beside the old code in a copy on this machine, on random trees of seven families, the sample's sky130A nets and the scale bench's lines, with planted faults and 50-digit checks. The reviewer did not run pytest, ngspice or signoff. The findings are the rows FV1 to FV5, and the method is described in ``doc/reduction.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - row
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - MV1
+     - serious
+     - On a routed net of 33 nodes and 16 sinks, the oblique model of order 12 built for one sink missed its claims at the other outputs by up to 1.02e-6, while the condition number of W^T V was 1.3e4, far under the breakdown limit of 1e6. On the 120 trees of ``tests/cases/random_trees.toml`` the old code kept 20 oblique models that missed, the worst by 6.1e6 (``random_111``, q = 5 for s33).
+     - The oblique left basis is orthonormal in the moment form, so Gr = W^T V without G in it. A model whose rounding estimate eps cond(Gr) max over the claims of g^k s_k is above 1e-8 is a breakdown, where g is the model's slowest time constant over the network's and s_k the scale of a target-only claim. The condition limit on W^T V is gone. On the 120 trees no kept model misses, the worst at 2.0e-8, with 9406 breakdowns against 8964.
+     - ``make trees`` in CI prints the breakdowns per order and fails on a miss. ``test_trees.py`` (the tree generator and its ranges, a refused study file, the verdict just past the moment limit, the worst pick in both orders, a method that always broke down, a small study counted), ``test_math.py::test_rounding_estimate_by_hand``, ``test_rounding_estimate_takes_the_worst_claim`` and ``test_rounding_estimate_takes_the_slowest_pole`` (both orders), ``test_rounding_estimate_never_shrinks_for_fast_poles``, ``test_rounding_rule_at_the_limit`` (cond(Gr) either side of the limit), ``test_slowest_time_constant_of_a_two_node_line_by_hand``, ``test_moment_form_is_the_projection_of_the_plan``, ``test_routed.py`` (nine routed nets of the gcd block). The ``projection_transpose`` fault, moved to the new Cr line, in both signoff configurations.
+   * - MV2
+     - serious
+     - Five single-site mutants passed the whole suite and would pass signoff: the PSD check taking the largest ratio, every slew figure printed as 0.0, the orders cut to 1 ... 10, a numerically singular Cr not marked as a breakdown, and the MNA shape check accepting one matrix of the wrong size.
+     - The bench's checks and its reduction loop are functions of their own (``new_checks``, ``reduce_net``), so tests reach them without ngspice. A method whose every net is a listed miss prints inf for its delay and slew figures, not 0.0, so nothing to gate cannot pass.
+     - ``test_bench.py::test_psd_check_keeps_the_least_ratio`` and ``test_other_checks_keep_the_largest_value`` (both orders), ``test_figures_take_the_worst_delay_and_slew_of_every_method`` (both orders), ``test_listed_miss_is_left_out_of_the_figures``, ``test_method_with_only_listed_misses_has_no_passing_figure``, ``test_reduction_loop_builds_every_method_at_every_order``, ``test_math.py::test_numerically_singular_capacitance_is_a_breakdown`` (Cr of condition number 2/eps and 1/(2 eps), whose poles stay finite), ``test_mna_refuses_one_matrix_of_the_wrong_size`` (G alone, C alone). Each mutant, applied to a scratch copy, fails the suite.
+   * - FV1
+     - serious
+     - With the new basis, W^T V is Gr, whose condition number grows with a line's length while its moments stay accurate (7.5e8 for the far end of the 10^5-node line, against 1.3e6 for the old basis). Under the 1e6 limit the 5 mm met1 wire lost its oblique models of order 12 from tap6 to the sink, all within 4e-10 of their claims, and the sky130A bench's breakdowns went from 3 to 51.
+     - The separate condition limit is dropped. The rounding estimate holds cond(Gr) and is the only rule. At q = 12 it leaves out 2, 3 and 4 of the 11 models of the 10^3, 10^4 and 10^5-node lines (the old rule left out one), the far end's only on the 5 mm wire, and 4 and 5 models on the sky130A and ihp-sg13g2 benches (3 before). The reviewer's other proposal, equilibrating Gr before its condition number, was not taken: on six families of random trees it kept 0.7% more models and raised the worst kept error from 3.7e-8 to 3.7e-7.
+     - ``test_scale.py::test_child_run_reports_every_model`` (the far end is left out at 10^3 nodes, and nothing nearer than tap7), ``test_wires.py::test_oblique_5mm_wire_at_order_12`` (every model within the estimate meets its claims, the far end's is left out).
+   * - FV2
+     - serious
+     - The first form of the estimate, eps cond(Gr) g^(q-1), kept a model that missed. With resistors from 10 mOhm to 100 kOhm, the oblique model of order 3 for a sink next to the driver missed by 1.15e-6 on its target-only claims m_3 ... m_5, which are judged against the target's own moments, 3e-13 to 2e-17 of the net's largest. Its estimate was under 1e-8.
+     - Each claim carries its scale: 1 for a moment claimed at every output, the largest moment over the outputs divided by the target's for a target-only claim. The estimate of that model is 8.1e6. On five families of the review (resistors from 10 mOhm to 100 kOhm, 60-node chains, stars, 40 sinks, three huge resistors), 59,506 models are kept and none misses. The scale was added after this miss was seen.
+     - ``test_trees.py::test_target_with_tiny_moments_is_a_breakdown`` (the same tree, its miss, and the estimate without the scale under the limit), ``test_math.py::test_rounding_rule_at_the_limit_through_a_small_target_moment``.
+   * - FV3
+     - minor
+     - With resistors from 0.1 mOhm to 10 MOhm the sparse solves lose the moments themselves. On one tree the orthogonal model of order 2 misses by 1.2e-5 with an estimate of 1e-13, and by 1.3e-5 against reference moments from a walk of the tree, so the basis is off and no rule on the projected matrices sees it.
+     - Not fixed. Such spans lie far outside a wire, whose resistors run from a via cut of a few ohms to a few kilohms, and the study's own span (1 Ohm to 3.16 kOhm) is stated with it. The case is kept as an expected failure.
+     - ``test_trees.py::test_eleven_decades_of_resistance``, marked xfail (strict), so it fails CI the day it passes.
+   * - FV4
+     - minor
+     - On RC lines whose resistors spread over six decades, orthogonal models already miss their claims (1.0e-6 at 10^3 nodes, 2.1e-6 at 10^4), and the estimate breaks them down from order 2, which is right. On the plain 10^5-node line the orthogonal model of order 12 has an estimate of 3.7e-9, 2.7 times under the limit.
+     - No change. ``make scale`` prints every left-out model with its estimate, so a line whose orthogonal model breaks down shows there.
+     - ``make scale NODES=10000`` in CI.
+   * - FV5
+     - minor
+     - Details of the rule: the order in g^k must be the model's real order after deflation; a NaN compared with the limit must not pass; the network's time constant depends on the reducer's largest order; the note must say which rule fired; ``breakdown_models`` is printed but not gated.
+     - The claims come from the model's real order. The test is ``not estimate <= limit``, so NaN is a breakdown. A reducer of a smaller largest order has a smaller Ritz value, so the estimate only grows. The note reads ``rounding estimate X above 1e-08``. The breakdown count stays a printed figure, and the study prints it per order.
+     - ``test_math.py::test_rounding_rule_at_the_limit`` (the note), ``test_check_refuses_a_model_without_time_constant``, ``test_bench.py::test_reduction_loop_builds_every_method_at_every_order`` (orthogonal and generalized-inverse models at every order of the hand-built tree).

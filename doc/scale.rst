@@ -13,18 +13,18 @@ G and C of a net stay sparse from ``osric/mna.py`` through the reduction. G is f
      - peak memory
      - worst claimed moment
    * - 10^3
-     - 0.09 s
+     - 0.13 s
      - 63 MiB
-     - 3.1e-10
+     - 1.6e-10
    * - 10^4
-     - 0.45 s
+     - 0.41 s
      - 81 MiB
-     - 4.1e-9
+     - 2.1e-9
    * - 10^5
-     - 4.5 s
-     - 246 MiB
-     - 1.0e-7
+     - 4.7 s
+     - 254 MiB
+     - 8.2e-10
 
 The figure to reach was 10^5 nodes in 10 s and 1 GiB. Before G and C were kept sparse, 10^4 nodes took 24 s and 1.6 GiB. CI runs the 10^4 line.
 
-The worst moment error grows about 15 to 40 times for each tenfold in nodes, and at 10^5 nodes it is 10 times under the limit. The oblique model built for the far end breaks down at q = 12 on every size, because W^T V has a condition number of 1.3e6 against the breakdown limit of 1e6, and the bench prints it as left out. At q = 11 on the 10^4 line that number is 3.0e5 and the model meets its claims within 4.4e-9.
+The worst moment error is at least 400 times under the limit, set by the oblique model of tap6 on 10^3 nodes and by the orthogonal model on the longer lines. Before the rounding rule of ``doc/reduction.rst`` it grew to 1.0e-7 at 10^5 nodes. At q = 12 the oblique models of the outputs farthest from the driver break down by the rounding estimate of ``doc/reduction.rst``: those of the far end and tap8 on 10^3 nodes, of tap7 onwards on 10^4 and of tap6 onwards on 10^5. The bench prints each as left out with its estimate. Their measured errors lie between 3.6e-11 and 5.1e-10, so the rule is pessimistic on a long line.

@@ -1,4 +1,4 @@
-"""Command line: python -m osric bench wires --kit KIT, bench scale, report --kit KIT."""
+"""Command line: python -m osric bench wires --kit KIT, bench scale, bench trees, report --kit KIT."""
 
 import argparse
 import json
@@ -13,10 +13,11 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     bench = commands.add_parser("bench", help="run a bench and print its figures as name = value")
-    bench.add_argument("bench", choices=["wires", "scale"])
+    bench.add_argument("bench", choices=["wires", "scale", "trees"])
     bench.add_argument("--kit", help="kit of the wire bench")
     bench.add_argument("--nodes", type=int, action="append",
                        help="RC line size of the scale bench (repeatable); default 1000, 10000 and 100000")
+    bench.add_argument("--spec", default=None, help="seeds and ranges of the random-tree study")
     bench.add_argument("--jobs", type=int, default=None)
     bench.add_argument("--build", default="build")
 
@@ -40,6 +41,8 @@ def main(argv=None):
 def run_bench(arguments):
     if arguments.bench == "scale":
         return run_scale(arguments.nodes)
+    if arguments.bench == "trees":
+        return run_trees(arguments.spec)
     if arguments.kit is None:
         raise ValueError("the wire bench needs --kit")
 
@@ -59,6 +62,14 @@ def run_scale(sizes):
     lines, passed = scale.figures(results)
     print("\n".join(lines))
     return 0 if passed else 1
+
+
+def run_trees(spec_path):
+    from . import trees
+
+    study = trees.run(trees.TreeSpec.read(spec_path or trees.SPEC))
+    print("\n".join(trees.report(study)))
+    return 0 if study.passed else 1
 
 
 def run_report(arguments):

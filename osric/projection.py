@@ -13,8 +13,9 @@ MAX_ORDER = 12
 
 MOMENT_LIMIT = 1e-6
 PSD_LIMIT = -1e-12
-CONDITION_LIMIT = 1e6
+ROUNDING_LIMIT = 1e-8
 PINV_CUTOFF = 1e-12
+EPSILON = np.finfo(float).eps
 
 
 @dataclass
@@ -34,6 +35,8 @@ class ReducedModel:
     moment_errors: list = field(default_factory=list)
     min_eig_ratio: float = None              # orthogonal: least eigenvalue over largest, of Gr and Cr
     condition: float = None                  # oblique: condition number of W^T V
+    time_constant: float = None              # the network's slowest time constant, at least nearly
+    rounding: float = None                   # predicted rounding of the claimed moments
     poles: np.ndarray = None
     stable: bool = True
     breakdown: bool = False
@@ -78,20 +81,24 @@ class Reducer:
         # G and C stay sparse, so the cost grows with the node count and not its square
         self.C = sparse.csc_matrix(mna.C)
         self.G = sparse.csc_matrix(mna.G)
-        self.V = arnoldi(self._apply, mna.solve(mna.B), max_order)
+        self.r = mna.solve(mna.B)
+        self.V = arnoldi(self._apply, self.r, max_order)
+        self.AV = np.column_stack([self._apply(column) for column in self.V.T])
         self.full_moments = mna.moments(2 * max_order)
+        self.time_constant = slowest_time_constant(self.V.T @ (self.G @ self.V), self.V.T @ (self.C @ self.V))
         self._left = {}
 
     def _apply(self, vector):
         return self.mna.solve(self.C @ vector)
 
     def _apply_transpose(self, vector):
-        return self.mna.solve_transpose(self.C.T @ vector)
+        return self.C.T @ self.mna.solve_transpose(vector)
 
     def left_basis(self, output):
+        """Orthonormal basis of K(A^T, l) for the output's column l of L, with A = G^-1 C."""
         if output not in self._left:
             column = self.mna.L[:, self.mna.outputs.index(output)]
-            self._left[output] = arnoldi(self._apply_transpose, self.mna.solve_transpose(column), self.max_order)
+            self._left[output] = arnoldi(self._apply_transpose, column, self.max_order)
         return self._left[output]
 
     def reduce(self, method, q, target=None):
@@ -123,30 +130,59 @@ class Reducer:
                 note = f"bases deflated to order {order}"
             W, V = W[:, :order], V[:, :order]
             Lr = V.T @ L
-            Gr = W.T @ (G @ V)
-            Cr = W.T @ (C @ V)
-            Br = W.T @ B
-            condition = np.linalg.cond(W.T @ V)
-            if not condition <= CONDITION_LIMIT:
-                breakdown = True
-                note = f"W^T V has condition number {condition:.3g}"
+            # W is orthonormal in the moment form x + A dx/dt = r u. Testing (G, C, B) with G^-T W
+            # gives the same Gr = W^T V, while an orthonormal basis of the space of G^-T W would
+            # bring the condition number of G into Gr.
+            Gr = W.T @ V
+            Cr = W.T @ self.AV[:, :order]
+            Br = W.T @ self.r
+            condition = np.linalg.cond(Gr)
         else:
             inverse = np.linalg.pinv(V, rcond=PINV_CUTOFF)
             Gr = inverse @ V
-            Cr = inverse @ np.column_stack([self._apply(column) for column in V.T])
-            Br = inverse @ self.mna.solve(B)
+            Cr = inverse @ self.AV[:, :V.shape[1]]
+            Br = inverse @ self.r
 
         model = ReducedModel(
             net=self.net, method=method, requested=q, Gr=Gr, Cr=Cr, Br=Br, Lr=Lr,
             outputs=list(self.mna.outputs), target=target, condition=condition,
-            breakdown=breakdown, note=note,
+            time_constant=self.time_constant, breakdown=breakdown, note=note,
         )
         check(model, self.full_moments)
         return model
 
 
+def slowest_time_constant(Gq, Cq):
+    """Largest eigenvalue of the symmetric pencil (Cq, Gq), in ps.
+
+    Taken on the congruence projection of the largest order, it is a Ritz value and so at most
+    the network's slowest time constant, and close to it.
+    """
+    values = scipy.linalg.eigh((Cq + Cq.T) / 2, (Gq + Gq.T) / 2, eigvals_only=True)
+    if not np.all(np.isfinite(values)) or not values[-1] > 0:
+        raise ValueError(f"no positive time constant in the congruence projection ({values[-1]!r})")
+    return float(values[-1])
+
+
+def rounding_estimate(Gr, poles, time_constant, claims):
+    """Largest of eps cond(Gr) growth^k scale over the claims, as (moment k, scale) pairs.
+
+    Growth is the model's slowest time constant over the network's, at least 1. The error of the
+    computed moments starts near eps cond(Gr), and a reduced time constant slower than any of the
+    network's multiplies it by their ratio at every further moment. A claim judged against one
+    output's moment rather than the largest over the outputs carries their ratio as its scale.
+    """
+    finite = poles[np.isfinite(poles) & (poles != 0)]
+    slowest = float(np.max(1 / np.abs(finite))) if finite.size else np.inf
+    growth = max(1.0, slowest / time_constant)
+    worst = max(growth ** k * scale for k, scale in claims)
+    return float(EPSILON * np.linalg.cond(Gr) * worst)
+
+
 def check(model, full_moments):
     """Fill in the model's check results; never raises on a failed claim."""
+    if model.time_constant is None or not model.time_constant > 0:
+        raise ValueError(f"{model.net}: the model has no time constant of the network to judge rounding against")
     needed = 2 * model.order if model.method == "oblique" else model.order
     if len(full_moments) < needed:
         raise ValueError(f"{model.net}: {len(full_moments)} full moments given, the model claims {needed}")
@@ -159,16 +195,18 @@ def check(model, full_moments):
         model.stable = False
         return model
 
-    errors = []
+    errors, scales = [], []
     target = model.outputs.index(model.target) if model.target is not None else None
     for k, where in model.claimed:
+        largest = np.max(np.abs(full_moments[k]))
         if where == "all":
-            scale = np.max(np.abs(full_moments[k]))
+            scale = largest
             error = np.max(np.abs(reduced[k] - full_moments[k]))
         else:
             scale = abs(full_moments[k][target])
             error = abs(reduced[k][target] - full_moments[k][target])
         errors.append(error / scale if scale > 0 else (0.0 if error == 0 else np.inf))
+        scales.append((k, largest / scale if scale > 0 else np.inf))
     model.moment_errors = errors
     model.moment_error = max(errors) if errors else 0.0
     model.dc_gain_error = float(np.max(np.abs(reduced[0] - 1.0)))
@@ -192,7 +230,12 @@ def check(model, full_moments):
         model.breakdown = True
         model.note = model.note or "Cr is singular"
     model.stable = bool(finite.any() and np.all(poles[finite].real < 0))
-    if np.linalg.cond(model.Cr) > 1 / np.finfo(float).eps:
+    if np.linalg.cond(model.Cr) > 1 / EPSILON:
         model.breakdown = True
         model.note = model.note or "Cr is singular"
+
+    model.rounding = rounding_estimate(model.Gr, poles, model.time_constant, scales)
+    if not model.rounding <= ROUNDING_LIMIT:
+        model.breakdown = True
+        model.note = model.note or f"rounding estimate {model.rounding:.4g} above {ROUNDING_LIMIT:g}"
     return model

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import scipy.linalg
 import scipy.sparse as sparse
 
 from osric import projection
@@ -47,7 +48,7 @@ def small_model(Gr, Cr, Br, Lr, method="orthogonal", target=None, outputs=("near
         net="small", method=method, requested=len(Br),
         Gr=np.array(Gr, dtype=float), Cr=np.array(Cr, dtype=float),
         Br=np.array(Br, dtype=float), Lr=np.array(Lr, dtype=float),
-        outputs=list(outputs), target=target,
+        outputs=list(outputs), target=target, time_constant=1.0,
     )
 
 
@@ -235,7 +236,7 @@ def test_build_refuses_unknown_output():
 def test_limits_are_the_specified_values():
     assert projection.MOMENT_LIMIT == 1e-6
     assert projection.PSD_LIMIT == -1e-12
-    assert projection.CONDITION_LIMIT == 1e6
+    assert projection.ROUNDING_LIMIT == 1e-8
 
 
 @pytest.mark.parametrize("method", METHODS)
@@ -323,23 +324,95 @@ def test_psd_ratio_at_the_limit(ratio, over, where):
     assert (model.min_eig_ratio < projection.PSD_LIMIT) is over
 
 
-@pytest.mark.parametrize("condition, broken", [(1e6 * (1 + 1e-6), True), (1e6 * (1 - 1e-6), False)])
-def test_condition_number_at_the_limit(monkeypatch, condition, broken):
-    network = build(hand_tree())
-    reducer = Reducer(network, "hand_tree")
-    q = 3
-    scaling = np.diag([1.0, 1.0, 1.0 / condition])
-    left = reducer.V[:, :q] @ scaling
-    monkeypatch.setattr(reducer, "left_basis", lambda output: left)
+# rounding rule
 
-    model = reducer.reduce("oblique", q, target="sink1")
-    assert model.condition == pytest.approx(condition, rel=1e-9)
+def test_rounding_estimate_by_hand():
+    # cond(Gr) 1e3; the slowest pole is 8 ps against the network's 2 ps, so growth 4 per moment
+    poles = np.array([-1 / 8, -1 / 3, -1.0])
+    claims = [(0, 1.0), (1, 1.0), (2, 1.0)]
+    estimate = projection.rounding_estimate(np.diag([1.0, 1e-3, 0.5]), poles, 2.0, claims)
+    assert estimate == pytest.approx(projection.EPSILON * 1e3 * 4.0 ** 2, rel=1e-12)
+
+
+@pytest.mark.parametrize("scales, expected", [((10.0, 2.0), 4.0 ** 2 * 10.0), ((2.0, 10.0), 4.0 ** 3 * 10.0)])
+def test_rounding_estimate_takes_the_worst_claim(scales, expected):
+    # claims at the target carry the ratio of the largest moment over the outputs to the target's
+    claims = [(0, 1.0), (1, 1.0), (2, scales[0]), (3, scales[1])]
+    estimate = projection.rounding_estimate(np.eye(2), np.array([-1 / 8, -1.0]), 2.0, claims)
+    assert estimate == pytest.approx(projection.EPSILON * expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_rounding_estimate_takes_the_slowest_pole(swap):
+    poles = np.array([-1 / 5, -1 / 40])
+    if swap:
+        poles = poles[::-1]
+    estimate = projection.rounding_estimate(np.eye(2), poles, 10.0, [(0, 1.0), (1, 1.0)])
+    assert estimate == pytest.approx(projection.EPSILON * 4.0)
+
+
+def test_rounding_estimate_never_shrinks_for_fast_poles():
+    # a model faster than the network has growth 1, not less
+    claims = [(k, 1.0) for k in range(6)]
+    estimate = projection.rounding_estimate(np.eye(2), np.array([-1.0, -2.0]), 50.0, claims)
+    assert estimate == pytest.approx(projection.EPSILON)
+
+
+@pytest.mark.parametrize("factor, broken", [(1 + 1e-6, True), (1 - 1e-6, False)])
+def test_rounding_rule_at_the_limit_through_a_small_target_moment(factor, broken):
+    # one state with its pole at the network's 2 ps, so growth 1; the far output's m_1 is ratio
+    # times the target's, and only the target's m_1 is claimed there
+    ratio = projection.ROUNDING_LIMIT / projection.EPSILON * factor
+    model = small_model([[1.0]], [[2.0]], [1.0], [[1.0, 1.0]], method="oblique", target="near")
+    model.time_constant = 2.0
+    check(model, np.array([[1.0, 1.0], [-2.0, -2.0 * ratio]]))
+    assert model.moment_error == 0.0
+    assert model.rounding == pytest.approx(projection.ROUNDING_LIMIT * factor, rel=1e-9)
+    assert model.breakdown is broken
+
+
+@pytest.mark.parametrize("factor, broken", [(1 + 1e-6, True), (1 - 1e-6, False)])
+def test_rounding_rule_at_the_limit(factor, broken):
+    # Cr = Gr / 2 puts every pole at 0.5 ps, faster than the network's 1 ps, so only cond(Gr) counts
+    condition = projection.ROUNDING_LIMIT / projection.EPSILON * factor
+    Gr = np.diag([1.0, 1.0 / condition])
+    model = small_model(Gr, Gr / 2, [1.0, 1.0], [[1.0], [0.0]], outputs=["far"])
+    check(model, model.moments(4))
+    assert model.rounding == pytest.approx(projection.ROUNDING_LIMIT * factor, rel=1e-9)
     assert model.breakdown is broken
     assert model.usable is not broken
-    if broken:
-        assert "W^T V has condition number" in model.note
-    else:
-        assert model.note == ""
+    assert model.note == (f"rounding estimate {model.rounding:.4g} above 1e-08" if broken else "")
+
+
+def test_check_refuses_a_model_without_time_constant():
+    model = small_model(np.eye(2), np.eye(2), [1.0, 1.0], [[1.0], [0.0]], outputs=["far"])
+    model.time_constant = None
+    with pytest.raises(ValueError, match="no time constant"):
+        check(model, model.moments(4))
+
+
+def test_slowest_time_constant_of_a_two_node_line_by_hand():
+    # R1 = 1, R2 = 2 kOhm, C1 = C2 = 1 fF: G has eigenvalues 1 +- 1/sqrt(2) mS, so the time
+    # constants are 2 +- sqrt(2) ps
+    G = np.array([[1.5, -0.5], [-0.5, 0.5]])
+    assert projection.slowest_time_constant(G, np.eye(2)) == pytest.approx(2 + np.sqrt(2), rel=1e-12)
+
+
+def test_moment_form_is_the_projection_of_the_plan(hand_reducer):
+    # the plan tests (G, C, B) with W' spanning K(G^-T C^T, G^-T l); the same model must come out
+    network = hand_reducer.mna
+    G, C = network.G.toarray(), network.C.toarray()
+    q = 4
+    for target in ("sink1", "tap3"):
+        column = network.L[:, network.outputs.index(target)]
+        left = arnoldi(lambda vector: np.linalg.solve(G.T, C.T @ vector), np.linalg.solve(G.T, column), q)
+        V = hand_reducer.V[:, :q]
+        plan = small_model(left.T @ G @ V, left.T @ C @ V, left.T @ network.B, V.T @ network.L,
+                           method="oblique", target=target, outputs=network.outputs)
+        model = hand_reducer.reduce("oblique", q, target=target)
+        assert np.allclose(model.moments(2 * q), plan.moments(2 * q), rtol=1e-9, atol=0)
+        poles = np.sort(scipy.linalg.eigvals(-model.Gr, model.Cr).real)
+        assert poles == pytest.approx(np.sort(scipy.linalg.eigvals(-plan.Gr, plan.Cr).real), rel=1e-9)
 
 
 @pytest.mark.parametrize("small, broken", [(np.finfo(float).eps / 2, True), (np.finfo(float).eps * 2, False)])

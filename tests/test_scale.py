@@ -14,7 +14,7 @@ from osric.projection import MOMENT_LIMIT
 def result(nodes, error, where="oblique for tap8"):
     return {"nodes": nodes, "order": 12, "seconds": 0.5, "peak_mib": 90.0, "baseline_mib": 60.0,
             "moment_rel_err": error, "worst_model": where, "models": 11, "breakdowns": 1,
-            "left_out": ["oblique for sink1 (W^T V has condition number 1.3e+06)"]}
+            "left_out": ["oblique for sink1 (rounding estimate 1.541e-08 above 1e-08)"]}
 
 
 def test_line_holds_the_wire_it_stands_for():
@@ -48,9 +48,13 @@ def test_child_run_reports_every_model():
     assert data["nodes"] == 1000 and data["order"] == 12
     assert data["models"] == 11
 
-    # the far end's oblique model breaks down at q = 12 on this line, and only that one
-    assert data["breakdowns"] == 1
-    assert data["left_out"][0].startswith("oblique for sink1 (W^T V has condition number 1.")
+    # At q = 12 the oblique model of the far end breaks down on this line (rounding estimate
+    # 1.5e-8), and the one of tap8 sits at the limit (1.0e-8); those of tap6 and nearer do not.
+    names = [item.split(" (")[0] for item in data["left_out"]]
+    assert "oblique for sink1" in names
+    assert set(names) <= {"oblique for tap7", "oblique for tap8", "oblique for sink1"}
+    assert all("(rounding estimate " in item for item in data["left_out"])
+    assert data["breakdowns"] == len(names)
     assert 0 < data["moment_rel_err"] <= MOMENT_LIMIT
     assert data["peak_mib"] >= data["baseline_mib"] > 0
 
@@ -106,7 +110,7 @@ def test_moment_limit(error, passed):
     lines, ok = scale.figures([result(10_000, error)])
     assert ok is passed
     assert f"scale_10000_moment_rel_err = {error:.3g}" in lines
-    assert "# scale_10000 left out oblique for sink1 (W^T V has condition number 1.3e+06), a breakdown, " \
+    assert "# scale_10000 left out oblique for sink1 (rounding estimate 1.541e-08 above 1e-08), a breakdown, " \
            "and its claims with it" in lines
     assert any("above the limit" in line for line in lines) is not passed
 

@@ -20,6 +20,8 @@ A bound ratio is |error| / max(5% of the full-network value, 2 ps), so a ratio a
 
 `make scale` reduces RC lines of 10^3, 10^4 and 10^5 nodes by every method at order 12, each in a process of its own on one core, and prints the time, the peak resident memory and the worst claimed-moment error per size (`make scale NODES=10000` for one size). It fails when a claimed moment misses by more than 1e-6.
 
+`make trees` reduces the 120 random RC trees of `tests/cases/random_trees.toml` (20 to 60 nodes, 10 to 31 sinks) by every method at every order from 1 to 12, and prints how many models break down at each order. It fails when a model that does not break down misses a claimed moment by more than 1e-6.
+
 ## Tools
 
 | tool | used for |
@@ -30,7 +32,7 @@ A bound ratio is |error| / max(5% of the full-network value, 2 ps), so a ratio a
 | Yosys | mapping a design with our Liberty (release 2, not built yet) |
 | signoff | the project's sign-off |
 
-The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Python 3.11 or newer must be on PATH as `python3` (another one can be named with `make PYTHON=...`). `.ci/run` installs make, git, patch and Python where they are missing, then runs `make test`, `make report`, the scale bench at 10^4 nodes and signoff.
+The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Python 3.11 or newer must be on PATH as `python3` (another one can be named with `make PYTHON=...`). `.ci/run` installs make, git, patch and Python where they are missing, then runs `make test`, `make report`, the scale bench at 10^4 nodes, `make trees` and signoff.
 
 ## Sign-off
 
