@@ -289,7 +289,7 @@ Two weaknesses of the wire bench's own checks came in as one issue, with a route
      - serious
      - Five single-site mutants passed the whole suite and would pass signoff: the PSD check taking the largest ratio, every slew figure printed as 0.0, the orders cut to 1 ... 10, a numerically singular Cr not marked as a breakdown, and the MNA shape check accepting one matrix of the wrong size.
      - The bench's checks and its reduction loop are functions of their own (``new_checks``, ``reduce_net``), so tests reach them without ngspice. A method whose every net is a listed miss prints inf for its delay and slew figures, not 0.0, so nothing to gate cannot pass.
-     - ``test_bench.py::test_psd_check_keeps_the_least_ratio`` and ``test_other_checks_keep_the_largest_value`` (both orders), ``test_figures_take_the_worst_delay_and_slew_of_every_method`` (both orders), ``test_listed_miss_is_left_out_of_the_figures``, ``test_method_with_only_listed_misses_has_no_passing_figure``, ``test_reduction_loop_builds_every_method_at_every_order``, ``test_math.py::test_numerically_singular_capacitance_is_a_breakdown`` (Cr of condition number 2/eps and 1/(2 eps), whose poles stay finite), ``test_mna_refuses_one_matrix_of_the_wrong_size`` (G alone, C alone). Each mutant, applied to a scratch copy, fails the suite.
+     - ``test_bench.py::test_psd_check_keeps_the_least_ratio`` and ``test_other_checks_keep_the_largest_value`` (both orders), ``test_figures_take_the_worst_delay_and_slew_of_every_method`` (both orders), ``test_listed_miss_is_left_out_of_the_figures``, ``test_method_with_only_listed_misses_has_no_passing_figure``, ``test_reduction_loop_builds_every_method_at_every_order``, ``test_math.py::test_numerically_singular_capacitance_is_a_breakdown`` (Cr of condition number 2/eps and 1/(2 eps), whose poles stay finite), ``test_mna_refuses_one_matrix_of_the_wrong_size`` (G alone, C alone). Each mutant, applied to a scratch copy of commit b1bbf34, fails the whole suite (2, 4, 1, 1 and 2 tests, in the order above). Sixteen further single-site mutants of the rounding estimate, the left basis and the study (a swapped max or min, a lost scale, the old start vector or operator, Br with V, a cut order range, a weakened verdict) each fail ``test_math.py``, ``test_trees.py``, ``test_bench.py``, ``test_routed.py`` and ``test_scale.py`` on a scratch copy. That list of mutants is not kept in the project.
    * - FV1
      - serious
      - With the new basis, W^T V is Gr, whose condition number grows with a line's length while its moments stay accurate (7.5e8 for the far end of the 10^5-node line, against 1.3e6 for the old basis). Under the 1e6 limit the 5 mm met1 wire lost its oblique models of order 12 from tap6 to the sink, all within 4e-10 of their claims, and the sky130A bench's breakdowns went from 3 to 51.

@@ -35,7 +35,7 @@ class ReducedModel:
     moment_errors: list = field(default_factory=list)
     min_eig_ratio: float = None              # orthogonal: least eigenvalue over largest, of Gr and Cr
     condition: float = None                  # oblique: condition number of W^T V
-    time_constant: float = None              # the network's slowest time constant, at least nearly
+    time_constant: float = None              # the network's slowest time constant, from below
     rounding: float = None                   # predicted rounding of the claimed moments
     poles: np.ndarray = None
     stable: bool = True
