@@ -269,7 +269,7 @@ Five faults were found by running the landed code as a new user would and by fee
 Fifth review: oblique rounding and the bench's gates under mutation
 -------------------------------------------------------------------
 
-Two weaknesses of the wire bench's own checks came in as one issue, with a routed net from a real block and a mutation run of the landed code. They are the rows MV1 and MV2. The routed net of MV1 is not in the project, so random trees stand in for it. The proposed fix of MV1, a left basis in the moment form and a rounding estimate as the breakdown rule, was put to one reviewer who had the plan, the issue and the proposal. The reviewer ran it beside the old code in a copy on this machine, on random trees of seven families, the sample's sky130A nets and the scale bench's lines, with planted faults and 50-digit checks. The reviewer did not run pytest, ngspice or signoff. The findings are the rows FV1 to FV5, and the method is described in ``doc/reduction.rst``.
+Two weaknesses of the wire bench's own checks came in as one issue, with a routed net from a real block and a mutation run of the landed code. They are the rows MV1 and MV2. The routed net of MV1 is not in the project, so random trees stand in for it. The proposed fix of MV1, a left basis in the moment form and a rounding estimate as the breakdown rule, was put to one reviewer who had the plan, the issue and the proposal. The reviewer ran it beside the old code in a copy on this machine, on random trees of seven families, the sample's sky130A nets and the scale bench's lines, with planted faults and 50-digit checks. The reviewer did not run pytest, ngspice or signoff. The findings are the rows FV1 to FV5. Row FV6 was found afterwards by signoff in the clean-clone CI run, and its fix was not put to a reviewer. The method is described in ``doc/reduction.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -315,3 +315,8 @@ Two weaknesses of the wire bench's own checks came in as one issue, with a route
      - Details of the rule: the order in g^k must be the model's real order after deflation; a NaN compared with the limit must not pass; the network's time constant depends on the reducer's largest order; the note must say which rule fired; ``breakdown_models`` is printed but not gated.
      - The claims come from the model's real order. The test is ``not estimate <= limit``, so NaN is a breakdown. A reducer of a smaller largest order has a smaller Ritz value, so the estimate only grows. The note reads ``rounding estimate X above 1e-08``. The breakdown count stays a printed figure, and the study prints it per order.
      - ``test_math.py::test_rounding_rule_at_the_limit`` (the note), ``test_check_refuses_a_model_without_time_constant``, ``test_bench.py::test_reduction_loop_builds_every_method_at_every_order`` (orthogonal and generalized-inverse models at every order of the hand-built tree).
+   * - FV6
+     - serious
+     - Found by the clean-clone CI run after the change, not by the reviewer. With the ``projection_transpose`` fault planted, the oblique models of order 1 on the 5 mm wires have a pole of 14 ns against the network's 0.77 ns. ngspice failed their slew measure inside the 12 Elmore delays of the run, the bench stopped on the missing measure, and signoff recorded the fault as not caught, because a crash is no catch. The old construction's faulty models had settled in time.
+     - Before playback each model's own response to each ramp is taken at the stop time from its matrices. A model with an output short of the last measured level is left out at that order as ``unsettled``, and its claims still count, so the fault fails ``claimed_moments`` on its value. A missing measure of a model that is played back is still an error. No model of the sample is left out by this check.
+     - ``test_playback.py::test_one_pole_that_ends_the_window_short_of_the_slew_level`` (a pole either side of the one that ends the window at 0.8, against the closed form of a ramp response), ``test_every_point_must_settle`` (both orders of the points), ``test_bench.py::test_model_too_slow_to_measure_is_left_out_and_its_claims_still_count``. The ``projection_transpose`` fault in both signoff configurations.

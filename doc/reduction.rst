@@ -27,6 +27,11 @@ The rule replaced a condition number of W^T V above 1e6. For the old basis that 
 
 The estimate is not a bound. On the 29,314 oblique models of the study trees below whose Gr could be inverted, the measured error was 0.76 of a first form of the estimate (without the target's scale) at the median and up to 920 times it at the 99th percentile, and the limit sits a hundred times under the moment limit to cover that spread. Its form and its limit were set while looking at the trees below, so the runs below show that the rule holds on them, not that it holds on trees it has not seen.
 
+Models too slow to measure
+--------------------------
+
+A playback run stops at the full ramp plus 12 times the net's largest Elmore delay, and a missing measure stops the bench. A model whose slowest pole is far slower than the network's may not reach the last level it is measured at by then. Before a model is played back, its own response to each ramp is taken at the point's stop time from its matrices, through the matrix exponential of the state equation with the ramp as one more state. A model with an output short of the level is left out at that order with the note ``unsettled (sink1 reaches 0.554 of its swing by the stop time of the rise20 ramp ...)``. It is not a breakdown, so its claims still count. No model of the sample is left out this way. With the planted ``projection_transpose`` fault, the oblique models of order 1 on the 5 mm wires have a pole of 14 ns against the network's 0.77 ns, and ngspice failed their slew measure, so the bench stopped and the fault was not caught on its value until this check came in.
+
 Random-tree study
 -----------------
 

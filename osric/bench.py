@@ -162,6 +162,10 @@ def reduce_net(name, reducer, outputs, points, checks, result):
                     reason = "unstable" if not model.stable else f"breakdown ({model.note})"
                     result.unusable.append((method, q, target, reason))
                     continue
+                late = decks.unsettled(model, measured, points)
+                if late:
+                    result.unusable.append((method, q, target, f"unsettled ({late})"))
+                    continue
                 try:
                     group.append((decks.ReducedDeck(model, measured), measured))
                 except decks.DeckError as error:

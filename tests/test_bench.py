@@ -1,13 +1,15 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from osric import mna
 from osric.bench import BenchError, NetResult, Worst, new_checks, read_listed_misses, reduce_net, summarise
 from osric.compare import Choice, Ratios
-from osric.projection import MAX_ORDER, METHODS, Reducer
+from osric.projection import MAX_ORDER, METHODS, ReducedModel, Reducer, check
 from osric.rctree import RCTree
+from osric.spice import decks
 from osric.sta import Worst as SpefWorst
 
 CASES = Path(__file__).parent / "cases"
@@ -154,3 +156,27 @@ def test_reduction_loop_builds_every_method_at_every_order():
         assert {q for m, q in built if m == method} == set(range(1, MAX_ORDER + 1))
     assert [session.name for session in sessions] == list(models)
     assert checks["moments"].value is not None and checks["psd"].value is not None
+
+
+class SlowReducer:
+    """Every method's model is one pole of 5 ns, far beyond a 1 ns window."""
+
+    def reduce(self, method, q, target=None):
+        model = ReducedModel(net="slow", method=method, requested=1, Gr=np.eye(1), Cr=np.array([[5000.0]]),
+                             Br=np.ones(1), Lr=np.ones((1, 2)), outputs=["tap1", "sink1"], target=target,
+                             time_constant=5000.0)
+        return check(model, model.moments(2))
+
+
+def test_model_too_slow_to_measure_is_left_out_and_its_claims_still_count():
+    point = decks.Point(transition_ps=60.0, edge="rise", vdd=1.8, full_ramp=100.0, input_level=0.9,
+                        output_level=0.9, slew_first=0.36, slew_second=1.44, slew_derate=1.0, step=1.0,
+                        stop=1000.0)
+    result = NetResult(name="slow", nodes=2, elmore_m1_rel_err=0.0, mirror_rel_err=None)
+    checks = new_checks()
+    sessions, models = reduce_net("slow", SlowReducer(), ["tap1", "sink1"], [point], checks, result)
+    assert sessions == [] and models == {}
+    assert len(result.unusable) == (2 + 2) * MAX_ORDER
+    assert all(reason.startswith("unsettled (") and "of its swing by the stop time of the rise60 ramp" in reason
+               for _, _, _, reason in result.unusable)
+    assert checks["moments"].value == 0.0

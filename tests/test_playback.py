@@ -13,7 +13,7 @@ from scipy.optimize import brentq
 
 from osric import compare, elmore, kits, mna
 from osric.bench import BenchError, Worst, read_listed_misses
-from osric.projection import Reducer
+from osric.projection import ReducedModel, Reducer, check
 from osric.rctree import RCTree
 from osric.spice import decks, run
 from osric.spice.run import Measure, SpiceError
@@ -847,3 +847,48 @@ def test_bench_runs_again_over_unreadable_entries(tmp_path, header, capsys):
     assert cache_files(tmp_path / "clean" / "cache") == entries
     for path in entries:
         assert (tmp_path / "clean" / "cache" / path).read_bytes() == stored[path]
+
+
+# models too slow for the playback window
+
+def ramp_point(full_ramp, stop, vdd=1.8):
+    return decks.Point(transition_ps=0.6 * full_ramp, edge="rise", vdd=vdd, full_ramp=full_ramp,
+                       input_level=0.5 * vdd, output_level=0.5 * vdd, slew_first=0.2 * vdd,
+                       slew_second=0.8 * vdd, slew_derate=1.0, step=1.0, stop=stop)
+
+
+def one_pole(tau):
+    model = ReducedModel(net="pole", method="ginv", requested=1, Gr=np.eye(1), Cr=np.array([[tau]]),
+                         Br=np.ones(1), Lr=np.ones((1, 1)), outputs=["sink1"], time_constant=tau)
+    return check(model, model.moments(2))
+
+
+@pytest.mark.parametrize("factor, late", [(1.001, True), (0.999, False)])
+def test_one_pole_that_ends_the_window_short_of_the_slew_level(factor, late):
+    # after a ramp of T the output is 1 - (tau / T) (e^(T / tau) - 1) e^(-t / tau); the tau at
+    # which it is 0.8 at the stop time is found by bisection on that formula
+    ramp, stop = 100.0, 1000.0
+
+    def share(tau):
+        return 1 - tau / ramp * (np.exp(ramp / tau) - 1) * np.exp(-stop / tau)
+
+    low, high = 10.0, 10000.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if share(middle) > 0.8 else (low, middle)
+    tau = low * factor
+    why = decks.unsettled(one_pole(tau), ["sink1"], [ramp_point(ramp, stop)])
+    if late:
+        assert why.startswith(f"sink1 reaches {share(tau):.3g} of its swing by the stop time of the rise60 ramp")
+        assert why.endswith("short of the 0.8 it is measured at")
+    else:
+        assert why is None
+
+
+def test_every_point_must_settle():
+    # the slow ramp's point alone is late, and either order of the points finds it
+    model = one_pole(200.0)
+    quick, slow = ramp_point(100.0, 2500.0), ramp_point(500.0, 500.0)
+    for points in ([quick, slow], [slow, quick]):
+        assert "rise300 ramp" in decks.unsettled(model, ["sink1"], points)
+    assert decks.unsettled(model, ["sink1"], [quick]) is None

@@ -134,6 +134,38 @@ def state_scales(Ar, br):
     return np.maximum(peak, floor)
 
 
+def unsettled(model, outputs, points):
+    """Why the model cannot be measured at these points, or None.
+
+    The model's own response to each ramp is taken at the point's stop time from its matrices.
+    An output that has not yet passed the last level the point measures never crosses it in the
+    run either, and ngspice would fail that measure, so such a model is left out before playback.
+    """
+    Ar, br = model.state_space()
+    size = len(br)
+    columns = [model.outputs.index(label) for label in outputs]
+    steady = -np.linalg.solve(Ar, br)
+    for point in points:
+        # ramp of the input from 0 to 1 over the full ramp time, as a state of its own
+        ramp = np.zeros((size + 2, size + 2))
+        ramp[:size, :size] = Ar
+        ramp[:size, size] = br
+        ramp[size, size + 1] = 1.0 / point.full_ramp
+        start = np.zeros(size + 2)
+        start[size + 1] = 1.0
+        at_ramp_end = (scipy.linalg.expm(ramp * point.full_ramp) @ start)[:size]
+        decay = scipy.linalg.expm(Ar * (point.stop - point.full_ramp))
+        at_stop = steady + decay @ (at_ramp_end - steady)
+        share = model.Lr[:, columns].T @ at_stop
+        needed = max(abs(level - point.start) for level in (point.output_level, point.slew_first, point.slew_second))
+        needed /= point.vdd
+        for label, value in zip(outputs, share):
+            if not value > needed:
+                return (f"{label} reaches {value:.3g} of its swing by the stop time of the {point.key} ramp "
+                        f"({point.stop:.4g} ps), short of the {needed:g} it is measured at")
+    return None
+
+
 class ReducedDeck:
     """A ReducedModel written as controlled sources, measuring only the named outputs."""
 
