@@ -317,6 +317,6 @@ Two weaknesses of the wire bench's own checks came in as one issue, with a route
      - ``test_math.py::test_rounding_rule_at_the_limit`` (the note), ``test_check_refuses_a_model_without_time_constant``, ``test_bench.py::test_reduction_loop_builds_every_method_at_every_order`` (orthogonal and generalized-inverse models at every order of the hand-built tree).
    * - FV6
      - serious
-     - Found by the clean-clone CI run after the change, not by the reviewer. With the ``projection_transpose`` fault planted, the oblique models of order 1 on the 5 mm wires have a pole of 14 ns against the network's 0.77 ns. ngspice failed their slew measure inside the 12 Elmore delays of the run, the bench stopped on the missing measure, and signoff recorded the fault as not caught, because a crash is no catch. The old construction's faulty models had settled in time.
+     - Found by the clean-clone CI run after the change, not by the reviewer. With the ``projection_transpose`` fault planted, the oblique models of order 1 on the 5 mm met1 wire of sky130A have a pole of 14 ns against the network's 0.77 ns. ngspice failed their slew measure inside the 12 Elmore delays of the run, as it did on the 5 mm Metal2 wire of ihp-sg13g2. The bench stopped on the missing measure, and signoff recorded the fault as not caught, because a crash is no catch. The old construction's faulty models had settled in time.
      - Before playback each model's own response to each ramp is taken at the stop time from its matrices. A model with an output short of the last measured level is left out at that order as ``unsettled``, and its claims still count, so the fault fails ``claimed_moments`` on its value. A missing measure of a model that is played back is still an error. No model of the sample is left out by this check.
      - ``test_playback.py::test_one_pole_that_ends_the_window_short_of_the_slew_level`` (a pole either side of the one that ends the window at 0.8, against the closed form of a ramp response), ``test_every_point_must_settle`` (both orders of the points), ``test_bench.py::test_model_too_slow_to_measure_is_left_out_and_its_claims_still_count``. The ``projection_transpose`` fault in both signoff configurations.

@@ -30,7 +30,7 @@ The estimate is not a bound. On the 29,314 oblique models of the study trees bel
 Models too slow to measure
 --------------------------
 
-A playback run stops at the full ramp plus 12 times the net's largest Elmore delay, and a missing measure stops the bench. A model whose slowest pole is far slower than the network's may not reach the last level it is measured at by then. Before a model is played back, its own response to each ramp is taken at the point's stop time from its matrices, through the matrix exponential of the state equation with the ramp as one more state. A model with an output short of the level is left out at that order with the note ``unsettled (sink1 reaches 0.554 of its swing by the stop time of the rise20 ramp ...)``. It is not a breakdown, so its claims still count. No model of the sample is left out this way. With the planted ``projection_transpose`` fault, the oblique models of order 1 on the 5 mm wires have a pole of 14 ns against the network's 0.77 ns, and ngspice failed their slew measure, so the bench stopped and the fault was not caught on its value until this check came in.
+A playback run stops at the full ramp plus 12 times the net's largest Elmore delay, and a missing measure stops the bench. A model whose slowest pole is far slower than the network's may not reach the last level it is measured at by then. Before a model is played back, its own response to each ramp is taken at the point's stop time from its matrices, through the matrix exponential of the state equation with the ramp as one more state. A model with an output short of the level is left out at that order with the note ``unsettled (sink1 reaches 0.554 of its swing by the stop time of the rise20 ramp ...)``. It is not a breakdown, so its claims still count. No model of the sample is left out this way. With the planted ``projection_transpose`` fault, the oblique models of order 1 on the 5 mm met1 wire of sky130A have a pole of 14 ns against the network's 0.77 ns. ngspice failed their slew measure, as it did on the 5 mm Metal2 wire of ihp-sg13g2, so the bench stopped and the fault was not caught on its value until this check came in.
 
 Random-tree study
 -----------------
