@@ -5,8 +5,9 @@ VENV := .venv
 INSTALLED := $(VENV)/.installed
 TOOLS := ngspice magic sta yosys signoff
 CONFIGS := signoff/sky130hd.toml signoff/sg13g2.toml
+KITS := sky130hd sg13g2
 
-.PHONY: report test scale trees signoff tools
+.PHONY: report test scale trees lib signoff tools
 
 report: $(INSTALLED) tools
 	$(VENV)/bin/python -m osric report
@@ -21,8 +22,14 @@ scale: $(INSTALLED)
 trees: $(INSTALLED)
 	$(VENV)/bin/python -m osric bench trees
 
+# the cells of each kit at its typical corner, into build/lib/KIT/CORNER.lib
+lib: $(addprefix lib-,$(KITS))
+
+lib-%: $(INSTALLED) tools
+	$(VENV)/bin/python -m osric characterise --kit $*
+
 # signoff calls python -m osric, so the environment's bin comes first on its PATH
-signoff: $(INSTALLED) tools
+signoff: $(INSTALLED) tools lib
 	for config in $(CONFIGS); do PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; done
 
 tools:

@@ -95,6 +95,36 @@ First review
      - prima and ccs_ceff fall back to dmp_ceff_elmore without CCS tables and a VDD supply, which neither kit ships.
      - Our libraries carry CCS driver tables and ``voltage_map``; a short-net check proves the CCS path ran.
      - Not built yet (``osric:todo:cell/ccs``).
+   * - DR17
+     - serious
+     - Yosys stops with "Library with only 2 cell classes cannot be used" on a library of buf_8 and an inverter, and ABC aborts on the multi-input drivers alone.
+     - NAND2 support cells in both kits, with the mapping test.
+     - Not built yet. The libraries hold a buffer and an inverter each, so the mapping waits for the NAND2 cells (``osric:todo:yosys_mapping``). ``tests/test_liberty.py::test_abc_maps_a_design_onto_the_library`` maps an and-or design onto a hand-made library of an inverter, a NAND2 and a buffer written by our writer, to show the templates suit ABC.
+   * - DR18
+     - serious
+     - The sky130 header maps no ``VDD``, and the IHP header has no voltage_map, so OpenSTA's ccs_ceff fails and prima falls back.
+     - The library keeps the kit's voltage_map entries and adds ``VDD`` at the nominal voltage and ``VSS`` at 0 where missing.
+     - ``tests/test_liberty.py::test_opensta_reads_the_library_cleanly_and_finds_vdd`` and ``test_opensta_sees_no_vdd_without_our_entry`` (each kit's header, ``sta::liberty_supply_exists VDD``), ``test_sky130_header_keeps_its_supplies_and_adds_vdd``, ``test_ihp_header_gets_vdd_and_vss_from_nom_voltage``.
+   * - DR19
+     - serious
+     - A fault that damages only the cell copy left the deck text and the model files alone, so every point hit the cache and the fault was not caught.
+     - The cache key covers the bytes of every file the deck reads, the cell copy included. The ``doubled_length`` fault's ``build`` characterises the kit again in signoff's copy.
+     - ``tests/test_cells.py::test_changed_copy_changes_the_key``, ``test_deck_files_cover_models_and_copy``. The ``doubled_length`` fault in the ihp-sg13g2 signoff configuration.
+   * - DR20
+     - serious
+     - Side states in which the related pin cannot move the output give no crossing, and the session stops.
+     - Only side states in which the DC function lets the pin move the output are simulated.
+     - Not built yet: the four cells have one input each. The multi-input drivers bring it (``osric:todo:cell/sg13g2_a21oi_1`` and the other driver rows).
+   * - DR21
+     - serious
+     - ebufn_2's disabled output sits at 0.45 V or 1.35 V in DC, so a function from DC reads a driven level.
+     - Each vector runs with a 1 MOhm pull to each rail; an output that follows the pull floats.
+     - The pulls are in the logic deck, and ``tests/test_cells.py::test_function_of_each_cell`` finds the four cells driven at every vector. ebufn_2 itself is not built yet (``osric:todo:cell/sky130_fd_sc_hd__ebufn_2``).
+   * - DR22
+     - minor
+     - Pin capacitance by charge over swing (4.11 fF for inv_2) cannot be judged by a tolerance on summed device capacitance.
+     - A second deck measures the same charge through a series sense source.
+     - ``tests/test_cells.py::test_capacitance_against_sense_source`` (sg13g2_inv_1 within 1%). Both decks read the same branch, so this catches a wrong sign, branch or swing, not a wrong device model.
 
 Second review
 -------------

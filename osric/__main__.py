@@ -1,4 +1,5 @@
-"""Command line: python -m osric bench wires --kit KIT, bench scale, bench trees, report --kit KIT."""
+"""Command line: python -m osric bench wires --kit KIT, bench scale, bench trees, report --kit KIT,
+characterise --kit KIT."""
 
 import argparse
 import json
@@ -28,10 +29,17 @@ def main(argv=None):
     report.add_argument("--from-results", action="store_true",
                         help="read build/wires/KIT/results.json instead of running the bench")
 
+    characterise = commands.add_parser("characterise", help="characterise the kit's cells and write their Liberty")
+    characterise.add_argument("--kit", required=True)
+    characterise.add_argument("--cell", action="append", help="cell (repeatable); default every cell of the kit")
+    characterise.add_argument("--build", default="build")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "bench":
             return run_bench(arguments)
+        if arguments.command == "characterise":
+            return run_characterise(arguments)
         return run_report(arguments)
     except (kits.KitError, ValueError, RuntimeError, FileNotFoundError) as error:
         print(f"osric: error: {error}", file=sys.stderr)
@@ -70,6 +78,17 @@ def run_trees(spec_path):
     study = trees.run(trees.TreeSpec.read(spec_path or trees.SPEC))
     print("\n".join(trees.report(study)))
     return 0 if study.passed else 1
+
+
+def run_characterise(arguments):
+    from .cells.characterise import run_library
+
+    kits.kit(arguments.kit)
+    path, cells = run_library(arguments.kit, build_root=arguments.build, cells=arguments.cell)
+    for cell in cells:
+        print(f"{cell.name}_seconds = {cell.seconds:.1f}")
+    print(f"library = {path}")
+    return 0
 
 
 def run_report(arguments):

@@ -1,0 +1,137 @@
+Driver cells and their Liberty
+==============================
+
+``python -m osric characterise --kit KIT`` (``make lib`` for both kits) characterises the kit's cells at its typical corner in ngspice and writes one library, ``build/lib/KIT/CORNER.lib``. Signoff then reads that library, simulates its tables again on and between grid points, runs its logic check and compares the tables with the kit's own. The cells so far are the buffers that drive the stages and the inverters that receive them.
+
+.. list-table:: Cells and corners
+   :header-rows: 1
+
+   * - kit
+     - corner
+     - cells
+     - netlist
+     - device models
+   * - sky130A
+     - tt_025C_1v80
+     - sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__inv_2
+     - ``libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice``
+     - ``.lib libs.tech/combined/sky130.lib.spice tt``
+   * - ihp-sg13g2
+     - typ_1p20V_25C
+     - sg13g2_buf_8, sg13g2_inv_1
+     - ``libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice``
+     - ``.lib libs.tech/ngspice/models/cornerMOSlv.lib mos_tt``, with the kit's OSDI files loaded in the run folder's ``.spiceinit``
+
+Cell copies and the cache
+-------------------------
+
+Each run copies the cell's subcircuit out of the kit netlist into ``build/cells/KIT/CELL.sp``, and every deck includes that copy, never the kit file. A deck names the copy by a path relative to its run folder, so the deck text is the same in every checkout. The cache key of a point is the SHA-256 of the point's deck text, the ngspice version, the run's ``.spiceinit`` and the bytes of every file the deck reads. Those files are found by following the deck's ``.include`` and ``.lib`` lines through the files they name, a ``.lib`` line through its own section only, and they hold the cell copy and the OSDI files too (120 files of 2.9 MB for sky130A tt). A changed cell copy therefore gives new keys, although the deck that includes it reads the same.
+
+Decks
+-----
+
+The decks are Jinja2 templates in ``osric/cells/templates/``. An arc session holds the cell between a PWL source on the related pin and a capacitor on the output, with the supplies at the header's nominal voltage and the temperature at its nominal temperature. The input ramp runs from 0 to 100% in transition times the derate over the difference of the slew thresholds, which is the transition of the Liberty header's convention. Each point runs the input up and then down, so one transient gives both output edges. Delay runs from the input's crossing of the input threshold to the output's crossing of the output threshold (50% in both kits), and transition between the slew thresholds (20% and 80%), divided by ``slew_derate_from_library`` (1 in both kits). The session loops over its points in a ``.control`` block with ``alterparam`` and ``reset``, so the models are read once. On sky130A that read takes 7 to 10 s, because the ``.lib`` line opens the files of every corner section.
+
+A point's maximum step is 0.08 of the shorter of its ramp and its output transitions. A first run at a coarse step finds the transitions, the measured run follows, and the point runs once more when its own transitions call for a finer step. Against a run with a ten times smaller step, delay and transition of sky130_fd_sc_hd__inv_2, sg13g2_inv_1 and sg13g2_buf_8 stay within 0.3% at the corners and in the middle of the grid (``tests/test_cells.py::test_step_against_ten_times_smaller`` holds sg13g2_inv_1 to 0.5% at one point). A missing or failed measure stops the characterisation with the cell, pin, point and measure named.
+
+Function
+--------
+
+The function comes from a DC run over every input vector, twice, with a 1 MOhm pull to each rail on the output. An output that follows the pull floats at that vector. The four cells drive every vector, and their functions come out as ``A`` and ``!A``. The timing sense of each arc follows from the same truth table.
+
+Tables
+------
+
+Each arc has ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` over input transition (index_1) and output load (index_2), and ``rise_power`` and ``fall_power`` over the same grid. The grid starts at 8 x 8, log-spaced from 5 ps to the header's ``default_max_transition`` and from 0.5 fF to the load at which the slower output edge reaches that transition with the slowest input. That load comes from one session over 0.5 fF times powers of two, interpolated in log between the two loads that bracket it.
+
+A round of refinement runs every middle point between two neighbours along either axis, at the geometric middle of their index values. Where a run there differs from the bilinear interpolation of the table by more than max(2.5%, 1 ps), half of signoff's bound in both terms, the middle becomes a new row or column, and its runs become its values. At most three rounds are run. An arc whose last round still misses stops the characterisation with the cell and arc named, so no table that misses between its points is written.
+
+.. list-table:: ``python -m osric characterise`` on this machine, one core a kit
+   :header-rows: 1
+
+   * - cell
+     - grid
+     - rounds
+     - largest load
+     - worst miss between points, last round
+     - time
+   * - sky130_fd_sc_hd__buf_8
+     - 10 x 9
+     - 2
+     - 1137 fF
+     - 0.94
+     - 333 s
+   * - sky130_fd_sc_hd__inv_2
+     - 11 x 15
+     - 3
+     - 281 fF
+     - 0.99
+     - 193 s
+   * - sg13g2_buf_8
+     - 11 x 10
+     - 2
+     - 4997 fF
+     - 0.96
+     - 171 s
+   * - sg13g2_inv_1
+     - 12 x 12
+     - 2
+     - 606 fF
+     - 1.00
+     - 96 s
+
+The miss is in units of max(2.5%, 1 ps), so 1 is the bound.
+
+Pins, leakage and energy
+------------------------
+
+Input pin capacitance is the charge that the input source delivers over a rising and over a falling edge, divided by the swing, with 50 ps and 5 fF. ``rise_capacitance`` and ``fall_capacitance`` are the two, and ``capacitance`` the larger. A second deck measures the same charge through a 0 V source in series with the pin (``tests/test_cells.py::test_capacitance_against_sense_source``). The two read the same branch, so they agree to 1e-6. That checks the sign and the branch of the measure, not the device model.
+
+Leakage is the power that every source delivers per input state, from a DC operating point. The sources at 0 V deliver none. The leakage taken off the internal energy is the mean supply current over the last quarter of each edge's window, because a sample at one time point rang with the integration. On ihp-sg13g2 the input held high carries gate current into the cell (21 pA for sg13g2_inv_1, 25 pW), which the kit's tables count too, so we count it. ``cell_leakage_power`` is the mean of the states.
+
+Internal energy per edge is the supply energy over the edge's window less the load's C V^2 where the supply charges the load, less leakage times the window. The energy of a falling output can be negative: the rising input pushes charge back into the supply through the gate-to-supply capacitance (-3.78 fJ for sky130_fd_sc_hd__inv_2 at 50 ps and 5 fF). The sum of the two edges is positive.
+
+Liberty
+-------
+
+``osric/liberty/`` reads the kit library's header with liberty-parser, from the text before the first cell group: units, thresholds, derate, nominal process, voltage and temperature, operating conditions and defaults. The cell tables of the kit library are never read. The ``voltage_map`` keeps the kit's entries and adds ``VDD`` at the nominal voltage and ``VSS`` at 0 where they are missing, because OpenSTA looks the supply up by the name ``VDD``. A Jinja2 template writes the library with Liberty's own names, one ``lu_table_template`` per table size, because ABC crashed on a template without an index. Each table carries its own index. The first line names the command and the commit that made the file. ``lib/KIT/CORNER.lib`` holds a copy of each library as it was written by that command.
+
+What signoff found
+------------------
+
+.. list-table:: ``signoff run --only logic,liberty,arcs,reference`` on the libraries of the table above
+   :header-rows: 1
+
+   * - kit
+     - logic
+     - liberty
+     - arcs
+     - median error against the kit's tables
+   * - sky130A
+     - 2 of 2
+     - 10 of 10
+     - 26 of 26
+     - 11.6% of 924 entries (at most 25%), sky130_fd_sc_hd__buf_8 furthest at 16.6%
+   * - ihp-sg13g2
+     - 2 of 2
+     - 10 of 10
+     - 26 of 26
+     - 7.0% of 648 entries, sg13g2_buf_8 furthest at 7.3%
+
+Our tables run faster than the kits'. The kits' tables were probably made from extracted netlists, while signoff and we simulate the plain ones. The planted fault ``doubled_length`` doubles the channel length of sg13g2_buf_8's output nMOS in the cell copy, and its ``build`` characterises the kit again in signoff's copy, so the damaged copy is what gets simulated.
+
+Budget
+------
+
+.. list-table:: Time of the CI steps on 2 cores, against the plan's budget
+   :header-rows: 1
+
+   * - step
+     - budget
+     - measured
+   * - characterisation, both kits side by side
+     - 12 min
+     - 8.8 min for sky130A and 4.5 min for ihp-sg13g2 on one core each
+   * - signoff's logic, liberty, arcs and reference checks
+     - part of 25 min for signoff
+     - 6 s for sky130A and 3 s for ihp-sg13g2

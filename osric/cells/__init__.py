@@ -1,0 +1,1 @@
+"""Release 2 drivers: cells characterised in ngspice and written as Liberty."""

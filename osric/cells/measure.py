@@ -1,0 +1,569 @@
+"""Characterisation runs of one cell in ngspice, through the cache.
+
+prepare(kit, cell, build_root, corner) gives the Setup that every call below takes.
+
+arc_points(setup, related_pin, sense, side_levels, points)
+    {(transition_ps, load_ff): {cell_rise, cell_fall, rise_transition, fall_transition,
+    rise_energy, fall_energy}} in ps and fJ; rise and fall name the output edge.
+arc_raw(...) gives the same points as measured (s, C, A), with the step each run took.
+max_load(setup, related_pin, sense, max_transition_ps, side_levels) -> fF
+truth_table(setup) -> {input bits: 0, 1 or "z"}; bits in setup.ports.inputs order
+function(setup), three_state(setup) -> Liberty boolean
+pin_capacitance(setup, pin), pin_capacitance_by_sense_source(setup, pin) -> (rise_ff, fall_ff)
+leakage(setup) -> [(when, nW)]; leakage_states(setup) adds each source's current
+
+Every measure that ngspice fails, skips or garbles raises SpiceError naming the cell, the pin,
+the point and the measure.
+"""
+
+import hashlib
+import itertools
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import threading
+from pathlib import Path
+
+from .. import kits
+from ..spice.run import HANG_GUARD_S, SpiceError, ngspice_version
+from . import decks, kitcells
+from .decks import PROBE_SHARE, SETTLE_SLEWS, STEP_SHARE, Setup
+
+CAPACITANCE_TRANSITION_PS = 50.0
+CAPACITANCE_LOAD_FF = 5.0
+FIRST_MAX_LOAD_FF = 0.5
+MAX_LOAD_DOUBLINGS = 16
+DRIVEN_SHARE = 0.1
+ROUNDING = 1e-5                 # ngspice prints six digits
+
+RESULT = re.compile(r"^osric\s+(\S+)\s+(\S+)\s+(\S*)\s*$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+FAILED = re.compile(r"^\s*meas\w*\s+\w+\s+(\w+)\b.*\bfailed!")
+OUT_OF_INTERVAL = re.compile(r"measure\s+(\w+)\b.*out of interval")
+NO_VARIABLE = re.compile(r"&(\w+): no such variable")
+
+
+def prepare(kit, cell, build_root="build", corner=None, copy=True):
+    """Setup of one cell at one corner (the kit's first when None).
+
+    With copy the cell's subcircuit is copied from the kit again; without, the copy already in
+    build_root/cells/KIT is used as it stands.
+    """
+    item = kitcells.corner(kit, corner)
+    build_root = Path(build_root).resolve()
+    if copy:
+        path = kitcells.copy_cell(kit, cell, build_root)
+    else:
+        path = kitcells.cell_copy(kit, cell, build_root)
+        if not path.is_file():
+            raise kitcells.CellError(f"no copy of {cell} at {path}")
+    header = kits.read_header(kits.kit_path(kit, item.liberty))
+    return Setup(kit=kit, corner=item.name, cell=cell, copy=path, ports=kitcells.ports(kit, cell, path),
+                 header=header, models=kitcells.models(kit, item.name), spiceinit=kitcells.spiceinit(kit),
+                 build_root=build_root)
+
+
+# cache
+
+def files_digest(setup, text):
+    """SHA-256 over the bytes of every file the deck reads."""
+    digest = hashlib.sha256()
+    for path in kitcells.deck_files(text, setup.spiceinit, _run_folder(setup)):
+        # files of the build by their place in it, so that a copy of the project hits the same keys
+        name = path.relative_to(setup.build_root) if path.is_relative_to(setup.build_root) else path
+        digest.update(str(name).encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def point_key(setup, text, digest=None):
+    """Cache key of a one-point deck: its text, the ngspice version, the run settings and the
+    bytes of every file it reads."""
+    digest = digest or files_digest(setup, text)
+    key = hashlib.sha256()
+    for part in (text, ngspice_version(), setup.spiceinit, digest):
+        key.update(part.encode() + b"\0")
+    return key.hexdigest()
+
+
+class Cache:
+    """Measured values per point, one JSON file of named numbers each."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+    def _path(self, key):
+        return self.folder / key[:2] / f"{key}.json"
+
+    def get(self, key, names):
+        path = self._path(key)
+        try:
+            data = json.loads(path.read_text(encoding="utf-8"))
+        except FileNotFoundError:
+            return None
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+            return self._drop(path, f"cannot be read ({error})")
+        if not isinstance(data, dict) or not set(names) <= set(data):
+            return self._drop(path, "lacks a measure")
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in data.values()):
+            return self._drop(path, "holds a value that is not a finite number")
+        return {name: float(value) for name, value in data.items()}
+
+    def _drop(self, path, reason):
+        print(f"osric: cache entry {path} {reason}; removed, the point runs again", file=sys.stderr, flush=True)
+        path.unlink(missing_ok=True)
+        return None
+
+    def put(self, key, values):
+        path = self._path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
+        with os.fdopen(handle, "w") as stream:
+            json.dump(values, stream)
+        os.replace(temporary, path)
+
+
+def _cache(setup):
+    return Cache(setup.build_root / "cache" / "cells")
+
+
+# runs
+
+def _run_folder(setup):
+    # one folder per worker, threads included, so that sessions never share a deck or a log
+    return setup.build_root / "run" / "cells" / f"worker-{os.getpid()}-{threading.get_ident()}"
+
+
+def run_session(setup, text, what):
+    """Run one deck in batch mode in the worker's folder and return its log."""
+    folder = _run_folder(setup)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(setup.spiceinit)
+    deck = folder / "session.sp"
+    deck.write_text(text)
+    ngspice_version()
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                timeout=HANG_GUARD_S)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{what}: ngspice did not finish within {HANG_GUARD_S} s on {deck}") from None
+    log = result.stdout + result.stderr
+    (folder / "session.log").write_text(log)
+    if result.returncode != 0:
+        tail = "\n".join(log.splitlines()[-8:])
+        raise SpiceError(f"{what}: ngspice exited {result.returncode} on {deck}:\n{tail}")
+    return log
+
+
+def parse_log(log, expected, what, places, labels=None):
+    """Values of an osric log, {tag: {name: value}}.
+
+    expected maps each tag to the names it must carry; places names each tag and labels some
+    measures for messages. A tag absent from expected that has no lines is not asked for.
+    """
+    labels = labels or {}
+
+    def where(measure):
+        tag, _, name = measure.partition("_")
+        name = name or measure
+        label = f" ({labels[name]})" if name in labels else ""
+        return f"measure {name}{label} at {places.get(tag, tag)}"
+
+    for line in log.splitlines():
+        for pattern in (FAILED, OUT_OF_INTERVAL):
+            match = pattern.search(line)
+            if match:
+                raise SpiceError(f"{what}: ngspice failed {where(match.group(1))}: {line.strip()}")
+    for line in log.splitlines():
+        match = NO_VARIABLE.search(line)
+        if match:
+            raise SpiceError(f"{what}: ngspice has no value for {where(match.group(1))}: {line.strip()}")
+        if re.match(r"\s*error\b", line, flags=re.IGNORECASE):
+            raise SpiceError(f"{what}: ngspice reported: {line.strip()}")
+
+    found = {}
+    for line in log.splitlines():
+        if not re.match(r"osric\s", line):
+            continue
+        match = RESULT.match(line.strip())
+        if not match:
+            raise SpiceError(f"{what}: garbled result line {line.strip()!r}")
+        tag, name, value = match.groups()
+        if not NUMBER.match(value) or not math.isfinite(float(value)):
+            raise SpiceError(f"{what}: {where(tag + '_' + name)} is {value!r}, not a number")
+        found.setdefault(tag, {})[name] = float(value)
+    for tag, names in expected.items():
+        for name in names:
+            if name not in found.get(tag, {}):
+                raise SpiceError(f"{what}: ngspice printed no {where(tag + '_' + name)}")
+    return found
+
+
+def _single_point(setup, text, expected, what, places):
+    """A session that is one cache point."""
+    cache = _cache(setup)
+    key = point_key(setup, text)
+    names = [f"{tag} {name}" for tag, items in expected.items() for name in items]
+    stored = cache.get(key, names)
+    if stored is None:
+        found = parse_log(run_session(setup, text, what), expected, what, places)
+        stored = {f"{tag} {name}": found[tag][name] for tag, items in expected.items() for name in items}
+        cache.put(key, stored)
+    return {tag: {name: stored[f"{tag} {name}"] for name in items} for tag, items in expected.items()}
+
+
+# arcs
+
+def _arc_what(setup, pin, sense):
+    return f"{setup.cell} {pin} to {setup.ports.output} ({sense}, {setup.kit} {setup.corner})"
+
+
+def _place(point):
+    return f"transition {point.transition_ps:g} ps, load {point.load_ff:g} fF"
+
+
+def _arc_labels(setup, sense):
+    labels = {}
+    for name, edge in zip("ab", decks.edges(setup.header, sense)):
+        labels[f"delay_{name}"] = f"cell_{edge.output}"
+        labels[f"slew_{name}"] = labels[f"probe_slew_{name}"] = f"{edge.output}_transition"
+        for supply in setup.powered:
+            labels[f"charge_{name}_{supply.lower()}"] = f"{supply} charge, {edge.output}_energy"
+            labels[f"current_{name}_{supply.lower()}"] = f"{supply} leakage, {edge.output}_energy"
+    return labels
+
+
+def _step_ok(point, values):
+    least = min(point.ramp, values["slew_a"], values["slew_b"])
+    return values["step"] <= STEP_SHARE * least * (1 + ROUNDING)
+
+
+def _settle(point, values):
+    return values["fall_start"] - point.rise_end
+
+
+def _check_settle(setup, pin, sense, point, values):
+    """The windows must outlast the output's own slews, which the probe only estimated."""
+    needed = point.settle_base + SETTLE_SLEWS / 2 * max(values["slew_a"], values["slew_b"])
+    if _settle(point, values) < needed * (1 - ROUNDING):
+        raise SpiceError(f"{_arc_what(setup, pin, sense)}: settling time {_settle(point, values):.4g} s after each "
+                         f"edge is short of {needed:.4g} s for the measured slews at {_place(point)}")
+
+
+def _run_arc(setup, pin, sense, side_levels, points, until=None):
+    """Run one session; {point: values}, points after the until stop left out."""
+    text = decks.arc_deck(setup, pin, sense, side_levels, points, until)
+    names = decks.arc_measures(setup)
+    tags = {f"p{index}": point for index, point in enumerate(points)}
+    places = {tag: _place(point) for tag, point in tags.items()}
+    expected = {"p0": names} if until is not None else {tag: names for tag in tags}
+    found = parse_log(run_session(setup, text, _arc_what(setup, pin, sense)), expected,
+                      _arc_what(setup, pin, sense), places, _arc_labels(setup, sense))
+    result = {}
+    for tag, point in tags.items():
+        if tag not in found:
+            continue
+        missing = [name for name in names if name not in found[tag]]
+        if missing:
+            raise SpiceError(f"{_arc_what(setup, pin, sense)}: ngspice printed no measure {missing[0]} "
+                             f"at {_place(point)}")
+        _check_settle(setup, pin, sense, point, found[tag])
+        result[point] = found[tag]
+    return result
+
+
+def _refine_steps(setup, pin, sense, side_levels, measured):
+    """Run again, once, any point whose step exceeds STEP_SHARE of its ramp and measured slews."""
+    late = {point: decks.arc_point(setup.header, point.transition_ps, point.load_ff,
+                                   step=PROBE_SHARE * min(point.ramp, values["slew_a"], values["slew_b"]),
+                                   settle=_settle(point, values))
+            for point, values in measured.items() if not _step_ok(point, values)}
+    if not late:
+        return measured
+    again = _run_arc(setup, pin, sense, side_levels, list(late.values()))
+    result = dict(measured)
+    for point, fixed in late.items():
+        if not _step_ok(fixed, again[fixed]):
+            raise SpiceError(f"{_arc_what(setup, pin, sense)}: step {again[fixed]['step']:.3g} s is still above "
+                             f"{STEP_SHARE:g} of the ramp and slews at {_place(point)}")
+        result[point] = again[fixed]
+    return result
+
+
+def arc_raw(setup, related_pin, sense, side_levels, points, step=None, settle=None):
+    """Measured values per (transition_ps, load_ff): the step taken, the start of the falling
+    edge's window and its end (edge a's window runs from the rising ramp's start to the falling
+    one's), delays and slews (s) of edge a (input rising) and b (input falling), and per supply at
+    vdd the charge over each edge's window and the mean current over the window's quiet end.
+
+    With step (s) every point runs once at that step, over windows of settle (s) after each ramp
+    when given, and nothing is cached.
+    """
+    points = sorted({(float(x), float(y)) for x, y in points})
+    planned = [decks.arc_point(setup.header, x, y, step, settle if step is not None else None) for x, y in points]
+    if step is not None:
+        measured = _run_arc(setup, related_pin, sense, side_levels, planned)
+        return {point.key: measured[point] for point in planned}
+
+    cache = _cache(setup)
+    names = decks.arc_measures(setup)
+    session = decks.arc_deck(setup, related_pin, sense, side_levels, planned)
+    digest = files_digest(setup, session)
+    result, missing = {}, {}
+    for point in planned:
+        key = point_key(setup, decks.arc_deck(setup, related_pin, sense, side_levels, [point]), digest)
+        stored = cache.get(key, names)
+        if stored is None:
+            missing[point] = key
+        else:
+            result[point.key] = stored
+    if missing:
+        measured = _run_arc(setup, related_pin, sense, side_levels, list(missing))
+        measured = _refine_steps(setup, related_pin, sense, side_levels, measured)
+        for point, key in missing.items():
+            cache.put(key, measured[point])
+            result[point.key] = measured[point]
+    return {point.key: result[point.key] for point in planned}
+
+
+def energies(setup, sense, point, values):
+    """Internal energy (fJ) of each output edge: supply energy over the edge's window, less the
+    load's C V^2 where the supply charges it and less the leakage over the window."""
+    edge_a, edge_b = decks.edges(setup.header, sense)
+    windows = {"a": values["fall_start"] - point.rise_start, "b": values["end"] - values["fall_start"]}
+    result = {}
+    for name, edge in (("a", edge_a), ("b", edge_b)):
+        charge = -sum(values[f"charge_{name}_{supply.lower()}"] for supply in setup.powered)
+        leaking = -sum(values[f"current_{name}_{supply.lower()}"] for supply in setup.powered)
+        energy = setup.vdd * (charge - leaking * windows[name])
+        if edge.output == "rise":
+            energy -= point.load * setup.vdd ** 2
+        result[f"{edge.output}_energy"] = energy * 1e15
+    return result
+
+
+def figures(setup, sense, point, values):
+    """Liberty figures of one measured point, in ps and fJ."""
+    edge_a, edge_b = decks.edges(setup.header, sense)
+    result = {}
+    for name, edge in (("a", edge_a), ("b", edge_b)):
+        result[f"cell_{edge.output}"] = values[f"delay_{name}"] * 1e12
+        result[f"{edge.output}_transition"] = values[f"slew_{name}"] * 1e12 / setup.header.slew_derate
+    result.update(energies(setup, sense, point, values))
+    return result
+
+
+def arc_points(setup, related_pin, sense, side_levels, points):
+    """{(transition_ps, load_ff): {cell_rise, cell_fall, rise_transition, fall_transition,
+    rise_energy, fall_energy}} in ps and fJ, from one session over the points not cached."""
+    raw = arc_raw(setup, related_pin, sense, side_levels, points)
+    return {key: figures(setup, sense, decks.arc_point(setup.header, *key), values) for key, values in raw.items()}
+
+
+def max_load(setup, related_pin, sense, max_transition_ps, side_levels=None):
+    """Load (fF) at which the slower output edge's transition reaches max_transition_ps with an
+    input transition of max_transition_ps: one session over 0.5 fF x 2^k until it is reached,
+    interpolated in log between the bracketing loads."""
+    what = _arc_what(setup, related_pin, sense)
+    loads = [FIRST_MAX_LOAD_FF * 2 ** k for k in range(MAX_LOAD_DOUBLINGS + 1)]
+    planned = [decks.arc_point(setup.header, max_transition_ps, load) for load in loads]
+    target = max_transition_ps * 1e-12 * setup.header.slew_derate
+    text = decks.arc_deck(setup, related_pin, sense, side_levels, planned, until=target)
+
+    cache = _cache(setup)
+    key = point_key(setup, text)
+    stored = cache.get(key, [])
+    if stored is None:
+        measured = _run_arc(setup, related_pin, sense, side_levels, planned, until=target)
+        stored = {f"{point.load_ff!r} {name}": value for point, values in measured.items()
+                  for name, value in values.items()}
+        cache.put(key, stored)
+    measured = {}
+    for point in planned:
+        values = {name.split(" ")[1]: value for name, value in stored.items() if name.split(" ")[0] == repr(point.load_ff)}
+        if values:
+            measured[point] = values
+
+    def slowest(values):
+        return max(values["slew_a"], values["slew_b"])
+
+    reached = [point for point in planned if point in measured and slowest(measured[point]) >= target]
+    if not reached:
+        raise SpiceError(f"{what}: transition stays below {max_transition_ps:g} ps up to {loads[-1]:g} fF")
+    upper = reached[0]
+    if upper is planned[0]:
+        raise SpiceError(f"{what}: transition reaches {max_transition_ps:g} ps already at {upper.load_ff:g} fF")
+    lower = planned[planned.index(upper) - 1]
+    bracket = _refine_steps(setup, related_pin, sense, side_levels, {lower: measured[lower], upper: measured[upper]})
+    low, high = slowest(bracket[lower]), slowest(bracket[upper])
+    if not low < target <= high:
+        raise SpiceError(f"{what}: loads {lower.load_ff:g} and {upper.load_ff:g} fF no longer bracket "
+                         f"{max_transition_ps:g} ps after a finer step")
+    share = math.log(target / low) / math.log(high / low)
+    return math.exp(math.log(lower.load_ff) + share * math.log(upper.load_ff / lower.load_ff))
+
+
+# logic
+
+def _logic_what(setup):
+    return f"{setup.cell} logic ({setup.kit} {setup.corner})"
+
+
+def truth_table(setup):
+    """Output per input vector: 0 or 1 where it is driven, "z" where it follows a 1 MOhm pull to
+    either rail. Keys are bits in setup.ports.inputs order."""
+    vectors = decks.vectors(setup)
+    places = {f"v{index}": f"inputs {vector.when}" for index, vector in enumerate(vectors)}
+    found = _single_point(setup, decks.logic_deck(setup), {tag: ["down", "up"] for tag in places},
+                          _logic_what(setup), places)
+    table = {}
+    margin = DRIVEN_SHARE * setup.vdd
+    for index, vector in enumerate(vectors):
+        down, up = found[f"v{index}"]["down"], found[f"v{index}"]["up"]
+        if max(down, up) <= margin:
+            table[vector.bits] = 0
+        elif min(down, up) >= setup.vdd - margin:
+            table[vector.bits] = 1
+        elif down <= margin and up >= setup.vdd - margin:
+            table[vector.bits] = "z"
+        else:
+            raise SpiceError(f"{_logic_what(setup)}: output {setup.ports.output} sits at {down:.4g} V pulled down "
+                             f"and {up:.4g} V pulled up with inputs {vector.when}, neither a level nor floating")
+    return table
+
+
+def _implicants(ones, dont_care, width):
+    """Prime implicants as strings over 0, 1 and -, by repeated merging."""
+    terms = {format(value, f"0{width}b") for value in ones | dont_care}
+    primes = set()
+    while terms:
+        merged, used = set(), set()
+        for a, b in itertools.combinations(sorted(terms), 2):
+            differ = [i for i in range(width) if a[i] != b[i]]
+            if len(differ) == 1 and "-" not in (a[differ[0]], b[differ[0]]):
+                merged.add(a[:differ[0]] + "-" + a[differ[0] + 1:])
+                used |= {a, b}
+        primes |= terms - used
+        terms = merged
+    return primes
+
+
+def _covers(term, value, width):
+    bits = format(value, f"0{width}b")
+    return all(t in ("-", b) for t, b in zip(term, bits))
+
+
+def boolean(pins, ones, dont_care=()):
+    """Liberty sum of products over pins of the minterms in ones (bit 0 is the last pin)."""
+    width = len(pins)
+    ones, dont_care = set(ones), set(dont_care)
+    if not ones:
+        return "0"
+    if len(ones | dont_care) == 2 ** width:
+        return "1"
+    primes = _implicants(ones, dont_care, width)
+    chosen, left = [], set(ones)
+    while left:
+        best = max(sorted(primes), key=lambda term: (sum(_covers(term, value, width) for value in left), term.count("-")))
+        chosen.append(best)
+        left = {value for value in left if not _covers(best, value, width)}
+    products = []
+    for term in chosen:
+        factors = [pin if bit == "1" else f"!{pin}" for pin, bit in zip(pins, term) if bit != "-"]
+        products.append("&".join(factors))
+    if len(products) == 1:
+        return products[0]
+    return " | ".join(f"({product})" if "&" in product else product for product in products)
+
+
+def _minterm(bits):
+    return int("".join(str(bit) for bit in bits), 2)
+
+
+def function(setup, table=None):
+    """The output's Liberty function from the truth table; floating vectors are don't-cares."""
+    table = table if table is not None else truth_table(setup)
+    ones = {_minterm(bits) for bits, level in table.items() if level == 1}
+    floating = {_minterm(bits) for bits, level in table.items() if level == "z"}
+    if len(floating) == len(table):
+        raise SpiceError(f"{_logic_what(setup)}: output floats for every input vector")
+    return boolean(setup.ports.inputs, ones, floating)
+
+
+def three_state(setup, table=None):
+    """Liberty three_state condition (output floating), or None for a driven output."""
+    table = table if table is not None else truth_table(setup)
+    floating = {_minterm(bits) for bits, level in table.items() if level == "z"}
+    return boolean(setup.ports.inputs, floating) if floating else None
+
+
+# pin capacitance
+
+def _side(setup, pin, side_levels):
+    return side_levels if side_levels is not None else {name: 0 for name in setup.ports.inputs if name != pin}
+
+
+def _capacitance(setup, pin, side_levels, transition_ps, load_ff, sense):
+    point = decks.capacitance_point(setup.header, transition_ps, load_ff)
+    text = decks.capacitance_deck(setup, pin, _side(setup, pin, side_levels), point, sense)
+    how = "through a sense source" if sense else "from the source"
+    what = f"{setup.cell} pin {pin} capacitance {how} ({setup.kit} {setup.corner})"
+    names = ["charge_rise", "charge_fall"]
+    values = _single_point(setup, text, {"pin": names}, what, {"pin": _place(point)})["pin"]
+    # the driving source's current flows out of its + node while the pin charges; a sense
+    # source in series sees the same current the other way
+    sign = 1.0 if sense else -1.0
+    rise = sign * values["charge_rise"] / setup.vdd * 1e15
+    fall = -sign * values["charge_fall"] / setup.vdd * 1e15
+    if not (rise > 0 and fall > 0):
+        raise SpiceError(f"{what}: charge over swing is {rise:.4g} fF rising and {fall:.4g} fF falling, "
+                         f"not both positive")
+    return rise, fall
+
+
+def pin_capacitance(setup, pin, side_levels=None, transition_ps=CAPACITANCE_TRANSITION_PS,
+                    load_ff=CAPACITANCE_LOAD_FF):
+    """(rise_ff, fall_ff): charge the pin's source delivers over a rising and a falling edge,
+    over the swing. Side inputs default to 0."""
+    return _capacitance(setup, pin, side_levels, transition_ps, load_ff, sense=False)
+
+
+def pin_capacitance_by_sense_source(setup, pin, side_levels=None, transition_ps=CAPACITANCE_TRANSITION_PS,
+                                    load_ff=CAPACITANCE_LOAD_FF):
+    """The same charge over swing, read from a 0 V source in series with the pin."""
+    return _capacitance(setup, pin, side_levels, transition_ps, load_ff, sense=True)
+
+
+# leakage
+
+def leakage_states(setup):
+    """Per input vector: when, power (nW) from every source, and the current (A) that each supply
+    and input source delivers into the cell."""
+    vectors = decks.vectors(setup)
+    places = {f"v{index}": f"inputs {vector.when}" for index, vector in enumerate(vectors)}
+    sources = [name.lower() for name in list(setup.ports.supplies) + list(setup.ports.inputs)]
+    what = f"{setup.cell} leakage ({setup.kit} {setup.corner})"
+    found = _single_point(setup, decks.leakage_deck(setup), {tag: sources for tag in places}, what, places)
+    states = []
+    for index, vector in enumerate(vectors):
+        values = found[f"v{index}"]
+        delivered = {name: -values[name.lower()] for name in list(setup.ports.supplies) + list(setup.ports.inputs)}
+        # every source's power, so the gate current of an input held at vdd counts as the kit counts it
+        levels = dict(zip(setup.ports.inputs, (setup.vdd * bit for bit in vector.bits)))
+        power = (setup.vdd * sum(delivered[name] for name in setup.powered)
+                 + sum(levels[name] * delivered[name] for name in setup.ports.inputs)) * 1e9
+        if not power > 0:
+            raise SpiceError(f"{what}: the sources deliver {power:.4g} nW with inputs {vector.when}")
+        states.append({"when": vector.when, "power_nw": power,
+                       "supplies": {name: delivered[name] for name in setup.ports.supplies},
+                       "inputs": {name: delivered[name] for name in setup.ports.inputs}})
+    return states
+
+
+def leakage(setup):
+    """[(when, nW)]: power from every source per input state. Ground-side supplies and inputs held
+    low sit at 0 V and deliver none."""
+    return [(state["when"], state["power_nw"]) for state in leakage_states(setup)]

@@ -1,0 +1,214 @@
+"""Driver cells: kit copies, decks, and what ngspice measures on them."""
+
+import concurrent.futures
+from pathlib import Path
+
+import pytest
+
+from osric import kits
+from osric.cells import decks, kitcells, measure
+from osric.spice.run import SpiceError
+
+CASES = Path(__file__).parent / "cases" / "cells"
+INVERTERS = {"sky130hd": "sky130_fd_sc_hd__inv_2", "sg13g2": "sg13g2_inv_1"}
+FUNCTIONS = {"sky130_fd_sc_hd__buf_8": "A", "sky130_fd_sc_hd__inv_2": "!A", "sg13g2_buf_8": "A", "sg13g2_inv_1": "!A"}
+POINT = (50.0, 5.0)
+STEP_TOLERANCE = 5e-3
+SENSE_TOLERANCE = 1e-2
+
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    return tmp_path_factory.mktemp("cells")
+
+
+@pytest.fixture(scope="module")
+def setups(build):
+    return {cell: measure.prepare(kit, cell, build) for kit, cells in kitcells.CELLS.items() for cell in cells}
+
+
+@pytest.fixture(scope="module")
+def runs(setups):
+    """Every session the tests read, three at a time.
+
+    A sky130 session spends about 9 s reading the models, so the sky130 work is kept to the four
+    truth tables' two sessions and one arc point, and they run side by side.
+    """
+    inverter = setups["sg13g2_inv_1"]
+    jobs = {("function", cell): (measure.function, setup) for cell, setup in setups.items()}
+    jobs[("arc", "sky130_fd_sc_hd__inv_2")] = (measure.arc_raw, setups["sky130_fd_sc_hd__inv_2"], "A",
+                                               "negative_unate", {}, [POINT])
+    jobs[("arc", "sg13g2_inv_1")] = (measure.arc_raw, inverter, "A", "negative_unate", {}, [POINT])
+    jobs[("capacitance", "source")] = (measure.pin_capacitance, inverter, "A")
+    jobs[("capacitance", "sense")] = (measure.pin_capacitance_by_sense_source, inverter, "A")
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        futures = {name: pool.submit(*job) for name, job in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+# copies and files
+
+def test_copy_holds_the_subcircuit(setups):
+    for cell, setup in setups.items():
+        lines = setup.copy.read_text().splitlines()
+        assert lines[1].split()[:2] == [".subckt", cell]
+        assert lines[-1].lower() == ".ends"
+        assert setup.ports.output in setup.ports.order and setup.ports.inputs == ("A",)
+
+
+def test_cell_absent_from_kit_is_refused(build):
+    for kit in kitcells.CELLS:
+        with pytest.raises(kitcells.CellError, match="cell nokit is not in"):
+            kitcells.copy_cell(kit, "nokit", build)
+
+
+def test_area_from_lef():
+    assert kitcells.area("sky130hd", "sky130_fd_sc_hd__inv_2") == pytest.approx(1.38 * 2.72)
+    assert kitcells.area("sg13g2", "sg13g2_inv_1") == pytest.approx(1.44 * 3.78)
+
+
+def test_deck_files_cover_models_and_copy(setups, build):
+    expected = {"sky130hd": ("sky130.lib.spice", "models_fet.spice", "parameters_fet_tt.spice"),
+                "sg13g2": ("cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib", "psp103.osdi")}
+    for kit, cell in INVERTERS.items():
+        setup = setups[cell]
+        files = kitcells.deck_files(decks.logic_deck(setup), setup.spiceinit, measure._run_folder(setup))
+        names = {path.name for path in files}
+        assert set(expected[kit]) <= names
+        assert setup.copy.resolve() in files
+
+
+def test_changed_copy_changes_the_key(build):
+    # DR19: the deck names the copy by path, so its text stays the same
+    setup = measure.prepare("sg13g2", "sg13g2_inv_1", build / "dr19")
+    text = decks.logic_deck(setup)
+    before = measure.point_key(setup, text)
+    original = setup.copy.read_text()
+    setup.copy.write_text(original.replace("l=130.00n", "l=135.00n", 1))
+    assert decks.logic_deck(setup) == text
+    assert measure.point_key(setup, text) != before
+
+
+# logic
+
+def test_function_of_each_cell(runs):
+    for cell, function in FUNCTIONS.items():
+        assert runs[("function", cell)] == function
+
+
+# arcs
+
+def test_step_against_ten_times_smaller(runs, setups):
+    setup = setups["sg13g2_inv_1"]
+    coarse = runs[("arc", "sg13g2_inv_1")][POINT]
+    settle = coarse["fall_start"] - decks.arc_point(setup.header, *POINT).rise_end
+    fine = measure.arc_raw(setup, "A", "negative_unate", {}, [POINT], step=coarse["step"] / 10, settle=settle)[POINT]
+    for name in ("delay_a", "slew_a", "delay_b", "slew_b"):
+        assert coarse[name] == pytest.approx(fine[name], rel=STEP_TOLERANCE), name
+
+
+def test_energy_from_the_measured_charge(runs, setups):
+    setup = setups["sky130_fd_sc_hd__inv_2"]
+    values = runs[("arc", "sky130_fd_sc_hd__inv_2")][POINT]
+    point = decks.arc_point(setup.header, *POINT)
+    figures = measure.figures(setup, "negative_unate", point, values)
+    vdd, load = 1.8, 5e-15
+
+    # the output rises while the input falls, and VPWR and VPB both sit at vdd
+    charge = -(values["charge_b_vpwr"] + values["charge_b_vpb"])
+    leaking = -(values["current_b_vpwr"] + values["current_b_vpb"])
+    window = values["end"] - values["fall_start"]
+    assert charge > load * vdd
+    assert figures["rise_energy"] == pytest.approx((vdd * (charge - leaking * window) - load * vdd ** 2) * 1e15, rel=1e-9)
+
+    charge = -(values["charge_a_vpwr"] + values["charge_a_vpb"])
+    leaking = -(values["current_a_vpwr"] + values["current_a_vpb"])
+    window = values["fall_start"] - point.rise_start
+    assert figures["fall_energy"] == pytest.approx(vdd * (charge - leaking * window) * 1e15, rel=1e-9)
+    assert figures["cell_rise"] == pytest.approx(values["delay_b"] * 1e12)
+
+
+def test_capacitance_against_sense_source(runs):
+    source, sense = runs[("capacitance", "source")], runs[("capacitance", "sense")]
+    assert source[0] > 0 and source[1] > 0
+    assert source == pytest.approx(sense, rel=SENSE_TOLERANCE)
+
+
+# failures
+
+def test_failed_measure_names_cell_pin_point_and_measure(build):
+    setup = measure.prepare("sg13g2", "sg13g2_inv_1", build / "broken")
+    text = setup.copy.read_text()
+    # the n device's gate on VSS: the output never falls
+    setup.copy.write_text(text.replace("XN0 Y A VSS VSS", "XN0 Y VSS VSS VSS"))
+    with pytest.raises(SpiceError) as error:
+        measure.arc_points(setup, "A", "negative_unate", {}, [POINT])
+    message = str(error.value)
+    for part in ("sg13g2_inv_1", "A to Y", "transition 50 ps, load 5 fF", "fall_transition", "failed"):
+        assert part in message
+
+
+def test_garbled_output_fails_clearly():
+    places = {"p0": "transition 50 ps, load 5 fF"}
+    names = ["step", "delay_a", "slew_a", "delay_b", "slew_b"]
+    with pytest.raises(SpiceError, match="printed no measure slew_b at transition 50 ps"):
+        measure.parse_log((CASES / "garbled.log").read_text(), {"p0": names}, "sg13g2_inv_1 A to Y", places)
+    with pytest.raises(SpiceError, match="delay_a at transition 50 ps, load 5 fF is '4.1.3E-11'"):
+        measure.parse_log("osric p0 delay_a 4.1.3E-11\n", {"p0": ["delay_a"]}, "sg13g2_inv_1 A to Y", places)
+
+
+def test_garbled_header_fails_clearly():
+    with pytest.raises(kits.KitError, match="slew_lower_threshold_pct_rise = 'twenty' is not a float"):
+        kits.read_header(CASES / "garbled_header.lib")
+
+
+# largest load of the grid
+
+def fake_sweep(monkeypatch, slew_ps_of_load, other_edge=None):
+    """max_load over stored slews, so that no ngspice runs; slews are in s as ngspice gives them."""
+    loads = [measure.FIRST_MAX_LOAD_FF * 2 ** k for k in range(measure.MAX_LOAD_DOUBLINGS + 1)]
+    other_edge = other_edge or slew_ps_of_load
+
+    class Store:
+        def get(self, key, names):
+            stored = {f"{load!r} slew_a": slew_ps_of_load(load) * 1e-12 for load in loads}
+            stored.update({f"{load!r} slew_b": other_edge(load) * 1e-12 for load in loads})
+            return stored
+
+        def put(self, key, values):
+            raise AssertionError("nothing is run, so nothing is stored")
+
+    monkeypatch.setattr(measure, "_cache", lambda setup: Store())
+    monkeypatch.setattr(measure, "_refine_steps", lambda setup, pin, sense, side, bracket: bracket)
+
+
+def test_largest_load_by_hand(monkeypatch, setups):
+    # 2 ps per fF reaches 1000 ps between 256 and 512 fF, at 500 fF exactly on a log-log line
+    fake_sweep(monkeypatch, lambda load: 2.0 * load)
+    found = measure.max_load(setups["sg13g2_inv_1"], "A", "negative_unate", 1000.0)
+    assert found == pytest.approx(500.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("factor, message", [(1.001, "already at 0.5 fF"), (0.999, None)])
+def test_largest_load_just_past_the_first_load(monkeypatch, setups, factor, message):
+    # the first load's transition a hair over and under the maximum
+    fake_sweep(monkeypatch, lambda load: 1000.0 * factor * (load / measure.FIRST_MAX_LOAD_FF))
+    setup = setups["sg13g2_inv_1"]
+    if message:
+        with pytest.raises(SpiceError, match=message):
+            measure.max_load(setup, "A", "negative_unate", 1000.0)
+    else:
+        assert measure.FIRST_MAX_LOAD_FF < measure.max_load(setup, "A", "negative_unate", 1000.0) < 1.0
+
+
+def test_largest_load_never_reached(monkeypatch, setups):
+    fake_sweep(monkeypatch, lambda load: 10.0)
+    with pytest.raises(SpiceError, match="transition stays below 1000 ps"):
+        measure.max_load(setups["sg13g2_inv_1"], "A", "negative_unate", 1000.0)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_largest_load_follows_the_slower_edge(monkeypatch, setups, swap):
+    edges = [lambda load: 2.0 * load, lambda load: 1.0 * load]
+    fake_sweep(monkeypatch, *(edges[::-1] if swap else edges))
+    assert measure.max_load(setups["sg13g2_inv_1"], "A", "negative_unate", 1000.0) == pytest.approx(500.0)

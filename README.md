@@ -22,6 +22,8 @@ A bound ratio is |error| / max(5% of the full-network value, 2 ps), so a ratio a
 
 `make trees` reduces the 120 random RC trees of `tests/cases/random_trees.toml` (20 to 60 nodes, 10 to 31 sinks) by every method at every order from 1 to 12, and prints how many models break down at each order. It fails when a model that does not break down misses a claimed moment by more than 1e-6.
 
+`make lib` characterises each kit's cells at its typical corner in ngspice (sky130_fd_sc_hd__buf_8 and __inv_2 at tt_025C_1v80, sg13g2_buf_8 and sg13g2_inv_1 at typ_1p20V_25C) and writes their Liberty to `build/lib/KIT/CORNER.lib`, printing the time per cell. `make -j2 lib` runs the two kits side by side. `doc/cells.rst` describes the method, and `lib/` holds a copy of each library as written.
+
 ## Tools
 
 | tool | used for |
@@ -32,11 +34,11 @@ A bound ratio is |error| / max(5% of the full-network value, 2 ps), so a ratio a
 | Yosys | mapping a design with our Liberty (release 2, not built yet) |
 | signoff | the project's sign-off |
 
-The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Python 3.11 or newer must be on PATH as `python3` (another one can be named with `make PYTHON=...`). `.ci/run` installs make, git, patch and Python where they are missing, then runs `make test`, `make report`, the scale bench at 10^4 nodes, `make trees` and signoff.
+The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Python 3.11 or newer must be on PATH as `python3` (another one can be named with `make PYTHON=...`). `.ci/run` installs make, git, patch and Python where they are missing, then runs `make test`, `make report`, the scale bench at 10^4 nodes, `make trees`, `make -j2 lib` and signoff.
 
 ## Sign-off
 
-`make signoff` runs `signoff run signoff/sky130hd.toml` and `signoff run signoff/sg13g2.toml` with `.venv/bin` first on PATH, because the bench they call is `python -m osric`. They judge the wire bench against the specification's locked limits (`signoff/KIT.limits.toml`, copied from the specification and never edited here) and plant the faults of `tests/faults/`. The last line of a run decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
+`make signoff` runs `make lib` and then `signoff run signoff/sky130hd.toml` and `signoff run signoff/sg13g2.toml` with `.venv/bin` first on PATH, because the bench they call is `python -m osric`. They judge the wire bench and the libraries against the specification's locked limits (`signoff/KIT.limits.toml`, copied from the specification and never edited here) and plant the faults of `tests/faults/`. The last line of a run decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 
 ## Layout
 
