@@ -13,7 +13,7 @@ from pathlib import Path
 import jinja2
 
 from ..kits import Header
-from ..spice.decks import DeckError, _number
+from ..spice.decks import DeckError, spice_number
 from .kitcells import Ports
 
 FIRST_EDGE_S = 100e-12
@@ -34,7 +34,7 @@ _environment = jinja2.Environment(
     undefined=jinja2.StrictUndefined,
     keep_trailing_newline=True,
 )
-_environment.filters["num"] = _number
+_environment.filters["num"] = spice_number
 
 
 @dataclass(frozen=True)

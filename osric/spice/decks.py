@@ -18,7 +18,7 @@ class DeckError(ValueError):
     pass
 
 
-def _number(value):
+def spice_number(value):
     value = float(value)
     if not np.isfinite(value):
         raise DeckError(f"non-finite number {value!r} in a deck")
@@ -30,7 +30,7 @@ _environment = jinja2.Environment(
     undefined=jinja2.StrictUndefined,
     keep_trailing_newline=True,
 )
-_environment.filters["num"] = _number
+_environment.filters["num"] = spice_number
 
 
 @dataclass(frozen=True)
