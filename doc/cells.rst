@@ -46,7 +46,7 @@ Each arc has ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transi
 
 A round of refinement runs every middle point between two neighbours along either axis, at the geometric middle of their index values. Where a run there differs from the bilinear interpolation of the table by more than max(2.5%, 1 ps), half of signoff's bound in both terms, the middle becomes a new row or column, and its runs become its values. At most three rounds are run. An arc whose last round still misses stops the characterisation with the cell and arc named, so no table that misses between its points is written.
 
-.. list-table:: ``python -m osric characterise`` on this machine, one core a kit
+.. list-table:: ``python -m osric characterise`` in the work tree, one core a kit
    :header-rows: 1
 
    * - cell
@@ -123,15 +123,34 @@ Our tables run faster than the kits'. The kits' tables were probably made from e
 Budget
 ------
 
-.. list-table:: Time of the CI steps on 2 cores, against the plan's budget
+The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean-clone CI run of commit 86e7e81 on 2 cores took 28 minutes. Its steps, against the plan's lines:
+
+.. list-table:: CI on 2 cores, clean clone of 86e7e81
    :header-rows: 1
 
    * - step
-     - budget
+     - plan
      - measured
+   * - install and unit tests (553 tests)
+     - 5 min
+     - 2.3 min
+   * - wire report, both kits, Magic included
+     - 6 min
+     - 5.8 min
+   * - scale bench at 10^4 nodes and random-tree study
+     - none
+     - 1 min
    * - characterisation, both kits side by side
-     - 12 min
-     - 8.8 min for sky130A and 4.5 min for ihp-sg13g2 on one core each
-   * - signoff's logic, liberty, arcs and reference checks
-     - part of 25 min for signoff
-     - 6 s for sky130A and 3 s for ihp-sg13g2
+     - 12 min (10 cells)
+     - 10.8 min for 4 cells: sky130_fd_sc_hd__buf_8 442 s, __inv_2 206 s, sg13g2_buf_8 198 s, sg13g2_inv_1 110 s
+   * - signoff of signoff/sky130hd.toml, with 3 faults
+     - 25 min for both
+     - 2.7 min
+   * - signoff of signoff/sg13g2.toml, with 4 faults
+     -
+     - 5.5 min, of which the doubled_length fault characterises ihp-sg13g2 again
+   * - stages and timed paths
+     - 8 min
+     - not built
+
+Signoff's own logic, liberty, arcs and reference checks take seconds (6 s for sky130A, 3 s for ihp-sg13g2, in the work tree). The characterisation line will not hold for ten cells at this rate: sky130_fd_sc_hd__buf_8 alone costs 7 minutes, most of it in transients of about 1.2 s a point, and each sky130A session spends 7 to 10 s reading models. The six cells still to come will need fewer points a grid, a faster model read or more sessions side by side.
