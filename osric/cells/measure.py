@@ -23,12 +23,11 @@ import math
 import os
 import re
 import subprocess
-import sys
-import tempfile
 import threading
 from pathlib import Path
 
 from .. import kits
+from ..spice import run
 from ..spice.run import HANG_GUARD_S, SpiceError, ngspice_version
 from . import decks, kitcells
 from .decks import PROBE_SHARE, SETTLE_SLEWS, STEP_SHARE, Setup
@@ -89,14 +88,8 @@ def point_key(setup, text, digest=None):
     return key.hexdigest()
 
 
-class Cache:
+class Cache(run.Cache):
     """Measured values per point, one JSON file of named numbers each."""
-
-    def __init__(self, folder):
-        self.folder = Path(folder)
-
-    def _path(self, key):
-        return self.folder / key[:2] / f"{key}.json"
 
     def get(self, key, names):
         path = self._path(key)
@@ -112,18 +105,8 @@ class Cache:
             return self._drop(path, "holds a value that is not a finite number")
         return {name: float(value) for name, value in data.items()}
 
-    def _drop(self, path, reason):
-        print(f"osric: cache entry {path} {reason}; removed, the point runs again", file=sys.stderr, flush=True)
-        path.unlink(missing_ok=True)
-        return None
-
-    def put(self, key, values):
-        path = self._path(key)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
-        with os.fdopen(handle, "w") as stream:
-            json.dump(values, stream)
-        os.replace(temporary, path)
+    def _encode(self, values):
+        return values
 
 
 def _cache(setup):

@@ -132,12 +132,15 @@ class Cache:
         path.unlink(missing_ok=True)
         return None
 
+    def _encode(self, values):
+        return {label: [m.delay_ps, m.slew_ps] for label, m in values.items()}
+
     def put(self, key, values):
         path = self._path(key)
         path.parent.mkdir(parents=True, exist_ok=True)
         handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
         with os.fdopen(handle, "w") as stream:
-            json.dump({label: [m.delay_ps, m.slew_ps] for label, m in values.items()}, stream)
+            json.dump(self._encode(values), stream)
         os.replace(temporary, path)
 
 
