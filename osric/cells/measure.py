@@ -22,13 +22,12 @@ import json
 import math
 import os
 import re
-import subprocess
 import threading
 from pathlib import Path
 
 from .. import kits
 from ..spice import run
-from ..spice.run import HANG_GUARD_S, SpiceError, ngspice_version
+from ..spice.run import SpiceError, ngspice_version
 from . import decks, kitcells
 from .decks import PROBE_SHARE, SETTLE_SLEWS, STEP_SHARE, Setup
 
@@ -122,23 +121,8 @@ def _run_folder(setup):
 
 def run_session(setup, text, what):
     """Run one deck in batch mode in the worker's folder and return its log."""
-    folder = _run_folder(setup)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(setup.spiceinit)
-    deck = folder / "session.sp"
-    deck.write_text(text)
     ngspice_version()
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                timeout=HANG_GUARD_S)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{what}: ngspice did not finish within {HANG_GUARD_S} s on {deck}") from None
-    log = result.stdout + result.stderr
-    (folder / "session.log").write_text(log)
-    if result.returncode != 0:
-        tail = "\n".join(log.splitlines()[-8:])
-        raise SpiceError(f"{what}: ngspice exited {result.returncode} on {deck}:\n{tail}")
-    return log
+    return run.run_batch(text, _run_folder(setup), setup.spiceinit, what)
 
 
 def parse_log(log, expected, what, places, labels=None):

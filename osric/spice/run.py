@@ -65,23 +65,30 @@ def parse_output(text, points, outputs, derates):
     return result
 
 
-def run_deck(text, points, outputs, folder):
-    """Run one session deck in folder and return its measures."""
+def run_batch(text, folder, spiceinit="set num_threads=1\n", what=None):
+    """Run one deck in batch mode in folder, beside its .spiceinit, and return its log."""
+    prefix = f"{what}: " if what else ""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(spiceinit)
     deck = folder / "session.sp"
     deck.write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                                 text=True, timeout=HANG_GUARD_S)
     except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice did not finish within {HANG_GUARD_S} s on {deck}") from None
+        raise SpiceError(f"{prefix}ngspice did not finish within {HANG_GUARD_S} s on {deck}") from None
     log = result.stdout + result.stderr
     (folder / "session.log").write_text(log)
     if result.returncode != 0:
         tail = "\n".join(log.splitlines()[-8:])
-        raise SpiceError(f"ngspice exited {result.returncode} on {deck}:\n{tail}")
+        raise SpiceError(f"{prefix}ngspice exited {result.returncode} on {deck}:\n{tail}")
+    return log
+
+
+def run_deck(text, points, outputs, folder):
+    """Run one session deck in folder and return its measures."""
+    log = run_batch(text, folder)
     derates = {point.key: point.slew_derate for point in points}
     return parse_output(log, points, outputs, derates)
 
