@@ -193,7 +193,7 @@ The vias, the extraction checks, the capacitance model, the SPEF read-back and a
    * - NR2
      - serious
      - The resistance estimate was off by 5% to 20% where a narrow child leaves a wide parent on one layer (0.14 um from 2 um met1, 9.3% low) and at wide U-turns (20%).
-     - A straight child counts the parent's end at the parent's width. Squares are counted from where Magic placed each node along the piece, which at a turn or branch is the edge of the corner, not its centre. Away from vias the estimate is then exact on every case of the review, and across a via stack within 1.5%.
+     - A straight child counts the parent's end at the parent's width. Squares were counted from where Magic placed each node along the piece, which at a turn or branch is the edge of the corner, not its centre. Away from vias the estimate was then exact on every case of the review, and across a via stack within 1.5%. Row CR2 replaced the node positions with the rectangles that ``extresist`` cuts, after a three-way fork missed.
      - ``test_layout.py::test_turns_and_widths_extract_as_drawn`` (1e-4 away from vias, 1% across them), ``test_resistance_limit``.
    * - NR3
      - serious
@@ -350,3 +350,38 @@ Two weaknesses of the wire bench's own checks came in as one issue, with a route
      - Found by the clean-clone CI run after the change, not by the reviewer. With the ``projection_transpose`` fault planted, the oblique models of order 1 on the 5 mm met1 wire of sky130A have a pole of 14 ns against the network's 0.77 ns. ngspice failed their slew measure inside the 12 Elmore delays of the run, as it did on the 5 mm Metal2 wire of ihp-sg13g2. The bench stopped on the missing measure, and signoff recorded the fault as not caught, because a crash is no catch. The old construction's faulty models had settled in time.
      - Before playback each model's own response to each ramp is taken at the stop time from its matrices. A model with an output short of the last measured level is left out at that order as ``unsettled``, and its claims still count, so the fault fails ``claimed_moments`` on its value. A missing measure of a model that is played back is still an error. No model of the sample is left out by this check.
      - ``test_playback.py::test_one_pole_that_ends_the_window_short_of_the_slew_level`` (a pole either side of the one that ends the window at 0.8, against the closed form of a ramp response), ``test_every_point_must_settle`` (both orders of the points), ``test_bench.py::test_model_too_slow_to_measure_is_left_out_and_its_claims_still_count``. The ``projection_transpose`` fault in both signoff configurations.
+
+Sixth review: repairs on landed main 26efc62
+--------------------------------------------
+
+Four weaknesses of the landed code came in as one issue, each with the case that shows it. They are the rows CR1 to CR4. The fixes stay inside the plan, so no reviewer was run on them. No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - row
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - CR1
+     - serious
+     - On a clean clone on an AMD EPYC host, whose NumPy runs OpenBLAS 0.3.31 with its Haswell kernel, ``make test`` failed in ``test_math.py::test_claimed_moments_on_hand_tree[oblique]``. The oblique model of order 10 for sink4 missed its claims by 1.76e-6. The product marks that model as a breakdown (rounding estimate 0.878 against the 1e-8 limit) and claims nothing for it, but the test held every stable model to its claims. Forcing OpenBLAS's kernel on this machine (``OPENBLAS_CORETYPE``) gave the same failure with the Haswell, Sandybridge, Zen and Prescott kernels, and with Prescott ``test_trees.py::test_target_with_tiny_moments_is_a_breakdown`` failed too, because it asserted that its broken-down model misses (6.6e-7 there, 1.15e-6 with the SkylakeX kernel).
+     - The tests hold the product's rule. A model that is not a breakdown meets its claims, and a model that misses is a breakdown. ``test_claimed_moments_on_hand_tree`` also asserts that the model for sink4 is a breakdown, that some model is kept at every order, and that the congruence and generalized-inverse models never break down (their estimates stay under 1e-10). ``test_target_with_tiny_moments_is_a_breakdown`` no longer asserts the miss, and ``test_strap_tree_moment_error_is_normwise`` judges only the models that claim and asserts that none breaks down (estimates up to 2.8e-9). CI prints the BLAS library, version, kernel and thread count under NumPy and SciPy (threadpoolctl).
+     - The numerical test files (``test_math.py``, ``test_trees.py``, ``test_routed.py``, ``test_scale.py``, ``test_bench.py``, ``test_findings.py``, ``test_table.py``, ``test_wires.py``) pass with each of twelve OpenBLAS kernels (SkylakeX, Haswell, Zen, Sandybridge, Prescott, Nehalem, Core2, Atom, Bulldozer, Excavator, Cooperlake, SapphireRapids) at 1, 2 and 8 threads, and with NumPy's AVX512, AVX2 and SSE4 paths turned off (``NPY_DISABLE_CPU_FEATURES``). The rounding estimates that the tests compare with the limit came out the same to three digits with the SkylakeX, Haswell and Prescott kernels, the nearest being 1.1e-8 (the 5 mm wire's far end, a breakdown) and 6.9e-9 (its tap8, kept). Processors other than x86-64 were not available, so those were not run. The probe script is not kept in the project.
+   * - CR2
+     - serious
+     - A met1 net whose 0.3 um trunk ends in three narrower branches on the same layer (north, south and straight on) failed the extraction check. The first piece of the 0.2 um south branch was 6.156 Ohm in Magic against 6.344 Ohm drawn (3.0%, against the 2% limit), and the same shape on Metal2 of ihp-sg13g2 missed by 3.9%. The estimate counted each branch from the trunk's centre line and moved its start by the distance of Magic's node from the label, and Magic wrote the trunk's end node on its north edge.
+     - The estimate follows the rectangles that ``extresist`` cuts the metal into. A segment's end square stays in the segment's rectangle, except where a branch as wide as the segment turns east or west off a north or south segment (a via stub always is that wide), and Magic's node is the whole line across that square. Branches along the rectangle count half the square at the segment's width, branches across it start at its edge, and the node positions no longer enter the estimate. A via pad that would reach into an end square held by a branch is refused when the net is planned. The method is in ``doc/nets.rst``. ``met1_fork_tree`` and ``metal2_fork_tree`` join the sample.
+     - ``test_layout.py::test_fork_case_passes`` and ``test_fork_pieces_by_hand`` (26 junction pieces of ``tests/cases/layout_fork*.toml``, three forks per kit, each estimate against squares counted by hand to 1e-9 and against Magic to 1e-4), ``test_fork_resistance_limit`` (1.0205 and 0.9795 of the estimate fail, 1.0195 and 0.9805 pass), ``test_draw_and_extract_fork`` (both kits through Magic), ``test_end_square_must_clear_the_via_pad``. With the old estimate the new tests fail on five junction pieces per kit, by up to 14% (sky130A) and 18% (ihp-sg13g2). ``python -m osric bench wires --jobs 3`` on both kits: 14 nets each, no extraction miss, ``extraction_res_rel_err`` 3.9e-6 (sky130A) and 2.8e-6 (ihp-sg13g2) against 3.6e-3 and 3.9e-3 before, set then by the far via stubs of the two stem trees. No method misses on the fork nets.
+   * - CR3
+     - serious
+     - Our libraries carried no ``max_capacitance`` on output pins, so OpenSTA checked no capacitance limit on our cells. sg13g2_buf_8 of our library driving 10 pF, twice the largest load of its tables, gave only a slew violation in ``report_check_types -max_capacitance``, and a load past the tables was extrapolated without a word.
+     - Each output pin gets ``max_capacitance``, the least over its arcs of the largest load of the arc's tables, which is where the slower edge reaches the header's ``default_max_transition``. It is written with the digits of the table index. A cell with no arc, or an arc whose tables do not share one load axis, stops the writer with the cell named.
+     - ``test_liberty.py::test_max_capacitance_is_the_last_load_by_hand`` (4996.54321 fF written as 4.99654 pF on both kits' headers, worked by hand), ``test_max_capacitance_is_the_least_of_the_arcs`` (both orders), ``test_cell_without_arc_has_no_max_capacitance``, ``test_load_axis_that_disagrees_within_an_arc_is_refused``, ``test_opensta_checks_max_capacitance_just_under_and_past`` (a 2.5 pF limit in each kit's header: 2.4975 pF is met, 2.5025 pF violates at ``u1/X``), ``test_opensta_checks_no_capacitance_without_our_max_capacitance`` (25 pF gives no capacitance check without the attribute). OpenSTA does not list a violation within 1 fF of the limit, so the test tables reach 2500 fF.
+   * - CR4
+     - serious
+     - The CI script that keeps accuracy gates off ``signoff/pending`` had no test, and refused only rows naming a locked row. A row naming ``spef_elmore``, one of our own accuracy rows, or signoff's ``arcs`` or ``reference`` check passed it.
+     - ``python -m osric pending`` (``osric/pending.py``) replaces it. A row is refused when its NAME covers a configuration, or one variant of it, and it names signoff's ``arcs`` or ``reference`` check, a locked ``[[spec]]`` row of an included ``*.limits.toml``, or one of our own ``[[spec]]`` rows whose ``max`` bounds a figure named ``*_err``, ``*_error`` or ``*_ratio``, with wildcards anywhere in the key. Rows that bound a count may stand. A missing or garbled configuration, limits or pending file and a row that is not ``NAME:CHECK[:ITEM]`` with a reason fail.
+     - ``tests/test_pending.py``: the project's own list passes, a row naming each kind (a locked row, an item under it, an accuracy row, ``arcs``, ``reference``, a narrowed variant) is refused, wildcard rows covering one are refused, count rows and our own ``osric:`` rows stand, the refused row is found first and last in the list, and a garbled limits file, a row without a figure, a missing pending file, missing limits files, a missing include and unparsed rows fail. ``.ci/run`` runs it after signoff.

@@ -6,7 +6,7 @@ Every net of the sample is drawn from its spec in ``nets/KIT/`` by a Magic scrip
 The sample
 ----------
 
-Each kit has the hand-built tree of ``tests/cases/`` and twelve drawn nets.
+Each kit has the hand-built tree of ``tests/cases/`` and thirteen drawn nets.
 
 .. list-table::
    :header-rows: 1
@@ -26,6 +26,9 @@ Each kit has the hand-built tree of ``tests/cases/`` and twelve drawn nets.
    * - short tree, 95 um in all
      - ``met1_short_tree``: 40 um met1 trunk, a 30 um met1 branch straight on and a 25 um met2 branch
      - ``metal2_short_tree``: 40 um Metal2 trunk, a 30 um Metal2 branch straight on and a 25 um Metal3 branch
+   * - three-way fork, 90 um in all
+     - ``met1_fork_tree``: 30 um met1 trunk of 0.3 um, 20 um met1 branches of 0.14 um to the north and straight on and of 0.2 um to the south
+     - ``metal2_fork_tree``: 30 um Metal2 trunk of 0.4 um, 20 um Metal2 branches of 0.2 um to the north and straight on and of 0.3 um to the south
 
 Nodes
 -----
@@ -48,9 +51,15 @@ A branch on the same layer may not be wider than the segment it leaves, because 
 Extraction checks
 -----------------
 
-Every resistor that Magic writes must lie within 2% of the drawn estimate, which is sheet resistance times squares along the piece plus one cut of each via crossed. The stub and the wire count at their widths, each pad counts as a square plate from the via's centre to its edge, and a child that carries straight on counts the parent's end at the parent's width. The contact resistance per cut is the tech file's ``contact`` value (4.5 Ohm for via1 and 3.41 Ohm for via2 on sky130A, 9 Ohm for Via2 and Via3 on ihp-sg13g2).
+Every resistor that Magic writes must lie within 2% of the drawn estimate, which is sheet resistance times squares along the piece plus one cut of each via crossed. The stub and the wire count at their widths, and each pad counts as a square plate from the via's centre to its edge. The contact resistance per cut is the tech file's ``contact`` value (4.5 Ohm for via1 and 3.41 Ohm for via2 on sky130A, 9 Ohm for Via2 and Via3 on ihp-sg13g2).
 
-Squares are counted from where Magic placed each node, measured along the piece. At a turn or a branch ``extresist`` puts the node on the edge of the corner square rather than at its centre, which moves up to half a wire width of resistance from one piece to the next. A node more than half the widest wire away from its label is an error of shape. With the nodes where Magic put them, the estimate is exact away from vias and within 1.5% across a via stack on every case we tried, the sample and ``tests/cases/layout_turns*.toml`` among them.
+Where a segment ends, the squares follow the rectangles that ``extresist`` cuts the metal into. Magic stores each layer as maximal horizontal strips, and ``extresist`` splits every concave corner the short way. It then works out each rectangle along its longer side, and every point on one line across the rectangle becomes the same node. Magic's node at a segment's end is therefore the whole line across the segment's end square (the square as wide as the segment around the end label), and where Magic writes it on that line has no bearing on the resistors. In most cases the segment keeps its end square in its own rectangle. A branch to either side then starts at the segment's edge, and a branch straight on crosses half the end square at the segment's width before its own width begins. A branch that turns east or west off a north or south segment and is as wide as it on the same layer is the exception, and a via stub is always that wide. Its strip holds the end square, so the segment's last piece stops at the square's edge, the branches east and west run through the square from its centre line, and a branch straight on starts at the square's edge.
+
+For example, a 0.3 um met1 trunk that runs east and ends in 0.14 um branches to the north, to the south and straight on stays one 0.3 um rectangle up to its end. With 2 um pieces, its last piece counts 6.67 squares, the branches north and south 13.21 squares each ((2 - 0.15) / 0.14), and the branch straight on half a square more.
+
+We used to count every branch from the segment's centre line and move its start by the distance of Magic's node from the label along the branch. That works while a single branch leaves to the side, but at a three-way fork Magic wrote the trunk's node on one edge, and the branch on the other side came out a whole trunk width too long. Off a 0.3 um met1 trunk, a 0.2 um branch to the south with 10 um pieces was drawn at 6.344 Ohm against Magic's 6.156 Ohm (3.0%), and off a 0.4 um Metal2 trunk on ihp-sg13g2 the same branch missed by 3.9%. The via stubs on the far side of the two stem trees carried the same error under the limit, 0.36% on ``met3_stem_tree`` and 0.39% on ``metal4_stem_tree``.
+
+Counted from the rectangles, every resistor of the sample lies within 4e-6 of its estimate, via pieces included (``extraction_res_rel_err`` of ``python -m osric bench wires --jobs 3`` is 3.9e-6 on sky130A and 2.8e-6 on ihp-sg13g2), and so does every resistor of the layout cases in ``tests/cases/``. We also drew a fork at the end of a 20 um segment in each of the four directions in both kits, with 15 sets of branches (one to three narrower branches, branches as wide as the segment, and branches that change layer), and all 120 nets agreed within 2e-6 (a scratch sweep through ``osric.layout.build_net``, not kept in the project). ``tests/cases/layout_fork*.toml`` hold three forks per kit (off an east trunk, off a north segment, and off a south segment whose west branch is as wide as it), and ``tests/test_layout.py`` checks each of their junction pieces against squares counted by hand. A node more than half the widest wire away from its label is an error of shape, and a via pad that reaches into an end square held by a branch is refused when the net is planned.
 
 Magic prints one lumped capacitance per net. We spread it over the pieces from their drawn area and perimeter on each layer, half of each piece's share on either end. The shares must add up to Magic's printed total within 1e-4. Per layer, the drawn area and perimeter times the layer's coefficients must also agree within 1e-4 of the net's total with the same product of the area and perimeter that the ``.ext`` node line gives for that layer's resist class. A net that fails either check, or whose network has another shape than the drawing (other nodes, or a resistor between nodes that are not neighbours), is left out of the bench and printed as ``osric:miss:KIT/NET/extraction`` with its reason, and the row ``extraction_checks`` fails until ``signoff/pending`` lists it. A listed net is matched by name only, so it stays hidden whatever it fails on later. A missing tool, a Magic error or a DRC error stops the bench.
 
@@ -63,7 +72,7 @@ Area times ``defaultareacap`` plus perimeter times ``defaultperimeter`` is exact
 #. For each exposed edge, and for each lower layer on its own, the perimeter capacitance times the edge length times F(far) - F(near) over the stretches of that layer along the outward normal. F(d) = 0.6366 atan(0.02 A d), with A the edge layer's area capacitance and d in um.
 #. Where a shape of the edge's own layer faces it at a gap b within the side halo (``sidehalo``, 8 um in both kits), the perimeter capacitance times the length times 1 - F(b). The search for lower layers then stops at b.
 
-Each cut goes to the piece that owns the edge or area. On every net of the sample the shares then match Magic's total within 3.6e-6 on sky130A and 1.3e-6 on ihp-sg13g2 (the figure ``extraction_cap_rel_err`` of ``python -m osric bench wires``), and every resistor lies within 0.4% of its estimate (``extraction_res_rel_err``). Without the cuts the four trees missed Magic's total by 2.4e-4 to 3.3e-4. ``tests/test_capacitance.py`` checks each cut against a hand calculation.
+Each cut goes to the piece that owns the edge or area. On every net of the sample the shares then match Magic's total within 3.6e-6 on sky130A and 1.3e-6 on ihp-sg13g2 (the figure ``extraction_cap_rel_err`` of ``python -m osric bench wires``), and every resistor lies within 4e-6 of its estimate (``extraction_res_rel_err``). Without the cuts the four trees missed Magic's total by 2.4e-4 to 3.3e-4. ``tests/test_capacitance.py`` checks each cut against a hand calculation.
 
 SPEF read-back
 --------------

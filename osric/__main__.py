@@ -1,5 +1,5 @@
 """Command line: python -m osric bench wires --kit KIT, bench scale, bench trees, report --kit KIT,
-characterise --kit KIT."""
+characterise --kit KIT, pending."""
 
 import argparse
 import json
@@ -34,8 +34,14 @@ def main(argv=None):
     characterise.add_argument("--cell", action="append", help="cell (repeatable); default every cell of the kit")
     characterise.add_argument("--build", default="build")
 
+    pending = commands.add_parser("pending", help="fail when signoff/pending names an accuracy gate or a locked row")
+    pending.add_argument("--pending", default="signoff/pending")
+    pending.add_argument("--signoff", default="signoff", help="folder of the signoff configurations")
+
     arguments = parser.parse_args(argv)
     try:
+        if arguments.command == "pending":
+            return run_pending(arguments)
         if arguments.command == "bench":
             return run_bench(arguments)
         if arguments.command == "characterise":
@@ -58,6 +64,14 @@ def run_bench(arguments):
     summary = run_wires(arguments.kit, jobs=arguments.jobs, build_root=arguments.build)
     print_figures(summary)
     return 0
+
+
+def run_pending(arguments):
+    from .pending import check
+
+    lines, passed = check(arguments.pending, arguments.signoff)
+    print("\n".join(lines), file=sys.stdout if passed else sys.stderr)
+    return 0 if passed else 1
 
 
 def run_scale(sizes):

@@ -8,8 +8,8 @@ import pytest
 
 from osric.layout import LayoutError, SpecError, build_net, plan_net, read_spec
 from osric.layout.draw import node_name, pitches_nm, technology
-from osric.layout.extract import (ExtractionMismatch, build_tree, expected_resistance_mohm, read_ext,
-                                  read_res_ext, resistor_pairs, spread_capacitance)
+from osric.layout.extract import (RESISTANCE_TOLERANCE, ExtractionMismatch, build_tree, expected_resistance_mohm,
+                                  read_ext, read_res_ext, resistor_pairs, spread_capacitance)
 
 CASES = Path(__file__).parent / "cases"
 MICRONS_PER_UNIT = 0.005
@@ -211,6 +211,19 @@ def test_child_with_fewer_pieces_for_its_via(tmp_path):
     assert list(plan.nodes)[11:13] == ["b_0p98", "b_1p96"]
 
 
+@pytest.mark.parametrize("width, fails", [(0.5, True), (0.14, False)])
+def test_end_square_must_clear_the_via_pad(tmp_path, width, fails):
+    # a branch as wide as b takes b's end square, into which the met2 pad of b's one piece reaches
+    text = segments_spec([("a", "root", "met1", 0.14, "east", 100.0), ("b", "a", "met2", 0.5, "north", 1.0),
+                          ("c", "b", "met2", width, "east", 20.0)])
+    path = write_spec(tmp_path, text)
+    if fails:
+        with pytest.raises(SpecError, match="segment 'b': the via pad of its last piece reaches into its end square"):
+            plan_net(read_spec(path))
+    else:
+        assert [piece.end for piece in plan_net(read_spec(path)).pieces][10] == "b_1"
+
+
 def test_child_too_short_for_its_via(tmp_path):
     text = segments_spec([("a", "root", "met1", 0.14, "east", 100.0), ("b", "a", "met3", 0.3, "north", 0.5)])
     with pytest.raises(SpecError, match=r"segment 'b': the 0.32 um metal1 pad lies 0.02 um from the parent's edge, "
@@ -331,8 +344,8 @@ def resistor_line(a, b, name="layout_via_tree"):
 
 
 def test_planted_resistance_error_fails(tmp_path):
-    # drawn: 10.44 Ohm of met3 stub and pad, met1 pad and wire and the via2 and via1 cuts, less
-    # 0.02 Ohm of stub between the stem's centre line and Magic's node on its edge
+    # drawn: 10.41 Ohm of met3 stub from the stem's edge and pad, met1 pad and wire and the via2
+    # and via1 cuts
     line = resistor_line("stem_100", "up_5")
     value = float(line.split()[3])
     changed = " ".join(line.split()[:3] + [f"{value * 1.05:g}"])
@@ -477,7 +490,7 @@ def test_missing_magic_fails(monkeypatch, tmp_path):
 @pytest.mark.parametrize("case", ["layout_turns", "layout_turns_ihp"])
 def test_turns_and_widths_extract_as_drawn(tmp_path, case):
     # every turn on one layer and through vias after a 2 um wide start; away from vias the
-    # estimate from Magic's node positions is exact, and across a via stack the pads are approximate
+    # estimate is exact, and across a via stack the pads are approximate
     shutil.copy(CASES / f"{case}.toml", tmp_path)
     build_net(tmp_path / f"{case}.toml", tmp_path / "build")
     plan = plan_net(read_spec(tmp_path / f"{case}.toml"))
@@ -499,3 +512,88 @@ def test_drc_rules_from_the_tech_files():
         sky130.surround_nm("via1", "metal3")
     with pytest.raises(LayoutError, match="no DRC spacing rule of nokit to itself"):
         sky130.spacing_nm("nokit")
+
+
+# three-way forks of narrower branches off a wider segment on one layer
+
+FORK_CASES = {"layout_fork": ("metal1", 0.3, 0.14), "layout_fork_ihp": ("metal2", 0.4, 0.2)}
+
+
+def fork_squares(wide, narrow, pitch=2.0):
+    """Squares of the pieces at each fork of the fork cases, by hand.
+
+    extresist keeps the end square of trunk and rise in their own 0.3 (0.4) um rectangle, so the
+    branches across them start at the edge and the one straight on crosses half the square first.
+    drop's west branch is as wide as drop and takes its end square, so drop stops at the square's
+    edge, out and in run through it from the centre, and down starts at its edge.
+    """
+    lead = wide / 2
+    edge = (pitch - lead) / narrow
+    through = lead / wide + edge
+    return {
+        ("trunk_18", "trunk_20"): pitch / wide,
+        ("trunk_20", "north_2"): edge, ("trunk_20", "south_2"): edge, ("trunk_20", "on_2"): through,
+        ("west_20", "rise_2"): (pitch - lead) / wide, ("west_20", "drop_2"): (pitch - lead) / wide,
+        ("rise_18", "rise_20"): pitch / wide,
+        ("rise_20", "left_2"): edge, ("rise_20", "right_2"): edge, ("rise_20", "up_2"): through,
+        ("drop_18", "drop_20"): (pitch - lead) / wide,
+        ("drop_20", "out_2"): pitch / wide, ("drop_20", "in_2"): through, ("drop_20", "down_2"): edge,
+    }
+
+
+FORK_PIECES = [(case, start, end) for case in FORK_CASES for start, end in fork_squares(0.3, 0.14)]
+
+
+def fork_pairs(plan, network):
+    return {(piece.start, piece.end): (magic, drawn)
+            for piece, _, _, magic, drawn in resistor_pairs(plan, network, MICRONS_PER_UNIT)}
+
+
+@pytest.mark.parametrize("case", FORK_CASES)
+def test_fork_case_passes(tmp_path, case):
+    plan, network, lumped = via_case(tmp_path, name=case)
+    tree = build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+    assert len(tree.sinks) == 9
+    assert tree.agreement["resistance"] < RESISTANCE_TOLERANCE
+
+
+@pytest.mark.parametrize("case, start, end", FORK_PIECES)
+def test_fork_pieces_by_hand(tmp_path, case, start, end):
+    # the estimate against squares counted by hand, and Magic against the estimate as on the turns
+    magic_type, wide, narrow = FORK_CASES[case]
+    plan, network, _ = via_case(tmp_path, name=case)
+    magic, drawn = fork_pairs(plan, network)[start, end]
+    sheet_ohm = technology(plan.spec.kit).rules(magic_type).sheet_mohm / 1000
+    assert drawn == pytest.approx(sheet_ohm * fork_squares(wide, narrow)[start, end], rel=1e-9)
+    assert magic == pytest.approx(drawn, rel=1e-4)
+
+
+@pytest.mark.parametrize("case", FORK_CASES)
+@pytest.mark.parametrize("factor, fails", [(1.0205, True), (1.0195, False), (0.9795, True), (0.9805, False)])
+def test_fork_resistance_limit(tmp_path, case, factor, fails):
+    plan, network, lumped = via_case(tmp_path, name=case)
+    piece = next(piece for piece in plan.pieces if piece.end == "south_2")
+    drawn = expected_resistance_mohm(technology(plan.spec.kit), piece) / 1000
+    line = resistor_line(piece.start, piece.end, name=case)
+    changed = " ".join(line.split()[:3] + [f"{drawn * factor:.6f}"])
+    plan, network, lumped = via_case(tmp_path, ".res.ext", line, changed, name=case)
+    if fails:
+        with pytest.raises(ExtractionMismatch, match="segment south resistor trunk_20 - south_2") as caught:
+            build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+        assert len(caught.value.items) == 1
+    else:
+        build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+
+
+@pytest.mark.parametrize("case", FORK_CASES)
+def test_draw_and_extract_fork(tmp_path, case):
+    magic_type, wide, narrow = FORK_CASES[case]
+    shutil.copy(CASES / f"{case}.toml", tmp_path)
+    tree = build_net(tmp_path / f"{case}.toml", tmp_path / "build")
+    assert len(tree.sinks) == 9
+    plan = plan_net(read_spec(tmp_path / f"{case}.toml"))
+    network = read_res_ext(tmp_path / "build" / "nets" / plan.spec.kit / case / f"{case}.res.ext")
+    pairs = fork_pairs(plan, network)
+    sheet_ohm = technology(plan.spec.kit).rules(magic_type).sheet_mohm / 1000
+    for key, squares in fork_squares(wide, narrow).items():
+        assert pairs[key][0] == pytest.approx(sheet_ohm * squares, rel=1e-4), key

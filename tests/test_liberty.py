@@ -83,6 +83,13 @@ def hand_buf():
                 [Leakage("!A", 0.7), Leakage("A", 0.9)])
 
 
+def wide_buf(largest):
+    """hand_buf with its load axis running out to largest fF."""
+    cell = hand_buf()
+    cell.arcs = [arc("A", "positive_unate", 40.0, index_1=(10.0, 90.0, 500.0), index_2=(1.0, 40.0, largest))]
+    return cell
+
+
 def write(kit_name, corner, folder, cells=None):
     path = folder / f"{kit_name}_{corner}.lib"
     return write_library(kit_name, corner, cells or [hand_nand2()], path,
@@ -246,6 +253,64 @@ def test_bad_cells_are_refused():
         render_library("sky130hd", "tt_025C_1v80", [hand_inv()], header, "make */")
 
 
+# max_capacitance
+
+@pytest.mark.parametrize("source, unit, expected", [
+    ("sky130hd", (1.0, "pf"), "4.99654"),
+    ("sg13g2", (1.0, "pf"), "4.99654"),
+    ("header.lib", (1.0, "ff"), "4996.54"),
+])
+def test_max_capacitance_is_the_last_load_by_hand(source, unit, expected):
+    # 4996.54321 fF is 4.99654321 pF, cut to the index's six digits
+    if source.endswith(".lib"):
+        header = read_library_header(CASES / source)
+    else:
+        header = library_header(source, dict(TYPICAL)[source])
+    assert header.capacitive_load_unit == unit
+    text = render_library("sky130hd", "tt_025C_1v80", [wide_buf(4996.54321)], header, "hand")
+    assert f"      max_capacitance : {expected};\n" in text
+
+    output = text.split('pin ("X")')[1]
+    loads = re.findall(r'index_2 \("([^"]*)"\)', output)
+    assert len(loads) == 6 and {axis.split(", ")[-1] for axis in loads} == {expected}
+    found = select_pin(select_cell(parse_liberty(text), "hand_buf"), "X")
+    assert found["max_capacitance"] == float(expected)
+
+
+@pytest.mark.parametrize("largest", [(24.0, 24.5), (24.5, 24.0)])
+def test_max_capacitance_is_the_least_of_the_arcs(largest):
+    header = read_library_header(CASES / "header.lib")
+    cell = hand_nand2()
+    cell.arcs = [arc("A", "negative_unate", 20.0, index_2=(1.5, 6.0, largest[0])),
+                 arc("B", "negative_unate", 24.0, index_2=(2.0, 8.0, largest[1]))]
+    text = render_library("sky130hd", "tt_025C_1v80", [cell], header, "hand")
+    assert re.findall(r"max_capacitance : (\S+);", text) == ["24"]
+
+
+def test_cell_without_arc_has_no_max_capacitance():
+    header = read_library_header(CASES / "header.lib")
+    cell = hand_inv()
+    cell.arcs = []
+    with pytest.raises(LibertyError, match="cell hand_inv has no arc, so its output has no max_capacitance"):
+        render_library("sky130hd", "tt_025C_1v80", [cell], header, "hand")
+
+
+@pytest.mark.parametrize("table_name, liberty_name", [
+    ("cell_fall", "cell_fall"),
+    ("rise_transition", "rise_transition"),
+    ("fall_transition", "fall_transition"),
+    ("rise_energy", "rise_power"),
+    ("fall_energy", "fall_power"),
+])
+def test_load_axis_that_disagrees_within_an_arc_is_refused(table_name, liberty_name):
+    header = read_library_header(CASES / "header.lib")
+    cell = hand_inv()
+    getattr(cell.arcs[0], table_name).index_2[-1] = 25.0
+    with pytest.raises(LibertyError, match=rf"cell hand_inv arc A {liberty_name}: load axis "
+                                           rf"\[1\.5, 6\.0, 25\.0\] differs from cell_rise's"):
+        render_library("sky130hd", "tt_025C_1v80", [cell], header, "hand")
+
+
 # the written library
 
 @pytest.mark.parametrize("kit_name, corner", TYPICAL)
@@ -365,6 +430,103 @@ def test_opensta_sees_no_vdd_without_our_entry(tmp_path, kit_name, corner):
     status, log = run_sta(tmp_path, library, header)
     assert status == 0, log
     assert "osric supply VDD 0" in log
+
+
+LIMIT_SCRIPT = """read_liberty {library}
+read_verilog {verilog}
+link_design {top}
+set_input_transition {transition} [get_ports a]
+set_load {load} [get_ports x]
+puts "osric violators"
+report_check_types -max_capacitance -violators -digits 6
+puts "osric every pin"
+report_check_types -max_capacitance -digits 6
+puts "osric done"
+"""
+LIMIT_ROW = re.compile(r"u1/X\s+(\S+)\s+(\S+)\s+(\S+) \((VIOLATED|MET)\)")
+LIMIT_FRAME = re.compile(r"|max capacitance|Pin\s+Limit\s+Cap\s+Slack|-+")
+
+
+def limit_rows(section, log):
+    rows = []
+    for line in section.splitlines():
+        line = line.strip()
+        row = LIMIT_ROW.fullmatch(line)
+        if row:
+            rows.append((float(row[1]), float(row[2]), float(row[3]), row[4]))
+        else:
+            assert LIMIT_FRAME.fullmatch(line), f"OpenSTA line {line!r} cannot be read\n{log}"
+    return rows
+
+
+def check_capacitance(folder, library, header, load, verilog=CASES / "buf_top.v", top="buf_top"):
+    """u1/X's rows of report_check_types -max_capacitance, violators and every pin, at load in library units."""
+    script = folder / "limit.tcl"
+    script.write_text(LIMIT_SCRIPT.format(library=library, verilog=verilog, top=top,
+                                          transition=header.time(90.0), load=f"{load:.9g}"))
+    status, log = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)], folder)
+    assert status == 0, log
+    assert not COMPLAINT.search(log), log
+    match = re.search(r"^osric violators\n(.*)^osric every pin\n(.*)^osric done$", log, flags=re.MULTILINE | re.DOTALL)
+    assert match, log
+    return limit_rows(match[1], log), limit_rows(match[2], log)
+
+
+# OpenSTA's -violators compares the slack with zero to within 1 fF, so a pin up to 1 fF past its
+# limit is no violator. The tables run to 2500 fF to put 0.1% either side at 2.5 fF, clear of that.
+
+@pytest.mark.parametrize("kit_name, corner", TYPICAL)
+def test_opensta_checks_max_capacitance_just_under_and_past(tmp_path, kit_name, corner):
+    header = library_header(kit_name, corner)
+    library = write(kit_name, corner, tmp_path, [wide_buf(2500.0)])
+    limit = header.capacitance(2500.0)
+
+    violators, every = check_capacitance(tmp_path, library, header, 0.999 * limit)
+    assert violators == []
+    assert len(every) == 1
+    assert every[0][:2] == pytest.approx((limit, 0.999 * limit), rel=1e-5)
+    assert every[0][2] > 0 and every[0][3] == "MET"
+
+    violators, every = check_capacitance(tmp_path, library, header, 1.001 * limit)
+    assert violators == every and len(violators) == 1
+    assert violators[0][:2] == pytest.approx((limit, 1.001 * limit), rel=1e-5)
+    assert violators[0][2] < 0 and violators[0][3] == "VIOLATED"
+
+
+@pytest.mark.parametrize("kit_name, corner", TYPICAL)
+def test_opensta_checks_no_capacitance_without_our_max_capacitance(tmp_path, kit_name, corner):
+    header = library_header(kit_name, corner)
+    library = write(kit_name, corner, tmp_path, [wide_buf(2500.0)])
+    far = 10 * header.capacitance(2500.0)
+    violators, _ = check_capacitance(tmp_path, library, header, far)
+    assert len(violators) == 1
+
+    # the header's default_max_capacitance stays in, and the load is past it too
+    text = library.read_text()
+    stripped, count = re.subn(r"(?m)^ +max_capacitance : \S+;\n", "", text)
+    assert count == 1
+    library.write_text(stripped)
+    assert far > dict(header.defaults).get("default_max_capacitance", 0)
+    assert check_capacitance(tmp_path, library, header, far) == ([], [])
+
+
+@pytest.mark.parametrize("kit_name, corner, buffer", [("sky130hd", "tt_025C_1v80", "sky130_fd_sc_hd__buf_8"),
+                                                     ("sg13g2", "typ_1p20V_25C", "sg13g2_buf_8")])
+def test_opensta_flags_twice_the_largest_load_of_our_buffer(tmp_path, kit_name, corner, buffer):
+    # the committed library of each kit, whose buffer drives twice the last load of its tables
+    library = Path(__file__).parents[1] / "lib" / kit_name / f"{corner}.lib"
+    pin = select_pin(select_cell(parse_liberty(library.read_text()), buffer), "X")
+    largest = max(float(text) for group in pin.get_groups("timing")
+                  for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+                  for text in group.get_group(name)["index_2"][0].value.split(","))
+    assert pin["max_capacitance"] == largest
+
+    verilog = tmp_path / "buffer_top.v"
+    verilog.write_text(f"module buffer_top (a, x);\n  input a;\n  output x;\n  {buffer} u1 (.A(a), .X(x));\nendmodule\n")
+    violators, _ = check_capacitance(tmp_path, library, library_header(kit_name, corner), 2 * largest,
+                                     verilog, "buffer_top")
+    assert len(violators) == 1 and violators[0][3] == "VIOLATED"
+    assert violators[0][:3] == pytest.approx((largest, 2 * largest, -largest), rel=1e-5)
 
 
 @pytest.mark.parametrize("kit_name, corner", TYPICAL)

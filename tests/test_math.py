@@ -241,10 +241,13 @@ def test_limits_are_the_specified_values():
 
 @pytest.mark.parametrize("method", METHODS)
 def test_claimed_moments_on_hand_tree(hand_reducer, method):
+    # A breakdown claims nothing, and how far it misses is the host's BLAS rounding: the oblique
+    # model of order 10 for sink4 (rounding estimate 0.88) misses by 2.3e-7 with OpenBLAS's SkylakeX
+    # kernel and by 1.8e-6 with its Haswell kernel. So the test holds the rule, never that miss.
     network = hand_reducer.mna
     full = hand_reducer.full_moments
     targets = network.outputs if method == "oblique" else [None]
-    stable_orders = set()
+    stable_orders, kept_orders, broken = set(), set(), []
     for q in range(1, 13):
         for target in targets:
             model = hand_reducer.reduce(method, q, target=target)
@@ -255,6 +258,11 @@ def test_claimed_moments_on_hand_tree(hand_reducer, method):
                 continue
             stable_orders.add(q)
             where = f"{method} q={q} target={target}"
+            if model.breakdown:
+                assert not model.rounding <= projection.ROUNDING_LIMIT, where
+                broken.append((q, target))
+                continue
+            kept_orders.add(q)
             reduced = model.moments(2 * q)
 
             assert model.moment_error < 1e-6, where
@@ -263,6 +271,12 @@ def test_claimed_moments_on_hand_tree(hand_reducer, method):
                 column = network.outputs.index(target)
                 assert np.all(target_errors(reduced, full, 0, 2 * q, column) < 1e-6), where
     assert stable_orders == set(range(1, 13))
+    assert kept_orders == set(range(1, 13))
+
+    # the congruence and generalized-inverse estimates stay under 1e-10 at every order
+    assert (method == "oblique" or broken == []), broken
+    if method == "oblique":
+        assert (10, "sink4") in broken
 
 
 def test_orthogonal_matrices_are_symmetric_psd(hand_reducer):
@@ -543,15 +557,20 @@ def test_strap_tree_has_tiny_moments_near_the_root(strap_reducer):
 
 @pytest.mark.parametrize("q", range(1, 7))
 def test_strap_tree_moment_error_is_normwise(strap_reducer, q):
+    # Every estimate here stays under 2.8e-9, so no model breaks down; a breakdown would claim
+    # nothing, and only the models that claim are held to the limit.
     assert strap_reducer.mna.size == 6
-    failures = []
+    failures, broken = [], []
     for method in METHODS:
         targets = strap_reducer.mna.outputs if method == "oblique" else [None]
         for target in targets:
             model = strap_reducer.reduce(method, q, target=target)
-            if not model.moment_error < 1e-6:
+            if model.breakdown:
+                broken.append(f"{method} for {target}: {model.note}")
+            elif not model.moment_error < 1e-6:
                 failures.append(f"{method} for {target}: {model.moment_error:.3g} ({model.note})")
     assert not failures, "; ".join(failures)
+    assert not broken, "; ".join(broken)
 
 
 # reducer inputs

@@ -145,13 +145,13 @@ def test_eleven_decades_of_resistance(spec):
 def test_target_with_tiny_moments_is_a_breakdown(spec):
     # Review row FV2: resistors from 10 mOhm to 100 kOhm put the target s4 next to the driver,
     # where its m_3 ... m_5 are 3e-13 to 2e-17 of the net's largest. Its oblique model of order 3
-    # misses those claims, and only the target's scale in the estimate sees it.
+    # misses those claims by 1.15e-6 with OpenBLAS's SkylakeX kernel and by 6.6e-7 with its
+    # Prescott kernel, so the miss is not asserted. Only the target's scale in the estimate sees it.
     wide = dataclasses.replace(spec, resistance_kohm=(1e-5, 100.0), capacitance_ff=(1e-3, 100.0))
     base = random_tree(110, wide)
     tree = RCTree(name="spread_110", root=base.root, capacitance=base.capacitance, resistors=base.resistors,
                   sinks={"s4": "n4", **base.sinks})
     model = Reducer(build(tree), tree.name).reduce("oblique", 3, target="s4")
-    assert model.moment_error > MOMENT_LIMIT
     assert model.breakdown and model.rounding > ROUNDING_LIMIT
 
     unscaled = rounding_estimate(model.Gr, model.poles, model.time_constant, [(k, 1.0) for k in range(6)])

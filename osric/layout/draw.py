@@ -581,8 +581,12 @@ def _stack(tech, kit_layers, start, stop):
 
 
 def _via_piece(tech, kit_layers, parent_type, magic_type, stub_width, width, origin, direction, lead, stop,
-               pitch):
-    """Boxes, stretches and contacts of a first piece that changes layer at its middle."""
+               pitch, through=True):
+    """Boxes, stretches and contacts of a first piece that changes layer at its middle.
+
+    The stub counts from the parent's centre line when it runs through the parent's end square, and
+    from the parent's edge otherwise (see _end_axes).
+    """
     middle = pitch // 2
     metals = _stack(tech, kit_layers, parent_type, magic_type)
     contacts = [tech.contact_between(a, b) for a, b in zip(metals, metals[1:])]
@@ -625,7 +629,8 @@ def _via_piece(tech, kit_layers, parent_type, magic_type, stub_width, width, ori
         boxes.append((contact, _box(origin, direction, (middle - half, middle + half), (-half, half))))
     # the pads count as square plates from the via's centre to their edge
     near, far = halves[parent_type], halves[magic_type]
-    stretches = ((parent_type, middle - near, stub_width), (parent_type, near, 2 * near),
+    start = 0 if through else lead
+    stretches = ((parent_type, middle - near - start, stub_width), (parent_type, near, 2 * near),
                  (magic_type, far, 2 * far), (magic_type, pitch - middle - far, width))
     return boxes, stretches, tuple(contacts)
 
@@ -651,6 +656,33 @@ def _layers(boxes, contact_types, cuts):
     return {key: (area / 1e6, perimeter / 1e3) for key, (area, perimeter) in layers.items()}
 
 
+def _end_axes(spec, tech):
+    """Axis of the rectangle that holds each segment's end square in Magic's resistance extraction.
+
+    extresist cuts the metal into maximal horizontal strips and splits each concave corner the short
+    way. A branch that turns east or west off a north or south segment, and is as wide as it on its
+    layer (a via stub always is), therefore keeps the segment's end square in its own strip, and
+    every other end square stays with its segment. Within that rectangle the end node is a line
+    across the axis, so a branch along the axis counts from the segment's centre line and a branch
+    across it from the segment's edge, wherever Magic writes the node.
+    """
+    axes = {}
+    for segment in spec.segments:
+        axis = tuple(abs(value) for value in DIRECTIONS[segment.direction])
+        layer = tech.magic_type(segment.layer)
+        wide_turns = [child for child in spec.segments if child.parent == segment.name
+                      and DIRECTIONS[child.direction][0]
+                      and (tech.magic_type(child.layer) != layer or child.width_nm == segment.width_nm)]
+        if axis == (0, 1) and wide_turns:
+            axis = (1, 0)
+        axes[segment.name] = axis
+    return axes
+
+
+def _along(direction, axis):
+    return abs(direction[0] * axis[0] + direction[1] * axis[1]) == 1
+
+
 def plan_net(spec):
     """Nodes, labels, drawn boxes, pieces, taps and sinks of a net, all on the nm grid."""
     tech = technology(spec.kit)
@@ -661,8 +693,8 @@ def plan_net(spec):
     leaves = [segment.name for segment in spec.segments
               if not any(other.parent == segment.name for other in spec.segments)]
     root_type = tech.magic_type(spec.segments[0].layer)
-    spec_segments = {segment.name: segment for segment in spec.segments}
     contact_types = set()
+    axes = _end_axes(spec, tech)
     offset = 0
 
     for segment in spec.segments:
@@ -671,12 +703,12 @@ def plan_net(spec):
         half = segment.width_nm // 2
         across = (-half, half)
         if segment.parent == ROOT:
-            origin, previous, lead, parent_type, straight = (0, 0), ROOT, 0, root_type, True
+            origin, previous, lead, parent_type, through = (0, 0), ROOT, 0, root_type, True
         else:
             parent = ends[segment.parent]
             origin, previous, lead = (parent.x_nm, parent.y_nm), parent.name, halves[segment.parent]
             parent_type = types[segment.parent]
-            straight = spec_segments[segment.parent].direction == segment.direction
+            through = _along(direction, axes[segment.parent])
         if not labels:
             labels.append((ROOT, magic_type, _box(origin, direction, (0, 0), across)))
         # the stub to a via carries on the parent's width, so that it leaves no notch beside a sibling
@@ -696,7 +728,7 @@ def plan_net(spec):
                 stop = pitch + (half if pitch == segment.length_nm else 0)
                 try:
                     via = _via_piece(tech, kit_layers, parent_type, magic_type, stub_width,
-                                     segment.width_nm, origin, direction, lead, stop, pitch)
+                                     segment.width_nm, origin, direction, lead, stop, pitch, through)
                     break
                 except SpecError as error:
                     failure = error
@@ -730,9 +762,19 @@ def plan_net(spec):
                 boxes = [(magic_type, _box(origin, direction, (start, stop), across))]
                 stretches, vias = ((magic_type, pitch, segment.width_nm),), ()
 
-                # going straight on, the parent's end counts at the parent's width
-                if index == 1 and lead and straight:
+                # through the parent's end square at the parent's width, or from its edge
+                if index == 1 and lead and through:
                     stretches = ((magic_type, lead, 2 * lead), (magic_type, pitch - lead, segment.width_nm))
+                elif index == 1 and lead:
+                    stretches = ((magic_type, pitch - lead, segment.width_nm),)
+            # an end square that a branch holds leaves the last piece at its edge
+            if index == count and not _along(direction, axes[segment.name]):
+                *rest, (last_type, length, last_width) = stretches
+                if length <= half:
+                    raise SpecError(f"{spec.source}: segment {segment.name!r}: the via pad of its last piece reaches "
+                                    f"into its end square, which a branch as wide as the segment holds; the "
+                                    f"segment needs a longer piece")
+                stretches = (*rest, (last_type, length - half, last_width))
             layers = _layers(boxes, contact_types, cuts)
             own.append(Piece(segment.name, previous, name, tuple(boxes), stretches, vias, layers, direction))
             previous = name

@@ -193,18 +193,9 @@ def spread_capacitance(plan):
     return shares
 
 
-def expected_resistance_mohm(tech, piece, shifts=(0.0, 0.0)):
-    """Sheet resistance times squares along the piece, plus one cut of each via crossed.
-
-    shifts are how far Magic's nodes at the start and the end of the piece lie from the planned
-    nodes along the piece, in nm. At a turn or a branch extresist puts the node on the edge of
-    the corner rather than at its centre, which moves up to half a wire width of resistance from
-    one piece to its neighbour.
-    """
-    stretches = [list(item) for item in piece.stretches]
-    stretches[0][1] -= shifts[0]
-    stretches[-1][1] += shifts[1]
-    total = sum(tech.rules(magic_type).sheet_mohm * length / width for magic_type, length, width in stretches)
+def expected_resistance_mohm(tech, piece):
+    """Sheet resistance times squares along the piece, plus one cut of each via crossed."""
+    total = sum(tech.rules(magic_type).sheet_mohm * length / width for magic_type, length, width in piece.stretches)
     return total + sum(tech.contact_mohm(contact) for contact in piece.vias)
 
 
@@ -242,15 +233,15 @@ def resistor_pairs(plan, network, microns_per_unit):
     """Each of Magic's resistors with its piece, as (piece, a, b, Magic's Ohm, drawn Ohm)."""
     name = plan.name
     tech = technology(plan.spec.kit)
+    # Magic may write a node anywhere on the line across the rectangle that holds it, so its place
+    # is only checked against the label. The stretches already start where Magic's rectangles do.
     reach = max(piece.width_nm for piece in plan.pieces) / 2 + 1000 * microns_per_unit
-    moved = {}
     for node, (x, y) in network.rnodes.items():
         planned = plan.nodes[node]
         dx = x * microns_per_unit * 1000 - planned.x_nm
         dy = y * microns_per_unit * 1000 - planned.y_nm
         if abs(dx) > reach or abs(dy) > reach:
             raise ShapeMismatch(f"net {name}: rnode {node} sits at ({x:g}, {y:g}), away from its label")
-        moved[node] = (dx, dy)
 
     pieces = {frozenset((piece.start, piece.end)): piece for piece in plan.pieces}
     pairs, seen = [], set()
@@ -262,10 +253,8 @@ def resistor_pairs(plan, network, microns_per_unit):
             raise ShapeMismatch(f"net {name}: two resistors join {a} and {b}")
         seen.add(key)
         piece = pieces[key]
-        shifts = [moved[node][0] * piece.direction[0] + moved[node][1] * piece.direction[1]
-                  for node in (piece.start, piece.end)]
         pairs.append((piece, a, b, value * network.scale.milliohm / 1000,
-                      expected_resistance_mohm(tech, piece, shifts) / 1000))
+                      expected_resistance_mohm(tech, piece) / 1000))
     if len(seen) != len(pieces):
         lost = next(piece for key, piece in pieces.items() if key not in seen)
         raise ShapeMismatch(f"net {name}: no resistor between {lost.start} and {lost.end}")

@@ -113,6 +113,18 @@ def _capacitance(value, header, what):
     return number(header.capacitance(value))
 
 
+def _largest_load(arc, where):
+    """The last load of the arc's tables, which must all share one load axis."""
+    tables = [(name, getattr(arc, name)) for name in TIMING_TABLES]
+    tables += [("rise_power", arc.rise_energy), ("fall_power", arc.fall_energy)]
+    first = list(arc.cell_rise.index_2)
+    for name, table in tables:
+        axis = list(table.index_2)
+        if axis != first:
+            raise LibertyError(f"{where} {name}: load axis {axis} differs from cell_rise's {first}")
+    return float(first[-1])
+
+
 def _cell_view(cell, header, templates):
     where = f"cell {cell.name}"
     inputs = [pin.name for pin in cell.inputs]
@@ -134,7 +146,10 @@ def _cell_view(cell, header, templates):
             "fall_capacitance": _capacitance(pin.fall_capacitance, header, f"{where} pin {pin.name} fall"),
         })
 
-    timings, powers = [], []
+    if not cell.arcs:
+        raise LibertyError(f"{where} has no arc, so its output has no max_capacitance")
+
+    timings, powers, largest_loads = [], [], []
     for arc in cell.arcs:
         arc_where = f"{where} arc {arc.related_pin}"
         if arc.related_pin not in inputs:
@@ -154,6 +169,7 @@ def _cell_view(cell, header, templates):
                 _table(arc.fall_energy, "fall_power", header.energy, header, arc_where, templates, "power"),
             ],
         })
+        largest_loads.append(_largest_load(arc, arc_where))
 
     leakage = []
     for state in cell.leakage:
@@ -172,6 +188,7 @@ def _cell_view(cell, header, templates):
         "inputs": pins,
         "output": cell.output,
         "function": cell.function,
+        "max_capacitance": number(header.capacitance(min(largest_loads))),
         "timings": timings,
         "powers": powers,
         "leakage": leakage,

@@ -1,0 +1,171 @@
+"""Rows of signoff/pending that may not stand: accuracy gates and locked rows."""
+
+import fnmatch
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+# signoff's checks that judge our tables against ngspice and against the kit's own tables
+GATED_CHECKS = ("arcs", "reference")
+
+# a [[spec]] row whose max bounds one of these is an accuracy row of ours
+ERROR_FIGURE = re.compile(r"(^|_)(err|error|ratio)$")
+KEY = re.compile(r"([^:\s]+):([^:\s]+)(?::(\S+))?\Z")
+VARIABLE = re.compile(r"\$\{?[A-Za-z_][A-Za-z0-9_]*\}?")
+
+
+class PendingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    number: int
+    text: str
+    name: str
+    check: str
+    item: str | None
+
+
+@dataclass(frozen=True)
+class Guarded:
+    configuration: str
+    row: str
+    why: str            # "locked specification row" or "accuracy row"
+
+
+def _load(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise PendingError(f"{path}: no such file") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise PendingError(f"{path}: not valid TOML ({error})") from None
+
+
+def _spec_rows(path, data):
+    rows = data.get("spec", [])
+    if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
+        raise PendingError(f"{path}: [[spec]] must be a list of tables")
+    for number, row in enumerate(rows, 1):
+        if not isinstance(row.get("name"), str) or not isinstance(row.get("figure"), str):
+            raise PendingError(f"{path}: [[spec]] row {number} needs a name and a figure")
+    return rows
+
+
+def accuracy_row(row):
+    """A row whose max bounds an error or a bound ratio."""
+    figure = row["figure"].rsplit(".", 1)[-1]
+    return "max" in row and bool(ERROR_FIGURE.search(figure))
+
+
+def _configuration_rows(root, path, seen=()):
+    """(row, locked) of a configuration and every file it includes, in include order."""
+    if path in seen:
+        raise PendingError(f"{path}: includes itself")
+    data = _load(path)
+    includes = data.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    if not isinstance(includes, list) or not all(isinstance(item, str) for item in includes):
+        raise PendingError(f"{path}: include must be a path or a list of paths")
+    found = []
+    for include in includes:
+        found += _configuration_rows(root, (root / include).resolve(), seen + (path,))
+    locked = path.name.endswith(".limits.toml")
+    found += [(row, locked) for row in _spec_rows(path, data)]
+    return found
+
+
+def guarded_rows(folder="signoff"):
+    """The configuration names in folder, and every locked and accuracy row of each."""
+    folder = Path(folder).resolve()
+    root = folder.parent
+    names, guarded = set(), {}
+    paths = sorted(folder.glob("*.toml"))
+    configurations = [path for path in paths if not path.name.endswith(".limits.toml")]
+    if not any(path.name.endswith(".limits.toml") for path in paths):
+        raise PendingError(f"{folder}: no locked limits file (*.limits.toml)")
+
+    for path in paths:
+        if path in configurations:
+            data = _load(path)
+            name = data.get("name", path.stem)
+            if not isinstance(name, str):
+                raise PendingError(f"{path}: name must be a string")
+            name = VARIABLE.sub("*", name)
+            rows = _configuration_rows(root, path)
+        else:
+            name = path.name.removesuffix(".limits.toml")
+            rows = [(row, True) for row in _spec_rows(path, _load(path))]
+        names.add(name)
+        for row, locked in rows:
+            if locked:
+                guarded.setdefault((name, row["name"]), Guarded(name, row["name"], "locked specification row"))
+            elif accuracy_row(row):
+                guarded.setdefault((name, row["name"]), Guarded(name, row["name"], "accuracy row"))
+    return names, list(guarded.values())
+
+
+def read_pending(path="signoff/pending"):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise PendingError(f"{path}: no such file") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+        words = stripped.split(maxsplit=1)
+        match = KEY.match(words[0])
+        if not match or len(words) < 2:
+            raise PendingError(f"{path}:{number}: unparsed row {stripped!r}; a row is NAME:CHECK[:ITEM] "
+                               f"followed by its reason")
+        rows.append(Row(number, stripped, *match.groups()))
+    return rows
+
+
+def _names_configuration(pattern, configuration):
+    """A row's NAME covers the configuration with all its variants, or one variant of it."""
+    return fnmatch.fnmatchcase(configuration, pattern) or fnmatch.fnmatchcase(pattern, configuration + "-*")
+
+
+def _names_row(item, row):
+    if item is None:
+        return True
+    return fnmatch.fnmatchcase(row, item) or item.startswith(row + "/")
+
+
+def refused(rows, configurations, guarded):
+    """(row, why) for each pending row that names an accuracy gate or a locked row."""
+    found = []
+    for row in rows:
+        named = [name for name in configurations if _names_configuration(row.name, name)]
+        if not named:
+            continue
+        gated = [check for check in GATED_CHECKS if fnmatch.fnmatchcase(check, row.check)]
+        if gated:
+            found.append((row, f"names signoff's {gated[0]} check"))
+            continue
+        if not fnmatch.fnmatchcase("spec", row.check):
+            continue
+        hit = next((entry for entry in guarded
+                    if entry.configuration in named and _names_row(row.item, entry.row)), None)
+        if hit:
+            found.append((row, f"names the {hit.why} {hit.configuration}:spec:{hit.row}"))
+    return found
+
+
+def check(pending="signoff/pending", folder="signoff"):
+    """Lines to print and whether the list passes."""
+    names, guarded = guarded_rows(folder)
+    bad = refused(read_pending(pending), names, guarded)
+    if bad:
+        lines = ["pending: rows that may not stand, because an accuracy gate or a locked row is never pending:"]
+        lines += [f"  {pending}:{row.number}: {row.text.split()[0]} {why}" for row, why in bad]
+        return lines, False
+    return [f"pending: no row names an accuracy gate or a locked row of {', '.join(sorted(names))} "
+            f"({len(guarded)} rows guarded)"], True

@@ -8,7 +8,7 @@ Release 1 covers wires driven by an ideal ramp on sky130A and ihp-sg13g2. Driver
 
 Two commands do everything on a fresh clone. Each builds the virtual environment `.venv` with the packages pinned in `pyproject.toml` when it is missing or older than that file, and stops with a message naming any tool below that is not on PATH.
 
-The main job runs the wire bench on the sample that ships in the repository (the hand-built tree in `tests/cases/` and the nets in `nets/KIT/`: straight wires of 100 um, 1 mm and 5 mm on three layers, and three branched trees that change layer through vias, one of them 95 um long, in each kit). It prints a histogram of the bound ratio per method and per order, the chosen order of each net and method, the nets ranked by their worst bound ratio, and the list of misses, and writes PNG plots under `build/wires/KIT/`:
+The main job runs the wire bench on the sample that ships in the repository (the hand-built tree in `tests/cases/` and the nets in `nets/KIT/`: straight wires of 100 um, 1 mm and 5 mm on three layers, three branched trees that change layer through vias, one of them 95 um long, and a three-way fork of 90 um on one layer, in each kit). It prints a histogram of the bound ratio per method and per order, the chosen order of each net and method, the nets ranked by their worst bound ratio, and the list of misses, and writes PNG plots under `build/wires/KIT/`:
 
     make report
 
@@ -34,17 +34,19 @@ A bound ratio is |error| / max(5% of the full-network value, 2 ps), so a ratio a
 | Yosys | mapping a design with our Liberty (release 2, not built yet) |
 | signoff | the project's sign-off |
 
-The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Python 3.11 or newer must be on PATH as `python3` (another one can be named with `make PYTHON=...`). `.ci/run` installs make, git, patch and Python where they are missing, then runs `make test`, `make report`, the scale bench at 10^4 nodes, `make trees`, `make -j2 lib` and signoff.
+The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Python 3.11 or newer must be on PATH as `python3` (another one can be named with `make PYTHON=...`). `.ci/run` installs make, git, patch and Python where they are missing, then runs `make test`, prints the BLAS libraries and kernels under NumPy and SciPy (a reduced model's rounding follows them), and runs `make report`, the scale bench at 10^4 nodes, `make trees`, `make -j2 lib`, signoff and the pending check.
 
 ## Sign-off
 
 `make signoff` runs `make lib` and then `signoff run signoff/sky130hd.toml` and `signoff run signoff/sg13g2.toml` with `.venv/bin` first on PATH, because the bench they call is `python -m osric`. They judge the wire bench and the libraries against the specification's locked limits (`signoff/KIT.limits.toml`, copied from the specification and never edited here) and plant the faults of `tests/faults/`. The last line of a run decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 
+`signoff/pending` lists what is not met or not built yet. An accuracy gate never stands there, so `.venv/bin/python -m osric pending` fails when a row names signoff's `arcs` or `reference` check, a locked row of `signoff/KIT.limits.toml`, or one of our own `[[spec]]` rows whose `max` bounds an error or a bound ratio (a figure whose name ends in `_err`, `_error` or `_ratio`). Rows that bound a count, such as `branched_nets` or `spef_warnings`, may stand. CI runs it last.
+
 ## Layout
 
 | path | holds |
 |---|---|
-| `osric/` | the package, one module per stage (`rctree`, `mna`, `elmore`, `krylov`, `projection`, `spice/`, `compare`, `findings`, `report`, `bench`, `layout/`, `spef`, `sta/`) |
+| `osric/` | the package, one module per stage (`rctree`, `mna`, `elmore`, `krylov`, `projection`, `spice/`, `compare`, `findings`, `report`, `bench`, `layout/`, `spef`, `sta/`, `cells/`, `liberty/`, `pending`) |
 | `nets/KIT/` | net specs of the sample |
 | `signoff/` | configurations, locked limits, `pending` |
 | `tests/cases/`, `tests/fixtures/`, `tests/faults/` | our own inputs, files from elsewhere, deliberate test bugs |
