@@ -127,34 +127,44 @@ Our tables run faster than the kits'. The kits' tables were probably made from e
 Budget
 ------
 
-The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean-clone CI run of commit 86e7e81 on 2 cores took 28 minutes. Its steps, against the plan's lines:
+The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean-clone CI run of commit 9dce441 (``taskset -c 0,1 bash .ci/run`` with an empty HOME) took 31 minutes. Its steps, against the plan's lines, with the run of 86e7e81 beside them:
 
-.. list-table:: CI on 2 cores, clean clone of 86e7e81
+.. list-table:: CI on 2 cores, clean clones of 86e7e81 and 9dce441
    :header-rows: 1
 
    * - step
      - plan
-     - measured
-   * - install and unit tests (553 tests)
+     - 86e7e81
+     - 9dce441
+   * - install and unit tests
      - 5 min
-     - 2.3 min
+     - 2.3 min (553 tests)
+     - 3.0 min (653 tests)
    * - wire report, both kits, Magic included
      - 6 min
-     - 5.8 min
+     - 5.8 min (13 nets a kit)
+     - 7.1 min (14 nets a kit), over the line
    * - scale bench at 10^4 nodes and random-tree study
      - none
      - 1 min
+     - 1.1 min
    * - characterisation, both kits side by side
      - 12 min (10 cells)
      - 10.8 min for 4 cells: sky130_fd_sc_hd__buf_8 442 s, __inv_2 206 s, sg13g2_buf_8 198 s, sg13g2_inv_1 110 s
+     - 11.2 min for 4 cells: 467 s, 204 s, 219 s, 116 s
    * - signoff of signoff/sky130hd.toml, with 3 faults
      - 25 min for both
      - 2.7 min
+     - 3.3 min
    * - signoff of signoff/sg13g2.toml, with 4 faults
      -
      - 5.5 min, of which the doubled_length fault characterises ihp-sg13g2 again
+     - 5.1 min
    * - stages and timed paths
      - 8 min
      - not built
+     - not built
+
+The wire report is over its line. In the run of 9dce441 each net took 7 to 22 s of playback in its 37 sessions, and the fork nets added in that commit took 15 s each. The per-net times of the run of 86e7e81 were not kept, so how much of the rest of the rise came from the host is not known. The row ``osric:todo:budget/wire_report`` in ``signoff/pending`` stands until the playback is batched better or the sample is made smaller.
 
 Signoff's own logic, liberty, arcs and reference checks take seconds (6 s for sky130A, 3 s for ihp-sg13g2, in the work tree). The characterisation line will not hold for ten cells at this rate: sky130_fd_sc_hd__buf_8 alone costs 7 minutes, most of it in transients of about 1.2 s a point, and each sky130A session spends 7 to 10 s reading models. The six cells still to come will need fewer points a grid, a faster model read or more sessions side by side.

@@ -194,7 +194,7 @@ The vias, the extraction checks, the capacitance model, the SPEF read-back and a
      - serious
      - The resistance estimate was off by 5% to 20% where a narrow child leaves a wide parent on one layer (0.14 um from 2 um met1, 9.3% low) and at wide U-turns (20%).
      - A straight child counts the parent's end at the parent's width. Squares were counted from where Magic placed each node along the piece, which at a turn or branch is the edge of the corner, not its centre. Away from vias the estimate was then exact on every case of the review, and across a via stack within 1.5%. Row CR2 replaced the node positions with the rectangles that ``extresist`` cuts, after a three-way fork missed.
-     - ``test_layout.py::test_turns_and_widths_extract_as_drawn`` (1e-4 away from vias, 1% across them), ``test_resistance_limit``.
+     - ``test_layout.py::test_turns_and_widths_extract_as_drawn`` (1e-4 away from vias and 1% across them, and 1e-4 on every piece since row CR2), ``test_resistance_limit``.
    * - NR3
      - serious
      - OpenSTA read a SPEF with ``*R_UNIT 1 OHM`` over values in kOhm, or with every resistor 1000 times too large, with no warning and the same capacitance, so a resistance error had no row to fail.
@@ -351,8 +351,8 @@ Two weaknesses of the wire bench's own checks came in as one issue, with a route
      - Before playback each model's own response to each ramp is taken at the stop time from its matrices. A model with an output short of the last measured level is left out at that order as ``unsettled``, and its claims still count, so the fault fails ``claimed_moments`` on its value. A missing measure of a model that is played back is still an error. No model of the sample is left out by this check.
      - ``test_playback.py::test_one_pole_that_ends_the_window_short_of_the_slew_level`` (a pole either side of the one that ends the window at 0.8, against the closed form of a ramp response), ``test_every_point_must_settle`` (both orders of the points), ``test_bench.py::test_model_too_slow_to_measure_is_left_out_and_its_claims_still_count``. The ``projection_transpose`` fault in both signoff configurations.
 
-Sixth review: repairs on landed main 26efc62
---------------------------------------------
+Repairs on landed main 26efc62
+------------------------------
 
 Four weaknesses of the landed code came in as one issue, each with the case that shows it. They are the rows CR1 to CR4. The fixes stay inside the plan, so no reviewer was run on them. No limit was changed.
 

@@ -489,8 +489,8 @@ def test_missing_magic_fails(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("case", ["layout_turns", "layout_turns_ihp"])
 def test_turns_and_widths_extract_as_drawn(tmp_path, case):
-    # every turn on one layer and through vias after a 2 um wide start; away from vias the
-    # estimate is exact, and across a via stack the pads are approximate
+    # every turn on one layer and through vias after a 2 um wide start; counted from Magic's
+    # rectangles, the estimate is exact across via stacks too
     shutil.copy(CASES / f"{case}.toml", tmp_path)
     build_net(tmp_path / f"{case}.toml", tmp_path / "build")
     plan = plan_net(read_spec(tmp_path / f"{case}.toml"))
@@ -499,7 +499,7 @@ def test_turns_and_widths_extract_as_drawn(tmp_path, case):
     pairs = resistor_pairs(plan, network, MICRONS_PER_UNIT)
     assert len(pairs) == len(plan.pieces)
     for piece, _, _, magic, drawn in pairs:
-        assert magic == pytest.approx(drawn, rel=0.01 if piece.vias else 1e-4), (piece.start, piece.end)
+        assert magic == pytest.approx(drawn, rel=1e-4), (piece.start, piece.end)
 
 
 def test_drc_rules_from_the_tech_files():
