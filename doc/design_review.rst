@@ -383,5 +383,5 @@ Four weaknesses of the landed code came in as one issue, each with the case that
    * - CR4
      - serious
      - The CI script that keeps accuracy gates off ``signoff/pending`` had no test, and refused only rows naming a locked row. A row naming ``spef_elmore``, one of our own accuracy rows, or signoff's ``arcs`` or ``reference`` check passed it.
-     - ``python -m osric pending`` (``osric/pending.py``) replaces it. A row is refused when its NAME covers a configuration, or one variant of it, and it names signoff's ``arcs`` or ``reference`` check, a locked ``[[spec]]`` row of an included ``*.limits.toml``, or one of our own ``[[spec]]`` rows whose ``max`` bounds a figure named ``*_err``, ``*_error`` or ``*_ratio``, with wildcards anywhere in the key. Rows that bound a count may stand. A missing or garbled configuration, limits or pending file and a row that is not ``NAME:CHECK[:ITEM]`` with a reason fail.
-     - ``tests/test_pending.py``: the project's own list passes, a row naming each kind (a locked row, an item under it, an accuracy row, ``arcs``, ``reference``, a narrowed variant) is refused, wildcard rows covering one are refused, count rows and our own ``osric:`` rows stand, the refused row is found first and last in the list, and a garbled limits file, a row without a figure, a missing pending file, missing limits files, a missing include and unparsed rows fail. ``.ci/run`` runs it after signoff.
+     - ``python -m osric pending`` (``osric/pending.py``) replaces it. A row is refused when its NAME covers a configuration, or one variant of it, and it names signoff's ``arcs`` or ``reference`` check, a locked ``[[spec]]`` row of an included ``*.limits.toml``, or one of our own ``[[spec]]`` rows whose ``max`` bounds a figure named ``*_err``, ``*_error`` or ``*_ratio``, with wildcards anywhere in the key. Rows that bound a count may stand. A missing or garbled configuration, limits or pending file and a row that is not ``NAME:CHECK[:ITEM]`` with a reason fail. The wire bench reads its ``osric:miss`` rows through the same parser, so a garbled row stops it too.
+     - ``tests/test_pending.py``: the project's own list passes, a row naming each kind (a locked row, an item under it, an accuracy row, ``arcs``, ``reference``, a narrowed variant) is refused, wildcard rows covering one are refused, count rows and our own ``osric:`` rows stand, the refused row is found first and last in the list, and a garbled limits file, a row without a figure, a missing pending file, missing limits files, a missing include and unparsed rows fail, and a limits file that no configuration includes is guarded under its own name. ``test_bench.py::test_pending_row_without_reason_fails``. ``.ci/run`` runs it after signoff.

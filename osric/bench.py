@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import compare, elmore, kits, mna, sta
+from .pending import read_pending
 from .projection import MAX_ORDER, METHODS, Reducer
 from .rctree import RCTree
 from .spice import decks, run
@@ -61,24 +62,20 @@ def read_listed_misses(path, kit):
     listed = {}
     if not path.exists():
         return listed
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
+    for row in read_pending(path):
+        if (row.name, row.check) != ("osric", "miss"):
             continue
-        key = text.split()[0]
-        if not key.startswith("osric:miss:"):
-            continue
-        match = MISS_KEY.match(key)
+        match = MISS_KEY.match(row.key)
         if not match:
-            raise BenchError(f"{path}:{number}: miss key {key!r} is not osric:miss:KIT/NET/METHOD")
+            raise BenchError(f"{path}:{row.number}: miss key {row.key!r} is not osric:miss:KIT/NET/METHOD")
         if match.group(3) not in METHODS + (EXTRACTION,):
-            raise BenchError(f"{path}:{number}: unknown method {match.group(3)!r}")
+            raise BenchError(f"{path}:{row.number}: unknown method {match.group(3)!r}")
         if match.group(1) != kit:
             continue
         pair = (match.group(2), match.group(3))
         if pair in listed:
-            raise BenchError(f"{path}:{number}: {key} is listed twice")
-        listed[pair] = text[len(key):].strip()
+            raise BenchError(f"{path}:{row.number}: {row.key} is listed twice")
+        listed[pair] = row.reason
     return listed
 
 

@@ -27,6 +27,14 @@ class Row:
     check: str
     item: str | None
 
+    @property
+    def key(self):
+        return self.text.split()[0]
+
+    @property
+    def reason(self):
+        return self.text.split(maxsplit=1)[1]
+
 
 @dataclass(frozen=True)
 class Guarded:
@@ -61,7 +69,7 @@ def accuracy_row(row):
 
 
 def _configuration_rows(root, path, seen=()):
-    """(row, locked) of a configuration and every file it includes, in include order."""
+    """(row, file) of a configuration and every file it includes, in include order."""
     if path in seen:
         raise PendingError(f"{path}: includes itself")
     data = _load(path)
@@ -73,39 +81,40 @@ def _configuration_rows(root, path, seen=()):
     found = []
     for include in includes:
         found += _configuration_rows(root, (root / include).resolve(), seen + (path,))
-    locked = path.name.endswith(".limits.toml")
-    found += [(row, locked) for row in _spec_rows(path, data)]
-    return found
+    return found + [(row, path) for row in _spec_rows(path, data)]
 
 
 def guarded_rows(folder="signoff"):
-    """The configuration names in folder, and every locked and accuracy row of each."""
+    """The configuration names in folder, and every locked and accuracy row of each.
+
+    A limits file that no configuration includes is guarded under its own name.
+    """
     folder = Path(folder).resolve()
-    root = folder.parent
-    names, guarded = set(), {}
     paths = sorted(folder.glob("*.toml"))
-    configurations = [path for path in paths if not path.name.endswith(".limits.toml")]
-    if not any(path.name.endswith(".limits.toml") for path in paths):
+    limits = [path for path in paths if path.name.endswith(".limits.toml")]
+    if not limits:
         raise PendingError(f"{folder}: no locked limits file (*.limits.toml)")
 
+    named = []
     for path in paths:
-        if path in configurations:
-            data = _load(path)
-            name = data.get("name", path.stem)
-            if not isinstance(name, str):
-                raise PendingError(f"{path}: name must be a string")
-            name = VARIABLE.sub("*", name)
-            rows = _configuration_rows(root, path)
-        else:
-            name = path.name.removesuffix(".limits.toml")
-            rows = [(row, True) for row in _spec_rows(path, _load(path))]
-        names.add(name)
-        for row, locked in rows:
-            if locked:
-                guarded.setdefault((name, row["name"]), Guarded(name, row["name"], "locked specification row"))
+        if path in limits:
+            continue
+        name = _load(path).get("name", path.stem)
+        if not isinstance(name, str):
+            raise PendingError(f"{path}: name must be a string")
+        named.append((VARIABLE.sub("*", name), _configuration_rows(folder.parent, path)))
+    included = {source for _, rows in named for _, source in rows}
+    named += [(path.name.removesuffix(".limits.toml"), _configuration_rows(folder.parent, path))
+              for path in limits if path not in included]
+
+    guarded = []
+    for name, rows in named:
+        for row, source in rows:
+            if source.name.endswith(".limits.toml"):
+                guarded.append(Guarded(name, row["name"], "locked specification row"))
             elif accuracy_row(row):
-                guarded.setdefault((name, row["name"]), Guarded(name, row["name"], "accuracy row"))
-    return names, list(guarded.values())
+                guarded.append(Guarded(name, row["name"], "accuracy row"))
+    return {name for name, _ in named}, guarded
 
 
 def read_pending(path="signoff/pending"):
@@ -165,7 +174,7 @@ def check(pending="signoff/pending", folder="signoff"):
     bad = refused(read_pending(pending), names, guarded)
     if bad:
         lines = ["pending: rows that may not stand, because an accuracy gate or a locked row is never pending:"]
-        lines += [f"  {pending}:{row.number}: {row.text.split()[0]} {why}" for row, why in bad]
+        lines += [f"  {pending}:{row.number}: {row.key} {why}" for row, why in bad]
         return lines, False
     return [f"pending: no row names an accuracy gate or a locked row of {', '.join(sorted(names))} "
             f"({len(guarded)} rows guarded)"], True

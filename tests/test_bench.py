@@ -70,6 +70,13 @@ def test_pending_refuses_an_unknown_method(tmp_path):
         read_listed_misses(path, "sky130hd")
 
 
+def test_pending_row_without_reason_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("osric:miss:sky130hd/met3_stem_tree/extraction\n")
+    with pytest.raises(ValueError, match="pending:1: unparsed row"):
+        read_listed_misses(path, "sky130hd")
+
+
 # worst and least picks
 
 @pytest.mark.parametrize("swap", [False, True])

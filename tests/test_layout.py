@@ -201,7 +201,7 @@ def test_via_pad_must_fit_in_the_first_piece(pitch, message):
 
     tech = technology("sky130hd")
     with pytest.raises(SpecError, match=message):
-        _via_piece(tech, ["met1", "met2", "met3"], "metal1", "metal3", 140, 300, (0, 0), (0, 1), 70, pitch, pitch)
+        _via_piece(tech, ["met1", "met2", "met3"], "metal1", "metal3", 140, 300, (0, 0), (0, 1), 70, pitch, pitch, True)
 
 
 def test_child_with_fewer_pieces_for_its_via(tmp_path):

@@ -144,3 +144,13 @@ def test_command_line(project, capsys):
     assert main(["pending", "--pending", str(project / "pending"), "--signoff", str(project)]) == 1
     assert "no such file" in capsys.readouterr().err
 
+
+
+def test_limits_file_that_no_configuration_includes(project):
+    # guarded under its own name, once, like an included one
+    (project / "sg13g2.toml").unlink()
+    names, guarded = guarded_rows(project)
+    assert names == {"sky130hd", "sg13g2"}
+    assert sum(entry.configuration == "sg13g2" for entry in guarded) == 10
+    lines, passed = check(add_row(project, "sg13g2:spec:wire_nets  not met yet"), project)
+    assert not passed, lines

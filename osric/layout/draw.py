@@ -581,7 +581,7 @@ def _stack(tech, kit_layers, start, stop):
 
 
 def _via_piece(tech, kit_layers, parent_type, magic_type, stub_width, width, origin, direction, lead, stop,
-               pitch, through=True):
+               pitch, through):
     """Boxes, stretches and contacts of a first piece that changes layer at its middle.
 
     The stub counts from the parent's centre line when it runs through the parent's end square, and
@@ -670,10 +670,10 @@ def _end_axes(spec, tech):
     for segment in spec.segments:
         axis = tuple(abs(value) for value in DIRECTIONS[segment.direction])
         layer = tech.magic_type(segment.layer)
-        wide_turns = [child for child in spec.segments if child.parent == segment.name
-                      and DIRECTIONS[child.direction][0]
-                      and (tech.magic_type(child.layer) != layer or child.width_nm == segment.width_nm)]
-        if axis == (0, 1) and wide_turns:
+        wide_turn = any(child.parent == segment.name and DIRECTIONS[child.direction][0]
+                        and (tech.magic_type(child.layer) != layer or child.width_nm == segment.width_nm)
+                        for child in spec.segments)
+        if axis == (0, 1) and wide_turn:
             axis = (1, 0)
         axes[segment.name] = axis
     return axes
