@@ -85,7 +85,7 @@ The miss is in units of max(2.5%, 1 ps), so 1 is the bound.
 Pins, leakage and energy
 ------------------------
 
-Input pin capacitance is the charge that the input source delivers over a rising and over a falling edge, divided by the swing, with 50 ps and 5 fF. ``rise_capacitance`` and ``fall_capacitance`` are the two, and ``capacitance`` the larger. A second deck measures the same charge through a 0 V source in series with the pin (``tests/test_cells.py::test_capacitance_against_sense_source``). The two read the same branch, so they agree to 1e-6. That checks the sign and the branch of the measure, not the device model.
+Input pin capacitance is the charge that the input source delivers over a rising and over a falling edge, divided by the swing, with 50 ps and 5 fF. ``rise_capacitance`` and ``fall_capacitance`` are the two, and ``capacitance`` the larger. Each charge window opens 50 ps before its ramp, in the quiet time, because a window opening on the ramp's first corner lost part of ngspice's first step there and read a plain 4 fF capacitor as 3.992 fF on the falling edge. A second deck measures the same charge through a 0 V source in series with the pin (``tests/test_cells.py::test_capacitance_against_sense_source``). The two read the same branch, so they agree to 1e-6. That checks the sign and the branch of the measure, not the device model. The scale of the measure is checked by hand on a subcircuit that holds only a 4 fF capacitor on its input (``tests/test_measure.py::test_capacitance_of_a_plain_capacitor``, both decks, both edges within 1% of 4 fF and within 1e-3 of each other), and leakage on a subcircuit of two resistors, whose power is V^2/R per source (``test_leakage_of_resistors``).
 
 Leakage is the power that every source delivers per input state, from a DC operating point. The sources at 0 V deliver none. The leakage taken off the internal energy is the mean supply current over the last quarter of each edge's window, because a sample at one time point rang with the integration. On ihp-sg13g2 the input held high carries gate current into the cell (21 pA for sg13g2_inv_1, 25 pW), which the kit's tables count too, so we count it. ``cell_leakage_power`` is the mean of the states.
 

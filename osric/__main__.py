@@ -107,15 +107,13 @@ def run_characterise(arguments):
 
 def run_report(arguments):
     from .bench import run_wires
-    from .report import plot, text_report
+    from .report import plot, read_summary, text_report
 
     for kit_name in arguments.kit or sorted(kits.KITS):
         kits.kit(kit_name)
         results = Path(arguments.build, "wires", kit_name, "results.json")
         if arguments.from_results:
-            if not results.exists():
-                raise FileNotFoundError(f"{results} does not exist; run without --from-results first")
-            summary = json.loads(results.read_text())
+            summary = read_summary(results)
         else:
             summary = json.loads(json.dumps(run_wires(kit_name, jobs=arguments.jobs, build_root=arguments.build),
                                             default=float))

@@ -1,5 +1,6 @@
 """Text histograms and PNG plots of bound ratios per method and order, and the list of misses."""
 
+import json
 import math
 from collections import Counter
 from pathlib import Path
@@ -9,6 +10,55 @@ from .projection import MAX_ORDER, METHODS
 
 EDGES = (0.01, 0.1, 0.5, 1.0, 2.0, 10.0)
 LABELS = ("<0.01", "0.01-0.1", "0.1-0.5", "0.5-1", "1-2", "2-10", ">10")
+
+
+class ReportError(ValueError):
+    pass
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def read_summary(path):
+    """A wire summary written by the bench (results.json), with the parts the report reads checked."""
+    path = Path(path)
+    try:
+        summary = json.loads(path.read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise ReportError(f"{path} does not exist; run the report without --from-results first") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ReportError(f"{path}: not readable JSON ({error})") from None
+
+    def fail(where, what):
+        raise ReportError(f"{path}: {where} {what}")
+
+    if not isinstance(summary, dict) or not isinstance(summary.get("kit"), str):
+        fail("the summary", "has no kit")
+    if not isinstance(summary.get("nets"), list) or not isinstance(summary.get("misses"), list):
+        fail("the summary", "needs lists of nets and misses")
+    for net in summary["nets"]:
+        if not isinstance(net, dict) or not isinstance(net.get("name"), str):
+            fail("a net", "has no name")
+        where = f"net {net['name']}"
+        for key, kind in (("ratios", list), ("unusable", list), ("choices", dict)):
+            if not isinstance(net.get(key), kind):
+                fail(where, f"has no {key}")
+        for row in net["ratios"]:
+            if (not isinstance(row, dict) or not isinstance(row.get("method"), str)
+                    or not isinstance(row.get("order"), int) or isinstance(row.get("order"), bool)):
+                fail(where, f"has a ratio row without method and order: {row!r}")
+            for measure in ("delay", "slew"):
+                value = row.get(f"{measure}_ratio", "absent")
+                if value is not None and not _number(value):
+                    fail(where, f"{row['method']} q={row['order']} has {measure}_ratio {value!r}, not a number")
+        for item in net["unusable"]:
+            if not isinstance(item, list) or len(item) != 4:
+                fail(where, f"has an unusable entry that is not [method, order, output, reason]: {item!r}")
+    for miss in summary["misses"]:
+        if not isinstance(miss, dict) or not isinstance(miss.get("key"), str) or not isinstance(miss.get("reason"), str):
+            fail("a miss", f"needs a key and a reason: {miss!r}")
+    return summary
 
 
 def bin_index(ratio):

@@ -4,12 +4,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from osric import mna
+from osric import compare, mna
 from osric.bench import BenchError, NetResult, Worst, new_checks, read_listed_misses, reduce_net, summarise
 from osric.compare import Choice, Ratios
 from osric.projection import MAX_ORDER, METHODS, ReducedModel, Reducer, check
 from osric.rctree import RCTree
 from osric.spice import decks
+from osric.spice.run import Measure
 from osric.sta import Worst as SpefWorst
 
 CASES = Path(__file__).parent / "cases"
@@ -143,6 +144,54 @@ def test_method_with_only_listed_misses_has_no_passing_figure(tmp_path):
     assert summary["figures"]["ginv_slew_ratio"] == math.inf
     assert summary["notes"]["ginv_slew_ratio"] == "no net outside the listed misses"
     assert summary["figures"]["orthogonal_slew_ratio"] == 1.8
+
+
+# unseen limit and worst points
+
+def test_unseen_ratio_of_exactly_one_is_within_bound():
+    assert chosen("met1_1mm", "ginv", 1.0, 1.0).miss is None
+
+
+@pytest.mark.parametrize("delay, slew", [(math.nextafter(1.0, math.inf), 0.5), (0.5, math.nextafter(1.0, math.inf))])
+def test_unseen_ratio_just_over_one_misses(delay, slew):
+    assert chosen("met1_1mm", "ginv", delay, slew).miss == "unseen points miss at q=3"
+
+
+def test_unseen_points_at_the_bound_floor_keep_the_chosen_order():
+    # full 20 ps delay and 30 ps slew, so the bound is the 2 ps floor (5% would be 1.0 and 1.5 ps),
+    # and a model 2 ps off sits at a ratio of exactly 1
+    seen, unseen = [(20.0, "sink1")], [(50.0, "sink1")]
+    full = {("rise20", "sink1"): Measure(20.0, 30.0), ("rise50", "sink1"): Measure(20.0, 30.0)}
+    at_bound = {(20.0, "sink1"): Measure(20.5, 30.5), (50.0, "sink1"): Measure(22.0, 32.0)}
+    choice = compare.choose_order("met1_1mm", "orthogonal", seen, unseen, full, {1: at_bound})
+    assert (choice.order, choice.unseen.delay, choice.unseen.slew) == (1, 1.0, 1.0)
+    assert choice.miss is None
+
+    over = dict(at_bound)
+    over[(50.0, "sink1")] = Measure(22.0, math.nextafter(32.0, math.inf))
+    choice = compare.choose_order("met1_1mm", "orthogonal", seen, unseen, full, {1: over})
+    assert choice.order == 1
+    assert choice.miss == "unseen points miss at q=1"
+
+
+@pytest.mark.parametrize("ratio", [0.0, 0.7])
+def test_equal_worst_ratios_keep_the_first_point(ratio):
+    ratios = compare.Ratios()
+    ratios.add((50.0, "sink1"), ratio, ratio)
+    ratios.add((500.0, "tap2"), ratio, ratio)
+    assert (ratios.delay, ratios.delay_at) == (ratio, (50.0, "sink1"))
+    assert (ratios.slew, ratios.slew_at) == (ratio, (50.0, "sink1"))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worst_ratios_keep_the_larger_in_either_order(swap):
+    # the worst delay and the worst slew sit at different points
+    offers = [((50.0, "sink1"), 0.3, 0.9), ((500.0, "tap2"), 0.8, 0.2)]
+    ratios = compare.Ratios()
+    for point, delay, slew in (offers[::-1] if swap else offers):
+        ratios.add(point, delay, slew)
+    assert (ratios.delay, ratios.delay_at) == (0.8, (500.0, "tap2"))
+    assert (ratios.slew, ratios.slew_at) == (0.9, (50.0, "sink1"))
 
 
 # the reduction loop

@@ -7,9 +7,11 @@ from pathlib import Path
 import pytest
 
 from osric.layout import LayoutError, SpecError, build_net, plan_net, read_spec
+from osric.layout import extract
 from osric.layout.draw import node_name, pitches_nm, technology
-from osric.layout.extract import (RESISTANCE_TOLERANCE, ExtractionMismatch, build_tree, expected_resistance_mohm,
-                                  read_ext, read_res_ext, resistor_pairs, spread_capacitance)
+from osric.layout.extract import (RESISTANCE_TOLERANCE, ExtractionMismatch, ShapeMismatch, build_tree,
+                                  expected_resistance_mohm, extract_net, read_ext, read_res_ext, resistor_pairs,
+                                  spread_capacitance)
 
 CASES = Path(__file__).parent / "cases"
 MICRONS_PER_UNIT = 0.005
@@ -298,6 +300,76 @@ def test_capacitance_must_match_magic(tmp_path):
         build_tree(plan, network, read_ext(path), MICRONS_PER_UNIT)
 
 
+@pytest.mark.parametrize("missing", ["scale 1000 1 500000", "style ngspice()"])
+def test_ext_needs_scale_and_style(tmp_path, missing):
+    path = tmp_path / "layout_wire90.ext"
+    text = (CASES / "layout_wire90.ext").read_text()
+    assert text.count(f"\n{missing}\n") == 1
+    path.write_text(text.replace(f"\n{missing}\n", "\n"))
+    with pytest.raises(LayoutError, match=re.escape(f"{path}: no scale or style line")):
+        read_ext(path)
+
+
+# capacitance scale
+
+CSCALE_CASE = CASES / "layout_wire90_cscale.ext"
+
+
+def test_total_capacitance_by_hand_with_cscale(tmp_path):
+    # line 6 "scale 1000 4 500000" and line 9 'node "root" 80 1911.18 ...': 1911.18 units of 4 aF
+    # are 7644.72 aF, or 7.64472 fF
+    lines = CSCALE_CASE.read_text().splitlines()
+    assert lines[5] == "scale 1000 4 500000"
+    assert lines[8].startswith('node "root" 80 1911.18 ')
+    plan = plan_net(read_spec(CASES / "layout_wire90.toml"))
+    network = read_res_ext(CASES / "layout_wire90.res.ext")
+    tree = build_tree(plan, network, read_ext(CSCALE_CASE), MICRONS_PER_UNIT)
+    assert tree.agreement["capacitance"] < 1e-6
+    assert tree.total_capacitance == pytest.approx(7.64472, rel=1e-6)
+
+    # 1925 units of 4 aF are 7.7 fF
+    path = tmp_path / "layout_wire90.ext"
+    path.write_text(CSCALE_CASE.read_text().replace(" 1911.18 ", " 1925 "))
+    with pytest.raises(ExtractionMismatch, match="net total capacitance: Magic 7.7 fF, drawn 7.64472 fF"):
+        build_tree(plan, network, read_ext(path), MICRONS_PER_UNIT)
+
+
+def test_extract_net_total_by_hand_with_cscale(monkeypatch, tmp_path):
+    # Magic is replaced by a copy of its files, written in units of 4 aF (1911.18 x 4 aF = 7.64472 fF)
+    def copy_files(kit_name, folder, script, text):
+        shutil.copy(CSCALE_CASE, folder / "layout_wire90.ext")
+        shutil.copy(CASES / "layout_wire90.res.ext", folder / "layout_wire90.res.ext")
+        return {"microns": str(MICRONS_PER_UNIT)}
+
+    monkeypatch.setattr(extract, "run_magic", copy_files)
+    extraction = extract_net(plan_net(read_spec(CASES / "layout_wire90.toml")), tmp_path)
+    assert extraction.total_ff == pytest.approx(7.64472, rel=1e-9)
+    assert extraction.tree.total_capacitance == pytest.approx(7.64472, rel=1e-6)
+
+
+# labels and rnodes against the plan
+
+@pytest.mark.parametrize("old, new, label", [
+    ('equiv "root" "trunk_63"\n', "", "trunk_63"),
+    ('equiv "root" "trunk_63"\n', 'equiv "root" "trunk_63"\nequiv "root" "trunk_99"\n', "trunk_99"),
+])
+def test_labels_must_match_the_plan(tmp_path, old, new, label):
+    plan, network, lumped = via_case(tmp_path, ".ext", old, new, name="layout_wire90")
+    with pytest.raises(ShapeMismatch, match=f"labels on the extracted net differ from the plan at '{label}'"):
+        build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+
+
+@pytest.mark.parametrize("place", ["9016 0", "8984 0", "9000 16", "9000 -16"])
+def test_rnode_off_its_label_in_one_axis(tmp_path, place):
+    # the label is at (9000, 0); half the 0.14 um width and one 5 nm unit reach 15 units, and
+    # 16 units is 80 nm
+    old = 'rnode "trunk_45" 0 0 9000 0 0'
+    plan, network, lumped = via_case(tmp_path, ".res.ext", old, f'rnode "trunk_45" 0 0 {place} 0', name="layout_wire90")
+    x, y = place.split()
+    with pytest.raises(ShapeMismatch, match=rf"rnode trunk_45 sits at \({x}, {y}\), away from its label"):
+        build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+
+
 # extraction checks on a tree with vias
 
 def via_case(tmp_path, suffix=None, old=None, new=None, name="layout_via_tree"):
@@ -418,6 +490,57 @@ def test_layer_geometry_limit(tmp_path, share, fails):
             build_tree(plan, network, lumped, MICRONS_PER_UNIT)
         assert [item[0] for item in caught.value.items] == ["layer metal1 area and perimeter",
                                                               "layer metal2 area and perimeter"]
+    else:
+        build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+
+
+# Each limit passes a figure exactly at it. The tolerances are set so that both sides of the
+# comparison are exact in binary, because a decimal limit such as 2 % is not.
+
+@pytest.mark.parametrize("ohms, fails", [(0.15869140625, False), (0.15380859375, False), (0.1587, True),
+                                         (0.1538, True)])
+def test_resistance_exactly_at_the_limit(monkeypatch, tmp_path, ohms, fails):
+    # the first piece of the 2 um met1 start is 2.5 um long, 1.25 squares of 125 mOhm, 0.15625 Ohm;
+    # at a tolerance of 1/64 the limit is 0.15625 +- 0.00244140625 Ohm
+    monkeypatch.setattr(extract, "RESISTANCE_TOLERANCE", 1 / 64)
+    old = 'resist "a_2p5" "root" 0.15625'
+    plan, network, lumped = via_case(tmp_path, ".res.ext", old, f'resist "a_2p5" "root" {ohms}', name="layout_turns")
+    piece = next(piece for piece in plan.pieces if piece.end == "a_2p5")
+    assert expected_resistance_mohm(technology("sky130hd"), piece) == 156.25
+    if fails:
+        with pytest.raises(ExtractionMismatch, match="segment a resistor root - a_2p5") as caught:
+            build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+        assert len(caught.value.items) == 1
+    else:
+        build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+
+
+@pytest.mark.parametrize("shave, fails", [(0.0, False), (2 ** -20, True)])
+def test_total_capacitance_exactly_at_the_limit(monkeypatch, tmp_path, shave, fails):
+    # Magic's total set to 8000 aF, 8 fF, a power of two, so the tolerance (8 - spread) / 8 and its
+    # product with 8 fF are exact and the spread lies exactly at the limit
+    spread = sum(spread_capacitance(plan_net(read_spec(CASES / "layout_wire90.toml"))).values())
+    monkeypatch.setattr(extract, "CAPACITANCE_TOLERANCE", (8 - spread) / 8 - shave)
+    plan, network, lumped = via_case(tmp_path, ".ext", ' "root" 80 7644.72 ', ' "root" 80 8000 ', name="layout_wire90")
+    assert lumped.capacitance * lumped.scale.attofarad == 8000
+    if fails:
+        with pytest.raises(ExtractionMismatch, match="net total capacitance: Magic 8 fF") as caught:
+            build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+        assert len(caught.value.items) == 1
+    else:
+        build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+
+
+@pytest.mark.parametrize("tolerance, fails", [(1.0, False), (1 - 2 ** -10, True)])
+def test_layer_capacitance_exactly_at_the_limit(monkeypatch, tmp_path, tolerance, fails):
+    # with metal1's area and perimeter set to zero, Magic's metal1 figure is 0 aF, off by the whole
+    # drawn capacitance of this one-layer net, so a tolerance of 1 puts it exactly at the limit
+    monkeypatch.setattr(extract, "CAPACITANCE_TOLERANCE", tolerance)
+    plan, network, lumped = via_case(tmp_path, ".ext", " 504392 36084 ", " 0 0 ", name="layout_wire90")
+    if fails:
+        with pytest.raises(ExtractionMismatch, match="layer metal1 area and perimeter: Magic 0 fF") as caught:
+            build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+        assert len(caught.value.items) == 1
     else:
         build_tree(plan, network, lumped, MICRONS_PER_UNIT)
 

@@ -253,6 +253,60 @@ def test_bad_cells_are_refused():
         render_library("sky130hd", "tt_025C_1v80", [hand_inv()], header, "make */")
 
 
+def set_pin(index, name, value):
+    return lambda cell: setattr(cell.inputs[index], name, value)
+
+
+def set_area(value):
+    return lambda cell: setattr(cell, "area", value)
+
+
+def set_entry(pin, table_name, value):
+    def change(cell):
+        getattr(cell.arcs["AB".index(pin)], table_name).values[1][2] = value
+    return change
+
+
+# each bad figure alone, the rest of hand_nand2 as written above
+@pytest.mark.parametrize("change, message", [
+    pytest.param(set_pin(0, "rise_capacitance", -0.001), r"pin A rise = -0\.001 fF is not a capacitance",
+                 id="negative_capacitance"),
+    pytest.param(set_pin(1, "fall_capacitance", float("nan")), r"pin B fall = nan fF is not a capacitance",
+                 id="nan_capacitance"),
+    pytest.param(set_pin(0, "rise_capacitance", float("inf")), r"pin A capacitance = inf fF is not a capacitance",
+                 id="infinite_capacitance"),
+    pytest.param(set_area(0.0), r"area 0\.0 is not positive", id="zero_area"),
+    pytest.param(set_area(-3.75), r"area -3\.75 is not positive", id="negative_area"),
+    pytest.param(set_area(float("nan")), r"area nan is not positive", id="nan_area"),
+    pytest.param(set_area(float("inf")), r"area inf is not positive", id="infinite_area"),
+    pytest.param(set_entry("A", "cell_fall", float("nan")), r"arc A cell_fall: non-finite number nan",
+                 id="nan_delay"),
+    pytest.param(set_entry("B", "rise_energy", float("inf")), r"arc B rise_power: non-finite number inf",
+                 id="infinite_energy"),
+])
+def test_bad_figure_of_a_cell_is_refused_with_its_name(change, message):
+    header = read_library_header(CASES / "header.lib")
+    cell = hand_nand2()
+    change(cell)
+    with pytest.raises(LibertyError, match=rf"^cell hand_nand2 {message}"):
+        render_library("sky130hd", "tt_025C_1v80", [hand_inv(), cell], header, "hand")
+
+
+def test_figures_at_their_limits_are_written():
+    # a pin of no capacitance and a small area pass, and so does a negative fall energy (an input
+    # edge can push charge back into the supply)
+    header = read_library_header(CASES / "header.lib")
+    cell = hand_nand2()
+    cell.inputs[0].rise_capacitance = 0.0
+    cell.area = 0.01
+    cell.arcs[0].fall_energy.values[0][0] = -3.78
+    text = render_library("sky130hd", "tt_025C_1v80", [cell], header, "hand")
+    assert "area : 0.01;" in text and "rise_capacitance : 0;" in text
+    output = select_pin(select_cell(parse_liberty(text), "hand_nand2"), "Y")
+    power = [group for group in output.get_groups("internal_power") if plain(group["related_pin"]) == "A"]
+    assert power[0].get_group("fall_power").get_array("values")[0][0] == -3.78      # fJ in fJ
+
+
 # max_capacitance
 
 @pytest.mark.parametrize("source, unit, expected", [

@@ -338,6 +338,35 @@ def test_psd_ratio_at_the_limit(ratio, over, where):
     assert (model.min_eig_ratio < projection.PSD_LIMIT) is over
 
 
+@pytest.mark.parametrize("transpose", [False, True])
+def test_psd_ratio_of_a_slightly_unsymmetric_matrix(transpose):
+    # The congruence leaves rounding in Gr that is not symmetric, and the ratio must not depend on
+    # which triangle holds it. Here Gr = [[1, 1 - k], [1 + k, 1]] has eigenvalues 1 +- sqrt(1 - k^2),
+    # about k^2 / 2 and 2, and its symmetric part [[1, 1], [1, 1]] has 0 and 2. Either triangle
+    # alone would give a least eigenvalue of -k or +k.
+    k = 2.0 ** -20
+    Gr = np.array([[1.0, 1.0 - k], [1.0 + k, 1.0]])
+    model = small_model(Gr.T if transpose else Gr, np.eye(2), [1.0, 0.0], [[1.0], [0.0]], outputs=["far"])
+    check(model, model.moments(4))
+    assert model.min_eig_ratio == pytest.approx(0.0, abs=1e-12)
+    assert model.min_eig_ratio >= projection.PSD_LIMIT
+
+
+# claims on a moment of zero
+
+@pytest.mark.parametrize("gain, error", [(0.0, 0.0), (1.0, np.inf)])
+def test_claim_on_a_moment_of_zero(gain, error):
+    # Every full moment at the only output is zero, so no relative error can be formed. A model
+    # that matches them misses by 0 and any other by inf, and the scale of each claim is inf, so
+    # the rounding estimate is inf and the model is a breakdown either way.
+    model = small_model([[1.0]], [[2.0]], [1.0], [[gain]], method="oblique", target="far", outputs=["far"])
+    check(model, np.zeros((2, 1)))
+    assert model.moment_errors == [error, error]
+    assert model.moment_error == error
+    assert model.rounding == np.inf
+    assert model.breakdown
+
+
 # rounding rule
 
 def test_rounding_estimate_by_hand():
@@ -403,6 +432,21 @@ def test_check_refuses_a_model_without_time_constant():
     model.time_constant = None
     with pytest.raises(ValueError, match="no time constant"):
         check(model, model.moments(4))
+
+
+@pytest.mark.parametrize("Cq", [np.zeros((2, 2)), np.diag([0.0, -1.0]), np.diag([-1.0, 0.0]), -np.eye(2)])
+def test_slowest_time_constant_must_be_positive(Cq):
+    with pytest.raises(ValueError, match="no positive time constant"):
+        projection.slowest_time_constant(np.eye(2), Cq)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_slowest_time_constant_takes_the_largest(swap):
+    # G = diag(2, 4) mS and C = diag(6, 4) fF give time constants of 6 / 2 = 3 ps and 4 / 4 = 1 ps
+    G, C = np.array([2.0, 4.0]), np.array([6.0, 4.0])
+    if swap:
+        G, C = G[::-1], C[::-1]
+    assert projection.slowest_time_constant(np.diag(G), np.diag(C)) == pytest.approx(3.0, rel=1e-12)
 
 
 def test_slowest_time_constant_of_a_two_node_line_by_hand():
@@ -646,6 +690,15 @@ def test_arnoldi_stops_on_an_eigenvector():
 def test_arnoldi_deflation_at_the_limit(tilt, columns):
     A = np.array([[1.0, 0.0], [tilt, 0.0]])
     V = arnoldi(lambda vector: A @ vector, [1.0, 0.0], 2)
+    assert V.shape == (2, columns)
+
+
+@pytest.mark.parametrize("deflation, columns", [(2.0 ** -33, 2), (np.nextafter(2.0 ** -33, 1.0), 1)])
+def test_arnoldi_deflation_exactly_at_the_limit(deflation, columns):
+    # The operator maps e1 to e1 + t e2 with t = 2^-33. Gram-Schmidt leaves exactly t e2, and
+    # 1 + t^2 rounds to 1, so the norms after and before are exactly t and 1.
+    step = 2.0 ** -33
+    V = arnoldi(lambda vector: np.array([vector[0], step * vector[0]]), [1.0, 0.0], 2, deflation=deflation)
     assert V.shape == (2, columns)
 
 

@@ -27,6 +27,16 @@ def test_log_axis_refuses_bad_ends(first, last):
         log_axis(first, last)
 
 
+def test_log_axis_of_two_points_is_its_ends():
+    assert log_axis(5.0, 1500.0, 2) == [5.0, 1500.0]
+
+
+@pytest.mark.parametrize("count", [1, 0])
+def test_log_axis_refuses_fewer_than_two_points(count):
+    with pytest.raises(TableError, match=rf"two points, not 5\.0, 1500\.0, {count}"):
+        log_axis(5.0, 1500.0, count)
+
+
 def test_midpoint_is_geometric():
     assert midpoint(5.0, 20.0) == 10.0
     assert midpoint(20.0, 5.0) == 10.0

@@ -1,6 +1,7 @@
 """Random-tree study: its trees, its spec file and its verdict."""
 
 import dataclasses
+import re
 from pathlib import Path
 
 import numpy as np
@@ -58,6 +59,43 @@ def test_spec_refusals(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(StudyError, match=message):
         TreeSpec.read(path)
+
+
+def edited_spec(tmp_path, key, value):
+    path = tmp_path / "study.toml"
+    path.write_text(re.sub(rf"(?m)^{key} = .*$", f"{key} = {value}", SPEC.read_text()))
+    return path
+
+
+@pytest.mark.parametrize("key, value, expected", [
+    ("seeds", "[0, 1]", [0, 1]),
+    ("nodes", "[3, 60]", (3, 60)),
+    ("resistance_kohm", "[1e-300, 3.16]", (1e-300, 3.16)),
+    ("chain_fraction", "1", 1.0),
+    ("chain_fraction", "0", 0.0),
+    ("extra_sink_fraction", "1.0", 1.0),
+    ("extra_sink_fraction", "0.0", 0.0),
+])
+def test_spec_accepts_values_at_the_limits(tmp_path, key, value, expected):
+    assert getattr(TreeSpec.read(edited_spec(tmp_path, key, value)), key) == expected
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("seeds", "[-1, 1]", "seeds must be a list of distinct non-negative integers"),
+    ("nodes", "[2, 60]", "nodes must be whole numbers of at least 3"),
+    ("nodes", "[3.5, 60]", "nodes must be whole numbers of at least 3"),
+    ("resistance_kohm", "[0, 3.16]", "resistance_kohm must be \\[least, greatest\\], both positive, not \\[0, "),
+    ("capacitance_ff", "[0.0, 10.0]", "capacitance_ff must be \\[least, greatest\\], both positive"),
+    ("chain_fraction", "1.0000000000000002", "chain_fraction must lie in 0 ... 1"),
+    ("extra_sink_fraction", "1.0000000000000002", "extra_sink_fraction must lie in 0 ... 1"),
+    ("extra_sink_fraction", "-1e-300", "extra_sink_fraction must lie in 0 ... 1"),
+    ("nodes", "20", "nodes must be \\[least, greatest\\], both positive, not 20"),
+    ("capacitance_ff", "'0.01, 10.0'", "capacitance_ff must be \\[least, greatest\\]"),
+    ("resistance_kohm", "[0.001]", "resistance_kohm must be \\[least, greatest\\]"),
+])
+def test_spec_refuses_values_past_the_limits(tmp_path, key, value, message):
+    with pytest.raises(StudyError, match=message):
+        TreeSpec.read(edited_spec(tmp_path, key, value))
 
 
 def test_spec_refuses_repeated_seeds(tmp_path):
@@ -130,6 +168,17 @@ def test_small_study_counts_every_model(spec):
     lines = trees.report(study, max_order=3)
     assert lines[0] == "trees = 2"
     assert any(line.startswith("#   3") for line in lines)
+
+
+def test_study_counts_the_root_among_the_nodes(spec):
+    # nodes = [5, 5] draws exactly five nodes, n0 ... n4, with n0 the driven root
+    small = dataclasses.replace(spec, seeds=[5, 9], nodes=(5, 5))
+    for seed in small.seeds:
+        assert sorted(random_tree(seed, small).capacitance) == ["n0", "n1", "n2", "n3", "n4"]
+
+    study = trees.run(small, max_order=2)
+    assert study.nodes == [5, 5]
+    assert "tree_nodes = 5 ... 5" in trees.report(study, max_order=2)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss, review row FV3: with resistors from 0.1 mOhm to 10 MOhm the "

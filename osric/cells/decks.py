@@ -27,6 +27,9 @@ PROBE_SPANS = 100
 QUIET_SHARE = 0.25
 PULL_OHMS = 1e6
 CAPACITANCE_STEPS_PER_RAMP = 50
+# A charge window that opens on a ramp's first corner loses part of ngspice's first step there
+# (0.2% of a plain capacitor's falling charge), so the windows open this long before each ramp.
+CHARGE_LEAD_S = FIRST_EDGE_S / 2
 SENSES = ("positive_unate", "negative_unate")
 
 _environment = jinja2.Environment(
@@ -245,5 +248,5 @@ def capacitance_deck(setup, pin, side_levels, point, sense=False):
     """Input charge over a rising and a falling edge, from the driving source's current, or with
     sense through a 0 V source in series with the pin."""
     return _environment.get_template("capacitance.sp.j2").render(
-        pin=pin, sense=sense, measured="vsense" if sense else f"v{pin}", point=point,
+        pin=pin, sense=sense, measured="vsense" if sense else f"v{pin}", point=point, lead=CHARGE_LEAD_S,
         side_inputs=_side_inputs(setup, pin, side_levels), **setup.values())

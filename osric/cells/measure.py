@@ -98,9 +98,12 @@ class Cache(run.Cache):
             return None
         except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
             return self._drop(path, f"cannot be read ({error})")
-        if not isinstance(data, dict) or not set(names) <= set(data):
-            return self._drop(path, "lacks a measure")
-        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in data.values()):
+        if not isinstance(data, dict):
+            return self._drop(path, "is not a JSON object")
+        if not set(names) <= set(data):
+            return self._drop(path, f"lacks measure {sorted(set(names) - set(data))[0]!r}")
+        if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                   for value in data.values()):
             return self._drop(path, "holds a value that is not a finite number")
         return {name: float(value) for name, value in data.items()}
 
@@ -406,7 +409,8 @@ def _implicants(ones, dont_care, width):
     """Prime implicants as strings over 0, 1 and -, by repeated merging."""
     terms = {format(value, f"0{width}b") for value in ones | dont_care}
     primes = set()
-    while terms:
+    # every round adds a dash to each merged term, so width + 1 rounds leave none to merge
+    for _ in range(width + 1):
         merged, used = set(), set()
         for a, b in itertools.combinations(sorted(terms), 2):
             differ = [i for i in range(width) if a[i] != b[i]]
@@ -423,22 +427,47 @@ def _covers(term, value, width):
     return all(t in ("-", b) for t, b in zip(term, bits))
 
 
+def _literals(term):
+    return sum(bit != "-" for bit in term)
+
+
+def _cover(primes, ones, width):
+    """Fewest primes that cover ones, then fewest literals; the first such set in sorted order.
+
+    Essential primes are taken first and the rest is searched by size, which stays small for the
+    few inputs of a standard cell.
+    """
+    reach = {term: frozenset(value for value in ones if _covers(term, value, width)) for term in sorted(primes)}
+    chosen = []
+    for value in sorted(ones):
+        holders = [term for term, covered in reach.items() if value in covered]
+        if len(holders) == 1 and holders[0] not in chosen:
+            chosen.append(holders[0])
+    left = set(ones).difference(*(reach[term] for term in chosen))
+    useful = [term for term, covered in reach.items() if covered & left and term not in chosen]
+    for size in range(len(useful) + 1):
+        best = None
+        for extra in itertools.combinations(useful, size):
+            if left <= set().union(*(reach[term] for term in extra)):
+                literals = sum(_literals(term) for term in extra)
+                if best is None or literals < best[0]:
+                    best = (literals, extra)
+        if best is not None:
+            return chosen + list(best[1])
+    raise ValueError(f"the primes {sorted(primes)} do not cover the minterms {sorted(ones)}")
+
+
 def boolean(pins, ones, dont_care=()):
-    """Liberty sum of products over pins of the minterms in ones (bit 0 is the last pin)."""
+    """Liberty sum of products over pins of the minterms in ones (bit 0 is the last pin), with the
+    fewest products and then the fewest literals."""
     width = len(pins)
     ones, dont_care = set(ones), set(dont_care)
     if not ones:
         return "0"
     if len(ones | dont_care) == 2 ** width:
         return "1"
-    primes = _implicants(ones, dont_care, width)
-    chosen, left = [], set(ones)
-    while left:
-        best = max(sorted(primes), key=lambda term: (sum(_covers(term, value, width) for value in left), term.count("-")))
-        chosen.append(best)
-        left = {value for value in left if not _covers(best, value, width)}
     products = []
-    for term in chosen:
+    for term in _cover(_implicants(ones, dont_care, width), ones, width):
         factors = [pin if bit == "1" else f"!{pin}" for pin, bit in zip(pins, term) if bit != "-"]
         products.append("&".join(factors))
     if len(products) == 1:
@@ -450,9 +479,23 @@ def _minterm(bits):
     return int("".join(str(bit) for bit in bits), 2)
 
 
+def _check_table(setup, table):
+    """A truth table holds every input vector once, each at 0, 1 or z."""
+    width = len(setup.ports.inputs)
+    vectors = set(itertools.product((0, 1), repeat=width))
+    if set(table) != vectors:
+        odd = sorted(set(table) ^ vectors, key=str)
+        raise SpiceError(f"{_logic_what(setup)}: the truth table over {', '.join(setup.ports.inputs)} "
+                         f"has no level or an extra one at inputs {odd[0]!r}")
+    for bits, level in sorted(table.items()):
+        if level not in (0, 1, "z"):
+            raise SpiceError(f"{_logic_what(setup)}: level {level!r} at inputs {bits!r} is not 0, 1 or z")
+
+
 def function(setup, table=None):
     """The output's Liberty function from the truth table; floating vectors are don't-cares."""
     table = table if table is not None else truth_table(setup)
+    _check_table(setup, table)
     ones = {_minterm(bits) for bits, level in table.items() if level == 1}
     floating = {_minterm(bits) for bits, level in table.items() if level == "z"}
     if len(floating) == len(table):
@@ -463,6 +506,7 @@ def function(setup, table=None):
 def three_state(setup, table=None):
     """Liberty three_state condition (output floating), or None for a driven output."""
     table = table if table is not None else truth_table(setup)
+    _check_table(setup, table)
     floating = {_minterm(bits) for bits, level in table.items() if level == "z"}
     return boolean(setup.ports.inputs, floating) if floating else None
 

@@ -14,8 +14,8 @@ cload {{ output }} 0 {{ point.load | num }}
 
 .control
 tran {{ point.step | num }} {{ point.stop | num }} 0 {{ point.step | num }}
-meas tran pin_charge_rise integ i({{ measured }}) from={{ point.rise_start | num }} to={{ point.fall_start | num }}
-meas tran pin_charge_fall integ i({{ measured }}) from={{ point.fall_start | num }} to={{ point.end | num }}
+meas tran pin_charge_rise integ i({{ measured }}) from={{ (point.rise_start - lead) | num }} to={{ (point.fall_start - lead) | num }}
+meas tran pin_charge_fall integ i({{ measured }}) from={{ (point.fall_start - lead) | num }} to={{ point.end | num }}
 {% for name in ("charge_rise", "charge_fall") -%}
 echo "osric pin {{ name }} $&pin_{{ name }}"
 {% endfor -%}
