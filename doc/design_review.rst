@@ -385,3 +385,45 @@ Four weaknesses of the landed code came in as one issue, each with the case that
      - The CI script that keeps accuracy gates off ``signoff/pending`` had no test, and refused only rows naming a locked row. A row naming ``spef_elmore``, one of our own accuracy rows, or signoff's ``arcs`` or ``reference`` check passed it.
      - ``python -m osric pending`` (``osric/pending.py``) replaces it. A row is refused when its NAME covers a configuration, or one variant of it, and it names signoff's ``arcs`` or ``reference`` check, a locked ``[[spec]]`` row of an included ``*.limits.toml``, or one of our own ``[[spec]]`` rows whose ``max`` bounds a figure named ``*_err``, ``*_error`` or ``*_ratio``, with wildcards anywhere in the key. Rows that bound a count may stand. A missing or garbled configuration, limits or pending file and a row that is not ``NAME:CHECK[:ITEM]`` with a reason fail. The wire bench reads its ``osric:miss`` rows through the same parser, so a garbled row stops it too.
      - ``tests/test_pending.py``: the project's own list passes, a row naming each kind (a locked row, an item under it, an accuracy row, ``arcs``, ``reference``, a narrowed variant) is refused, wildcard rows covering one are refused, count rows and our own ``osric:`` rows stand, the refused row is found first and last in the list, and a garbled limits file, a row without a figure, a missing pending file, missing limits files, a missing include and unparsed rows fail, and a limits file that no configuration includes is guarded under its own name. ``test_bench.py::test_pending_row_without_reason_fails``. ``.ci/run`` runs it after signoff.
+
+Mutation runs on landed main 860e422
+------------------------------------
+
+Single-site mutants of four groups of modules, each run against the test files of its modules, left survivors. The issue that brought them listed each one. They are the rows MT1 to MT4, and MT5 holds the weaknesses of the product that the new tests found. The fixes stay inside the plan, so no reviewer was run on them. No limit was changed.
+
+Every mutant is kept in ``tests/mutants/mutants.toml``, whose first lines say that each entry is a deliberate test bug. ``.venv/bin/python tests/mutants/run_mutants.py --jobs 3`` applies each one to its own scratch copy of the work tree and runs the whole suite there. A mutant counts as killed only when pytest reports a failed test. A clean run, a crash of pytest, a suite still running after 30 minutes or an ``old`` text that is not found exactly once is reported as not killed, except for the entries that give the reason why they are equivalent to the original. CI does not run it, because the whole list took about 30 minutes with ``--jobs 3`` on this machine's 8 cores. The run of the committed list on 6557828 killed 49 of its 53 mutants, and the other 4 are the equivalent ones (``cache_entry_type_test_inverted`` was run again alone after its text was brought up to date with the new cache check).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - row
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - MT1
+     - serious
+     - Sixteen real survivors of 40 mutants of the characteriser (seed 2027). The capacitance decks share the line that turns charge into fF, so changing ``/ vdd`` into ``* vdd`` on the falling edge went unseen, and so did a wrong sign or scale of the leakage power. The finer-step rerun, the settle rule, the output-level margins, the function's minimisation, the cache entry check, a two-point axis and the writer's checks of a value and an area had no case at or past their limits.
+     - Tests only, apart from the function's cover (MT5).
+     - ``tests/test_measure.py``: ``test_capacitance_of_a_plain_capacitor`` (a subcircuit with 4 fF on its input through both capacitance decks, each edge within 1% of 4 fF), ``test_leakage_of_resistors`` (1 MOhm across the supply and 2 MOhm from the input to ground, 1440 nW and 2160 nW by hand), ``test_refined_step_is_checked`` (1.001, 1.0 and 0.999 of the limit, with the ramp or either slew the least), ``test_settle_against_the_slower_slew`` and ``test_settle_exactly_at_the_limit`` (both orders of the slews), ``test_levels_exactly_at_the_margins``, ``test_level_just_past_the_margin_is_refused``, ``test_cache_entry_with_the_names_asked_for_or_more``, ``test_bad_cache_entry_is_dropped``. ``tests/test_function.py`` on hand truth tables of and-or, and-or-invert, a two-way multiplexer and three-state outputs in several pin orders, each result evaluated over every vector and held to the least cover, and every table of 0, 1 and z over three pins. ``test_table.py::test_log_axis_of_two_points_is_its_ends``. ``test_liberty.py::test_bad_figure_of_a_cell_is_refused_with_its_name`` (a negative, a NaN and an infinite capacitance, a zero, negative, NaN and infinite area, a NaN delay, an infinite energy, each alone).
+   * - MT2
+     - serious
+     - Ten survivors of 36 mutants of the extraction and the SPEF (seed 2028). The total capacitance in fF had no case whose ``cscale`` is not 1, so multiplying and dividing by it gave the same. A label off in one axis only, a missing scale or style line alone, a missing or extra label alone and the three extraction limits at equality had no case. Three mutants of ``capacitance.py`` survive because they are equivalent.
+     - Tests only. ``tests/cases/layout_wire90_cscale.ext`` is the extracted wire90 file with its scale line changed to ``scale 1000 4 500000`` and its node value written in units of 4 aF, as its header says. The equivalent mutants stand in the list with their reasons: both ends of an abutting or facing shape are always among the cuts of an edge, so no piece's middle lies on one, and an extra cut splits a piece into two with the same shapes beyond, so the amounts add up to the same total. Two mutants that do change the cuts (an abutment or a far end that no longer cuts the edge) were added and are killed.
+     - ``tests/test_layout.py``: ``test_total_capacitance_by_hand_with_cscale``, ``test_extract_net_total_by_hand_with_cscale``, ``test_rnode_off_its_label_in_one_axis``, ``test_ext_needs_scale_and_style``, ``test_labels_must_match_the_plan``, ``test_resistance_exactly_at_the_limit``, ``test_total_capacitance_exactly_at_the_limit``, ``test_layer_capacitance_exactly_at_the_limit``. Each limit case makes the compared figures equal in binary (a tolerance of 1/64 on a piece of exactly 0.15625 Ohm, a total of 8 fF) and is run just past as well. ``tests/test_capacitance.py``: ``test_lower_wire_starting_at_the_halo``, ``test_shape_beyond_the_halo_leaves_the_edge_whole``, ``test_lower_wire_along_part_of_the_edge``, ``test_edge_past_an_abutment_keeps_its_fringe``, and gaps of 7999 and 8000 nm in ``test_same_layer_edge_blocks_within_the_halo``.
+   * - MT3
+     - serious
+     - Eleven survivors of 24 mutants of the report (seed 2029). ``report.bin_index``, ``text_report`` and ``plot`` had no test of their own, and the compare module's rule that a bound ratio of exactly 1 is within bound, and that the first of two equal worst points is kept, had no case.
+     - Tests only.
+     - ``tests/test_report.py``: ``test_bin_at_each_edge`` (every edge just under, at and just over, and exactly 1 within bound), ``test_histogram_rows_per_method_and_order`` and ``test_chosen_orders_worst_nets_and_misses`` on a hand-made summary of two nets, ``test_plot_writes_one_png_per_measure_into_a_new_folder``. ``tests/test_bench.py``: ``test_unseen_ratio_of_exactly_one_is_within_bound``, ``test_unseen_ratio_just_over_one_misses``, ``test_unseen_points_at_the_bound_floor_keep_the_chosen_order``, ``test_equal_worst_ratios_keep_the_first_point``, ``test_worst_ratios_keep_the_larger_in_either_order``.
+   * - MT4
+     - serious
+     - Seventeen survivors of 60 mutants of the reduction and the random-tree study (seed 2030). A claimed moment whose scale is zero, a slowest time constant of zero, a Krylov vector exactly at the deflation limit, the node count that the study prints and each limit of its spec had no case. Two mutants looked equivalent: the symmetric part of Gr without its transpose, and the last allowed core for the scale bench's child instead of the first.
+     - Tests only. The symmetric part is told apart by a case, because the least over largest eigenvalue of a matrix must not depend on which triangle carries its asymmetry. The core choice stands as equivalent, because the child needs one core and one BLAS thread and no figure depends on which core it is.
+     - ``tests/test_math.py``: ``test_claim_on_a_moment_of_zero``, ``test_slowest_time_constant_must_be_positive``, ``test_slowest_time_constant_takes_the_largest`` (both orders), ``test_arnoldi_deflation_exactly_at_the_limit`` (norms exact in binary, one ulp either side), ``test_psd_ratio_of_a_slightly_unsymmetric_matrix`` (the matrix and its transpose). ``tests/test_trees.py``: ``test_spec_accepts_values_at_the_limits`` (a seed of 0, 3 nodes, shares of 0 and 1), ``test_spec_refuses_values_past_the_limits`` (a range from 0, a share just over 1, an integer or a string as a pair, and others), ``test_study_counts_the_root_among_the_nodes``.
+   * - MT5
+     - moderate
+     - The new tests found four weaknesses. The function's greedy cover gave ``(A1&A0) | (!S&A0) | (S&A1)`` for a two-way multiplexer whose select is the first pin, 3 products where 2 suffice, and a broken merge could loop for ever. A truth table missing a vector, or holding a level other than 0, 1 or z, gave ``0`` without a word. A plain 4 fF capacitor read 3.992 fF on its falling edge, because the charge window opened on the ramp's first corner and lost part of ngspice's first step there. A ``results.json`` read back with ``--from-results`` whose ratio was text, or whose net had no ratios, stopped the report with a bare ``TypeError`` or ``KeyError``. A cache entry that is a JSON list was dropped as lacking a measure.
+     - The cover takes the essential primes and then the least set of the rest by count and then literals, and the merging runs at most one round per input. The function and the three-state condition check the truth table first and name the cell. Each charge window of the capacitance deck opens 50 ps before its ramp, so the Liberty samples were written again (``fall_capacitance`` up by 0.07% to 0.11%). ``report.read_summary`` checks the parts of the summary that the report reads and names the file, the net and the row. The cache names the missing measure or says the entry is not a JSON object.
+     - ``test_function.py::test_function_of_a_hand_cell_is_right_and_minimal`` (the multiplexer in both pin orders), ``test_fewest_literals_among_covers_of_one_product``, ``test_incomplete_or_garbled_truth_table_is_refused``, ``test_measure.py::test_capacitance_of_a_plain_capacitor`` (both edges within 1e-3 of each other), ``test_report.py::test_damaged_summary_is_refused_by_net``, ``test_missing_or_garbled_results_file``, ``test_summary_read_back_gives_the_same_report``, ``test_measure.py::test_bad_cache_entry_is_dropped``. The arc deck's charge windows for the internal energy open on the input ramp's corner in the same way. Their loss was not measured, and those windows are rebuilt when the arc windows follow the output.

@@ -50,4 +50,5 @@ The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Python 3.11
 | `nets/KIT/` | net specs of the sample |
 | `signoff/` | configurations, locked limits, `pending` |
 | `tests/cases/`, `tests/fixtures/`, `tests/faults/` | our own inputs, files from elsewhere, deliberate test bugs |
+| `tests/mutants/` | single-site mutants of the product that the suite must kill, and `run_mutants.py`, which runs the whole suite on a scratch copy per mutant (about 30 minutes with `--jobs 3` on 8 cores, not part of CI) |
 | `doc/` | method notes and the design review table |
