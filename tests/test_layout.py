@@ -497,6 +497,15 @@ def test_layer_geometry_limit(tmp_path, share, fails):
 # Each limit passes a figure exactly at it. The tolerances are set so that both sides of the
 # comparison are exact in binary, because a decimal limit such as 2 % is not.
 
+def one_mismatch_or_none(plan, network, lumped, fails, match):
+    if fails:
+        with pytest.raises(ExtractionMismatch, match=match) as caught:
+            build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+        assert len(caught.value.items) == 1
+    else:
+        build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+
+
 @pytest.mark.parametrize("ohms, fails", [(0.15869140625, False), (0.15380859375, False), (0.1587, True),
                                          (0.1538, True)])
 def test_resistance_exactly_at_the_limit(monkeypatch, tmp_path, ohms, fails):
@@ -507,12 +516,7 @@ def test_resistance_exactly_at_the_limit(monkeypatch, tmp_path, ohms, fails):
     plan, network, lumped = via_case(tmp_path, ".res.ext", old, f'resist "a_2p5" "root" {ohms}', name="layout_turns")
     piece = next(piece for piece in plan.pieces if piece.end == "a_2p5")
     assert expected_resistance_mohm(technology("sky130hd"), piece) == 156.25
-    if fails:
-        with pytest.raises(ExtractionMismatch, match="segment a resistor root - a_2p5") as caught:
-            build_tree(plan, network, lumped, MICRONS_PER_UNIT)
-        assert len(caught.value.items) == 1
-    else:
-        build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+    one_mismatch_or_none(plan, network, lumped, fails, "segment a resistor root - a_2p5")
 
 
 @pytest.mark.parametrize("shave, fails", [(0.0, False), (2 ** -20, True)])
@@ -523,12 +527,7 @@ def test_total_capacitance_exactly_at_the_limit(monkeypatch, tmp_path, shave, fa
     monkeypatch.setattr(extract, "CAPACITANCE_TOLERANCE", (8 - spread) / 8 - shave)
     plan, network, lumped = via_case(tmp_path, ".ext", ' "root" 80 7644.72 ', ' "root" 80 8000 ', name="layout_wire90")
     assert lumped.capacitance * lumped.scale.attofarad == 8000
-    if fails:
-        with pytest.raises(ExtractionMismatch, match="net total capacitance: Magic 8 fF") as caught:
-            build_tree(plan, network, lumped, MICRONS_PER_UNIT)
-        assert len(caught.value.items) == 1
-    else:
-        build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+    one_mismatch_or_none(plan, network, lumped, fails, "net total capacitance: Magic 8 fF")
 
 
 @pytest.mark.parametrize("tolerance, fails", [(1.0, False), (1 - 2 ** -10, True)])
@@ -537,12 +536,7 @@ def test_layer_capacitance_exactly_at_the_limit(monkeypatch, tmp_path, tolerance
     # drawn capacitance of this one-layer net, so a tolerance of 1 puts it exactly at the limit
     monkeypatch.setattr(extract, "CAPACITANCE_TOLERANCE", tolerance)
     plan, network, lumped = via_case(tmp_path, ".ext", " 504392 36084 ", " 0 0 ", name="layout_wire90")
-    if fails:
-        with pytest.raises(ExtractionMismatch, match="layer metal1 area and perimeter: Magic 0 fF") as caught:
-            build_tree(plan, network, lumped, MICRONS_PER_UNIT)
-        assert len(caught.value.items) == 1
-    else:
-        build_tree(plan, network, lumped, MICRONS_PER_UNIT)
+    one_mismatch_or_none(plan, network, lumped, fails, "layer metal1 area and perimeter: Magic 0 fF")
 
 
 def test_resist_classes_must_match_the_tech_file(tmp_path):
