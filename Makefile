@@ -7,7 +7,7 @@ TOOLS := ngspice magic sta yosys signoff
 CONFIGS := signoff/sky130hd.toml signoff/sg13g2.toml
 KITS := sky130hd sg13g2
 
-.PHONY: report test scale trees lib signoff tools
+.PHONY: report test scale trees lib steps signoff tools
 
 report: $(INSTALLED) tools
 	$(VENV)/bin/python -m osric report
@@ -22,11 +22,14 @@ scale: $(INSTALLED)
 trees: $(INSTALLED)
 	$(VENV)/bin/python -m osric bench trees
 
-# the cells of each kit at its typical corner, into build/lib/KIT/CORNER.lib
-lib: $(addprefix lib-,$(KITS))
+# the cells of every kit at its typical corner, into build/lib/KIT/CORNER.lib; one process for all
+# kits, so that its workers (one per core) are shared and make -j does not double them
+lib: $(INSTALLED) tools
+	$(VENV)/bin/python -m osric characterise $(addprefix --kit ,$(KITS))
 
-lib-%: $(INSTALLED) tools
-	$(VENV)/bin/python -m osric characterise --kit $*
+# every cell's arcs against a run at a ten times smaller step, both kits
+steps: $(INSTALLED) tools
+	for kit in $(KITS); do $(VENV)/bin/python -m osric bench steps --kit $$kit || exit 1; done
 
 # signoff calls python -m osric, so the environment's bin comes first on its PATH
 signoff: $(INSTALLED) tools lib

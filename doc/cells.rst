@@ -1,7 +1,7 @@
 Driver cells and their Liberty
 ==============================
 
-``python -m osric characterise --kit KIT`` (``make lib`` for both kits) characterises the kit's cells at its typical corner in ngspice and writes one library, ``build/lib/KIT/CORNER.lib``. Signoff then reads that library, simulates its tables again on and between grid points, runs its logic check and compares the tables with the kit's own. The cells so far are the buffers that drive the stages and the inverters that receive them.
+``python -m osric characterise --kit KIT`` (``make lib`` for both kits in one process) characterises the kit's cells at its typical corner in ngspice and writes one library, ``build/lib/KIT/CORNER.lib``. Signoff then reads that library, simulates its tables again on and between grid points, runs its logic check and compares the tables with the kit's own. The cells so far are the buffers that drive the stages and the inverters that receive them.
 
 .. list-table:: Cells and corners
    :header-rows: 1
@@ -15,24 +15,30 @@ Driver cells and their Liberty
      - tt_025C_1v80
      - sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__inv_2
      - ``libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice``
-     - ``.lib libs.tech/combined/sky130.lib.spice tt``
+     - the files of section ``tt`` of ``libs.tech/combined/sky130.lib.spice``
    * - ihp-sg13g2
      - typ_1p20V_25C
      - sg13g2_buf_8, sg13g2_inv_1
      - ``libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice``
-     - ``.lib libs.tech/ngspice/models/cornerMOSlv.lib mos_tt``, with the kit's OSDI files loaded in the run folder's ``.spiceinit``
+     - the files of section ``mos_tt`` of ``libs.tech/ngspice/models/cornerMOSlv.lib``, with the kit's OSDI files loaded in the run folder's ``.spiceinit``
 
 Cell copies and the cache
 -------------------------
 
-Each run copies the cell's subcircuit out of the kit netlist into ``build/cells/KIT/CELL.sp``, and every deck includes that copy, never the kit file. A deck names the copy by a path relative to its run folder, so the deck text is the same in every checkout. The cache key of a point is the SHA-256 of the point's deck text, the ngspice version, the run's ``.spiceinit`` and the bytes of every file the deck reads. Those files are found by following the deck's ``.include`` and ``.lib`` lines through the files they name, a ``.lib`` line through its own section only, and they hold the cell copy and the OSDI files too (120 files of 2.9 MB for sky130A tt). A changed cell copy therefore gives new keys, although the deck that includes it reads the same.
+Each run copies every cell's subcircuit out of the kit netlist into ``build/cells/KIT/CELL.sp`` before any session starts, through a temporary file and a rename, and every deck includes that copy, never the kit file. Written while sessions ran, a copy could be read half written. A deck names the copy by a path relative to its run folder, so the deck text is the same in every checkout. The cache key of a point is the SHA-256 of the point's deck text, the ngspice version, the run's ``.spiceinit`` and the bytes of every file the deck reads. Those files are found by following the deck's ``.include`` lines through the files they name, and they hold the cell copy and the OSDI files too. A changed cell copy therefore gives new keys, although the deck that includes it reads the same.
 
 Decks
 -----
 
-The decks are Jinja2 templates in ``osric/cells/templates/``. An arc session holds the cell between a PWL source on the related pin and a capacitor on the output, with the supplies at the header's nominal voltage and the temperature at its nominal temperature. The input ramp runs from 0 to 100% in transition times the derate over the difference of the slew thresholds, which is the transition of the Liberty header's convention. Each point runs the input up and then down, so one transient gives both output edges. Delay runs from the input's crossing of the input threshold to the output's crossing of the output threshold (50% in both kits), and transition between the slew thresholds (20% and 80%), divided by ``slew_derate_from_library`` (1 in both kits). The session loops over its points in a ``.control`` block with ``alterparam`` and ``reset``, so the models are read once. On sky130A that read takes 7 to 10 s, because the ``.lib`` line opens the files of every corner section.
+The decks are Jinja2 templates in ``osric/cells/templates/``. An arc session holds the cell between a PWL source on the related pin and a capacitor on the output, with the supplies at the header's nominal voltage and the temperature at its nominal temperature. The input ramp runs from 0 to 100% in transition times the derate over the difference of the slew thresholds, which is the transition of the Liberty header's convention. Each output edge is a transient of its own, from the DC state before its input ramp: edge a with the related pin rising and edge b with it falling, both ramps starting at 100 ps. Delay runs from the input's crossing of the input threshold to the output's crossing of the output threshold (50% in both kits), and transition between the slew thresholds (20% and 80%), divided by ``slew_derate_from_library`` (1 in both kits). The session loops over its points in a ``.control`` block with ``alterparam`` and ``reset``, so the models are read once.
 
-A point's maximum step is 0.08 of the shorter of its ramp and its output transitions. A first run at a coarse step finds the transitions, the measured run follows, and the point runs once more when its own transitions call for a finer step. Against a run with a ten times smaller step, delay and transition of sky130_fd_sc_hd__inv_2, sg13g2_inv_1 and sg13g2_buf_8 stay within 0.3% at the corners and in the middle of the grid (``tests/test_cells.py::test_step_against_ten_times_smaller`` holds sg13g2_inv_1 to 0.5% at one point). A missing or failed measure stops the characterisation with the cell, pin, point and measure named.
+A deck never names a model library by its ``.lib`` line, because ngspice then parses every section of the file, which took 7 to 10 s a session on sky130A. It holds the lines of the corner's section instead, in their order: the ``.param`` lines as written and each ``.include`` with its absolute path, a nested ``.lib`` line expanded in place. A sky130A logic session now takes 0.3 s. A section that cannot be found stops the run with its name and file. ``tests/test_sections.py`` runs the inverter of each kit both ways and gets the same leakage to every printed digit, from the same files, and expands the slow and fast sections of both kits as well.
+
+ngspice chooses the steps itself (``.options method=gear reltol=1e-4``) under a maximum step. The input's PWL corners are breakpoints that ngspice lands on, so the ramp needs no step of its own. For each edge, a first run over a generous window (the ramp, then 200 ps, four ramps and 20 kOhm times the load) finds the output's delay and transition. The measured run then takes a maximum step of 0.045 of that transition, and its window ends eight transitions after the later of the input ramp's end and the output's crossing. It runs once more, at 0.045 of its own transition, when that transition calls for a step under 0.05 (a twentieth), because the probe can read a fast edge long at light loads. After the run, each window must still hold four measured transitions after the crossing, and a point whose window ends earlier stops the characterisation with the point named. Running the edges apart lets each take the step of its own transition, where one run would take the shorter of the two for both. A tenth of the transition was not enough in the design review (DR29), and a twentieth with ngspice's own error control is held to a run at a tenth of the step with ``reltol=1e-5`` by ``python -m osric bench steps`` (see Step check). A missing or failed measure stops the characterisation with the cell, pin, point and measure named.
+
+Each charge window for the internal energy opens one step before its ramp, in the quiet time. The leakage taken off the energy is the mean supply current over the last two output transitions of each window.
+
+The characteriser runs its sessions side by side, at most one a core (``--jobs``), each in its own run folder with one ngspice thread. The cells of both kits run at once, each cell's arcs, pin capacitances and leakage at once, and a round of an arc is split into sessions of at most 16 points, at least one a worker. ``make lib`` starts one process for both kits, so ``make -j2`` cannot double the workers. The largest load of an arc is found from probe runs over the loads 0.5 fF times powers of two. The two loads that bracket the target are then measured as grid points, and the bracket moves by one load when the measured transitions do not bracket it.
 
 Function
 --------
@@ -44,7 +50,7 @@ Tables
 
 Each arc has ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` over input transition (index_1) and output load (index_2), and ``rise_power`` and ``fall_power`` over the same grid. The grid starts at 8 x 8, log-spaced from 5 ps to the header's ``default_max_transition`` and from 0.5 fF to the load at which the slower output edge reaches that transition with the slowest input. That load comes from one session over 0.5 fF times powers of two, interpolated in log between the two loads that bracket it.
 
-A round of refinement runs every middle point between two neighbours along either axis, at the geometric middle of their index values. Where a run there differs from the bilinear interpolation of the table by more than max(2.5%, 1 ps), half of signoff's bound in both terms, the middle becomes a new row or column, and its runs become its values. At most three rounds are run. An arc whose last round still misses stops the characterisation with the cell and arc named, so no table that misses between its points is written.
+A round of refinement looks at every middle point between two neighbours along either axis, at the geometric middle of their index values. The grid predicts the interpolation error there from the curvature of the three grid points on either side (the exact error of a quadratic through them), in units of max(2.5%, 1 ps), half of signoff's bound in both terms. Only middles predicted at more than a quarter of the bound are run. Where a run differs from the bilinear interpolation of the table by more than the bound, the middle becomes a new row or column, and its runs become its values. At most three rounds are run. An arc whose last round still misses, run or predicted, stops the characterisation with the cell and arc named. A smooth table costs its 64 grid points and nothing more. The prediction cannot see a bend that lies wholly between two grid points and leaves its neighbours straight. Signoff's arcs check, which simulates points between ours, is the gate for such a case.
 
 .. list-table:: ``python -m osric characterise`` in the work tree, one core a kit
    :header-rows: 1
@@ -87,7 +93,7 @@ Pins, leakage and energy
 
 Input pin capacitance is the charge that the input source delivers over a rising and over a falling edge, divided by the swing, with 50 ps and 5 fF. ``rise_capacitance`` and ``fall_capacitance`` are the two, and ``capacitance`` the larger. Each charge window opens 50 ps before its ramp, in the quiet time, because a window opening on the ramp's first corner lost part of ngspice's first step there and read a plain 4 fF capacitor as 3.992 fF on the falling edge. A second deck measures the same charge through a 0 V source in series with the pin (``tests/test_cells.py::test_capacitance_against_sense_source``). The two read the same branch, so they agree to 1e-6. That checks the sign and the branch of the measure, not the device model. The scale of the measure is checked by hand on a subcircuit that holds only a 4 fF capacitor on its input (``tests/test_measure.py::test_capacitance_of_a_plain_capacitor``, both decks, both edges within 1% of 4 fF and within 1e-3 of each other), and leakage on a subcircuit of two resistors, whose power is V^2/R per source (``test_leakage_of_resistors``).
 
-Leakage is the power that every source delivers per input state, from a DC operating point. The sources at 0 V deliver none. The leakage taken off the internal energy is the mean supply current over the last quarter of each edge's window, because a sample at one time point rang with the integration. On ihp-sg13g2 the input held high carries gate current into the cell (21 pA for sg13g2_inv_1, 25 pW), which the kit's tables count too, so we count it. ``cell_leakage_power`` is the mean of the states.
+Leakage is the power that every source delivers per input state, from a DC operating point. The sources at 0 V deliver none. The leakage taken off the internal energy is a mean supply current over the quiet end of each edge's window, because a sample at one time point rang with the integration. On ihp-sg13g2 the input held high carries gate current into the cell (21 pA for sg13g2_inv_1, 25 pW), which the kit's tables count too, so we count it. ``cell_leakage_power`` is the mean of the states.
 
 Internal energy per edge is the supply energy over the edge's window less the load's C V^2 where the supply charges the load, less leakage times the window. The energy of a falling output can be negative: the rising input pushes charge back into the supply through the gate-to-supply capacitance (-3.78 fJ for sky130_fd_sc_hd__inv_2 at 50 ps and 5 fF). The sum of the two edges is positive.
 
@@ -115,7 +121,7 @@ What signoff found
      - 2 of 2
      - 10 of 10
      - 26 of 26
-     - 11.6% of 924 entries (at most 25%), sky130_fd_sc_hd__buf_8 furthest at 16.6%
+     - 11.6% of 924 entries (at most 25%), sky130_fd_sc_hd__buf_8 furthest at 16.7%
    * - ihp-sg13g2
      - 2 of 2
      - 10 of 10

@@ -6,6 +6,8 @@ These tables carry every finding of the plan's design review and of the reviews 
 First review
 ------------
 
+The plan's design review came in rounds. Rows DR1 to DR22 are its first two, on the wires and the driver cells. Rows DR23 to DR27 come from its round on stages and OpenSTA (whose other two findings are SR2 and SR3 below), and DR28 to DR32 from its round on characterisation throughput and corners.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 8 30 28 28
@@ -125,6 +127,56 @@ First review
      - Pin capacitance by charge over swing (4.11 fF for inv_2) cannot be judged by a tolerance on summed device capacitance.
      - A second deck measures the same charge through a series sense source.
      - ``tests/test_cells.py::test_capacitance_against_sense_source`` (sg13g2_inv_1 within 1%). Both decks read the same branch, so this catches a wrong sign, branch or swing, not a wrong device model.
+   * - DR23
+     - serious
+     - ``report_checks -through SINK`` reports only the edge that makes the receiver's output later, so a falling sink was compared with ngspice's rising run.
+     - Each sink is reported with ``-rise_through`` and ``-fall_through``, each against the ngspice run of the same sink edge.
+     - Not built yet: the stages come with the OpenSTA comparison (``osric:todo:sta/*`` rows).
+   * - DR24
+     - serious
+     - ``report_dcalc`` on a cell arc crashes under ccs_ceff, so a crash counted as a miss would make ccs_ceff a miss everywhere.
+     - One sta process for ``report_checks`` and another for ``report_dcalc``, whose crash is a note on the finding.
+     - Not built yet (``osric:todo:sta/ccs_ceff`` and the other calculator rows).
+   * - DR25
+     - serious
+     - A stop time of the full ramp plus 12 Elmore delays ends a stage's run before a weak driver's sink switches.
+     - Decks with transistors add the driver's delay and three output transitions from our Liberty, and a missing measure stays an error.
+     - Not built yet (``osric:todo:stage/port_model`` and the calculator rows).
+   * - DR26
+     - serious
+     - OpenSTA takes the CCS path only inside the ``output_current`` axes, so past them ccs_ceff and prima give dmp_ceff_elmore's numbers without a word.
+     - The CCS axes reach past the sample's largest load and transition, and a result equal to dmp_ceff_elmore's to every digit is marked as fallen back.
+     - Not built yet (``osric:todo:cell/ccs``).
+   * - DR27
+     - serious
+     - One session per stage costs about 1,000 core-seconds for the sky130A stages.
+     - One session per driver holds all its stages, both edges and every port-model order.
+     - Not built yet (``osric:todo:stage/port_model``).
+   * - DR28
+     - serious
+     - The characterisation line assumed about 2,000 runs a kit at 0.1 s, but an arc that gains no row cost 176 runs and a grid 251 to 469. At 1500 ps and 0.5 fF sky130_fd_sc_hd__buf_8's point held 30 ns of simulation.
+     - Each edge is a run of its own, and its window ends eight output transitions after the later of its input ramp's end and its output's crossing, both from the probe run. A between-point is run only where the grid's own curvature predicts a quarter of the refinement bound or more. The largest load is searched with probe runs and only its bracket is measured. Sessions run side by side on one worker a core, in one process for both kits, and decks include the files of their model section instead of the ``.lib`` line.
+     - ``tests/test_measure.py::test_window_against_the_output_settling`` and ``test_late_output_sets_the_window`` (each edge, both orders of the transitions, just past, at and inside the limit), ``test_cells.py::test_bracket_moves_when_the_probes_were_off`` (probes 25% short and 150% long), ``test_table.py::test_bilinear_surface_runs_no_between_point`` (64 runs on 8 x 8), ``test_bend_gets_its_row_and_column_in_the_interval_of_the_knee``, ``test_screen_just_past_and_under``, ``test_prediction_by_hand_on_a_quadratic``, ``test_characterise.py::test_points_are_split_into_sessions``, ``test_measure.py::test_sessions_wait_for_a_job_slot``, ``tests/test_sections.py`` (both kits' sections against the ``.lib`` line, the same files and the same leakage at every printed digit). The times are in ``doc/cells.rst``.
+   * - DR29
+     - serious
+     - A maximum step of a tenth of the shorter output transition missed the check against a ten times smaller step (sky130_fd_sc_hd__inv_2 at 1500 ps and 281 fF, a rising transition 4.3 ps long against a 3.86 ps bound).
+     - ngspice's truncation-error control (``method=gear``, ``reltol=1e-4``) under a maximum step of 0.045 of the edge's output transition from the probe run, run again at 0.045 of the measured one when that is over a twentieth, and no step from the input ramp. ``python -m osric bench steps`` holds every arc at the corners and the middle of its first grid to a run at a tenth of that step with ``reltol=1e-5``, within max(0.5%, 0.2 ps), and CI runs it for both kits.
+     - ``tests/test_measure.py::test_refined_step_is_checked`` (1.001, 1.0 and 0.999 of the share, on either edge), ``test_step_share_of_the_input_ramp_is_no_rule``, ``tests/test_cells.py::test_point_against_the_old_fine_step_rule`` (one inverter a kit within 0.5%), ``test_step_against_ten_times_smaller``, ``tests/test_steps.py::test_coarse_step_fails_the_check`` (half a transition fails the check), ``test_inverter_passes_at_our_step``, and ``make steps`` in CI.
+   * - DR30
+     - serious
+     - Signoff runs a configuration's benches once per corner, side by side in one build folder, so three corners ran the wire bench three times at once.
+     - The slow and fast libraries go into a second configuration per kit, with its cells and no benches.
+     - Not built yet: the corner libraries stand in ``signoff/pending`` (``osric:todo:corner/*``). Both kits' slow and fast model sections resolve already (``tests/test_sections.py::test_slow_and_fast_sections``).
+   * - DR31
+     - minor
+     - A stage row with ``corners = ["tt"]`` fails, because signoff names corners by their library names.
+     - Rows name the configuration's typical corner (``tt_025C_1v80``, ``typ_1p20V_25C``).
+     - Not built yet: no bench row names a corner so far.
+   * - DR32
+     - minor
+     - ``prepare()`` rewrote the cell copy for every corner, and from six threads one session read an empty copy.
+     - Every cell is copied once, before any session starts, through a temporary file and a rename.
+     - ``tests/test_characterise.py::test_every_copy_is_written_before_any_cell_runs``. The ``doubled_length`` fault's patch follows the new copy step.
 
 Second review
 -------------

@@ -1,5 +1,5 @@
-"""Command line: python -m osric bench wires --kit KIT, bench scale, bench trees, report --kit KIT,
-characterise --kit KIT, pending."""
+"""Command line: python -m osric bench wires --kit KIT, bench scale, bench trees, bench steps --kit KIT,
+report --kit KIT, characterise --kit KIT, pending."""
 
 import argparse
 import json
@@ -14,8 +14,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     bench = commands.add_parser("bench", help="run a bench and print its figures as name = value")
-    bench.add_argument("bench", choices=["wires", "scale", "trees"])
-    bench.add_argument("--kit", help="kit of the wire bench")
+    bench.add_argument("bench", choices=["wires", "scale", "trees", "steps"])
+    bench.add_argument("--kit", help="kit of the wire bench and the step check")
     bench.add_argument("--nodes", type=int, action="append",
                        help="RC line size of the scale bench (repeatable); default 1000, 10000 and 100000")
     bench.add_argument("--spec", default=None, help="seeds and ranges of the random-tree study")
@@ -29,9 +29,10 @@ def main(argv=None):
     report.add_argument("--from-results", action="store_true",
                         help="read build/wires/KIT/results.json instead of running the bench")
 
-    characterise = commands.add_parser("characterise", help="characterise the kit's cells and write their Liberty")
-    characterise.add_argument("--kit", required=True)
-    characterise.add_argument("--cell", action="append", help="cell (repeatable); default every cell of the kit")
+    characterise = commands.add_parser("characterise", help="characterise the kits' cells and write their Liberty")
+    characterise.add_argument("--kit", action="append", required=True, help="kit (repeatable)")
+    characterise.add_argument("--cell", action="append", help="cell of the one kit named (repeatable); default every cell")
+    characterise.add_argument("--jobs", type=int, default=None, help="ngspice sessions at once; default the cores")
     characterise.add_argument("--build", default="build")
 
     pending = commands.add_parser("pending", help="fail when signoff/pending names an accuracy gate or a locked row")
@@ -58,12 +59,25 @@ def run_bench(arguments):
     if arguments.bench == "trees":
         return run_trees(arguments.spec)
     if arguments.kit is None:
-        raise ValueError("the wire bench needs --kit")
+        raise ValueError(f"{ {'wires': 'the wire bench', 'steps': 'the step check'}[arguments.bench]} needs --kit")
+    if arguments.bench == "steps":
+        return run_steps(arguments)
 
     from .bench import print_figures, run_wires
     summary = run_wires(arguments.kit, jobs=arguments.jobs, build_root=arguments.build)
     print_figures(summary)
     return 0
+
+
+def run_steps(arguments):
+    from .cells import measure, steps
+
+    kits.kit(arguments.kit)
+    if arguments.jobs is not None:
+        measure.set_jobs(arguments.jobs)
+    lines, passed = steps.run(arguments.kit, arguments.build)
+    print("\n".join(lines))
+    return 0 if passed else 1
 
 
 def run_pending(arguments):
@@ -95,13 +109,20 @@ def run_trees(spec_path):
 
 
 def run_characterise(arguments):
-    from .cells.characterise import run_library
+    from .cells import measure
+    from .cells.characterise import run_libraries
 
-    kits.kit(arguments.kit)
-    path, cells = run_library(arguments.kit, build_root=arguments.build, cells=arguments.cell)
-    for cell in cells:
-        print(f"{cell.name}_seconds = {cell.seconds:.1f}")
-    print(f"library = {path}")
+    for kit_name in arguments.kit:
+        kits.kit(kit_name)
+    if arguments.cell and len(arguments.kit) != 1:
+        raise ValueError("--cell needs exactly one --kit")
+    if arguments.jobs is not None:
+        measure.set_jobs(arguments.jobs)
+    cells = {arguments.kit[0]: arguments.cell} if arguments.cell else None
+    for path, written in run_libraries(list(dict.fromkeys(arguments.kit)), arguments.build, cells).values():
+        for cell in written:
+            print(f"{cell.name}_seconds = {cell.seconds:.1f}")
+        print(f"library = {path}")
     return 0
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from osric import kits
-from osric.cells import decks, kitcells, measure
+from osric.cells import decks, kitcells, measure, steps
 from osric.spice.run import SpiceError
 
 CASES = Path(__file__).parent / "cases" / "cells"
@@ -31,8 +31,8 @@ def setups(build):
 def runs(setups):
     """Every session the tests read, three at a time.
 
-    A sky130 session spends about 9 s reading the models, so the sky130 work is kept to the four
-    truth tables' two sessions and one arc point, and they run side by side.
+    A sky130 logic session takes about 0.3 s with the files of the tt section in the deck, against
+    9 s when the deck read its models through the .lib line.
     """
     inverter = setups["sg13g2_inv_1"]
     jobs = {("function", cell): (measure.function, setup) for cell, setup in setups.items()}
@@ -68,8 +68,8 @@ def test_area_from_lef():
 
 
 def test_deck_files_cover_models_and_copy(setups, build):
-    expected = {"sky130hd": ("sky130.lib.spice", "models_fet.spice", "parameters_fet_tt.spice"),
-                "sg13g2": ("cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib", "psp103.osdi")}
+    expected = {"sky130hd": ("models_fet.spice", "parameters_fet_tt.spice"),
+                "sg13g2": ("sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib", "psp103.osdi")}
     for kit, cell in INVERTERS.items():
         setup = setups[cell]
         files = kitcells.deck_files(decks.logic_deck(setup), setup.spiceinit, measure._run_folder(setup))
@@ -101,10 +101,29 @@ def test_function_of_each_cell(runs):
 def test_step_against_ten_times_smaller(runs, setups):
     setup = setups["sg13g2_inv_1"]
     coarse = runs[("arc", "sg13g2_inv_1")][POINT]
-    settle = coarse["fall_start"] - decks.arc_point(setup.header, *POINT).rise_end
-    fine = measure.arc_raw(setup, "A", "negative_unate", {}, [POINT], step=coarse["step"] / 10, settle=settle)[POINT]
+    fixed = {POINT: (coarse["step_a"] / 10, coarse["step_b"] / 10, coarse["end_a"], coarse["end_b"])}
+    fine = measure.arc_raw(setup, "A", "negative_unate", {}, [POINT], fixed=fixed, reltol=1e-5)[POINT]
     for name in ("delay_a", "slew_a", "delay_b", "slew_b"):
         assert coarse[name] == pytest.approx(fine[name], rel=STEP_TOLERANCE), name
+
+
+@pytest.mark.parametrize("cell", INVERTERS.values())
+def test_point_against_the_old_fine_step_rule(runs, setups, cell):
+    # the old rule: a step of 0.08 of the shorter of the input ramps and the output transitions,
+    # over the probe's generous windows
+    setup = setups[cell]
+    ours = runs[("arc", cell)][POINT]
+    point = decks.arc_point(setup.header, *POINT)
+    step = 0.08 * min(point.ramp_a, point.ramp_b, ours["slew_a"], ours["slew_b"])
+    fixed = {POINT: (step, step, point.end_a, point.end_b)}
+    old = measure.arc_raw(setup, "A", "negative_unate", {}, [POINT], fixed=fixed)
+    ours = measure.figures(setup, "negative_unate", point, ours)
+    old = measure.figures(setup, "negative_unate", point, old[POINT])
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert ours[name] == pytest.approx(old[name], rel=5e-3), name
+    switched = point.load * setup.vdd ** 2 * 1e15
+    for name in ("rise_energy", "fall_energy"):
+        assert steps.energy_ratio(ours[name], old[name], switched) <= 1, name
 
 
 def test_energy_from_the_measured_charge(runs, setups):
@@ -117,13 +136,14 @@ def test_energy_from_the_measured_charge(runs, setups):
     # the output rises while the input falls, and VPWR and VPB both sit at vdd
     charge = -(values["charge_b_vpwr"] + values["charge_b_vpb"])
     leaking = -(values["current_b_vpwr"] + values["current_b_vpb"])
-    window = values["end"] - values["fall_start"]
+    # each edge runs on its own from 100 ps, and its charge window opens one step before its ramp
+    window = values["end_b"] - 100e-12 + values["step_b"]
     assert charge > load * vdd
     assert figures["rise_energy"] == pytest.approx((vdd * (charge - leaking * window) - load * vdd ** 2) * 1e15, rel=1e-9)
 
     charge = -(values["charge_a_vpwr"] + values["charge_a_vpb"])
     leaking = -(values["current_a_vpwr"] + values["current_a_vpb"])
-    window = values["fall_start"] - point.rise_start
+    window = values["end_a"] - 100e-12 + values["step_a"]
     assert figures["fall_energy"] == pytest.approx(vdd * (charge - leaking * window) * 1e15, rel=1e-9)
     assert figures["cell_rise"] == pytest.approx(values["delay_b"] * 1e12)
 
@@ -164,22 +184,29 @@ def test_garbled_header_fails_clearly():
 
 # largest load of the grid
 
-def fake_sweep(monkeypatch, slew_ps_of_load, other_edge=None):
-    """max_load over stored slews, so that no ngspice runs; slews are in s as ngspice gives them."""
+def fake_sweep(monkeypatch, slew_ps_of_load, other_edge=None, probe_factor=1.0):
+    """max_load over stored probe slews and measured bracket slews, so that no ngspice runs; slews
+    are in s as ngspice gives them, and the probes read probe_factor times the measured ones."""
     loads = [measure.FIRST_MAX_LOAD_FF * 2 ** k for k in range(measure.MAX_LOAD_DOUBLINGS + 1)]
     other_edge = other_edge or slew_ps_of_load
+    measured = []
 
     class Store:
         def get(self, key, names):
-            stored = {f"{load!r} slew_a": slew_ps_of_load(load) * 1e-12 for load in loads}
-            stored.update({f"{load!r} slew_b": other_edge(load) * 1e-12 for load in loads})
+            stored = {f"{load!r} slew_a": probe_factor * slew_ps_of_load(load) * 1e-12 for load in loads}
+            stored.update({f"{load!r} slew_b": probe_factor * other_edge(load) * 1e-12 for load in loads})
             return stored
 
         def put(self, key, values):
             raise AssertionError("nothing is run, so nothing is stored")
 
+    def fake_raw(setup, pin, sense, side_levels, points):
+        measured.append([load for _, load in points])
+        return {(x, y): {"slew_a": slew_ps_of_load(y) * 1e-12, "slew_b": other_edge(y) * 1e-12} for x, y in points}
+
     monkeypatch.setattr(measure, "_cache", lambda setup: Store())
-    monkeypatch.setattr(measure, "_refine_steps", lambda setup, pin, sense, side, bracket: bracket)
+    monkeypatch.setattr(measure, "arc_raw", fake_raw)
+    return measured
 
 
 def test_largest_load_by_hand(monkeypatch, setups):
@@ -205,6 +232,17 @@ def test_largest_load_never_reached(monkeypatch, setups):
     fake_sweep(monkeypatch, lambda load: 10.0)
     with pytest.raises(SpiceError, match="transition stays below 1000 ps"):
         measure.max_load(setups["sg13g2_inv_1"], "A", "negative_unate", 1000.0)
+
+
+@pytest.mark.parametrize("probe_factor, brackets", [(0.75, [[256.0, 512.0], [128.0, 256.0]]),
+                                                   (2.5, [[64.0, 128.0], [128.0, 256.0]]),
+                                                   (1.0, [[128.0, 256.0]])])
+def test_bracket_moves_when_the_probes_were_off(monkeypatch, setups, probe_factor, brackets):
+    # 5 ps per fF reaches 1000 ps at 200 fF; probes 25% short or 150% long put the first bracket
+    # one load off, and the measured one moves back
+    measured = fake_sweep(monkeypatch, lambda load: 5.0 * load, probe_factor=probe_factor)
+    assert measure.max_load(setups["sg13g2_inv_1"], "A", "negative_unate", 1000.0) == pytest.approx(200.0)
+    assert measured == brackets
 
 
 @pytest.mark.parametrize("swap", [False, True])

@@ -1,14 +1,16 @@
 """Rules of the cell measurements, checked on hand-made subcircuits and hand-made ngspice values."""
 
+import concurrent.futures
 import dataclasses
 import re
 import shutil
+import threading
 from pathlib import Path
 
 import pytest
 
 from osric.cells import decks, measure
-from osric.cells.decks import PROBE_SHARE, SETTLE_SLEWS, STEP_SHARE
+from osric.cells.decks import PROBE_SHARE, STEP_SHARE
 from osric.cells.measure import DRIVEN_SHARE, ROUNDING
 from osric.spice.run import SpiceError
 
@@ -16,6 +18,7 @@ CASES = Path(__file__).parent / "cases" / "cells"
 POINT = (50.0, 5.0)
 HAND_TOLERANCE = 1e-2
 KEY = "ab" * 32
+HANG_GUARD_S = 60
 
 
 @pytest.fixture(scope="module")
@@ -63,23 +66,23 @@ def test_leakage_of_resistors(inverter):
 
 # step rerun
 
-def slews_with_least(kind, least, ramp):
-    """slew_a and slew_b such that kind (slew_a, slew_b or ramp) is the least of ramp and slews."""
-    if kind == "ramp":
-        return 2 * ramp, 3 * ramp
-    return (least, 1.5 * least) if kind == "slew_a" else (1.5 * least, least)
+def first_run(point, slew_a, slew_b, step_a, step_b):
+    return {"step_a": step_a, "step_b": step_b, "slew_a": slew_a, "slew_b": slew_b,
+            "end_a": point.end_a, "end_b": point.end_b}
 
 
-@pytest.mark.parametrize("kind", ["slew_a", "slew_b", "ramp"])
+@pytest.mark.parametrize("edge", ["a", "b"])
 @pytest.mark.parametrize("factor, refused", [(1.001, True), (1.0, False), (0.999, False)])
-def test_refined_step_is_checked(monkeypatch, inverter, kind, factor, refused):
+def test_refined_step_is_checked(monkeypatch, inverter, edge, factor, refused):
+    # each edge's step against its own transition: 30 ps on edge a, 45 ps on edge b; the first run
+    # took half of the edge's transition, and the rerun takes factor times STEP_SHARE of it on
+    # the edge under test
     point = decks.arc_point(inverter.header, *POINT)
-    least = 30e-12 if kind != "ramp" else point.ramp
-    slew_a, slew_b = slews_with_least(kind, least, point.ramp)
-
-    # the first run took half of the least span, the rerun factor times STEP_SHARE of it
-    first = {"step": 0.5 * least, "slew_a": slew_a, "slew_b": slew_b, "fall_start": point.fall_start}
-    rerun = dict(first, step=factor * STEP_SHARE * least)
+    slews = {"a": 30e-12, "b": 45e-12}
+    first = first_run(point, slews["a"], slews["b"], STEP_SHARE * slews["a"], STEP_SHARE * slews["b"])
+    first[f"step_{edge}"] = 0.5 * slews[edge]
+    rerun = dict(first, step_a=STEP_SHARE * slews["a"], step_b=STEP_SHARE * slews["b"])
+    rerun[f"step_{edge}"] = factor * STEP_SHARE * slews[edge]
     calls = []
 
     def fake_run(setup, pin, sense, side_levels, points, until=None):
@@ -88,57 +91,69 @@ def test_refined_step_is_checked(monkeypatch, inverter, kind, factor, refused):
 
     monkeypatch.setattr(measure, "_run_arc", fake_run)
     if refused:
-        with pytest.raises(SpiceError, match=r"still above 0\.1 of the ramp and slews at transition 50 ps, load 5 fF"):
+        with pytest.raises(SpiceError, match=r"not both within 0\.05 of their output transitions at transition 50 ps"):
             measure._refine_steps(inverter, "A", "negative_unate", {}, {point: first})
     else:
         assert measure._refine_steps(inverter, "A", "negative_unate", {}, {point: first}) == {point: rerun}
+
+    # once, at PROBE_SHARE of each edge's transition, over the first run's windows
     assert len(calls) == 1 and len(calls[0]) == 1
-    assert calls[0][0].step == pytest.approx(PROBE_SHARE * least)
+    again = calls[0][0]
+    assert (again.step_a, again.step_b) == pytest.approx((PROBE_SHARE * 30e-12, PROBE_SHARE * 45e-12))
+    assert (again.end_a, again.end_b) == (point.end_a, point.end_b)
 
 
-def test_fine_step_is_not_run_again(monkeypatch, inverter):
+def test_step_share_of_the_input_ramp_is_no_rule(monkeypatch, inverter):
+    # a step of half the input ramp is fine when the output transitions are long
     point = decks.arc_point(inverter.header, *POINT)
-    values = {"step": STEP_SHARE * 30e-12, "slew_a": 30e-12, "slew_b": 45e-12, "fall_start": point.fall_start}
+    values = first_run(point, 20 * point.ramp_a, 30 * point.ramp_a, 0.5 * point.ramp_a, 0.5 * point.ramp_a)
     monkeypatch.setattr(measure, "_run_arc", lambda *arguments, **options: pytest.fail("a fine step ran again"))
     assert measure._refine_steps(inverter, "A", "negative_unate", {}, {point: values}) == {point: values}
 
 
-# settling time against the measured slews
+# windows against the output's settling
 
-def settling(point, settle, slews):
-    return {"slew_a": slews[0], "slew_b": slews[1], "fall_start": point.rise_end + settle}
+RAMP_END, LATE = "ramp end", "late output"
 
 
+def window_values(point, slews, delays, edge, share):
+    """Measured values whose window of edge a (rising input) or b ends at share of the time its
+    output settles, with the other window ample. The hand rule: half of the planned eight
+    transitions after the later of the ramp's end and the output's crossing."""
+    values = {"slew_a": slews[0], "slew_b": slews[1], "delay_a": delays[0], "delay_b": delays[1]}
+    settled = {"a": max(point.start + point.ramp_a, point.start + point.cross_a + delays[0]) + 4 * slews[0],
+               "b": max(point.start + point.ramp_b, point.start + point.cross_b + delays[1]) + 4 * slews[1]}
+    for name in "ab":
+        values[f"end_{name}"] = share * settled[name] if name == edge else 2 * settled[name]
+    return values
+
+
+@pytest.mark.parametrize("edge, input_edge", [("a", "rising"), ("b", "falling")])
 @pytest.mark.parametrize("slews", [(40e-12, 60e-12), (60e-12, 40e-12)])
+@pytest.mark.parametrize("delays", [(20e-12, 20e-12), (900e-12, 700e-12)], ids=[RAMP_END, LATE])
 @pytest.mark.parametrize("share, refused", [(1 - 2 * ROUNDING, True), (1 - ROUNDING / 2, False), (1.0, False)])
-def test_settle_against_the_slower_slew(inverter, slews, share, refused):
+def test_window_against_the_output_settling(inverter, edge, input_edge, slews, delays, share, refused):
     point = decks.arc_point(inverter.header, *POINT)
-    # half of SETTLE_SLEWS times the slower slew, 60 ps, on top of the point's own base
-    needed = point.settle_base + 4 * 60e-12
-    values = settling(point, share * needed, slews)
+    values = window_values(point, slews, delays, edge, share)
     if refused:
-        with pytest.raises(SpiceError, match="short of 1.573e-09 s for the measured slews at transition 50 ps"):
+        with pytest.raises(SpiceError, match=f"the window of the {input_edge} input ends at .* before its output "
+                                             f"settles at .*, at transition 50 ps, load 5 fF"):
             measure._check_settle(inverter, "A", "negative_unate", point, values)
     else:
         measure._check_settle(inverter, "A", "negative_unate", point, values)
 
 
-@pytest.mark.parametrize("slews", [(40e-12, 60e-12), (60e-12, 40e-12)])
-def test_settle_exactly_at_the_limit(inverter, slews):
+def test_late_output_sets_the_window(inverter):
+    # at 50 ps the inverter's input crosses 41.7 ps into its 83.3 ps ramp; an output 900 ps later
+    # must settle by 100 + 41.7 + 900 + 4 x 40 ps
     point = decks.arc_point(inverter.header, *POINT)
-    limit = (point.settle_base + SETTLE_SLEWS / 2 * 60e-12) * (1 - ROUNDING)
-    values = settling(point, limit, slews)
-    # these times add and subtract exactly in binary, so the settle is the limit itself
-    assert values["fall_start"] - point.rise_end == limit
-    measure._check_settle(inverter, "A", "negative_unate", point, values)
-
-
-@pytest.mark.parametrize("slews", [(40e-12, 60e-12), (60e-12, 40e-12)])
-def test_settle_for_the_faster_slew_only_is_refused(inverter, slews):
-    point = decks.arc_point(inverter.header, *POINT)
-    values = settling(point, point.settle_base + 4 * 40e-12, slews)
-    with pytest.raises(SpiceError, match="settling time"):
+    assert point.start + point.cross_a == pytest.approx(141.67e-12, rel=1e-4)
+    values = window_values(point, (40e-12, 60e-12), (900e-12, 20e-12), "b", 2.0)
+    values["end_a"] = 1201.0e-12
+    with pytest.raises(SpiceError, match="rising input ends at 1.201e-09 s, before its output settles at 1.202e-09 s"):
         measure._check_settle(inverter, "A", "negative_unate", point, values)
+    values["end_a"] = 1202.0e-12
+    measure._check_settle(inverter, "A", "negative_unate", point, values)
 
 
 # output levels of the truth table
@@ -202,3 +217,40 @@ def test_unreadable_cache_entry_is_dropped(tmp_path, capsys):
     assert cache.get(KEY, ["step"]) is None
     assert not path.exists()
     assert "cannot be read" in capsys.readouterr().err
+
+
+# job slots
+
+@pytest.mark.parametrize("count", [0, -1, 1.5, True, "2"])
+def test_jobs_must_be_a_whole_number_of_at_least_one(count):
+    with pytest.raises(ValueError, match="number of jobs"):
+        measure.set_jobs(count)
+
+
+def test_sessions_wait_for_a_job_slot(monkeypatch, inverter):
+    # two slots: the first two sessions meet at the barrier together, and no third one ever runs
+    # beside them
+    running, most, lock = [0], [0], threading.Lock()
+    barrier = threading.Barrier(2, timeout=HANG_GUARD_S)
+
+    def fake_batch(text, folder, spiceinit, what):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        try:
+            barrier.wait()
+        except threading.BrokenBarrierError:
+            pass
+        with lock:
+            running[0] -= 1
+        return ""
+
+    monkeypatch.setattr(measure.run, "run_batch", fake_batch)
+    previous = measure.jobs()
+    measure.set_jobs(2)
+    try:
+        with concurrent.futures.ThreadPoolExecutor(4) as pool:
+            list(pool.map(lambda index: measure.run_session(inverter, "* deck", "test"), range(4)))
+    finally:
+        measure.set_jobs(previous)
+    assert most[0] == 2

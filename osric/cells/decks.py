@@ -5,7 +5,6 @@ load) point in time, and arc_deck, logic_deck, capacitance_deck and leakage_deck
 decks from the templates in osric/cells/templates. Times in a deck are in seconds, loads in farads.
 """
 
-import dataclasses
 import itertools
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,14 +16,27 @@ from ..spice.decks import DeckError, spice_number
 from .kitcells import Ports
 
 FIRST_EDGE_S = 100e-12
-SETTLE_S = 1e-9
+
+# the probe's generous windows
+SETTLE_S = 0.2e-9
 SETTLE_RAMPS = 4
 SETTLE_OHMS = 20e3
-SETTLE_SLEWS = 8
-STEP_SHARE = 0.1
-PROBE_SHARE = 0.08
 PROBE_SPANS = 100
-QUIET_SHARE = 0.25
+
+# ngspice's truncation-error control picks the steps below a maximum step of STEP_SHARE of the
+# shorter output transition; the probe's slews set PROBE_SHARE of it, so that slews up to a fifth
+# shorter in the measured run still keep the step within STEP_SHARE
+METHOD = "gear"
+RELTOL = 1e-4
+STEP_SHARE = 0.05
+PROBE_SHARE = 0.045
+
+# an edge's window ends SETTLE_SLEWS output transitions after the later of its input ramp's end
+# and its output's crossing; the last QUIET_SLEWS of them give the leakage current
+SETTLE_SLEWS = 8
+QUIET_SLEWS = 2
+# a measured run goes on this many steps past its last window
+STOP_STEPS = 10
 PULL_OHMS = 1e6
 CAPACITANCE_STEPS_PER_RAMP = 50
 # A charge window that opens on a ramp's first corner loses part of ngspice's first step there
@@ -42,7 +54,7 @@ _environment.filters["num"] = spice_number
 
 @dataclass(frozen=True)
 class Setup:
-    """One cell at one corner: its copy, ports, header values, model line and run settings."""
+    """One cell at one corner: its copy, ports, header values, model text and run settings."""
 
     kit: str
     corner: str
@@ -86,64 +98,79 @@ class Setup:
 class ArcPoint:
     """One point of an arc session, in seconds and farads.
 
-    With step None the session takes three runs at most. A probe over generous windows at a
-    coarse step finds the output slews. The measured run then takes PROBE_SHARE of the least of
-    ramp and slews as its step, and windows of SETTLE_S + SETTLE_RAMPS ramps + SETTLE_SLEWS of the
-    slower slew after each ramp; it runs once more at a finer step should its own slews call for
-    one under STEP_SHARE. The session prints the step and windows it took. A given step runs
-    once over the windows of settle, or over the generous ones.
+    Each edge is a run of its own from the DC state before its ramp: edge a with the related pin
+    rising, edge b with it falling, both ramps starting at FIRST_EDGE_S. Without steps the session
+    takes three runs an edge at most. A probe over a generous window finds the output's delay and
+    transition. The measured run then takes PROBE_SHARE of that transition as its maximum step,
+    and its window ends SETTLE_SLEWS transitions after the later of the ramp's end and the
+    output's crossing. It runs once more at a smaller step should its own transition call for one
+    under STEP_SHARE. The session prints the steps and windows it took. A point with steps runs
+    each edge once, over the windows given.
     """
 
     transition_ps: float
     load_ff: float
-    rise_start: float
-    rise_end: float
-    fall_start: float
-    fall_end: float
-    end: float              # of the falling edge's window
-    stop: float
-    ramp: float             # the shorter of the rising and the falling ramp
-    settle: float
-    step: float = None
+    ramp_a: float           # the rising ramp
+    ramp_b: float           # the falling ramp
+    cross_a: float          # from the ramp's start to the input's threshold crossing
+    cross_b: float
+    settle: float           # of the probe's windows
+    end_a: float            # of each edge's window
+    end_b: float
+    step_a: float = None
+    step_b: float = None
+
+    @property
+    def start(self):
+        return FIRST_EDGE_S
 
     @property
     def load(self):
         return float(f"{self.load_ff * 1e-15:.12g}")
 
     @property
-    def ramp_fall(self):
-        return self.fall_end - self.fall_start
-
-    @property
     def probe_step(self):
-        return max(self.ramp, self.settle / PROBE_SPANS) * STEP_SHARE
+        return self.settle / PROBE_SPANS
 
     @property
-    def settle_base(self):
-        return SETTLE_S + SETTLE_RAMPS * max(self.rise_end - self.rise_start, self.ramp_fall)
+    def fixed(self):
+        return self.step_a is not None
+
+    def stop(self, edge):
+        """The run goes on past the window, so that the window's end is a time inside the run."""
+        end, step, ramp = (self.end_a, self.step_a, self.ramp_a) if edge == "a" else (self.end_b, self.step_b, self.ramp_b)
+        return end + (STOP_STEPS * step if step is not None else ramp)
 
     @property
     def key(self):
         return (self.transition_ps, self.load_ff)
 
 
-def arc_point(header, transition_ps, load_ff, step=None, settle=None):
-    """A point's times; settle (s) after each ramp defaults to the generous one of the probe."""
+def arc_point(header, transition_ps, load_ff, fixed=None):
+    """A point's times. Without fixed the windows are the probe's generous ones; fixed gives
+    (step_a, step_b, end_a, end_b) in s, which a measured run printed."""
     if not transition_ps > 0 or not load_ff > 0:
         raise DeckError(f"transition and load must be positive, not {transition_ps} ps and {load_ff} fF")
     rise = header.full_ramp_ps(transition_ps) * 1e-12
     fall = header.full_ramp_fall_ps(transition_ps) * 1e-12
-    if settle is None:
-        settle = SETTLE_S + SETTLE_RAMPS * max(rise, fall) + SETTLE_OHMS * load_ff * 1e-15
-    rise_start = FIRST_EDGE_S
-    rise_end = rise_start + rise
-    fall_start = rise_end + settle
-    fall_end = fall_start + fall
-    # the run goes on a ramp past the window, so that the window's end is a time inside the run
-    end = fall_end + settle
-    return ArcPoint(transition_ps=float(transition_ps), load_ff=float(load_ff), rise_start=rise_start,
-                    rise_end=rise_end, fall_start=fall_start, fall_end=fall_end, end=end,
-                    stop=end + min(rise, fall), ramp=min(rise, fall), settle=settle, step=step)
+    settle = SETTLE_S + SETTLE_RAMPS * max(rise, fall) + SETTLE_OHMS * load_ff * 1e-15
+    times = dict(end_a=FIRST_EDGE_S + rise + settle, end_b=FIRST_EDGE_S + fall + settle)
+    if fixed is not None:
+        step_a, step_b, end_a, end_b = fixed
+        if not (step_a > 0 and step_b > 0 and end_a > FIRST_EDGE_S + rise and end_b > FIRST_EDGE_S + fall):
+            raise DeckError(f"a run at given steps needs positive steps and windows that hold the ramps, not "
+                            f"steps {step_a} and {step_b}, windows to {end_a} and {end_b}")
+        times = dict(step_a=step_a, step_b=step_b, end_a=end_a, end_b=end_b)
+    # a falling input crosses its threshold once the ramp has covered the rest of the swing
+    return ArcPoint(transition_ps=float(transition_ps), load_ff=float(load_ff), ramp_a=rise, ramp_b=fall,
+                    cross_a=header.input_threshold_rise * rise, cross_b=(1 - header.input_threshold_fall) * fall,
+                    settle=settle, **times)
+
+
+def settled(start, ramp, cross, delay, slew, slews=SETTLE_SLEWS):
+    """When an edge's output has settled: slews of its transition after the later of the input
+    ramp's end and the output's crossing."""
+    return max(start + ramp, start + cross + delay) + slews * slew
 
 
 @dataclass(frozen=True)
@@ -178,10 +205,13 @@ def edges(header, sense):
 
 
 def arc_measures(setup):
-    names = ["step", "fall_start", "end", "delay_a", "slew_a", "delay_b", "slew_b"]
-    for supply in setup.powered:
-        supply = supply.lower()
-        names += [f"charge_a_{supply}", f"charge_b_{supply}", f"current_a_{supply}", f"current_b_{supply}"]
+    """Per edge: the run's maximum step and window end, its time points, delay, transition, and
+    per powered supply the charge over the window and the mean current over its quiet end."""
+    names = []
+    for edge in "ab":
+        names += [f"step_{edge}", f"end_{edge}", f"points_{edge}", f"delay_{edge}", f"slew_{edge}"]
+        for supply in setup.powered:
+            names += [f"charge_{edge}_{supply.lower()}", f"current_{edge}_{supply.lower()}"]
     return names
 
 
@@ -199,17 +229,24 @@ def _side_inputs(setup, pin, side_levels):
     return [(name, setup.vdd * side_levels[name]) for name in expected]
 
 
-def arc_deck(setup, pin, sense, side_levels, points, until=None):
-    """One session over points; with until (s, a measured slew) the session stops after the first
-    point whose slower output edge reaches it."""
+def _vectors(setup):
+    """Per edge, the measures that the session prints from vectors; step and end come from strings."""
+    return {edge: [name for name in arc_measures(setup) if name.split("_")[1] == edge
+                   and name.split("_")[0] not in ("step", "end")] for edge in "ab"}
+
+
+def arc_deck(setup, pin, sense, side_levels, points, until=None, reltol=RELTOL):
+    """One session over points. With until (s, a transition) each point runs its probe only, and
+    the session stops after the first point whose slower output edge reaches until."""
     if not points:
         raise DeckError(f"{setup.cell}: an arc session needs at least one point")
     edge_a, edge_b = edges(setup.header, sense)
     return _environment.get_template("arc.sp.j2").render(
         pin=pin, sense=sense, side_inputs=_side_inputs(setup, pin, side_levels), points=points,
-        edge_a=edge_a, edge_b=edge_b, powered=setup.powered, measures=arc_measures(setup),
-        probe_share=PROBE_SHARE, step_rule=STEP_SHARE, settle_slews=SETTLE_SLEWS, quiet=QUIET_SHARE,
-        until=until, **setup.values())
+        edge_a=edge_a, edge_b=edge_b, powered=setup.powered, vectors=_vectors(setup),
+        probe_share=PROBE_SHARE, step_rule=STEP_SHARE, settle_slews=SETTLE_SLEWS, quiet_slews=QUIET_SLEWS,
+        stop_steps=STOP_STEPS,
+        method=METHOD, reltol=reltol, until=until, **setup.values())
 
 
 @dataclass(frozen=True)
@@ -239,9 +276,33 @@ def leakage_deck(setup):
         inputs=setup.ports.inputs, vectors=vectors(setup), sources=sources, **setup.values())
 
 
+@dataclass(frozen=True)
+class CapacitancePoint:
+    """The capacitance deck's times, in seconds: the pin rises, rests and falls in one run."""
+
+    transition_ps: float
+    load_ff: float
+    rise_start: float
+    rise_end: float
+    fall_start: float
+    fall_end: float
+    end: float
+    stop: float
+    step: float
+    load: float
+
+
 def capacitance_point(header, transition_ps, load_ff):
-    point = arc_point(header, transition_ps, load_ff)
-    return dataclasses.replace(point, step=point.ramp / CAPACITANCE_STEPS_PER_RAMP)
+    if not transition_ps > 0 or not load_ff > 0:
+        raise DeckError(f"transition and load must be positive, not {transition_ps} ps and {load_ff} fF")
+    rise = header.full_ramp_ps(transition_ps) * 1e-12
+    fall = header.full_ramp_fall_ps(transition_ps) * 1e-12
+    settle = SETTLE_S + SETTLE_RAMPS * max(rise, fall) + SETTLE_OHMS * load_ff * 1e-15
+    fall_start = FIRST_EDGE_S + rise + settle
+    end = fall_start + fall + settle
+    return CapacitancePoint(transition_ps=float(transition_ps), load_ff=float(load_ff), rise_start=FIRST_EDGE_S, rise_end=FIRST_EDGE_S + rise, fall_start=fall_start,
+                            fall_end=fall_start + fall, end=end, stop=end + min(rise, fall),
+                            step=min(rise, fall) / CAPACITANCE_STEPS_PER_RAMP, load=float(f"{load_ff * 1e-15:.12g}"))
 
 
 def capacitance_deck(setup, pin, side_levels, point, sense=False):

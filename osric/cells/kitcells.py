@@ -2,12 +2,13 @@
 
 CELLS and CORNERS name what we characterise per kit. copy_cell writes a cell's subcircuit to
 build/cells/KIT/CELL.sp, ports reads its port order and directions, area its LEF size, models
-and spiceinit give the model line and run settings of a corner, and deck_files lists every file a
+and spiceinit give the model text and run settings of a corner, and deck_files lists every file a
 deck reads, for the cache key.
 """
 
 import os
 import re
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -128,12 +129,19 @@ def cell_copy(kit, cell, build_root):
 
 
 def copy_cell(kit, cell, build_root):
-    """Copy the cell's subcircuit out of the kit netlist into build_root/cells/KIT/CELL.sp."""
+    """Copy the cell's subcircuit out of the kit netlist into build_root/cells/KIT/CELL.sp.
+
+    The copy is written to a temporary file and renamed, so that a session never reads one half
+    written.
+    """
     source = kits.kit_path(kit, kit_cells(kit).netlist)
     block = subcircuit(source.read_text(), cell, source)
     path = cell_copy(kit, cell, build_root)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"* {cell}, copied from {source}\n" + block)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{cell}.", suffix=".tmp")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(f"* {cell}, copied from {source}\n" + block)
+    os.replace(temporary, path)
     return path
 
 
@@ -217,9 +225,57 @@ def area(kit, cell):
 # models and run settings
 
 def models(kit, corner_name=None):
-    """The deck's model line for a corner."""
+    """The deck's model text for a corner: its .lib section, expanded."""
     item = corner(kit, corner_name)
-    return f".lib {kits.kit_path(kit, item.models)} {item.section}"
+    return kit_section(kit, item.models, item.section)
+
+
+def kit_section(kit, library, section):
+    """One section of a kit's model library (relative to the kit folder), expanded."""
+    return section_text(kits.kit_path(kit, library), section)
+
+
+def section_text(path, section):
+    """The lines of `.lib PATH SECTION` as a deck can hold them, in order and without comments.
+
+    A .lib line makes ngspice read every section of the file and all that they include, so a sky130
+    logic session takes 7 to 10 s that way and 0.3 s with the section alone. Include paths are made
+    absolute against the folder of the file that holds them, which also keeps ngspice from trying
+    its working folder first, and nested .lib lines are expanded in place.
+    """
+    path = Path(os.path.abspath(path))
+    lines = [f"* section {section} of {path}"]
+    _expand(path, section, lines, [])
+    return "\n".join(lines)
+
+
+def _expand(path, section, lines, chain):
+    if not path.is_file():
+        reader = f"; read by section {chain[-1][1]} of {chain[-1][0]}" if chain else ""
+        raise CellError(f"model library {path} does not exist{reader}")
+    if (path.resolve(), section.lower()) in [(item.resolve(), name.lower()) for item, name in chain]:
+        trail = " -> ".join(f"{item} {name}" for item, name in [*chain, (path, section)])
+        raise CellError(f"section {section} of {path} reads itself through .lib lines: {trail}")
+    chain = [*chain, (path, section)]
+
+    for line in _section_lines(path, section):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword in (".include", ".inc", ".lib"):
+            if len(words) < (3 if keyword == ".lib" else 2):
+                raise CellError(f"section {section} of {path}: {line.strip()!r} names no file"
+                                + (" and section" if keyword == ".lib" else ""))
+            target = Path(os.path.normpath(path.parent / _path_word(words[1])))
+            if keyword == ".lib":
+                _expand(target, words[2], lines, chain)
+                continue
+            if not target.is_file():
+                raise CellError(f"section {section} of {path} includes {target}, which does not exist")
+            lines.append(f".include {target}")
+        else:
+            lines.append(line)
 
 
 def osdi_files(kit):
@@ -240,24 +296,23 @@ def _path_word(word):
 
 
 def _section_lines(path, section):
-    """Lines of one .lib section of a model library."""
-    inside = False
-    found = False
-    lines = []
+    """Lines of the first .lib section of that name in a model library, without its .lib and .endl."""
+    lines = None
     for line in path.read_text(errors="replace").splitlines():
         words = line.split()
         keyword = words[0].lower() if words else ""
-        if keyword == ".lib" and len(words) == 2 and words[1].lower() == section.lower():
-            inside = found = True
-            continue
-        if keyword == ".endl" and inside:
-            inside = False
-            continue
-        if inside:
+        if lines is None:
+            if keyword == ".lib" and len(words) == 2 and words[1].lower() == section.lower():
+                lines = []
+        elif keyword == ".endl":
+            return lines
+        elif keyword == ".lib" and len(words) == 2:
+            raise CellError(f"section {section} of {path} has no .endl before section {words[1]}")
+        else:
             lines.append(line)
-    if not found:
+    if lines is None:
         raise CellError(f"{path} has no .lib section {section}")
-    return lines
+    raise CellError(f"section {section} of {path} has no .endl")
 
 
 def _reads(lines, folder, found, where):

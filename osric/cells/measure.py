@@ -5,7 +5,7 @@ prepare(kit, cell, build_root, corner) gives the Setup that every call below tak
 arc_points(setup, related_pin, sense, side_levels, points)
     {(transition_ps, load_ff): {cell_rise, cell_fall, rise_transition, fall_transition,
     rise_energy, fall_energy}} in ps and fJ; rise and fall name the output edge.
-arc_raw(...) gives the same points as measured (s, C, A), with the step each run took.
+arc_raw(...) gives the same points as measured (s, C, A), with the step and windows each run took.
 max_load(setup, related_pin, sense, max_transition_ps, side_levels) -> fF
 truth_table(setup) -> {input bits: 0, 1 or "z"}; bits in setup.ports.inputs order
 function(setup), three_state(setup) -> Liberty boolean
@@ -23,13 +23,15 @@ import math
 import os
 import re
 import threading
+import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kits
 from ..spice import run
 from ..spice.run import SpiceError, ngspice_version
 from . import decks, kitcells
-from .decks import PROBE_SHARE, SETTLE_SLEWS, STEP_SHARE, Setup
+from .decks import PROBE_SHARE, RELTOL, SETTLE_SLEWS, STEP_SHARE, Setup
 
 CAPACITANCE_TRANSITION_PS = 50.0
 CAPACITANCE_LOAD_FF = 5.0
@@ -37,6 +39,8 @@ FIRST_MAX_LOAD_FF = 0.5
 MAX_LOAD_DOUBLINGS = 16
 DRIVEN_SHARE = 0.1
 ROUNDING = 1e-5                 # ngspice prints six digits
+
+PROBE_MEASURES = ["slew_a", "slew_b"]
 
 RESULT = re.compile(r"^osric\s+(\S+)\s+(\S+)\s+(\S*)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -115,6 +119,58 @@ def _cache(setup):
     return Cache(setup.build_root / "cache" / "cells")
 
 
+# job slots and tallies
+
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+_jobs = cores()
+_slots = threading.BoundedSemaphore(_jobs)
+_tallies = {}
+_lock = threading.Lock()
+
+
+def set_jobs(count):
+    """Let at most count ngspice sessions of the characteriser run at once."""
+    global _jobs, _slots
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ValueError(f"the number of jobs must be a whole number of at least 1, not {count!r}")
+    _jobs, _slots = count, threading.BoundedSemaphore(count)
+
+
+def jobs():
+    return _jobs
+
+
+@dataclass
+class Tally:
+    """ngspice work of one cell: every session, and the arc runs with their time points."""
+
+    sessions: int = 0
+    seconds: float = 0.0
+    runs: int = 0
+    points: int = 0
+    arc_seconds: float = 0.0
+
+    def add_session(self, seconds, arc):
+        with _lock:
+            self.sessions += 1
+            self.seconds += seconds
+            if arc:
+                self.arc_seconds += seconds
+
+    def add_runs(self, runs, points):
+        with _lock:
+            self.runs += runs
+            self.points += int(points)
+
+
+def tally(setup):
+    with _lock:
+        return _tallies.setdefault((setup.kit, setup.corner, setup.cell), Tally())
+
+
 # runs
 
 def _run_folder(setup):
@@ -122,10 +178,15 @@ def _run_folder(setup):
     return setup.build_root / "run" / "cells" / f"worker-{os.getpid()}-{threading.get_ident()}"
 
 
-def run_session(setup, text, what):
-    """Run one deck in batch mode in the worker's folder and return its log."""
+def run_session(setup, text, what, arc=False):
+    """Run one deck in batch mode in the worker's folder, once a job slot is free, and return its log."""
     ngspice_version()
-    return run.run_batch(text, _run_folder(setup), setup.spiceinit, what)
+    slots = _slots
+    with slots:
+        started = time.monotonic()
+        log = run.run_batch(text, _run_folder(setup), setup.spiceinit, what)
+        tally(setup).add_session(time.monotonic() - started, arc)
+    return log
 
 
 def parse_log(log, expected, what, places, labels=None):
@@ -198,7 +259,7 @@ def _place(point):
 def _arc_labels(setup, sense):
     labels = {}
     for name, edge in zip("ab", decks.edges(setup.header, sense)):
-        labels[f"delay_{name}"] = f"cell_{edge.output}"
+        labels[f"delay_{name}"] = labels[f"probe_delay_{name}"] = f"cell_{edge.output}"
         labels[f"slew_{name}"] = labels[f"probe_slew_{name}"] = f"{edge.output}_transition"
         for supply in setup.powered:
             labels[f"charge_{name}_{supply.lower()}"] = f"{supply} charge, {edge.output}_energy"
@@ -206,31 +267,36 @@ def _arc_labels(setup, sense):
     return labels
 
 
-def _step_ok(point, values):
-    least = min(point.ramp, values["slew_a"], values["slew_b"])
-    return values["step"] <= STEP_SHARE * least * (1 + ROUNDING)
-
-
-def _settle(point, values):
-    return values["fall_start"] - point.rise_end
+def _step_ok(values):
+    """Each edge's maximum step is within STEP_SHARE of its own measured transition."""
+    return all(values[f"step_{edge}"] <= STEP_SHARE * values[f"slew_{edge}"] * (1 + ROUNDING) for edge in "ab")
 
 
 def _check_settle(setup, pin, sense, point, values):
-    """The windows must outlast the output's own slews, which the probe only estimated."""
-    needed = point.settle_base + SETTLE_SLEWS / 2 * max(values["slew_a"], values["slew_b"])
-    if _settle(point, values) < needed * (1 - ROUNDING):
-        raise SpiceError(f"{_arc_what(setup, pin, sense)}: settling time {_settle(point, values):.4g} s after each "
-                         f"edge is short of {needed:.4g} s for the measured slews at {_place(point)}")
+    """Each window must outlast its output's settling by the measured delay and transition, which
+    the probe only estimated; half the planned transitions after the crossing must fit."""
+    windows = (
+        ("rising", "a", decks.settled(point.start, point.ramp_a, point.cross_a, values["delay_a"], values["slew_a"],
+                                      SETTLE_SLEWS / 2)),
+        ("falling", "b", decks.settled(point.start, point.ramp_b, point.cross_b, values["delay_b"], values["slew_b"],
+                                       SETTLE_SLEWS / 2)),
+    )
+    for input_edge, edge, needed in windows:
+        end = values[f"end_{edge}"]
+        if end < needed * (1 - ROUNDING):
+            raise SpiceError(f"{_arc_what(setup, pin, sense)}: the window of the {input_edge} input ends at {end:.4g} s, "
+                             f"before its output settles at {needed:.4g} s, at {_place(point)}")
 
 
-def _run_arc(setup, pin, sense, side_levels, points, until=None):
-    """Run one session; {point: values}, points after the until stop left out."""
-    text = decks.arc_deck(setup, pin, sense, side_levels, points, until)
-    names = decks.arc_measures(setup)
+def _run_arc(setup, pin, sense, side_levels, points, until=None, reltol=RELTOL):
+    """Run one session; {point: values}. With until, the probes' slews only, and the points after
+    the until stop left out."""
+    text = decks.arc_deck(setup, pin, sense, side_levels, points, until, reltol)
+    names = decks.arc_measures(setup) if until is None else PROBE_MEASURES
     tags = {f"p{index}": point for index, point in enumerate(points)}
     places = {tag: _place(point) for tag, point in tags.items()}
     expected = {"p0": names} if until is not None else {tag: names for tag in tags}
-    found = parse_log(run_session(setup, text, _arc_what(setup, pin, sense)), expected,
+    found = parse_log(run_session(setup, text, _arc_what(setup, pin, sense), arc=True), expected,
                       _arc_what(setup, pin, sense), places, _arc_labels(setup, sense))
     result = {}
     for tag, point in tags.items():
@@ -240,43 +306,50 @@ def _run_arc(setup, pin, sense, side_levels, points, until=None):
         if missing:
             raise SpiceError(f"{_arc_what(setup, pin, sense)}: ngspice printed no measure {missing[0]} "
                              f"at {_place(point)}")
-        _check_settle(setup, pin, sense, point, found[tag])
+        if until is None:
+            _check_settle(setup, pin, sense, point, found[tag])
         result[point] = found[tag]
+    if until is None:
+        tally(setup).add_runs(2 * len(result), sum(values["points_a"] + values["points_b"] for values in result.values()))
     return result
 
 
 def _refine_steps(setup, pin, sense, side_levels, measured):
-    """Run again, once, any point whose step exceeds STEP_SHARE of its ramp and measured slews."""
+    """Run again, once, any point whose step exceeds STEP_SHARE of a measured transition, at
+    PROBE_SHARE of each edge's transition over the same windows."""
     late = {point: decks.arc_point(setup.header, point.transition_ps, point.load_ff,
-                                   step=PROBE_SHARE * min(point.ramp, values["slew_a"], values["slew_b"]),
-                                   settle=_settle(point, values))
-            for point, values in measured.items() if not _step_ok(point, values)}
+                                   (PROBE_SHARE * values["slew_a"], PROBE_SHARE * values["slew_b"],
+                                    values["end_a"], values["end_b"]))
+            for point, values in measured.items() if not _step_ok(values)}
     if not late:
         return measured
     again = _run_arc(setup, pin, sense, side_levels, list(late.values()))
     result = dict(measured)
     for point, fixed in late.items():
-        if not _step_ok(fixed, again[fixed]):
-            raise SpiceError(f"{_arc_what(setup, pin, sense)}: step {again[fixed]['step']:.3g} s is still above "
-                             f"{STEP_SHARE:g} of the ramp and slews at {_place(point)}")
+        if not _step_ok(again[fixed]):
+            raise SpiceError(f"{_arc_what(setup, pin, sense)}: steps {again[fixed]['step_a']:.3g} s and "
+                             f"{again[fixed]['step_b']:.3g} s are not both within {STEP_SHARE:g} of their output "
+                             f"transitions at {_place(point)}")
         result[point] = again[fixed]
     return result
 
 
-def arc_raw(setup, related_pin, sense, side_levels, points, step=None, settle=None):
-    """Measured values per (transition_ps, load_ff): the step taken, the start of the falling
-    edge's window and its end (edge a's window runs from the rising ramp's start to the falling
-    one's), delays and slews (s) of edge a (input rising) and b (input falling), and per supply at
-    vdd the charge over each edge's window and the mean current over the window's quiet end.
+def arc_raw(setup, related_pin, sense, side_levels, points, fixed=None, reltol=RELTOL):
+    """Measured values per (transition_ps, load_ff), for edge a (input rising) and b (input
+    falling) each: the run's maximum step and the end of its window (s), its time points, delay
+    and slew (s), and per supply at vdd the charge over the window and the mean current over the
+    window's quiet end.
 
-    With step (s) every point runs once at that step, over windows of settle (s) after each ramp
-    when given, and nothing is cached.
+    With fixed, {point: (step_a, step_b, end_a, end_b)} in s, every point runs once at those
+    steps over those windows, with reltol, and nothing is cached.
     """
     points = sorted({(float(x), float(y)) for x, y in points})
-    planned = [decks.arc_point(setup.header, x, y, step, settle if step is not None else None) for x, y in points]
-    if step is not None:
-        measured = _run_arc(setup, related_pin, sense, side_levels, planned)
+    if fixed is not None:
+        planned = [decks.arc_point(setup.header, x, y, fixed[(x, y)]) for x, y in points]
+        measured = _run_arc(setup, related_pin, sense, side_levels, planned, reltol=reltol)
         return {point.key: measured[point] for point in planned}
+
+    planned = [decks.arc_point(setup.header, x, y) for x, y in points]
 
     cache = _cache(setup)
     names = decks.arc_measures(setup)
@@ -303,7 +376,8 @@ def energies(setup, sense, point, values):
     """Internal energy (fJ) of each output edge: supply energy over the edge's window, less the
     load's C V^2 where the supply charges it and less the leakage over the window."""
     edge_a, edge_b = decks.edges(setup.header, sense)
-    windows = {"a": values["fall_start"] - point.rise_start, "b": values["end"] - values["fall_start"]}
+    # each charge window opens one step before its ramp
+    windows = {edge: values[f"end_{edge}"] - point.start + values[f"step_{edge}"] for edge in "ab"}
     result = {}
     for name, edge in (("a", edge_a), ("b", edge_b)):
         charge = -sum(values[f"charge_{name}_{supply.lower()}"] for supply in setup.powered)
@@ -335,8 +409,12 @@ def arc_points(setup, related_pin, sense, side_levels, points):
 
 def max_load(setup, related_pin, sense, max_transition_ps, side_levels=None):
     """Load (fF) at which the slower output edge's transition reaches max_transition_ps with an
-    input transition of max_transition_ps: one session over 0.5 fF x 2^k until it is reached,
-    interpolated in log between the bracketing loads."""
+    input transition of max_transition_ps, interpolated in log between the bracketing loads.
+
+    One session of probes over 0.5 fF x 2^k finds the bracket, which is then measured as a grid
+    point is. Should the measured transitions not bracket the target, the bracket moves by one
+    load at a time.
+    """
     what = _arc_what(setup, related_pin, sense)
     loads = [FIRST_MAX_LOAD_FF * 2 ** k for k in range(MAX_LOAD_DOUBLINGS + 1)]
     planned = [decks.arc_point(setup.header, max_transition_ps, load) for load in loads]
@@ -347,33 +425,42 @@ def max_load(setup, related_pin, sense, max_transition_ps, side_levels=None):
     key = point_key(setup, text)
     stored = cache.get(key, [])
     if stored is None:
-        measured = _run_arc(setup, related_pin, sense, side_levels, planned, until=target)
-        stored = {f"{point.load_ff!r} {name}": value for point, values in measured.items()
+        probed = _run_arc(setup, related_pin, sense, side_levels, planned, until=target)
+        stored = {f"{point.load_ff!r} {name}": value for point, values in probed.items()
                   for name, value in values.items()}
         cache.put(key, stored)
-    measured = {}
-    for point in planned:
-        values = {name.split(" ")[1]: value for name, value in stored.items() if name.split(" ")[0] == repr(point.load_ff)}
-        if values:
-            measured[point] = values
 
     def slowest(values):
         return max(values["slew_a"], values["slew_b"])
 
-    reached = [point for point in planned if point in measured and slowest(measured[point]) >= target]
+    probed = {}
+    for load in loads:
+        values = {name.split(" ")[1]: value for name, value in stored.items() if name.split(" ")[0] == repr(load)}
+        if values:
+            probed[load] = values
+    reached = [load for load in loads if load in probed and slowest(probed[load]) >= target]
     if not reached:
         raise SpiceError(f"{what}: transition stays below {max_transition_ps:g} ps up to {loads[-1]:g} fF")
-    upper = reached[0]
-    if upper is planned[0]:
-        raise SpiceError(f"{what}: transition reaches {max_transition_ps:g} ps already at {upper.load_ff:g} fF")
-    lower = planned[planned.index(upper) - 1]
-    bracket = _refine_steps(setup, related_pin, sense, side_levels, {lower: measured[lower], upper: measured[upper]})
-    low, high = slowest(bracket[lower]), slowest(bracket[upper])
-    if not low < target <= high:
-        raise SpiceError(f"{what}: loads {lower.load_ff:g} and {upper.load_ff:g} fF no longer bracket "
-                         f"{max_transition_ps:g} ps after a finer step")
-    share = math.log(target / low) / math.log(high / low)
-    return math.exp(math.log(lower.load_ff) + share * math.log(upper.load_ff / lower.load_ff))
+
+    upper = loads.index(reached[0])
+    for _ in range(len(loads)):
+        if upper == 0:
+            raise SpiceError(f"{what}: transition reaches {max_transition_ps:g} ps already at {loads[0]:g} fF")
+        if upper == len(loads):
+            raise SpiceError(f"{what}: transition stays below {max_transition_ps:g} ps up to {loads[-1]:g} fF")
+        lower_load, upper_load = loads[upper - 1], loads[upper]
+        measured = arc_raw(setup, related_pin, sense, side_levels,
+                           [(max_transition_ps, lower_load), (max_transition_ps, upper_load)])
+        low = slowest(measured[(float(max_transition_ps), float(lower_load))])
+        high = slowest(measured[(float(max_transition_ps), float(upper_load))])
+        if low >= target:
+            upper -= 1
+        elif high < target:
+            upper += 1
+        else:
+            share = math.log(target / low) / math.log(high / low)
+            return math.exp(math.log(lower_load) + share * math.log(upper_load / lower_load))
+    raise SpiceError(f"{what}: no two loads bracket {max_transition_ps:g} ps")
 
 
 # logic

@@ -1,34 +1,89 @@
 * OSRIC arc {{ cell }} {{ pin }} to {{ output }}, {{ sense }}, {{ corner }}
 {% include "cell.sp.j2" %}
-* related pin rises, then falls
-.param osric_rise_start={{ points[0].rise_start | num }} osric_rise_end={{ points[0].rise_end | num }}
-.param osric_fall_start={{ points[0].fall_start | num }} osric_fall_end={{ points[0].fall_end | num }}
+.options method={{ method }} reltol={{ reltol | num }}
+
+* related pin: one ramp a run, rising for edge a and falling for edge b
+.param osric_from=0 osric_to={{ vdd | num }}
+.param osric_start={{ points[0].start | num }} osric_ramp_end={{ (points[0].start + points[0].ramp_a) | num }}
 .param osric_load={{ points[0].load | num }}
-v{{ pin }} {{ pin }} 0 pwl(0 0 {osric_rise_start} 0 {osric_rise_end} {{ vdd | num }} {osric_fall_start} {{ vdd | num }} {osric_fall_end} 0)
+v{{ pin }} {{ pin }} 0 pwl(0 {osric_from} {osric_start} {osric_from} {osric_ramp_end} {osric_to})
 {% for side, level in side_inputs -%}
 v{{ side }} {{ side }} 0 {{ level | num }}
 {% endfor -%}
 cload {{ output }} 0 {osric_load}
 
-{% macro slews(tag, prefix) -%}
-{% for name, edge in (("a", edge_a), ("b", edge_b)) -%}
+{% macro edge_measures(tag, name, edge, prefix) -%}
 meas tran {{ tag }}_{{ prefix }}slew_{{ name }} trig v({{ output }}) val={{ edge.slew_from | num }} {{ edge.output }}=1 targ v({{ output }}) val={{ edge.slew_to | num }} {{ edge.output }}=1
+meas tran {{ tag }}_{{ prefix }}delay_{{ name }} trig v({{ pin }}) val={{ edge.input_level | num }} {{ edge.input }}=1 targ v({{ output }}) val={{ edge.output_level | num }} {{ edge.output }}=1
+{%- endmacro %}
+
+{#- a charge window opens one step before its ramp, in the quiet time, so that it never starts on the ramp's corner -#}
+{% macro measured(tag, name, edge, point) -%}
+tran $osric_step $osric_stop 0 $osric_step
+let {{ tag }}_points_{{ name }} = length(time)
+{{ edge_measures(tag, name, edge, "") }}
+let {{ tag }}_value = {{ point.start | num }} - $osric_step
+set osric_open = "$&{{ tag }}_value"
+let {{ tag }}_value = $osric_end - {{ quiet_slews | num }} * {{ tag }}_slew_{{ name }}
+set osric_quiet = "$&{{ tag }}_value"
+{% for supply in powered -%}
+meas tran {{ tag }}_charge_{{ name }}_{{ supply | lower }} integ i(v{{ supply }}) from=$osric_open to=$osric_end
+meas tran {{ tag }}_current_{{ name }}_{{ supply | lower }} avg i(v{{ supply }}) from=$osric_quiet to=$osric_end
 {% endfor -%}
 {%- endmacro -%}
 
-{% macro measured(tag, point) -%}
-tran $osric_step $osric_stop 0 $osric_step
-{{ slews(tag, "") -}}
-{% for name, edge in (("a", edge_a), ("b", edge_b)) -%}
-meas tran {{ tag }}_delay_{{ name }} trig v({{ pin }}) val={{ edge.input_level | num }} {{ edge.input }}=1 targ v({{ output }}) val={{ edge.output_level | num }} {{ edge.output }}=1
+{% macro edge_run(tag, name, edge, point, ramp, cross, levels) -%}
+* edge {{ name }}: input {{ edge.input }}s, output {{ edge.output }}s
+alterparam osric_from={{ levels[0] | num }}
+alterparam osric_to={{ levels[1] | num }}
+alterparam osric_ramp_end={{ (point.start + ramp) | num }}
+alterparam osric_load={{ point.load | num }}
+reset
+{% if until is not none -%}
+tran {{ point.probe_step | num }} {{ point.stop(name) | num }} 0 {{ point.probe_step | num }}
+{{ edge_measures(tag, name, edge, "") }}
+echo "osric {{ tag }} slew_{{ name }} $&{{ tag }}_slew_{{ name }}"
+if {{ tag }}_slew_{{ name }} >= {{ until | num }}
+set osric_reached = 1
+end
+{% else -%}
+{% if not point.fixed -%}
+tran {{ point.probe_step | num }} {{ point.stop(name) | num }} 0 {{ point.probe_step | num }}
+{{ edge_measures(tag, name, edge, "probe_") }}
+* the window ends once the output has settled
+let {{ tag }}_step = {{ tag }}_probe_slew_{{ name }} * {{ probe_share | num }}
+let {{ tag }}_cross = {{ (point.start + cross) | num }} + {{ tag }}_probe_delay_{{ name }}
+compose {{ tag }}_late values {{ (point.start + ramp) | num }} $&{{ tag }}_cross
+let {{ tag }}_end = vecmax({{ tag }}_late) + {{ settle_slews | num }} * {{ tag }}_probe_slew_{{ name }}
+set osric_step = "$&{{ tag }}_step"
+set osric_end = "$&{{ tag }}_end"
+let {{ tag }}_value = {{ tag }}_end + {{ stop_steps | num }} * {{ tag }}_step
+set osric_stop = "$&{{ tag }}_value"
+destroy all
+{{ measured(tag, name, edge, point) -}}
+* once more, should the transition have come out shorter than the probe's
+if $osric_step > {{ tag }}_slew_{{ name }} * {{ step_rule | num }}
+let {{ tag }}_step = {{ tag }}_slew_{{ name }} * {{ probe_share | num }}
+set osric_step = "$&{{ tag }}_step"
+let {{ tag }}_value = $osric_end + {{ stop_steps | num }} * {{ tag }}_step
+set osric_stop = "$&{{ tag }}_value"
+destroy all
+{{ measured(tag, name, edge, point) -}}
+end
+{% else -%}
+set osric_step = "{{ (point.step_a if name == "a" else point.step_b) | num }}"
+set osric_end = "{{ (point.end_a if name == "a" else point.end_b) | num }}"
+set osric_stop = "{{ point.stop(name) | num }}"
+{{ measured(tag, name, edge, point) -}}
+{% endif -%}
+echo "osric {{ tag }} step_{{ name }} $osric_step"
+echo "osric {{ tag }} end_{{ name }} $osric_end"
+{% for measure in vectors[name] -%}
+echo "osric {{ tag }} {{ measure }} $&{{ tag }}_{{ measure }}"
 {% endfor -%}
-{% for supply in powered -%}
-meas tran {{ tag }}_charge_a_{{ supply | lower }} integ i(v{{ supply }}) from={{ point.rise_start | num }} to=$osric_fall_start
-meas tran {{ tag }}_charge_b_{{ supply | lower }} integ i(v{{ supply }}) from=$osric_fall_start to=$osric_end
-meas tran {{ tag }}_current_a_{{ supply | lower }} avg i(v{{ supply }}) from=$osric_quiet_a to=$osric_fall_start
-meas tran {{ tag }}_current_b_{{ supply | lower }} avg i(v{{ supply }}) from=$osric_quiet_b to=$osric_end
-{% endfor -%}
-{%- endmacro -%}
+{% endif -%}
+destroy all
+{%- endmacro %}
 
 .control
 {% if until is not none -%}
@@ -40,70 +95,8 @@ set osric_reached = 0
 {% if until is not none and not loop.first -%}
 if $osric_reached = 0
 {% endif -%}
-alterparam osric_rise_start={{ point.rise_start | num }}
-alterparam osric_rise_end={{ point.rise_end | num }}
-alterparam osric_fall_start={{ point.fall_start | num }}
-alterparam osric_fall_end={{ point.fall_end | num }}
-alterparam osric_load={{ point.load | num }}
-reset
-{% if point.step is none -%}
-tran {{ point.probe_step | num }} {{ point.stop | num }} 0 {{ point.probe_step | num }}
-{{ slews(tag, "probe_") -}}
-compose {{ tag }}_spans values {{ point.ramp | num }} $&{{ tag }}_probe_slew_a $&{{ tag }}_probe_slew_b
-let {{ tag }}_step = vecmin({{ tag }}_spans) * {{ probe_share | num }}
-compose {{ tag }}_probe values $&{{ tag }}_probe_slew_a $&{{ tag }}_probe_slew_b
-let {{ tag }}_settle = {{ point.settle_base | num }} + {{ settle_slews | num }} * vecmax({{ tag }}_probe)
-let {{ tag }}_fall_start = {{ point.rise_end | num }} + {{ tag }}_settle
-let {{ tag }}_end = {{ tag }}_fall_start + {{ point.ramp_fall | num }} + {{ tag }}_settle
-set osric_step = "$&{{ tag }}_step"
-set osric_fall_start = "$&{{ tag }}_fall_start"
-let {{ tag }}_value = {{ tag }}_fall_start + {{ point.ramp_fall | num }}
-set osric_fall_end = "$&{{ tag }}_value"
-set osric_end = "$&{{ tag }}_end"
-let {{ tag }}_value = {{ tag }}_end + {{ point.ramp | num }}
-set osric_stop = "$&{{ tag }}_value"
-let {{ tag }}_value = {{ tag }}_fall_start - {{ quiet | num }} * {{ tag }}_settle
-set osric_quiet_a = "$&{{ tag }}_value"
-let {{ tag }}_value = {{ tag }}_end - {{ quiet | num }} * {{ tag }}_settle
-set osric_quiet_b = "$&{{ tag }}_value"
-destroy all
-alterparam osric_fall_start=$osric_fall_start
-alterparam osric_fall_end=$osric_fall_end
-reset
-{{ measured(tag, point) -}}
-* once more, should the slews have come out shorter than the probe's
-compose {{ tag }}_spans values {{ point.ramp | num }} $&{{ tag }}_slew_a $&{{ tag }}_slew_b
-let {{ tag }}_least = vecmin({{ tag }}_spans)
-if $osric_step > {{ tag }}_least * {{ step_rule | num }}
-let {{ tag }}_step = {{ tag }}_least * {{ probe_share | num }}
-set osric_step = "$&{{ tag }}_step"
-destroy all
-{{ measured(tag, point) -}}
-end
-{% else -%}
-set osric_step = "{{ point.step | num }}"
-set osric_fall_start = "{{ point.fall_start | num }}"
-set osric_end = "{{ point.end | num }}"
-set osric_stop = "{{ point.stop | num }}"
-set osric_quiet_a = "{{ (point.fall_start - quiet * point.settle) | num }}"
-set osric_quiet_b = "{{ (point.end - quiet * point.settle) | num }}"
-{{ measured(tag, point) -}}
-{% endif -%}
-echo "osric {{ tag }} step $osric_step"
-echo "osric {{ tag }} fall_start $osric_fall_start"
-echo "osric {{ tag }} end $osric_end"
-{% for name in measures[3:] -%}
-echo "osric {{ tag }} {{ name }} $&{{ tag }}_{{ name }}"
-{% endfor -%}
-{% if until is not none -%}
-if {{ tag }}_slew_a >= {{ until | num }}
-set osric_reached = 1
-end
-if {{ tag }}_slew_b >= {{ until | num }}
-set osric_reached = 1
-end
-{% endif -%}
-destroy all
+{{ edge_run(tag, "a", edge_a, point, point.ramp_a, point.cross_a, (0, vdd)) }}
+{{ edge_run(tag, "b", edge_b, point, point.ramp_b, point.cross_b, (vdd, 0)) }}
 {% if until is not none and not loop.first -%}
 end
 {% endif -%}

@@ -1,0 +1,125 @@
+"""Step check: every arc of a kit's cells against a run at a ten times smaller step.
+
+At the four corners and the middle of each arc's first grid, the characteriser's own run (from
+the cache when it is there) is compared with a run over the same windows at a tenth of its
+maximum step and reltol 1e-5. Delays and transitions must agree within max(0.5%, 0.2 ps), and
+internal energy within 0.5% of its own size plus the load's C V^2. Internal energy at a large load
+is the small remainder of the supply energy less C V^2, so its step error is judged against the
+energy that was integrated.
+"""
+
+import concurrent.futures
+import math
+from dataclasses import dataclass
+
+from . import decks, kitcells, measure
+from .characterise import timing_sense
+from .table import FIRST_LOAD_FF, FIRST_TRANSITION_PS, log_axis, midpoint
+
+FINE_STEPS = 10
+FINE_RELTOL = 1e-5
+SHARE = 0.005
+FLOOR_PS = 0.2
+TIMING = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition")}
+ENERGY = ("rise_energy", "fall_energy")
+
+
+class StepError(RuntimeError):
+    pass
+
+
+def _finite(value, fine):
+    if not (math.isfinite(value) and math.isfinite(fine)):
+        raise StepError(f"a figure is not a finite number ({value!r} against {fine!r})")
+
+
+def bound_ratio(value, fine):
+    """How far a delay or transition is off the fine run, in units of max(0.5% of it, 0.2 ps)."""
+    _finite(value, fine)
+    return abs(value - fine) / max(SHARE * abs(fine), FLOOR_PS)
+
+
+def energy_ratio(value, fine, switched):
+    """How far an internal energy is off the fine run, in units of 0.5% of its size plus the
+    load's C V^2 (switched, fJ)."""
+    _finite(value, fine)
+    return abs(value - fine) / (SHARE * (abs(fine) + switched))
+
+
+def check_points(largest_load_ff, max_transition_ps):
+    """The four corners of an arc's first grid and its middle, as (transition ps, load fF)."""
+    transitions = log_axis(FIRST_TRANSITION_PS, max_transition_ps)
+    loads = log_axis(FIRST_LOAD_FF, largest_load_ff)
+    corners = [(x, y) for x in (transitions[0], transitions[-1]) for y in (loads[0], loads[-1])]
+    return corners + [(midpoint(transitions[0], transitions[-1]), midpoint(loads[0], loads[-1]))]
+
+
+@dataclass
+class Worst:
+    ratio: float = -1.0
+    where: str = ""
+    difference: float = 0.0
+
+    def offer(self, ratio, where, difference):
+        if ratio > self.ratio:
+            self.ratio, self.where, self.difference = ratio, where, difference
+
+
+def compare(setup, pin, sense, point, normal, fine):
+    """{measure: (bound ratio or relative difference, difference)} of one point."""
+    at = decks.arc_point(setup.header, *point)
+    ours, theirs = measure.figures(setup, sense, at, normal), measure.figures(setup, sense, at, fine)
+    result = {}
+    for kind, names in TIMING.items():
+        result[kind] = max((bound_ratio(ours[name], theirs[name]), ours[name] - theirs[name]) for name in names)
+    switched = at.load * setup.vdd ** 2 * 1e15
+    result["energy"] = max((energy_ratio(ours[name], theirs[name], switched), ours[name] - theirs[name])
+                           for name in ENERGY)
+    return result
+
+
+def check_arc(setup, pin, sense, max_transition_ps):
+    largest = measure.max_load(setup, pin, sense, max_transition_ps)
+    points = check_points(largest, max_transition_ps)
+    normal = measure.arc_raw(setup, pin, sense, {}, points)
+    fixed = {point: (values["step_a"] / FINE_STEPS, values["step_b"] / FINE_STEPS, values["end_a"], values["end_b"])
+             for point, values in normal.items()}
+    fine = measure.arc_raw(setup, pin, sense, {}, points, fixed=fixed, reltol=FINE_RELTOL)
+    return {point: compare(setup, pin, sense, point, normal[point], fine[point]) for point in points}
+
+
+def run(kit_name, build_root="build"):
+    """(lines, passed): the worst bound ratio of delay and transition per cell, and the worst
+    relative difference of energy, each with its arc and point."""
+    from ..liberty import library_header
+
+    corner = kitcells.corner(kit_name).name
+    header = library_header(kit_name, corner)
+    max_transition_ps = header.default_max_transition * header.units["time_unit"].si / 1e-12
+    cells = kitcells.CELLS[kit_name]
+    for cell in cells:
+        kitcells.copy_cell(kit_name, cell, build_root)
+    setups = {cell: measure.prepare(kit_name, cell, build_root, copy=False) for cell in cells}
+
+    jobs = []
+    for cell, setup in setups.items():
+        truth = measure.truth_table(setup)
+        for pin in setup.ports.inputs:
+            jobs.append((cell, pin, timing_sense(truth, pin, setup.ports.inputs)))
+    with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
+        futures = [pool.submit(check_arc, setups[cell], pin, sense, max_transition_ps) for cell, pin, sense in jobs]
+        results = [future.result() for future in futures]
+
+    lines, passed = [], True
+    worst = {cell: {kind: Worst() for kind in ("delay", "transition", "energy")} for cell in cells}
+    for (cell, pin, _), points in zip(jobs, results):
+        for point, figures in points.items():
+            for kind, (ratio, difference) in figures.items():
+                worst[cell][kind].offer(ratio, f"arc {pin}, {point[0]:g} ps, {point[1]:g} fF", difference)
+    for cell in cells:
+        for kind, item in worst[cell].items():
+            unit = "fJ" if kind == "energy" else "ps"
+            lines.append(f"{cell}_{kind}_step_ratio = {item.ratio:.4g}  # {item.difference:+.4g} {unit} at {item.where}")
+            if not item.ratio <= 1:
+                passed = False
+    return lines, passed

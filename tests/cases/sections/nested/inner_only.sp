@@ -1,0 +1,2 @@
+* only in the inner folder
+.param inner_part=6

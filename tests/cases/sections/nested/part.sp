@@ -1,0 +1,2 @@
+* inner folder's part
+.param inner_part=6

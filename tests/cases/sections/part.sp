@@ -1,0 +1,2 @@
+* top folder's part
+.param top_part=5

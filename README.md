@@ -22,7 +22,7 @@ A bound ratio is |error| / max(5% of the full-network value, 2 ps), so a ratio a
 
 `make trees` reduces the 120 random RC trees of `tests/cases/random_trees.toml` (20 to 60 nodes, 10 to 31 sinks) by every method at every order from 1 to 12, and prints how many models break down at each order. It fails when a model that does not break down misses a claimed moment by more than 1e-6.
 
-`make lib` characterises each kit's cells at its typical corner in ngspice (sky130_fd_sc_hd__buf_8 and __inv_2 at tt_025C_1v80, sg13g2_buf_8 and sg13g2_inv_1 at typ_1p20V_25C) and writes their Liberty to `build/lib/KIT/CORNER.lib`, printing the time per cell. `make -j2 lib` runs the two kits side by side. `doc/cells.rst` describes the method, and `lib/` holds a copy of each library as written.
+`make lib` characterises each kit's cells at its typical corner in ngspice (sky130_fd_sc_hd__buf_8 and __inv_2 at tt_025C_1v80, sg13g2_buf_8 and sg13g2_inv_1 at typ_1p20V_25C) and writes their Liberty to `build/lib/KIT/CORNER.lib`. It runs one process for both kits, whose ngspice sessions run side by side on one worker a core (`python -m osric characterise --kit KIT ... --jobs N` sets another count), and it prints each cell's time, sessions, runs and time points. `make steps` holds every cell's arcs at the corners and the middle of their grids to a run at a ten times smaller step (`python -m osric bench steps --kit KIT`). `doc/cells.rst` describes the method, and `lib/` holds a copy of each library as written.
 
 ## Tools
 
@@ -34,7 +34,7 @@ A bound ratio is |error| / max(5% of the full-network value, 2 ps), so a ratio a
 | Yosys | mapping a design with our Liberty (release 2, not built yet) |
 | signoff | the project's sign-off |
 
-The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Python 3.11 or newer must be on PATH as `python3` (another one can be named with `make PYTHON=...`). `.ci/run` installs make, git, patch and Python where they are missing, then runs `make test`, prints the BLAS libraries and kernels under NumPy and SciPy (a reduced model's rounding follows them), and runs `make report`, the scale bench at 10^4 nodes, `make trees`, `make -j2 lib`, signoff and the pending check.
+The process kits are read from `$PDK_ROOT` (sky130A and ihp-sg13g2). Python 3.11 or newer must be on PATH as `python3` (another one can be named with `make PYTHON=...`). `.ci/run` installs make, git, patch and Python where they are missing, then runs `make test`, prints the BLAS libraries and kernels under NumPy and SciPy (a reduced model's rounding follows them), and runs `make report`, the scale bench at 10^4 nodes, `make trees`, `make lib`, `make steps`, signoff and the pending check.
 
 ## Sign-off
 
