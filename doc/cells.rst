@@ -30,15 +30,15 @@ Each run copies every cell's subcircuit out of the kit netlist into ``build/cell
 Decks
 -----
 
-The decks are Jinja2 templates in ``osric/cells/templates/``. An arc session holds the cell between a PWL source on the related pin and a capacitor on the output, with the supplies at the header's nominal voltage and the temperature at its nominal temperature. The input ramp runs from 0 to 100% in transition times the derate over the difference of the slew thresholds, which is the transition of the Liberty header's convention. Each output edge is a transient of its own, from the DC state before its input ramp: edge a with the related pin rising and edge b with it falling, both ramps starting at 100 ps. Delay runs from the input's crossing of the input threshold to the output's crossing of the output threshold (50% in both kits), and transition between the slew thresholds (20% and 80%), divided by ``slew_derate_from_library`` (1 in both kits). The session loops over its points in a ``.control`` block with ``alterparam`` and ``reset``, so the models are read once.
+The decks are Jinja2 templates in ``osric/cells/templates/``. An arc session holds the cell between a PWL source on the related pin and a capacitor on the output, with the supplies at the header's nominal voltage and the temperature at its nominal temperature. The input ramp runs from 0 to 100% in transition times the derate over the difference of the slew thresholds, which is the transition of the Liberty header's convention. Each output edge is a transient of its own, from the DC state before its input ramp: edge a with the related pin rising and edge b with it falling, both ramps starting at 10 ps. A longer quiet start would cost time points at a fast output's maximum step and change nothing. Delay runs from the input's crossing of the input threshold to the output's crossing of the output threshold (50% in both kits), and transition between the slew thresholds (20% and 80%), divided by ``slew_derate_from_library`` (1 in both kits). The session loops over its points in a ``.control`` block with ``alterparam`` and ``reset``, so the models are read once.
 
 A deck never names a model library by its ``.lib`` line, because ngspice then parses every section of the file, which took 7 to 10 s a session on sky130A. It holds the lines of the corner's section instead, in their order: the ``.param`` lines as written and each ``.include`` with its absolute path, a nested ``.lib`` line expanded in place. A sky130A logic session now takes 0.3 s. A section that cannot be found stops the run with its name and file. ``tests/test_sections.py`` runs the inverter of each kit both ways and gets the same leakage to every printed digit, from the same files, and expands the slow and fast sections of both kits as well.
 
-ngspice chooses the steps itself (``.options method=gear reltol=1e-4``) under a maximum step. The input's PWL corners are breakpoints that ngspice lands on, so the ramp needs no step of its own. For each edge, a first run over a generous window (the ramp, then 200 ps, four ramps and 20 kOhm times the load) finds the output's delay and transition. The measured run then takes a maximum step of 0.045 of that transition, and its window ends eight transitions after the later of the input ramp's end and the output's crossing. It runs once more, at 0.045 of its own transition, when that transition calls for a step under 0.05 (a twentieth), because the probe can read a fast edge long at light loads. After the run, each window must still hold four measured transitions after the crossing, and a point whose window ends earlier stops the characterisation with the point named. Running the edges apart lets each take the step of its own transition, where one run would take the shorter of the two for both. A tenth of the transition was not enough in the design review (DR29), and a twentieth with ngspice's own error control is held to a run at a tenth of the step with ``reltol=1e-5`` by ``python -m osric bench steps`` (see Step check). A missing or failed measure stops the characterisation with the cell, pin, point and measure named.
+ngspice chooses the steps itself (``.options method=gear reltol=1e-4``) under a maximum step. The input's PWL corners are breakpoints that ngspice lands on, so the ramp needs no step of its own. For each edge, a first run over a generous window (the ramp, then 200 ps, four ramps and 20 kOhm times the load) finds the output's delay and transition. The measured run then takes a maximum step of 0.045 of that transition, and its window ends eight times the larger of the transition and half the delay after the later of the input ramp's end and the output's crossing. The half delay stands for the cell's inner stages. In sky130_fd_sc_hd__buf_8 at light loads the small first stage settles long after the strong output stage has switched, and a window of eight output transitions (80 ps at 5 ps and 0.5 fF) left the falling edge's internal energy 12% to 18% short of a window four times as long. It runs once more, at 0.045 of its own transition, when that transition calls for a step under 0.05 (a twentieth), because the probe can read a fast edge long at light loads. After the run, each window must still hold half of that measured span after the crossing, and a point whose window ends earlier stops the characterisation with the point named. Running the edges apart lets each take the step of its own transition, where one run would take the shorter of the two for both. A tenth of the transition was not enough in the design review (DR29), and a twentieth with ngspice's own error control is held to a run at a tenth of the step with ``reltol=1e-5`` by ``python -m osric bench steps`` (see Step check). A missing or failed measure stops the characterisation with the cell, pin, point and measure named.
 
-Each charge window for the internal energy opens one step before its ramp, in the quiet time. The leakage taken off the energy is the mean supply current over the last two output transitions of each window.
+Each charge window for the internal energy opens one step before its ramp, or at the run's start, in the quiet time. The leakage taken off the energy is the mean supply current over the last quarter of the span after the crossing.
 
-The characteriser runs its sessions side by side, at most one a core (``--jobs``), each in its own run folder with one ngspice thread. The cells of both kits run at once, each cell's arcs, pin capacitances and leakage at once, and a round of an arc is split into sessions of at most 16 points, at least one a worker. ``make lib`` starts one process for both kits, so ``make -j2`` cannot double the workers. The largest load of an arc is found from probe runs over the loads 0.5 fF times powers of two. The two loads that bracket the target are then measured as grid points, and the bracket moves by one load when the measured transitions do not bracket it.
+The characteriser runs its sessions side by side, at most one a core (``--jobs``), each in its own run folder with one ngspice thread. The cells of both kits run at once, each cell's arcs, pin capacitances and leakage at once, and a round of an arc is split into sessions of at most 32 points, at least one a worker. ``make lib`` starts one process for both kits, so ``make -j2`` cannot double the workers. The largest load of an arc is found from probe runs over the loads 0.5 fF times powers of two. The two loads that bracket the target are then measured as grid points, and the bracket moves by one load when the measured transitions do not bracket it.
 
 Function
 --------
@@ -50,41 +50,58 @@ Tables
 
 Each arc has ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` over input transition (index_1) and output load (index_2), and ``rise_power`` and ``fall_power`` over the same grid. The grid starts at 8 x 8, log-spaced from 5 ps to the header's ``default_max_transition`` and from 0.5 fF to the load at which the slower output edge reaches that transition with the slowest input. That load comes from one session over 0.5 fF times powers of two, interpolated in log between the two loads that bracket it.
 
-A round of refinement looks at every middle point between two neighbours along either axis, at the geometric middle of their index values. The grid predicts the interpolation error there from the curvature of the three grid points on either side (the exact error of a quadratic through them), in units of max(2.5%, 1 ps), half of signoff's bound in both terms. Only middles predicted at more than a quarter of the bound are run. Where a run differs from the bilinear interpolation of the table by more than the bound, the middle becomes a new row or column, and its runs become its values. At most three rounds are run. An arc whose last round still misses, run or predicted, stops the characterisation with the cell and arc named. A smooth table costs its 64 grid points and nothing more. The prediction cannot see a bend that lies wholly between two grid points and leaves its neighbours straight. Signoff's arcs check, which simulates points between ours, is the gate for such a case.
+A round of refinement looks at every middle point between two neighbours along either axis, at the geometric middle of their index values. The grid predicts the interpolation error there from the curvature of the three grid points on either side (the exact error of a quadratic through them), in units of max(2.5%, 1 ps), half of signoff's bound in both terms. Only middles predicted at more than half the bound are run. On the first rounds of the four cells, with every middle run, each middle that missed had been predicted at 1.37 times the bound or more, and no middle predicted under half the bound missed by more than 0.55 of it. Where a run differs from the bilinear interpolation of the table by more than the bound, the middle becomes a new row or column, and its runs become its values. At most three rounds are run. An arc whose last round still misses, run or predicted, stops the characterisation with the cell and arc named. A smooth table costs its 64 grid points and nothing more. The prediction cannot see a bend that lies wholly between two grid points and leaves its neighbours straight. Signoff's arcs check, which simulates points between ours, is the gate for such a case.
 
-.. list-table:: ``python -m osric characterise`` in the work tree, one core a kit
+.. list-table:: ``make lib`` in the clean-clone CI run of bf3603a on 2 cores, all four cells at once on two workers
    :header-rows: 1
 
    * - cell
      - grid
      - rounds
+     - grid points run
      - largest load
      - worst miss between points, last round
-     - time
+     - edge runs, mean time points
+     - seconds an edge run
+     - wall time
    * - sky130_fd_sc_hd__buf_8
      - 10 x 9
      - 2
+     - 173
      - 1137 fF
      - 0.94
-     - 333 s
+     - 350, 591
+     - 0.30
+     - 124 s
    * - sky130_fd_sc_hd__inv_2
      - 11 x 15
      - 3
+     - 339
      - 281 fF
      - 0.99
-     - 193 s
+     - 682, 371
+     - 0.08
+     - 123 s
    * - sg13g2_buf_8
      - 11 x 10
      - 2
+     - 200
      - 4997 fF
      - 0.96
-     - 171 s
+     - 404, 550
+     - 0.12
+     - 92 s
    * - sg13g2_inv_1
      - 12 x 12
      - 2
+     - 289
      - 606 fF
-     - 1.00
-     - 96 s
+     - 0.99
+     - 582, 335
+     - 0.06
+     - 82 s
+
+The four cells shared the two workers, so a cell's wall time is not its own cost. The whole step took 125 s. Run alone on one core with an empty cache, side by side with 26efc62 on another core, sky130_fd_sc_hd__buf_8 took 101 s against 440 s, 4.4 times faster.
 
 The miss is in units of max(2.5%, 1 ps), so 1 is the bound.
 
@@ -130,47 +147,89 @@ What signoff found
 
 Our tables run faster than the kits'. The kits' tables were probably made from extracted netlists, while signoff and we simulate the plain ones. The planted fault ``doubled_length`` doubles the channel length of sg13g2_buf_8's output nMOS in the cell copy, and its ``build`` characterises the kit again in signoff's copy, so the damaged copy is what gets simulated.
 
+Step check
+----------
+
+``python -m osric bench steps --kit KIT`` (``make steps`` for both kits, run by CI) runs every arc at the four corners and the middle of its first 8 x 8 grid three times: as the characteriser runs it, over the same windows at a tenth of each edge's maximum step with ``reltol=1e-5``, and at its own step over windows that reach twice as far past the crossing. Delay and transition must agree within max(0.5%, 0.2 ps). Internal energy must agree within 0.5% of its size plus the load's C V^2, because at a large load it is the small remainder of the supply energy less C V^2. The bench prints each cell's worst figure of each kind and check in units of its bound, with the point, and fails past 1. ``tests/test_steps.py::test_coarse_step_fails_the_check`` shows that a maximum step of half the output transition fails the step check, and ``test_short_windows_fail_the_check`` that windows of two transitions fail the window check.
+
+.. list-table:: ``make steps`` in the clean-clone CI run of bf3603a, worst bound ratio per cell
+   :header-rows: 1
+
+   * - cell
+     - delay
+     - transition
+     - energy
+   * - sky130_fd_sc_hd__buf_8
+     - 0.17 (5 ps, 1137 fF)
+     - 0.19 (86.6 ps, 23.8 fF)
+     - 0.32 (5 ps, 0.5 fF)
+   * - sky130_fd_sc_hd__inv_2
+     - 0.10 (1500 ps, 281 fF)
+     - 0.37 (1500 ps, 281 fF)
+     - 0.26 (5 ps, 0.5 fF)
+   * - sg13g2_buf_8
+     - 0.27 (2507 ps, 4997 fF)
+     - 0.23 (112 ps, 50 fF)
+     - 0.06 (2507 ps, 4997 fF)
+   * - sg13g2_inv_1
+     - 0.09 (2507 ps, 606 fF)
+     - 0.32 (112 ps, 17.4 fF)
+     - 0.14 (2507 ps, 606 fF)
+
 Budget
 ------
 
-The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean-clone CI run of commit 9dce441 (``taskset -c 0,1 bash .ci/run`` with an empty HOME) took 31 minutes. Its steps, against the plan's lines, with the run of 86e7e81 beside them:
+The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean-clone CI run of commit bf3603a (``taskset -c 0,1 bash .ci/run`` with an empty HOME) took 19 minutes, while other jobs ran on the machine's other cores for its first 12 minutes. Its steps, against the plan's lines, with the runs of 86e7e81 and 9dce441 beside them:
 
-.. list-table:: CI on 2 cores, clean clones of 86e7e81 and 9dce441
+.. list-table:: CI on 2 cores, clean clones of 86e7e81, 9dce441 and bf3603a
    :header-rows: 1
 
    * - step
      - plan
      - 86e7e81
      - 9dce441
+     - bf3603a
    * - install and unit tests
-     - 5 min
+     - 4 min
      - 2.3 min (553 tests)
      - 3.0 min (653 tests)
+     - 2.8 min (920 tests)
    * - wire report, both kits, Magic included
      - 6 min
      - 5.8 min (13 nets a kit)
      - 7.1 min (14 nets a kit), over the line
+     - 6.6 min, over the line
    * - scale bench at 10^4 nodes and random-tree study
-     - none
+     - 1 min
      - 1 min
      - 1.1 min
-   * - characterisation, both kits side by side
-     - 12 min (10 cells)
-     - 10.8 min for 4 cells: sky130_fd_sc_hd__buf_8 442 s, __inv_2 206 s, sg13g2_buf_8 198 s, sg13g2_inv_1 110 s
-     - 11.2 min for 4 cells: 467 s, 204 s, 219 s, 116 s
+     - 1.0 min
+   * - characterisation, 4 of the 10 cells at the typical corner
+     - 15 min
+     - 10.8 min, the kits side by side
+     - 11.2 min, the kits side by side
+     - 2.1 min on two workers
+   * - step check, both kits
+     -
+     - not built
+     - not built
+     - 0.5 min
    * - signoff of signoff/sky130hd.toml, with 3 faults
-     - 25 min for both
+     - 15 min for all configurations
      - 2.7 min
      - 3.3 min
+     - 3.1 min
    * - signoff of signoff/sg13g2.toml, with 4 faults
      -
      - 5.5 min, of which the doubled_length fault characterises ihp-sg13g2 again
      - 5.1 min
+     - 2.8 min
    * - stages and timed paths
      - 8 min
      - not built
      - not built
+     - not built
 
-The wire report is over its line. In the run of 9dce441 each net took 7 to 22 s of playback in its 37 sessions, and the fork nets added in that commit took 15 s each. The per-net times of the run of 86e7e81 were not kept, so how much of the rest of the rise came from the host is not known. The row ``osric:todo:budget/wire_report`` in ``signoff/pending`` stands until the playback is batched better or the sample is made smaller.
+The wire report is over its line. In the run of 9dce441 each net took 7 to 22 s of playback in its 37 sessions, and the fork nets added in that commit took 15 s each. The row ``osric:todo:budget/wire_report`` in ``signoff/pending`` stands until the playback is batched better or the sample is made smaller.
 
-Signoff's own logic, liberty, arcs and reference checks take seconds (6 s for sky130A, 3 s for ihp-sg13g2, in the work tree). The characterisation line will not hold for ten cells at this rate: sky130_fd_sc_hd__buf_8 alone costs 7 minutes, most of it in transients of about 1.2 s a point, and each sky130A session spends 7 to 10 s reading models. The six cells still to come will need fewer points a grid, a faster model read or more sessions side by side.
+Characterisation of the four cells went from 11.2 to 2.1 minutes. Each sky130A session reads its model files in 0.3 s instead of 7 to 10 s, an edge run of sky130_fd_sc_hd__buf_8 costs 0.30 s and 591 time points on average, and an arc that needs no row costs its 64 grid points and the few middles its curvature calls for. Six cells and the slow and fast corners are still to come within the 15-minute line.

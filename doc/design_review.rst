@@ -155,8 +155,8 @@ The plan's design review came in rounds. Rows DR1 to DR22 are its first two, on 
    * - DR28
      - serious
      - The characterisation line assumed about 2,000 runs a kit at 0.1 s, but an arc that gains no row cost 176 runs and a grid 251 to 469. At 1500 ps and 0.5 fF sky130_fd_sc_hd__buf_8's point held 30 ns of simulation.
-     - Each edge is a run of its own, and its window ends eight output transitions after the later of its input ramp's end and its output's crossing, both from the probe run. A between-point is run only where the grid's own curvature predicts a quarter of the refinement bound or more. The largest load is searched with probe runs and only its bracket is measured. Sessions run side by side on one worker a core, in one process for both kits, and decks include the files of their model section instead of the ``.lib`` line.
-     - ``tests/test_measure.py::test_window_against_the_output_settling`` and ``test_late_output_sets_the_window`` (each edge, both orders of the transitions, just past, at and inside the limit), ``test_cells.py::test_bracket_moves_when_the_probes_were_off`` (probes 25% short and 150% long), ``test_table.py::test_bilinear_surface_runs_no_between_point`` (64 runs on 8 x 8), ``test_bend_gets_its_row_and_column_in_the_interval_of_the_knee``, ``test_screen_just_past_and_under``, ``test_prediction_by_hand_on_a_quadratic``, ``test_characterise.py::test_points_are_split_into_sessions``, ``test_measure.py::test_sessions_wait_for_a_job_slot``, ``tests/test_sections.py`` (both kits' sections against the ``.lib`` line, the same files and the same leakage at every printed digit). The times are in ``doc/cells.rst``.
+     - Each edge is a run of its own, with its ramp from 10 ps, and its window ends eight times the larger of the output transition and half the delay after the later of its input ramp's end and its output's crossing, all from the probe run. Windows of eight output transitions alone were tried first and left the falling edge's internal energy of sky130_fd_sc_hd__buf_8 12% to 18% short at light loads, where the small first stage settles long after the output, so the half delay stands for the inner stages (within 0.08% of windows four times as long on both buffers' grids). A between-point is run only where the grid's own curvature predicts half the refinement bound or more, which every middle that missed on the first rounds of the four cells had passed (the least at 1.37). The largest load is searched with probe runs and only its bracket is measured. Sessions run side by side on one worker a core, in one process for both kits, and decks include the files of their model section instead of the ``.lib`` line.
+     - ``tests/test_measure.py::test_window_against_the_output_settling``, ``test_window_exactly_at_the_limit``, ``test_late_output_sets_the_window`` and ``test_transition_sets_the_window_when_it_is_the_larger`` (each edge, both orders of the transitions, just past, at and inside the limit), ``tests/test_steps.py::test_short_windows_fail_the_check`` and the window check of ``make steps`` in CI, ``test_cells.py::test_bracket_moves_when_the_probes_were_off`` (probes 25% short and 150% long), ``test_table.py::test_bilinear_surface_runs_no_between_point`` (64 runs on 8 x 8), ``test_bend_gets_its_row_and_column_in_the_interval_of_the_knee``, ``test_screen_just_past_and_under``, ``test_prediction_by_hand_on_a_quadratic``, ``test_characterise.py::test_points_are_split_into_sessions``, ``test_measure.py::test_sessions_wait_for_a_job_slot``, ``tests/test_sections.py`` (both kits' sections against the ``.lib`` line, the same files and the same leakage at every printed digit). The times are in ``doc/cells.rst``.
    * - DR29
      - serious
      - A maximum step of a tenth of the shorter output transition missed the check against a ten times smaller step (sky130_fd_sc_hd__inv_2 at 1500 ps and 281 fF, a rising transition 4.3 ps long against a 3.86 ps bound).
@@ -443,7 +443,7 @@ Mutation runs on landed main 860e422
 
 Single-site mutants of four groups of modules, each run against the test files of its modules, left survivors. The issue that brought them listed each one. They are the rows MT1 to MT4, and MT5 holds the weaknesses of the product that the new tests found. The fixes stay inside the plan, so no reviewer was run on them. No limit was changed.
 
-Every mutant is kept in ``tests/mutants/mutants.toml``, whose first lines say that each entry is a deliberate test bug. ``.venv/bin/python tests/mutants/run_mutants.py --jobs 3`` applies each one to its own scratch copy of the work tree and runs the whole suite there. A mutant counts as killed only when pytest reports a failed test. A clean run, a crash of pytest, a suite still running after 30 minutes or an ``old`` text that is not found exactly once is reported as not killed, except for the entries that give the reason why they are equivalent to the original. CI does not run it, because the whole list took about 30 minutes with ``--jobs 3`` on this machine's 8 cores. The run of the committed list on 6557828 killed 49 of its 53 mutants, and the other 4 are the equivalent ones (``cache_entry_type_test_inverted`` was run again alone after its text was brought up to date with the new cache check).
+Every mutant is kept in ``tests/mutants/mutants.toml``, whose first lines say that each entry is a deliberate test bug. ``.venv/bin/python tests/mutants/run_mutants.py --jobs 3`` applies each one to its own scratch copy of the work tree and runs the whole suite there. A mutant counts as killed only when pytest reports a failed test. A clean run, a crash of pytest, a suite still running after 30 minutes or an ``old`` text that is not found exactly once is reported as not killed, except for the entries that give the reason why they are equivalent to the original. CI does not run it, because the whole list took about 30 minutes with ``--jobs 3`` on this machine's 8 cores. The run of the committed list on 6557828 killed 49 of its 53 mutants, and the other 4 are the equivalent ones (``cache_entry_type_test_inverted`` was run again alone after its text was brought up to date with the new cache check). The step and window rules were then rebuilt for characterisation throughput (DR28, DR29), so their mutants were rewritten for the new code and three were added (the settling time from the earlier of ramp end and crossing, the window without the inner stages' half delay, and the step rule held on either edge only). The 18 mutants of ``measure.py`` and ``decks.py`` then in the list were run again on the whole suite of bf3603a and the tests that followed it, and all 18 were killed, one of them (``settle_at_limit_refused``) only after ``test_window_exactly_at_the_limit`` was added back. The three mutants of the settling rule were run once more on the whole suite after the rule took in the delay, and all three were killed.
 
 .. list-table::
    :header-rows: 1
@@ -458,7 +458,7 @@ Every mutant is kept in ``tests/mutants/mutants.toml``, whose first lines say th
      - serious
      - Sixteen real survivors of 40 mutants of the characteriser (seed 2027). The capacitance decks share the line that turns charge into fF, so changing ``/ vdd`` into ``* vdd`` on the falling edge went unseen, and so did a wrong sign or scale of the leakage power. The finer-step rerun, the settle rule, the output-level margins, the function's minimisation, the cache entry check, a two-point axis and the writer's checks of a value and an area had no case at or past their limits.
      - Tests only, apart from the function's cover (MT5).
-     - ``tests/test_measure.py``: ``test_capacitance_of_a_plain_capacitor`` (a subcircuit with 4 fF on its input through both capacitance decks, each edge within 1% of 4 fF), ``test_leakage_of_resistors`` (1 MOhm across the supply and 2 MOhm from the input to ground, 1440 nW and 2160 nW by hand), ``test_refined_step_is_checked`` (1.001, 1.0 and 0.999 of the limit, with the ramp or either slew the least), ``test_settle_against_the_slower_slew`` and ``test_settle_exactly_at_the_limit`` (both orders of the slews), ``test_levels_exactly_at_the_margins``, ``test_level_just_past_the_margin_is_refused``, ``test_cache_entry_with_the_names_asked_for_or_more``, ``test_bad_cache_entry_is_dropped``. ``tests/test_function.py`` on hand truth tables of and-or, and-or-invert, a two-way multiplexer and three-state outputs in several pin orders, each result evaluated over every vector and held to the least cover, and every table of 0, 1 and z over three pins. ``test_table.py::test_log_axis_of_two_points_is_its_ends``. ``test_liberty.py::test_bad_figure_of_a_cell_is_refused_with_its_name`` (a negative, a NaN and an infinite capacitance, a zero, negative, NaN and infinite area, a NaN delay, an infinite energy, each alone).
+     - ``tests/test_measure.py``: ``test_capacitance_of_a_plain_capacitor`` (a subcircuit with 4 fF on its input through both capacitance decks, each edge within 1% of 4 fF), ``test_leakage_of_resistors`` (1 MOhm across the supply and 2 MOhm from the input to ground, 1440 nW and 2160 nW by hand), ``test_refined_step_is_checked`` (1.001, 1.0 and 0.999 of the limit, on either edge), ``test_window_against_the_output_settling`` and ``test_window_exactly_at_the_limit`` (both edges, both orders of the transitions), ``test_levels_exactly_at_the_margins``, ``test_level_just_past_the_margin_is_refused``, ``test_cache_entry_with_the_names_asked_for_or_more``, ``test_bad_cache_entry_is_dropped``. ``tests/test_function.py`` on hand truth tables of and-or, and-or-invert, a two-way multiplexer and three-state outputs in several pin orders, each result evaluated over every vector and held to the least cover, and every table of 0, 1 and z over three pins. ``test_table.py::test_log_axis_of_two_points_is_its_ends``. ``test_liberty.py::test_bad_figure_of_a_cell_is_refused_with_its_name`` (a negative, a NaN and an infinite capacitance, a zero, negative, NaN and infinite area, a NaN delay, an infinite energy, each alone).
    * - MT2
      - serious
      - Ten survivors of 36 mutants of the extraction and the SPEF (seed 2028). The total capacitance in fF had no case whose ``cscale`` is not 1, so multiplying and dividing by it gave the same. A label off in one axis only, a missing scale or style line alone, a missing or extra label alone and the three extraction limits at equality had no case. Three mutants of ``capacitance.py`` survive because they are equivalent.

@@ -136,14 +136,15 @@ def test_energy_from_the_measured_charge(runs, setups):
     # the output rises while the input falls, and VPWR and VPB both sit at vdd
     charge = -(values["charge_b_vpwr"] + values["charge_b_vpb"])
     leaking = -(values["current_b_vpwr"] + values["current_b_vpb"])
-    # each edge runs on its own from 100 ps, and its charge window opens one step before its ramp
-    window = values["end_b"] - 100e-12 + values["step_b"]
+    # each edge runs on its own, its ramp from 10 ps, and its charge window opens one step before
+    # the ramp or at 0
+    window = values["end_b"] - max(0.0, 10e-12 - values["step_b"])
     assert charge > load * vdd
     assert figures["rise_energy"] == pytest.approx((vdd * (charge - leaking * window) - load * vdd ** 2) * 1e15, rel=1e-9)
 
     charge = -(values["charge_a_vpwr"] + values["charge_a_vpb"])
     leaking = -(values["current_a_vpwr"] + values["current_a_vpb"])
-    window = values["end_a"] - 100e-12 + values["step_a"]
+    window = values["end_a"] - max(0.0, 10e-12 - values["step_a"])
     assert figures["fall_energy"] == pytest.approx(vdd * (charge - leaking * window) * 1e15, rel=1e-9)
     assert figures["cell_rise"] == pytest.approx(values["delay_b"] * 1e12)
 

@@ -52,7 +52,8 @@ def test_grid_that_misses_between_points_stops_the_library(monkeypatch, tmp_path
 
 # work side by side
 
-@pytest.mark.parametrize("count, jobs, sessions", [(1, 2, 1), (5, 2, 2), (40, 2, 3), (48, 2, 3), (49, 2, 4), (3, 8, 3)])
+@pytest.mark.parametrize("count, jobs, sessions", [(1, 2, 1), (5, 2, 2), (64, 2, 2), (65, 2, 3), (96, 2, 3), (97, 2, 4),
+                                                  (3, 8, 3)])
 def test_points_are_split_into_sessions(monkeypatch, count, jobs, sessions):
     # at least one session a worker, at most SESSION_POINTS points a session, never an empty one
     monkeypatch.setattr(characterise.measure, "jobs", lambda: jobs)

@@ -117,12 +117,15 @@ RAMP_END, LATE = "ramp end", "late output"
 
 
 def window_values(point, slews, delays, edge, share):
-    """Measured values whose window of edge a (rising input) or b ends at share of the time its
-    output settles, with the other window ample. The hand rule: half of the planned eight
-    transitions after the later of the ramp's end and the output's crossing."""
+    """Measured values whose window of edge a (rising input) or b ends at share of the time it
+    settles, with the other window ample. The hand rule: half of the planned eight times the larger
+    of the transition and half the delay, after the later of the ramp's end and the output's
+    crossing."""
     values = {"slew_a": slews[0], "slew_b": slews[1], "delay_a": delays[0], "delay_b": delays[1]}
-    settled = {"a": max(point.start + point.ramp_a, point.start + point.cross_a + delays[0]) + 4 * slews[0],
-               "b": max(point.start + point.ramp_b, point.start + point.cross_b + delays[1]) + 4 * slews[1]}
+    settled = {"a": max(point.start + point.ramp_a, point.start + point.cross_a + delays[0])
+               + 4 * max(slews[0], 0.5 * delays[0]),
+               "b": max(point.start + point.ramp_b, point.start + point.cross_b + delays[1])
+               + 4 * max(slews[1], 0.5 * delays[1])}
     for name in "ab":
         values[f"end_{name}"] = share * settled[name] if name == edge else 2 * settled[name]
     return values
@@ -143,16 +146,41 @@ def test_window_against_the_output_settling(inverter, edge, input_edge, slews, d
         measure._check_settle(inverter, "A", "negative_unate", point, values)
 
 
-def test_late_output_sets_the_window(inverter):
-    # at 50 ps the inverter's input crosses 41.7 ps into its 83.3 ps ramp; an output 900 ps later
-    # must settle by 100 + 41.7 + 900 + 4 x 40 ps
+@pytest.mark.parametrize("edge", ["a", "b"])
+def test_window_exactly_at_the_limit(inverter, edge):
     point = decks.arc_point(inverter.header, *POINT)
-    assert point.start + point.cross_a == pytest.approx(141.67e-12, rel=1e-4)
+    values = window_values(point, (40e-12, 60e-12), (20e-12, 900e-12), edge, 2.0)
+    ramp, cross = (point.ramp_a, point.cross_a) if edge == "a" else (point.ramp_b, point.cross_b)
+    delay, slew = values[f"delay_{edge}"], values[f"slew_{edge}"]
+    # the same operations in the same order as the rule, so the window ends on the limit itself
+    values[f"end_{edge}"] = (max(point.start + ramp, point.start + cross + delay)
+                             + 4.0 * max(slew, 0.5 * delay)) * (1 - ROUNDING)
+    measure._check_settle(inverter, "A", "negative_unate", point, values)
+
+
+def test_late_output_sets_the_window(inverter):
+    # at 50 ps the inverter's input crosses 41.7 ps into its 83.3 ps ramp, which starts at 10 ps;
+    # an output 900 ps later with a 40 ps transition must settle by 10 + 41.7 + 900 + 4 x 450 ps,
+    # the half delay standing for the inner stages
+    point = decks.arc_point(inverter.header, *POINT)
+    assert point.start + point.cross_a == pytest.approx(51.67e-12, rel=1e-4)
     values = window_values(point, (40e-12, 60e-12), (900e-12, 20e-12), "b", 2.0)
-    values["end_a"] = 1201.0e-12
-    with pytest.raises(SpiceError, match="rising input ends at 1.201e-09 s, before its output settles at 1.202e-09 s"):
+    values["end_a"] = 2751.0e-12
+    with pytest.raises(SpiceError, match="rising input ends at 2.751e-09 s, before its output settles at 2.752e-09 s"):
         measure._check_settle(inverter, "A", "negative_unate", point, values)
-    values["end_a"] = 1202.0e-12
+    values["end_a"] = 2752.0e-12
+    measure._check_settle(inverter, "A", "negative_unate", point, values)
+
+
+def test_transition_sets_the_window_when_it_is_the_larger(inverter):
+    # a 300 ps transition after a 100 ps delay: the crossing at 51.7 + 100 ps comes after the ramp's
+    # end at 93.3 ps, and the window must run 4 x 300 ps past it, to 1351.7 ps
+    point = decks.arc_point(inverter.header, *POINT)
+    values = window_values(point, (300e-12, 60e-12), (100e-12, 20e-12), "b", 2.0)
+    values["end_a"] = 1351.0e-12
+    with pytest.raises(SpiceError, match="rising input ends at 1.351e-09 s, before its output settles at 1.352e-09 s"):
+        measure._check_settle(inverter, "A", "negative_unate", point, values)
+    values["end_a"] = 1352.0e-12
     measure._check_settle(inverter, "A", "negative_unate", point, values)
 
 

@@ -63,8 +63,9 @@ def fake_arcs(monkeypatch, figures):
     monkeypatch.setattr(steps, "check_arc", lambda setup, pin, sense, limit: figures[(setup.cell, pin)])
 
 
-def point_figures(delay, transition, energy):
-    return {"delay": (delay, 0.1), "transition": (transition, 0.2), "energy": (energy, 0.3)}
+def point_figures(delay, transition, energy, window=0.5):
+    return {"step": {"delay": (delay, 0.1), "transition": (transition, 0.2), "energy": (energy, 0.3)},
+            "window": {"delay": (window, 0.1), "transition": (window, 0.2), "energy": (window, 0.3)}}
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -78,15 +79,17 @@ def test_worst_point_of_each_cell_is_reported(monkeypatch, order):
     assert passed
     values = {line.split(" = ")[0]: float(line.split(" = ")[1].split()[0]) for line in lines}
     assert values == {"cell_x_delay_step_ratio": 0.7, "cell_x_transition_step_ratio": 0.9,
-                      "cell_x_energy_step_ratio": 0.4}
-    assert "at arc A, 5 ps, 0.5 fF" in next(line for line in lines if "transition" in line)
+                      "cell_x_energy_step_ratio": 0.4, "cell_x_delay_window_ratio": 0.5,
+                      "cell_x_transition_window_ratio": 0.5, "cell_x_energy_window_ratio": 0.5}
+    assert "at arc A, 5 ps, 0.5 fF" in next(line for line in lines if "transition_step" in line)
 
 
+@pytest.mark.parametrize("check", ["step", "window"])
 @pytest.mark.parametrize("kind", ["delay", "transition", "energy"])
 @pytest.mark.parametrize("ratio, passes", [(1.0, True), (1.001, False)])
-def test_any_figure_past_its_bound_fails(monkeypatch, kind, ratio, passes):
+def test_any_figure_past_its_bound_fails(monkeypatch, check, kind, ratio, passes):
     figures = point_figures(0.5, 0.5, 0.5)
-    figures[kind] = (ratio, 0.0)
+    figures[check][kind] = (ratio, 0.0)
     fake_arcs(monkeypatch, {("cell_x", "A"): {(5.0, 0.5): figures}})
     assert steps.run("sg13g2")[1] is passes
 
@@ -98,12 +101,13 @@ def inverter(tmp_path_factory):
     return steps.measure.prepare("sg13g2", "sg13g2_inv_1", tmp_path_factory.mktemp("steps"))
 
 
-def worst(figures):
-    return max(ratio for point in figures.values() for ratio, _ in point.values())
+def worst(figures, check):
+    return max(ratio for point in figures.values() for ratio, _ in point[check].values())
 
 
-def test_inverter_passes_at_our_step(inverter):
-    assert worst(steps.check_arc(inverter, "A", "negative_unate", 2507.0)) <= 1
+def test_inverter_passes_at_our_step_and_windows(inverter):
+    figures = steps.check_arc(inverter, "A", "negative_unate", 2507.0)
+    assert worst(figures, "step") <= 1 and worst(figures, "window") <= 1
 
 
 def test_coarse_step_fails_the_check(monkeypatch, inverter):
@@ -111,4 +115,12 @@ def test_coarse_step_fails_the_check(monkeypatch, inverter):
     monkeypatch.setattr(steps.decks, "PROBE_SHARE", 0.5)
     monkeypatch.setattr(steps.decks, "STEP_SHARE", 0.625)
     monkeypatch.setattr(steps.measure, "STEP_SHARE", 0.625)
-    assert worst(steps.check_arc(inverter, "A", "negative_unate", 2507.0)) > 1
+    assert worst(steps.check_arc(inverter, "A", "negative_unate", 2507.0), "step") > 1
+
+
+def test_short_windows_fail_the_check(monkeypatch, inverter):
+    # windows of two transitions past the crossing, and a settling rule widened to match
+    monkeypatch.setattr(steps.decks, "SETTLE_SLEWS", 2)
+    monkeypatch.setattr(steps.measure, "SETTLE_SLEWS", 2)
+    monkeypatch.setattr(steps.decks, "QUIET_SLEWS", 0.5)
+    assert worst(steps.check_arc(inverter, "A", "negative_unate", 2507.0), "window") > 1

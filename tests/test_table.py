@@ -163,8 +163,9 @@ def test_prediction_is_the_largest_over_the_quantities(rise, fall):
 
 
 def ramp(x):
-    # 0, 20 and 20 at 5, 50 and 500 ps, straight in between
-    return 20.0 * (min(x, 50.0) - 5.0) / 45.0
+    # -20, 20 and 20 at 5, 50 and 500 ps, straight in between, so both row middles are predicted
+    # past the screen, and a table of 10 ps plus the ramp keeps the 1 ps floor as its bound
+    return 40.0 * (min(x, 50.0) - 5.0) / 45.0 - 20.0
 
 
 def test_curved_axis_gets_rows_and_not_columns():

@@ -12,7 +12,7 @@ from .model import Arc, Cell, InputPin, Leakage
 from .table import FIRST_LOAD_FF, FIRST_TRANSITION_PS, Grid, log_axis
 
 # points of one session at most, so that a round of an arc spreads over the workers
-SESSION_POINTS = 16
+SESSION_POINTS = 32
 
 
 class CharacteriseError(RuntimeError):

@@ -16,6 +16,9 @@ from ..spice.decks import DeckError, spice_number
 from .kitcells import Ports
 
 FIRST_EDGE_S = 100e-12
+# an arc run's ramp starts early, because the maximum step of a fast output spends points on any
+# quiet time before it
+ARC_START_S = 10e-12
 
 # the probe's generous windows
 SETTLE_S = 0.2e-9
@@ -35,6 +38,7 @@ PROBE_SHARE = 0.045
 # and its output's crossing; the last QUIET_SLEWS of them give the leakage current
 SETTLE_SLEWS = 8
 QUIET_SLEWS = 2
+DELAY_SHARE = 0.5
 # a measured run goes on this many steps past its last window
 STOP_STEPS = 10
 PULL_OHMS = 1e6
@@ -99,7 +103,7 @@ class ArcPoint:
     """One point of an arc session, in seconds and farads.
 
     Each edge is a run of its own from the DC state before its ramp: edge a with the related pin
-    rising, edge b with it falling, both ramps starting at FIRST_EDGE_S. Without steps the session
+    rising, edge b with it falling, both ramps starting at ARC_START_S. Without steps the session
     takes three runs an edge at most. A probe over a generous window finds the output's delay and
     transition. The measured run then takes PROBE_SHARE of that transition as its maximum step,
     and its window ends SETTLE_SLEWS transitions after the later of the ramp's end and the
@@ -122,7 +126,7 @@ class ArcPoint:
 
     @property
     def start(self):
-        return FIRST_EDGE_S
+        return ARC_START_S
 
     @property
     def load(self):
@@ -154,10 +158,10 @@ def arc_point(header, transition_ps, load_ff, fixed=None):
     rise = header.full_ramp_ps(transition_ps) * 1e-12
     fall = header.full_ramp_fall_ps(transition_ps) * 1e-12
     settle = SETTLE_S + SETTLE_RAMPS * max(rise, fall) + SETTLE_OHMS * load_ff * 1e-15
-    times = dict(end_a=FIRST_EDGE_S + rise + settle, end_b=FIRST_EDGE_S + fall + settle)
+    times = dict(end_a=ARC_START_S + rise + settle, end_b=ARC_START_S + fall + settle)
     if fixed is not None:
         step_a, step_b, end_a, end_b = fixed
-        if not (step_a > 0 and step_b > 0 and end_a > FIRST_EDGE_S + rise and end_b > FIRST_EDGE_S + fall):
+        if not (step_a > 0 and step_b > 0 and end_a > ARC_START_S + rise and end_b > ARC_START_S + fall):
             raise DeckError(f"a run at given steps needs positive steps and windows that hold the ramps, not "
                             f"steps {step_a} and {step_b}, windows to {end_a} and {end_b}")
         times = dict(step_a=step_a, step_b=step_b, end_a=end_a, end_b=end_b)
@@ -168,9 +172,10 @@ def arc_point(header, transition_ps, load_ff, fixed=None):
 
 
 def settled(start, ramp, cross, delay, slew, slews=SETTLE_SLEWS):
-    """When an edge's output has settled: slews of its transition after the later of the input
-    ramp's end and the output's crossing."""
-    return max(start + ramp, start + cross + delay) + slews * slew
+    """When an edge has settled: slews times the larger of its output transition and its delay
+    after the later of the input ramp's end and the output's crossing. The delay stands for the
+    cell's inner stages, whose nodes can settle long after a strong output stage has switched."""
+    return max(start + ramp, start + cross + delay) + slews * max(slew, DELAY_SHARE * delay)
 
 
 @dataclass(frozen=True)
@@ -244,7 +249,7 @@ def arc_deck(setup, pin, sense, side_levels, points, until=None, reltol=RELTOL):
     return _environment.get_template("arc.sp.j2").render(
         pin=pin, sense=sense, side_inputs=_side_inputs(setup, pin, side_levels), points=points,
         edge_a=edge_a, edge_b=edge_b, powered=setup.powered, vectors=_vectors(setup),
-        probe_share=PROBE_SHARE, step_rule=STEP_SHARE, settle_slews=SETTLE_SLEWS, quiet_slews=QUIET_SLEWS,
+        probe_share=PROBE_SHARE, step_rule=STEP_SHARE, settle_slews=SETTLE_SLEWS, quiet_slews=QUIET_SLEWS, delay_share=DELAY_SHARE,
         stop_steps=STOP_STEPS,
         method=METHOD, reltol=reltol, until=until, **setup.values())
 

@@ -376,8 +376,8 @@ def energies(setup, sense, point, values):
     """Internal energy (fJ) of each output edge: supply energy over the edge's window, less the
     load's C V^2 where the supply charges it and less the leakage over the window."""
     edge_a, edge_b = decks.edges(setup.header, sense)
-    # each charge window opens one step before its ramp
-    windows = {edge: values[f"end_{edge}"] - point.start + values[f"step_{edge}"] for edge in "ab"}
+    # each charge window opens one step before its ramp, or at the run's start
+    windows = {edge: values[f"end_{edge}"] - max(0.0, point.start - values[f"step_{edge}"]) for edge in "ab"}
     result = {}
     for name, edge in (("a", edge_a), ("b", edge_b)):
         charge = -sum(values[f"charge_{name}_{supply.lower()}"] for supply in setup.powered)

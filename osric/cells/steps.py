@@ -1,11 +1,13 @@
-"""Step check: every arc of a kit's cells against a run at a ten times smaller step.
+"""Step check: every arc of a kit's cells against a run at a ten times smaller step, and against
+windows twice as long.
 
 At the four corners and the middle of each arc's first grid, the characteriser's own run (from
 the cache when it is there) is compared with a run over the same windows at a tenth of its
-maximum step and reltol 1e-5. Delays and transitions must agree within max(0.5%, 0.2 ps), and
-internal energy within 0.5% of its own size plus the load's C V^2. Internal energy at a large load
-is the small remainder of the supply energy less C V^2, so its step error is judged against the
-energy that was integrated.
+maximum step and reltol 1e-5, and with a run at its own step whose windows reach twice as far past
+the output's crossing. Delays and transitions must agree within max(0.5%, 0.2 ps), and internal
+energy within 0.5% of its own size plus the load's C V^2. Internal energy at a large load is the
+small remainder of the supply energy less C V^2, so its error is judged against the energy that
+was integrated.
 """
 
 import concurrent.futures
@@ -18,6 +20,8 @@ from .table import FIRST_LOAD_FF, FIRST_TRANSITION_PS, log_axis, midpoint
 
 FINE_STEPS = 10
 FINE_RELTOL = 1e-5
+LONG_SLEWS = 2 * decks.SETTLE_SLEWS
+CHECKS = ("step", "window")
 SHARE = 0.005
 FLOOR_PS = 0.2
 TIMING = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition")}
@@ -78,19 +82,32 @@ def compare(setup, pin, sense, point, normal, fine):
     return result
 
 
+def long_windows(setup, point, values):
+    """(step_a, step_b, end_a, end_b) of a run at the point's own steps over windows that reach
+    LONG_SLEWS scales past the later of ramp end and crossing."""
+    at = decks.arc_point(setup.header, *point)
+    ends = [decks.settled(at.start, ramp, cross, values[f"delay_{edge}"], values[f"slew_{edge}"], LONG_SLEWS)
+            for edge, ramp, cross in (("a", at.ramp_a, at.cross_a), ("b", at.ramp_b, at.cross_b))]
+    return (values["step_a"], values["step_b"], *ends)
+
+
 def check_arc(setup, pin, sense, max_transition_ps):
+    """{point: {check: {measure: (bound ratio, difference)}}} of one arc."""
     largest = measure.max_load(setup, pin, sense, max_transition_ps)
     points = check_points(largest, max_transition_ps)
     normal = measure.arc_raw(setup, pin, sense, {}, points)
     fixed = {point: (values["step_a"] / FINE_STEPS, values["step_b"] / FINE_STEPS, values["end_a"], values["end_b"])
              for point, values in normal.items()}
     fine = measure.arc_raw(setup, pin, sense, {}, points, fixed=fixed, reltol=FINE_RELTOL)
-    return {point: compare(setup, pin, sense, point, normal[point], fine[point]) for point in points}
+    longer = measure.arc_raw(setup, pin, sense, {}, points,
+                             fixed={point: long_windows(setup, point, values) for point, values in normal.items()})
+    return {point: {"step": compare(setup, pin, sense, point, normal[point], fine[point]),
+                    "window": compare(setup, pin, sense, point, normal[point], longer[point])} for point in points}
 
 
 def run(kit_name, build_root="build"):
-    """(lines, passed): the worst bound ratio of delay and transition per cell, and the worst
-    relative difference of energy, each with its arc and point."""
+    """(lines, passed): per cell and check, the worst bound ratio of delay, transition and energy,
+    each with its arc and point."""
     from ..liberty import library_header
 
     corner = kitcells.corner(kit_name).name
@@ -111,15 +128,17 @@ def run(kit_name, build_root="build"):
         results = [future.result() for future in futures]
 
     lines, passed = [], True
-    worst = {cell: {kind: Worst() for kind in ("delay", "transition", "energy")} for cell in cells}
+    kinds = ("delay", "transition", "energy")
+    worst = {cell: {(check, kind): Worst() for check in CHECKS for kind in kinds} for cell in cells}
     for (cell, pin, _), points in zip(jobs, results):
-        for point, figures in points.items():
-            for kind, (ratio, difference) in figures.items():
-                worst[cell][kind].offer(ratio, f"arc {pin}, {point[0]:g} ps, {point[1]:g} fF", difference)
+        for point, checks in points.items():
+            for check, figures in checks.items():
+                for kind, (ratio, difference) in figures.items():
+                    worst[cell][(check, kind)].offer(ratio, f"arc {pin}, {point[0]:g} ps, {point[1]:g} fF", difference)
     for cell in cells:
-        for kind, item in worst[cell].items():
+        for (check, kind), item in worst[cell].items():
             unit = "fJ" if kind == "energy" else "ps"
-            lines.append(f"{cell}_{kind}_step_ratio = {item.ratio:.4g}  # {item.difference:+.4g} {unit} at {item.where}")
+            lines.append(f"{cell}_{kind}_{check}_ratio = {item.ratio:.4g}  # {item.difference:+.4g} {unit} at {item.where}")
             if not item.ratio <= 1:
                 passed = False
     return lines, passed

@@ -11,8 +11,10 @@ FIRST_LOAD_FF = 0.5
 REFINE_FRACTION = 0.025
 REFINE_FLOOR_PS = 1.0
 REFINE_ROUNDS = 3
-# Three grid points misjudge a curve that bends inside the interval, so we run from a quarter of the bound.
-SCREEN = 0.25
+# A middle is run from half the bound. On the first rounds of the four cells of release 1, every
+# middle that missed was predicted at 1.37 or more, and none predicted under 0.5 missed by more
+# than 0.55.
+SCREEN = 0.5
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 

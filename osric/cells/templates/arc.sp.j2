@@ -17,14 +17,18 @@ meas tran {{ tag }}_{{ prefix }}slew_{{ name }} trig v({{ output }}) val={{ edge
 meas tran {{ tag }}_{{ prefix }}delay_{{ name }} trig v({{ pin }}) val={{ edge.input_level | num }} {{ edge.input }}=1 targ v({{ output }}) val={{ edge.output_level | num }} {{ edge.output }}=1
 {%- endmacro %}
 
-{#- a charge window opens one step before its ramp, in the quiet time, so that it never starts on the ramp's corner -#}
+{#- a charge window opens one step before its ramp, or at the run's start, in the quiet time, so that it never starts on the ramp's corner -#}
 {% macro measured(tag, name, edge, point) -%}
 tran $osric_step $osric_stop 0 $osric_step
 let {{ tag }}_points_{{ name }} = length(time)
 {{ edge_measures(tag, name, edge, "") }}
 let {{ tag }}_value = {{ point.start | num }} - $osric_step
+compose {{ tag }}_open values 0 $&{{ tag }}_value
+let {{ tag }}_value = vecmax({{ tag }}_open)
 set osric_open = "$&{{ tag }}_value"
-let {{ tag }}_value = $osric_end - {{ quiet_slews | num }} * {{ tag }}_slew_{{ name }}
+let {{ tag }}_value = {{ delay_share | num }} * {{ tag }}_delay_{{ name }}
+compose {{ tag }}_scale values $&{{ tag }}_slew_{{ name }} $&{{ tag }}_value
+let {{ tag }}_value = $osric_end - {{ quiet_slews | num }} * vecmax({{ tag }}_scale)
 set osric_quiet = "$&{{ tag }}_value"
 {% for supply in powered -%}
 meas tran {{ tag }}_charge_{{ name }}_{{ supply | lower }} integ i(v{{ supply }}) from=$osric_open to=$osric_end
@@ -54,7 +58,9 @@ tran {{ point.probe_step | num }} {{ point.stop(name) | num }} 0 {{ point.probe_
 let {{ tag }}_step = {{ tag }}_probe_slew_{{ name }} * {{ probe_share | num }}
 let {{ tag }}_cross = {{ (point.start + cross) | num }} + {{ tag }}_probe_delay_{{ name }}
 compose {{ tag }}_late values {{ (point.start + ramp) | num }} $&{{ tag }}_cross
-let {{ tag }}_end = vecmax({{ tag }}_late) + {{ settle_slews | num }} * {{ tag }}_probe_slew_{{ name }}
+let {{ tag }}_value = {{ delay_share | num }} * {{ tag }}_probe_delay_{{ name }}
+compose {{ tag }}_scale values $&{{ tag }}_probe_slew_{{ name }} $&{{ tag }}_value
+let {{ tag }}_end = vecmax({{ tag }}_late) + {{ settle_slews | num }} * vecmax({{ tag }}_scale)
 set osric_step = "$&{{ tag }}_step"
 set osric_end = "$&{{ tag }}_end"
 let {{ tag }}_value = {{ tag }}_end + {{ stop_steps | num }} * {{ tag }}_step
