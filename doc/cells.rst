@@ -52,7 +52,7 @@ Each arc has ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transi
 
 A round of refinement looks at every middle point between two neighbours along either axis, at the geometric middle of their index values. The grid predicts the interpolation error there from the curvature of the three grid points on either side (the exact error of a quadratic through them), in units of max(2.5%, 1 ps), half of signoff's bound in both terms. Only middles predicted at more than half the bound are run. On the first rounds of the four cells, with every middle run, each middle that missed had been predicted at 1.37 times the bound or more, and no middle predicted under half the bound missed by more than 0.55 of it. Where a run differs from the bilinear interpolation of the table by more than the bound, the middle becomes a new row or column, and its runs become its values. At most three rounds are run. An arc whose last round still misses, run or predicted, stops the characterisation with the cell and arc named. A smooth table costs its 64 grid points and nothing more. The prediction cannot see a bend that lies wholly between two grid points and leaves its neighbours straight. Signoff's arcs check, which simulates points between ours, is the gate for such a case.
 
-.. list-table:: ``make lib`` in the clean-clone CI run of bf3603a on 2 cores, all four cells at once on two workers
+.. list-table:: ``make lib`` in the clean-clone CI run of c67c277 on 2 cores, all four cells at once on two workers
    :header-rows: 1
 
    * - cell
@@ -67,41 +67,41 @@ A round of refinement looks at every middle point between two neighbours along e
    * - sky130_fd_sc_hd__buf_8
      - 10 x 9
      - 2
-     - 173
+     - 130
      - 1137 fF
      - 0.94
-     - 350, 591
-     - 0.30
-     - 124 s
+     - 264, 695
+     - 0.31
+     - 89 s
    * - sky130_fd_sc_hd__inv_2
      - 11 x 15
      - 3
-     - 339
+     - 230
      - 281 fF
      - 0.99
-     - 682, 371
+     - 464, 340
      - 0.08
-     - 123 s
+     - 91 s
    * - sg13g2_buf_8
      - 11 x 10
      - 2
-     - 200
-     - 4997 fF
+     - 136
+     - 4998 fF
      - 0.96
-     - 404, 550
-     - 0.12
-     - 92 s
+     - 276, 558
+     - 0.13
+     - 60 s
    * - sg13g2_inv_1
      - 12 x 12
      - 2
-     - 289
+     - 203
      - 606 fF
-     - 0.99
-     - 582, 335
-     - 0.06
-     - 82 s
+     - 1.00
+     - 410, 307
+     - 0.05
+     - 58 s
 
-The four cells shared the two workers, so a cell's wall time is not its own cost. The whole step took 125 s. Run alone on one core with an empty cache, side by side with 26efc62 on another core, sky130_fd_sc_hd__buf_8 took 101 s against 440 s, 4.4 times faster.
+The four cells shared the two workers, so a cell's wall time is not its own cost. The whole step took 92 s. Run alone on one core with an empty cache, side by side with 26efc62 on another core of this machine, sky130_fd_sc_hd__buf_8 took 88.3 s against 396.4 s, 4.5 times faster (the code of c67c277, before its commit).
 
 The miss is in units of max(2.5%, 1 ps), so 1 is the bound.
 
@@ -143,7 +143,7 @@ What signoff found
      - 2 of 2
      - 10 of 10
      - 26 of 26
-     - 7.0% of 648 entries, sg13g2_buf_8 furthest at 7.3%
+     - 7.0% of 648 entries, sg13g2_buf_8 furthest at 7.35%
 
 Our tables run faster than the kits'. The kits' tables were probably made from extracted netlists, while signoff and we simulate the plain ones. The planted fault ``doubled_length`` doubles the channel length of sg13g2_buf_8's output nMOS in the cell copy, and its ``build`` characterises the kit again in signoff's copy, so the damaged copy is what gets simulated.
 
@@ -152,68 +152,75 @@ Step check
 
 ``python -m osric bench steps --kit KIT`` (``make steps`` for both kits, run by CI) runs every arc at the four corners and the middle of its first 8 x 8 grid three times: as the characteriser runs it, over the same windows at a tenth of each edge's maximum step with ``reltol=1e-5``, and at its own step over windows that reach twice as far past the crossing. Delay and transition must agree within max(0.5%, 0.2 ps). Internal energy must agree within 0.5% of its size plus the load's C V^2, because at a large load it is the small remainder of the supply energy less C V^2. The bench prints each cell's worst figure of each kind and check in units of its bound, with the point, and fails past 1. ``tests/test_steps.py::test_coarse_step_fails_the_check`` shows that a maximum step of half the output transition fails the step check, and ``test_short_windows_fail_the_check`` that windows of two transitions fail the window check.
 
-.. list-table:: ``make steps`` in the clean-clone CI run of bf3603a, worst bound ratio per cell
+.. list-table:: ``make steps`` in the clean-clone CI run of c67c277, worst bound ratio per cell and check
    :header-rows: 1
 
    * - cell
-     - delay
-     - transition
-     - energy
+     - step: delay
+     - step: transition
+     - step: energy
+     - window: energy
    * - sky130_fd_sc_hd__buf_8
-     - 0.17 (5 ps, 1137 fF)
-     - 0.19 (86.6 ps, 23.8 fF)
-     - 0.32 (5 ps, 0.5 fF)
+     - 0.13 (5 ps, 1137 fF)
+     - 0.21 (86.6 ps, 23.8 fF)
+     - 0.18 (5 ps, 0.5 fF)
+     - 0.10 (5 ps, 0.5 fF)
    * - sky130_fd_sc_hd__inv_2
      - 0.10 (1500 ps, 281 fF)
-     - 0.37 (1500 ps, 281 fF)
+     - 0.36 (1500 ps, 281 fF)
      - 0.26 (5 ps, 0.5 fF)
+     - 0.08 (5 ps, 0.5 fF)
    * - sg13g2_buf_8
-     - 0.27 (2507 ps, 4997 fF)
+     - 0.28 (2507 ps, 4998 fF)
      - 0.23 (112 ps, 50 fF)
-     - 0.06 (2507 ps, 4997 fF)
+     - 0.06 (2507 ps, 4998 fF)
+     - 0.01 (5 ps, 0.5 fF)
    * - sg13g2_inv_1
      - 0.09 (2507 ps, 606 fF)
-     - 0.32 (112 ps, 17.4 fF)
-     - 0.14 (2507 ps, 606 fF)
+     - 0.31 (112 ps, 17.4 fF)
+     - 0.15 (2507 ps, 606 fF)
+     - 0.001 (2507 ps, 0.5 fF)
+
+Delay and transition do not move at all when the windows grow, because the run takes the same steps through the edge.
 
 Budget
 ------
 
-The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean-clone CI run of commit bf3603a (``taskset -c 0,1 bash .ci/run`` with an empty HOME) took 19 minutes, while other jobs ran on the machine's other cores for its first 12 minutes. Its steps, against the plan's lines, with the runs of 86e7e81 and 9dce441 beside them:
+The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean-clone CI run of commit c67c277 (``taskset -c 0,1 bash .ci/run`` with an empty HOME) took 18 minutes, while other jobs ran on the machine's other cores. Its steps, against the plan's lines, with the runs of 86e7e81 and 9dce441 beside them:
 
-.. list-table:: CI on 2 cores, clean clones of 86e7e81, 9dce441 and bf3603a
+.. list-table:: CI on 2 cores, clean clones of 86e7e81, 9dce441 and c67c277
    :header-rows: 1
 
    * - step
      - plan
      - 86e7e81
      - 9dce441
-     - bf3603a
+     - c67c277
    * - install and unit tests
      - 4 min
      - 2.3 min (553 tests)
      - 3.0 min (653 tests)
-     - 2.8 min (920 tests)
+     - 2.6 min (931 tests)
    * - wire report, both kits, Magic included
      - 6 min
      - 5.8 min (13 nets a kit)
      - 7.1 min (14 nets a kit), over the line
-     - 6.6 min, over the line
+     - 6.5 min, over the line
    * - scale bench at 10^4 nodes and random-tree study
      - 1 min
      - 1 min
      - 1.1 min
-     - 1.0 min
+     - 0.9 min
    * - characterisation, 4 of the 10 cells at the typical corner
      - 15 min
      - 10.8 min, the kits side by side
      - 11.2 min, the kits side by side
-     - 2.1 min on two workers
+     - 1.5 min on two workers
    * - step check, both kits
      -
      - not built
      - not built
-     - 0.5 min
+     - 0.6 min
    * - signoff of signoff/sky130hd.toml, with 3 faults
      - 15 min for all configurations
      - 2.7 min
@@ -223,7 +230,7 @@ The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean
      -
      - 5.5 min, of which the doubled_length fault characterises ihp-sg13g2 again
      - 5.1 min
-     - 2.8 min
+     - 3.1 min
    * - stages and timed paths
      - 8 min
      - not built
@@ -232,4 +239,4 @@ The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean
 
 The wire report is over its line. In the run of 9dce441 each net took 7 to 22 s of playback in its 37 sessions, and the fork nets added in that commit took 15 s each. The row ``osric:todo:budget/wire_report`` in ``signoff/pending`` stands until the playback is batched better or the sample is made smaller.
 
-Characterisation of the four cells went from 11.2 to 2.1 minutes. Each sky130A session reads its model files in 0.3 s instead of 7 to 10 s, an edge run of sky130_fd_sc_hd__buf_8 costs 0.30 s and 591 time points on average, and an arc that needs no row costs its 64 grid points and the few middles its curvature calls for. Six cells and the slow and fast corners are still to come within the 15-minute line.
+Characterisation of the four cells went from 11.2 to 1.5 minutes. Each sky130A session reads its model files in 0.3 s instead of 7 to 10 s, an edge run of sky130_fd_sc_hd__buf_8 costs 0.31 s and 695 time points on average, and an arc that needs no row costs its 64 grid points and the few middles its curvature calls for. Six cells and the slow and fast corners are still to come within the 15-minute line.

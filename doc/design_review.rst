@@ -443,7 +443,7 @@ Mutation runs on landed main 860e422
 
 Single-site mutants of four groups of modules, each run against the test files of its modules, left survivors. The issue that brought them listed each one. They are the rows MT1 to MT4, and MT5 holds the weaknesses of the product that the new tests found. The fixes stay inside the plan, so no reviewer was run on them. No limit was changed.
 
-Every mutant is kept in ``tests/mutants/mutants.toml``, whose first lines say that each entry is a deliberate test bug. ``.venv/bin/python tests/mutants/run_mutants.py --jobs 3`` applies each one to its own scratch copy of the work tree and runs the whole suite there. A mutant counts as killed only when pytest reports a failed test. A clean run, a crash of pytest, a suite still running after 30 minutes or an ``old`` text that is not found exactly once is reported as not killed, except for the entries that give the reason why they are equivalent to the original. CI does not run it, because the whole list took about 30 minutes with ``--jobs 3`` on this machine's 8 cores. The run of the committed list on 6557828 killed 49 of its 53 mutants, and the other 4 are the equivalent ones (``cache_entry_type_test_inverted`` was run again alone after its text was brought up to date with the new cache check). The step and window rules were then rebuilt for characterisation throughput (DR28, DR29), so their mutants were rewritten for the new code and three were added (the settling time from the earlier of ramp end and crossing, the window without the inner stages' half delay, and the step rule held on either edge only). The 18 mutants of ``measure.py`` and ``decks.py`` then in the list were run again on the whole suite of bf3603a and the tests that followed it, and all 18 were killed, one of them (``settle_at_limit_refused``) only after ``test_window_exactly_at_the_limit`` was added back. The three mutants of the settling rule were run once more on the whole suite after the rule took in the delay, and all three were killed.
+Every mutant is kept in ``tests/mutants/mutants.toml``, whose first lines say that each entry is a deliberate test bug. ``.venv/bin/python tests/mutants/run_mutants.py --jobs 3`` applies each one to its own scratch copy of the work tree and runs the whole suite there. A mutant counts as killed only when pytest reports a failed test. A clean run, a crash of pytest, a suite still running after 30 minutes or an ``old`` text that is not found exactly once is reported as not killed, except for the entries that give the reason why they are equivalent to the original. CI does not run it, because the whole list took about 30 minutes with ``--jobs 3`` on this machine's 8 cores. The run of the committed list on 6557828 killed 49 of its 53 mutants, and the other 4 are the equivalent ones (``cache_entry_type_test_inverted`` was run again alone after its text was brought up to date with the new cache check). The step and window rules were then rebuilt for characterisation throughput (DR28, DR29), so their mutants were rewritten for the new code and three were added (the settling time from the earlier of ramp end and crossing, the window without the inner stages' half delay, and the step rule held on either edge only). The 18 mutants of ``measure.py`` and ``decks.py`` then in the list were run again on the whole suite of bf3603a and the tests that followed it, and all 18 were killed, one of them (``settle_at_limit_refused``) only after ``test_window_exactly_at_the_limit`` was added back. The three mutants of the settling rule were run once more on the whole suite after the rule took in the delay, and all three were killed. Last, the whole list of 56 was run on the whole suite of c67c277: 52 were killed, and the 4 that survived are the equivalent ones.
 
 .. list-table::
    :header-rows: 1
