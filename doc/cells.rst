@@ -119,9 +119,9 @@ Liberty
 
 ``osric/liberty/`` reads the kit library's header with liberty-parser, from the text before the first cell group: units, thresholds, derate, nominal process, voltage and temperature, operating conditions and defaults. The cell tables of the kit library are never read. The ``voltage_map`` keeps the kit's entries and adds ``VDD`` at the nominal voltage and ``VSS`` at 0 where they are missing, because OpenSTA looks the supply up by the name ``VDD``. A Jinja2 template writes the library with Liberty's own names, one ``lu_table_template`` per table size, because ABC crashed on a template without an index. Each table carries its own index. The first line names the command and the commit that made the file. ``lib/KIT/CORNER.lib`` holds a copy of each library as it was written by that command.
 
-Every output pin carries ``max_capacitance``, the largest load of its tables. That is the load at which the slower output edge reaches ``default_max_transition`` with the slowest input (see Tables), and any load past it would be extrapolated. A cell with several arcs takes the least of their largest loads to keep every arc's tables inside the limit. The value is written with the six digits of the table index and reads the same as the last ``index_2`` entry (4.997 pF for sg13g2_buf_8 in ``lib/``). A cell without an arc, or an arc whose tables do not share one load axis, stops the writer with the cell named.
+Every output pin carries ``max_capacitance``, the largest load of its tables. That is the load at which the slower output edge reaches ``default_max_transition`` with the slowest input (see Tables), and any load past it would be extrapolated. A cell with several arcs takes the least of their largest loads to keep every arc's tables inside the limit. The value is written with the six digits of the table index and reads the same as the last ``index_2`` entry (4.998 pF for sg13g2_buf_8 in ``lib/``). A cell without an arc, or an arc whose tables do not share one load axis, stops the writer with the cell named.
 
-The header's ``default_max_capacitance`` is copied from the kit as it stands. The IHP header gives 0.3 pF, although our tables for sg13g2_buf_8 reach 4.997 pF, and the sky130A header gives none. OpenSTA 3.1.0 (``sta`` on PATH) checks our pins against their own ``max_capacitance`` and does not fall back on the default. With the pin attribute taken out of the library it reported no capacitance check at all, even for a 25 pF load on the IHP header. Note that ``report_check_types -max_capacitance -violators`` compares the slack with zero to within 1 fF, so a load less than 1 fF past the limit is not listed. The tests in ``tests/test_liberty.py`` therefore run their tables out to 2500 fF and place the loads 0.1% (2.5 fF) either side of the limit.
+The header's ``default_max_capacitance`` is copied from the kit as it stands. The IHP header gives 0.3 pF, although our tables for sg13g2_buf_8 reach 4.998 pF, and the sky130A header gives none. OpenSTA 3.1.0 (``sta`` on PATH) checks our pins against their own ``max_capacitance`` and does not fall back on the default. With the pin attribute taken out of the library it reported no capacitance check at all, even for a 25 pF load on the IHP header. Note that ``report_check_types -max_capacitance -violators`` compares the slack with zero to within 1 fF, so a load less than 1 fF past the limit is not listed. The tests in ``tests/test_liberty.py`` therefore run their tables out to 2500 fF and place the loads 0.1% (2.5 fF) either side of the limit.
 
 What signoff found
 ------------------
