@@ -156,7 +156,7 @@ The plan's design review came in rounds. Rows DR1 to DR22 are its first two, on 
      - serious
      - The characterisation line assumed about 2,000 runs a kit at 0.1 s, but an arc that gains no row cost 176 runs and a grid 251 to 469. At 1500 ps and 0.5 fF sky130_fd_sc_hd__buf_8's point held 30 ns of simulation.
      - Each edge is a run of its own, with its ramp from 10 ps, and its window ends eight times the larger of the output transition and half the delay after the later of its input ramp's end and its output's crossing, all from the probe run. Windows of eight output transitions alone were tried first and left the falling edge's internal energy of sky130_fd_sc_hd__buf_8 12% to 18% short at light loads, where the small first stage settles long after the output, so the half delay stands for the inner stages (within 0.08% of windows four times as long on both buffers' grids). A between-point is run only where the grid's own curvature predicts half the refinement bound or more, which every middle that missed on the first rounds of the four cells had passed (the least at 1.37). The largest load is searched with probe runs and only its bracket is measured. Sessions run side by side on one worker a core, in one process for both kits, and decks include the files of their model section instead of the ``.lib`` line.
-     - ``tests/test_measure.py::test_window_against_the_output_settling``, ``test_window_exactly_at_the_limit``, ``test_late_output_sets_the_window`` and ``test_transition_sets_the_window_when_it_is_the_larger`` (each edge, both orders of the transitions, just past, at and inside the limit), ``tests/test_steps.py::test_short_windows_fail_the_check`` and the window check of ``make steps`` in CI, ``test_cells.py::test_bracket_moves_when_the_probes_were_off`` (probes 25% short and 150% long), ``test_table.py::test_bilinear_surface_runs_no_between_point`` (64 runs on 8 x 8), ``test_bend_gets_its_row_and_column_in_the_interval_of_the_knee``, ``test_screen_just_past_and_under``, ``test_prediction_by_hand_on_a_quadratic``, ``test_characterise.py::test_points_are_split_into_sessions``, ``test_measure.py::test_sessions_wait_for_a_job_slot``, ``tests/test_sections.py`` (both kits' sections against the ``.lib`` line, the same files and the same leakage at every printed digit). The times are in ``doc/cells.rst``.
+     - ``tests/test_measure.py::test_window_against_the_output_settling``, ``test_window_exactly_at_the_limit``, ``test_window_by_hand`` (the delay or the transition setting it) (each edge, both orders of the transitions, just past, at and inside the limit), ``tests/test_steps.py::test_short_windows_fail_the_check`` and the window check of ``make steps`` in CI, ``test_cells.py::test_bracket_moves_when_the_probes_were_off`` (probes 25% short and 150% long), ``test_table.py::test_bilinear_surface_runs_no_between_point`` (64 runs on 8 x 8), ``test_bend_gets_its_row_and_column_in_the_interval_of_the_knee``, ``test_screen_just_past_and_under``, ``test_prediction_by_hand_on_a_quadratic``, ``test_characterise.py::test_points_are_split_into_sessions``, ``test_measure.py::test_sessions_wait_for_a_job_slot``, ``tests/test_sections.py`` (both kits' sections against the ``.lib`` line, the same files and the same leakage at every printed digit). The times are in ``doc/cells.rst``.
    * - DR29
      - serious
      - A maximum step of a tenth of the shorter output transition missed the check against a ten times smaller step (sky130_fd_sc_hd__inv_2 at 1500 ps and 281 fF, a rising transition 4.3 ps long against a 3.86 ps bound).

@@ -158,29 +158,22 @@ def test_window_exactly_at_the_limit(inverter, edge):
     measure._check_settle(inverter, "A", "negative_unate", point, values)
 
 
-def test_late_output_sets_the_window(inverter):
-    # at 50 ps the inverter's input crosses 41.7 ps into its 83.3 ps ramp, which starts at 10 ps;
-    # an output 900 ps later with a 40 ps transition must settle by 10 + 41.7 + 900 + 4 x 450 ps,
-    # the half delay standing for the inner stages
+# at 50 ps the inverter's input crosses 41.7 ps into its 83.3 ps ramp, which starts at 10 ps.
+# An output 900 ps later with a 40 ps transition must settle by 10 + 41.7 + 900 + 4 x 450 ps, the
+# half delay standing for the inner stages. A 300 ps transition 100 ps later crosses at 151.7 ps,
+# after the ramp's end at 93.3 ps, and must settle by 151.7 + 4 x 300 ps.
+@pytest.mark.parametrize("slew, delay, short, enough, settles", [
+    (40e-12, 900e-12, 2751.0e-12, 2752.0e-12, "2.752e-09"),
+    (300e-12, 100e-12, 1351.0e-12, 1352.0e-12, "1.352e-09"),
+], ids=["delay sets it", "transition sets it"])
+def test_window_by_hand(inverter, slew, delay, short, enough, settles):
     point = decks.arc_point(inverter.header, *POINT)
     assert point.start + point.cross_a == pytest.approx(51.67e-12, rel=1e-4)
-    values = window_values(point, (40e-12, 60e-12), (900e-12, 20e-12), "b", 2.0)
-    values["end_a"] = 2751.0e-12
-    with pytest.raises(SpiceError, match="rising input ends at 2.751e-09 s, before its output settles at 2.752e-09 s"):
+    values = window_values(point, (slew, 60e-12), (delay, 20e-12), "b", 2.0)
+    values["end_a"] = short
+    with pytest.raises(SpiceError, match=f"rising input ends at {short:.4g} s, before its output settles at {settles} s"):
         measure._check_settle(inverter, "A", "negative_unate", point, values)
-    values["end_a"] = 2752.0e-12
-    measure._check_settle(inverter, "A", "negative_unate", point, values)
-
-
-def test_transition_sets_the_window_when_it_is_the_larger(inverter):
-    # a 300 ps transition after a 100 ps delay: the crossing at 51.7 + 100 ps comes after the ramp's
-    # end at 93.3 ps, and the window must run 4 x 300 ps past it, to 1351.7 ps
-    point = decks.arc_point(inverter.header, *POINT)
-    values = window_values(point, (300e-12, 60e-12), (100e-12, 20e-12), "b", 2.0)
-    values["end_a"] = 1351.0e-12
-    with pytest.raises(SpiceError, match="rising input ends at 1.351e-09 s, before its output settles at 1.352e-09 s"):
-        measure._check_settle(inverter, "A", "negative_unate", point, values)
-    values["end_a"] = 1352.0e-12
+    values["end_a"] = enough
     measure._check_settle(inverter, "A", "negative_unate", point, values)
 
 

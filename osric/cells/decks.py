@@ -27,21 +27,24 @@ SETTLE_OHMS = 20e3
 PROBE_SPANS = 100
 
 # ngspice's truncation-error control picks the steps below a maximum step of STEP_SHARE of the
-# shorter output transition; the probe's slews set PROBE_SHARE of it, so that slews up to a fifth
-# shorter in the measured run still keep the step within STEP_SHARE
+# edge's output transition; the probe's transition sets PROBE_SHARE of it, so that a measured
+# transition up to a tenth shorter still keeps the step within STEP_SHARE
 METHOD = "gear"
 RELTOL = 1e-4
 STEP_SHARE = 0.05
 PROBE_SHARE = 0.045
 
-# an edge's window ends SETTLE_SLEWS output transitions after the later of its input ramp's end
-# and its output's crossing; the last QUIET_SLEWS of them give the leakage current
+# an edge's window ends SETTLE_SLEWS times the larger of its output transition and DELAY_SHARE of
+# its delay after the later of its input ramp's end and its output's crossing (see settled); the
+# last QUIET_SLEWS of them give the leakage current
 SETTLE_SLEWS = 8
 QUIET_SLEWS = 2
 DELAY_SHARE = 0.5
 # a measured run goes on this many steps past its last window
 STOP_STEPS = 10
 PULL_OHMS = 1e6
+# the capacitance deck rests this long, four ramps and SETTLE_OHMS times the load after each ramp
+CAPACITANCE_SETTLE_S = 1e-9
 CAPACITANCE_STEPS_PER_RAMP = 50
 # A charge window that opens on a ramp's first corner loses part of ngspice's first step there
 # (0.2% of a plain capacitor's falling charge), so the windows open this long before each ramp.
@@ -106,8 +109,7 @@ class ArcPoint:
     rising, edge b with it falling, both ramps starting at ARC_START_S. Without steps the session
     takes three runs an edge at most. A probe over a generous window finds the output's delay and
     transition. The measured run then takes PROBE_SHARE of that transition as its maximum step,
-    and its window ends SETTLE_SLEWS transitions after the later of the ramp's end and the
-    output's crossing. It runs once more at a smaller step should its own transition call for one
+    and its window ends where settled() puts it. It runs once more at a smaller step should its own transition call for one
     under STEP_SHARE. The session prints the steps and windows it took. A point with steps runs
     each edge once, over the windows given.
     """
@@ -249,9 +251,8 @@ def arc_deck(setup, pin, sense, side_levels, points, until=None, reltol=RELTOL):
     return _environment.get_template("arc.sp.j2").render(
         pin=pin, sense=sense, side_inputs=_side_inputs(setup, pin, side_levels), points=points,
         edge_a=edge_a, edge_b=edge_b, powered=setup.powered, vectors=_vectors(setup),
-        probe_share=PROBE_SHARE, step_rule=STEP_SHARE, settle_slews=SETTLE_SLEWS, quiet_slews=QUIET_SLEWS, delay_share=DELAY_SHARE,
-        stop_steps=STOP_STEPS,
-        method=METHOD, reltol=reltol, until=until, **setup.values())
+        probe_share=PROBE_SHARE, step_rule=STEP_SHARE, settle_slews=SETTLE_SLEWS, quiet_slews=QUIET_SLEWS,
+        delay_share=DELAY_SHARE, stop_steps=STOP_STEPS, method=METHOD, reltol=reltol, until=until, **setup.values())
 
 
 @dataclass(frozen=True)
@@ -302,11 +303,12 @@ def capacitance_point(header, transition_ps, load_ff):
         raise DeckError(f"transition and load must be positive, not {transition_ps} ps and {load_ff} fF")
     rise = header.full_ramp_ps(transition_ps) * 1e-12
     fall = header.full_ramp_fall_ps(transition_ps) * 1e-12
-    settle = SETTLE_S + SETTLE_RAMPS * max(rise, fall) + SETTLE_OHMS * load_ff * 1e-15
+    settle = CAPACITANCE_SETTLE_S + SETTLE_RAMPS * max(rise, fall) + SETTLE_OHMS * load_ff * 1e-15
     fall_start = FIRST_EDGE_S + rise + settle
     end = fall_start + fall + settle
-    return CapacitancePoint(transition_ps=float(transition_ps), load_ff=float(load_ff), rise_start=FIRST_EDGE_S, rise_end=FIRST_EDGE_S + rise, fall_start=fall_start,
-                            fall_end=fall_start + fall, end=end, stop=end + min(rise, fall),
+    return CapacitancePoint(transition_ps=float(transition_ps), load_ff=float(load_ff), rise_start=FIRST_EDGE_S,
+                            rise_end=FIRST_EDGE_S + rise, fall_start=fall_start, fall_end=fall_start + fall, end=end,
+                            stop=end + min(rise, fall),
                             step=min(rise, fall) / CAPACITANCE_STEPS_PER_RAMP, load=float(f"{load_ff * 1e-15:.12g}"))
 
 

@@ -121,11 +121,7 @@ def _cache(setup):
 
 # job slots and tallies
 
-def cores():
-    return len(os.sched_getaffinity(0))
-
-
-_jobs = cores()
+_jobs = run.cores()
 _slots = threading.BoundedSemaphore(_jobs)
 _tallies = {}
 _lock = threading.Lock()

@@ -30,6 +30,11 @@ class Measure:
     slew_ps: float
 
 
+def cores():
+    """The cores this process may run on."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
 @functools.lru_cache(maxsize=1)
 def ngspice_version():
     if shutil.which("ngspice") is None:
@@ -189,7 +194,7 @@ def run_sessions(sessions, cache_folder="build/cache", run_root="build/run", job
         if missing:
             pending.append((session, missing))
 
-    jobs = jobs or len(os.sched_getaffinity(0)) or 1
+    jobs = jobs or cores()
     done = 0
     pool = concurrent.futures.ProcessPoolExecutor(max_workers=jobs)
     try:
