@@ -7,7 +7,7 @@ TOOLS := ngspice magic sta yosys signoff
 CONFIGS := signoff/sky130hd.toml signoff/sg13g2.toml
 KITS := sky130hd sg13g2
 
-.PHONY: report test scale trees lib steps signoff tools
+.PHONY: report test scale trees lib steps mapping signoff tools
 
 report: $(INSTALLED) tools
 	$(VENV)/bin/python -m osric report
@@ -30,6 +30,10 @@ lib: $(INSTALLED) tools
 # every cell's arcs against a run at a ten times smaller step, both kits
 steps: $(INSTALLED) tools
 	for kit in $(KITS); do $(VENV)/bin/python -m osric bench steps --kit $$kit || exit 1; done
+
+# each kit's library maps a small design in Yosys and links a netlist of every cell in OpenSTA
+mapping: $(INSTALLED) tools
+	for kit in $(KITS); do $(VENV)/bin/python -m osric bench mapping --kit $$kit || exit 1; done
 
 # signoff calls python -m osric, so the environment's bin comes first on its PATH
 signoff: $(INSTALLED) tools lib

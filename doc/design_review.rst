@@ -101,7 +101,7 @@ The plan's design review came in rounds. Rows DR1 to DR22 are its first two, on 
      - serious
      - Yosys stops with "Library with only 2 cell classes cannot be used" on a library of buf_8 and an inverter, and ABC aborts on the multi-input drivers alone.
      - NAND2 support cells in both kits, with the mapping test.
-     - Not built yet. The libraries hold a buffer and an inverter each, so the mapping waits for the NAND2 cells (``osric:todo:yosys_mapping``). ``tests/test_liberty.py::test_abc_maps_a_design_onto_the_library`` maps an and-or design onto a hand-made library of an inverter, a NAND2 and a buffer written by our writer, to show the templates suit ABC.
+     - ``python -m osric bench mapping --kit KIT`` (``make mapping``, run by CI after ``make lib``) maps ``tests/cases/mapping/mux_aoi.v`` (a 4-bit two-way multiplexer and an and-or-invert term) onto each library we write and fails on any cell the library does not define, and OpenSTA links ``every_cell_KIT.v``, a hand-written netlist of every cell of the library. ``tests/test_mapping.py::test_committed_sample_maps_the_design`` (both samples in ``lib/``), ``test_library_of_two_cell_classes_is_refused``, ``test_design_maps_onto_three_library_cells``, the garbled, truncated and missing library cases and the foreign-cell cases of the same file. ``tests/test_liberty.py::test_abc_maps_a_design_onto_the_library`` maps an and-or design onto a hand-made library of an inverter, a NAND2 and a buffer.
    * - DR18
      - serious
      - The sky130 header maps no ``VDD``, and the IHP header has no voltage_map, so OpenSTA's ccs_ceff fails and prima falls back.
@@ -116,12 +116,12 @@ The plan's design review came in rounds. Rows DR1 to DR22 are its first two, on 
      - serious
      - Side states in which the related pin cannot move the output give no crossing, and the session stops.
      - Only side states in which the DC function lets the pin move the output are simulated.
-     - Not built yet: the four cells have one input each. The multi-input drivers bring it (``osric:todo:cell/sg13g2_a21oi_1`` and the other driver rows).
+     - ``osric/cells/characterise.py`` (``side_states``, ``plan_pin``). ``tests/test_characterise.py::test_side_states_of_an_and_or_invert``, ``test_side_states_of_a_select_pin_have_both_senses``, ``test_floating_output_is_no_side_state``, ``test_plan_screens_every_state_once_at_a_grid_point``, ``test_when_split_just_past_and_just_under_five_percent``, ``test_slowest_state_of_each_edge_in_both_orders``, ``test_plain_group_holds_the_largest_figures_at_each_point``. ``tests/test_cells.py::test_side_states_from_the_kits_cells`` (DC runs of sg13g2_a21oi_1 and sky130_fd_sc_hd__mux2i_4), ``test_state_in_which_the_pin_cannot_move_the_output_fails`` and ``test_side_state_against_ten_times_smaller``.
    * - DR21
      - serious
      - ebufn_2's disabled output sits at 0.45 V or 1.35 V in DC, so a function from DC reads a driven level.
      - Each vector runs with a 1 MOhm pull to each rail; an output that follows the pull floats.
-     - The pulls are in the logic deck, and ``tests/test_cells.py::test_function_of_each_cell`` finds the four cells driven at every vector. ebufn_2 itself is not built yet (``osric:todo:cell/sky130_fd_sc_hd__ebufn_2``).
+     - The pulls are in the logic deck, and ``tests/test_cells.py::test_function_of_each_cell`` finds the nine cells driven at every vector. ebufn_2 itself is not built yet (``osric:todo:cell/sky130_fd_sc_hd__ebufn_2``).
    * - DR22
      - minor
      - Pin capacitance by charge over swing (4.11 fF for inv_2) cannot be judged by a tolerance on summed device capacitance.

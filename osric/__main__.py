@@ -1,5 +1,5 @@
 """Command line: python -m osric bench wires --kit KIT, bench scale, bench trees, bench steps --kit KIT,
-report --kit KIT, characterise --kit KIT, pending."""
+bench mapping --kit KIT, report --kit KIT, characterise --kit KIT, pending."""
 
 import argparse
 import json
@@ -14,8 +14,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     bench = commands.add_parser("bench", help="run a bench and print its figures as name = value")
-    bench.add_argument("bench", choices=["wires", "scale", "trees", "steps"])
-    bench.add_argument("--kit", help="kit of the wire bench and the step check")
+    bench.add_argument("bench", choices=["wires", "scale", "trees", "steps", "mapping"])
+    bench.add_argument("--kit", help="kit of the wire bench, the step check and the mapping bench")
     bench.add_argument("--nodes", type=int, action="append",
                        help="RC line size of the scale bench (repeatable); default 1000, 10000 and 100000")
     bench.add_argument("--spec", default=None, help="seeds and ranges of the random-tree study")
@@ -59,9 +59,12 @@ def run_bench(arguments):
     if arguments.bench == "trees":
         return run_trees(arguments.spec)
     if arguments.kit is None:
-        raise ValueError(f"{ {'wires': 'the wire bench', 'steps': 'the step check'}[arguments.bench]} needs --kit")
+        names = {"wires": "the wire bench", "steps": "the step check", "mapping": "the mapping bench"}
+        raise ValueError(f"{names[arguments.bench]} needs --kit")
     if arguments.bench == "steps":
         return run_steps(arguments)
+    if arguments.bench == "mapping":
+        return run_mapping(arguments)
 
     from .bench import print_figures, run_wires
     summary = run_wires(arguments.kit, jobs=arguments.jobs, build_root=arguments.build)
@@ -76,6 +79,14 @@ def run_steps(arguments):
     if arguments.jobs is not None:
         measure.set_jobs(arguments.jobs)
     lines, passed = steps.run(arguments.kit, arguments.build)
+    print("\n".join(lines))
+    return 0 if passed else 1
+
+
+def run_mapping(arguments):
+    from .liberty.mapping import check_kit
+
+    lines, passed = check_kit(arguments.kit, arguments.build)
     print("\n".join(lines))
     return 0 if passed else 1
 

@@ -6,13 +6,21 @@ from pathlib import Path
 import pytest
 
 from osric import kits
-from osric.cells import decks, kitcells, measure, steps
+from osric.cells import characterise, decks, kitcells, measure, steps
 from osric.spice.run import SpiceError
 
 CASES = Path(__file__).parent / "cases" / "cells"
 INVERTERS = {"sky130hd": "sky130_fd_sc_hd__inv_2", "sg13g2": "sg13g2_inv_1"}
-FUNCTIONS = {"sky130_fd_sc_hd__buf_8": "A", "sky130_fd_sc_hd__inv_2": "!A", "sg13g2_buf_8": "A", "sg13g2_inv_1": "!A"}
+FUNCTIONS = {"sky130_fd_sc_hd__buf_8": "A", "sky130_fd_sc_hd__inv_2": "!A", "sky130_fd_sc_hd__nand2_1": "!A | !B",
+             "sky130_fd_sc_hd__mux2i_4": "(!A0&!S) | (!A1&S)",
+             "sky130_fd_sc_hd__o2bb2ai_2": "(!B1&!B2) | (A1_N&A2_N)",
+             "sg13g2_buf_8": "A", "sg13g2_inv_1": "!A", "sg13g2_nand2_1": "!A | !B",
+             "sg13g2_a21oi_1": "(!A1&!B1) | (!A2&!B1)"}
+INPUTS = {"sky130_fd_sc_hd__nand2_1": ("A", "B"), "sky130_fd_sc_hd__mux2i_4": ("A0", "A1", "S"),
+          "sky130_fd_sc_hd__o2bb2ai_2": ("A1_N", "A2_N", "B1", "B2"), "sg13g2_nand2_1": ("A", "B"),
+          "sg13g2_a21oi_1": ("A1", "A2", "B1")}
 POINT = (50.0, 5.0)
+A21OI_STATE = {"A1": 1, "A2": 0}
 STEP_TOLERANCE = 5e-3
 SENSE_TOLERANCE = 1e-2
 
@@ -36,6 +44,10 @@ def runs(setups):
     """
     inverter = setups["sg13g2_inv_1"]
     jobs = {("function", cell): (measure.function, setup) for cell, setup in setups.items()}
+    jobs.update({("truth", cell): (measure.truth_table, setups[cell])
+                 for cell in ("sg13g2_a21oi_1", "sky130_fd_sc_hd__mux2i_4")})
+    jobs[("arc", "sg13g2_a21oi_1")] = (measure.arc_raw, setups["sg13g2_a21oi_1"], "B1", "negative_unate",
+                                       A21OI_STATE, [POINT])
     jobs[("arc", "sky130_fd_sc_hd__inv_2")] = (measure.arc_raw, setups["sky130_fd_sc_hd__inv_2"], "A",
                                                "negative_unate", {}, [POINT])
     jobs[("arc", "sg13g2_inv_1")] = (measure.arc_raw, inverter, "A", "negative_unate", {}, [POINT])
@@ -53,7 +65,7 @@ def test_copy_holds_the_subcircuit(setups):
         lines = setup.copy.read_text().splitlines()
         assert lines[1].split()[:2] == [".subckt", cell]
         assert lines[-1].lower() == ".ends"
-        assert setup.ports.output in setup.ports.order and setup.ports.inputs == ("A",)
+        assert setup.ports.output in setup.ports.order and setup.ports.inputs == INPUTS.get(cell, ("A",))
 
 
 def test_cell_absent_from_kit_is_refused(build):
@@ -92,8 +104,22 @@ def test_changed_copy_changes_the_key(build):
 # logic
 
 def test_function_of_each_cell(runs):
+    assert set(FUNCTIONS) == {cell for cells in kitcells.CELLS.values() for cell in cells}
     for cell, function in FUNCTIONS.items():
         assert runs[("function", cell)] == function
+
+
+def test_side_states_from_the_kits_cells(runs):
+    # DC runs of the kit netlists: one state for A1 of the and-or-invert, three for B1, and the
+    # mux's select moves the output both ways
+    truth = runs[("truth", "sg13g2_a21oi_1")]
+    inputs = ("A1", "A2", "B1")
+    assert [state.side_levels for state in characterise.side_states(truth, "A1", inputs)] == [{"A2": 1, "B1": 0}]
+    assert [state.when for state in characterise.side_states(truth, "B1", inputs)] == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+    truth = runs[("truth", "sky130_fd_sc_hd__mux2i_4")]
+    states = characterise.side_states(truth, "S", ("A0", "A1", "S"))
+    assert [(state.when, state.sense) for state in states] == [("!A0&A1", "negative_unate"),
+                                                               ("A0&!A1", "positive_unate")]
 
 
 # arcs
@@ -103,6 +129,15 @@ def test_step_against_ten_times_smaller(runs, setups):
     coarse = runs[("arc", "sg13g2_inv_1")][POINT]
     fixed = {POINT: (coarse["step_a"] / 10, coarse["step_b"] / 10, coarse["end_a"], coarse["end_b"])}
     fine = measure.arc_raw(setup, "A", "negative_unate", {}, [POINT], fixed=fixed, reltol=1e-5)[POINT]
+    for name in ("delay_a", "slew_a", "delay_b", "slew_b"):
+        assert coarse[name] == pytest.approx(fine[name], rel=STEP_TOLERANCE), name
+
+
+def test_side_state_against_ten_times_smaller(runs, setups):
+    setup = setups["sg13g2_a21oi_1"]
+    coarse = runs[("arc", "sg13g2_a21oi_1")][POINT]
+    fixed = {POINT: (coarse["step_a"] / 10, coarse["step_b"] / 10, coarse["end_a"], coarse["end_b"])}
+    fine = measure.arc_raw(setup, "B1", "negative_unate", A21OI_STATE, [POINT], fixed=fixed, reltol=1e-5)[POINT]
     for name in ("delay_a", "slew_a", "delay_b", "slew_b"):
         assert coarse[name] == pytest.approx(fine[name], rel=STEP_TOLERANCE), name
 
@@ -167,6 +202,25 @@ def test_failed_measure_names_cell_pin_point_and_measure(build):
     message = str(error.value)
     for part in ("sg13g2_inv_1", "A to Y", "transition 50 ps, load 5 fF", "fall_transition", "failed"):
         assert part in message
+
+
+def test_state_in_which_the_pin_cannot_move_the_output_fails(build):
+    # with A1 and A2 high the output stays low whatever B1 does, so no edge is measured
+    setup = measure.prepare("sg13g2", "sg13g2_a21oi_1", build / "stuck")
+    with pytest.raises(SpiceError) as error:
+        measure.arc_points(setup, "B1", "negative_unate", {"A1": 1, "A2": 1}, [POINT])
+    message = str(error.value)
+    for part in ("sg13g2_a21oi_1 B1 to Y (negative_unate, A1=1, A2=1", "transition 50 ps, load 5 fF", "failed"):
+        assert part in message
+
+
+def test_cell_without_an_output_is_refused(build):
+    setup = measure.prepare("sg13g2", "sg13g2_nand2_1", build / "no_output")
+    lines = setup.copy.read_text().splitlines()
+    lines[1] = " ".join(word for word in lines[1].split() if word != "Y")
+    setup.copy.write_text("\n".join(lines) + "\n")
+    with pytest.raises(kitcells.CellError, match="sg13g2_nand2_1: 2 inputs and 0 outputs"):
+        kitcells.ports("sg13g2", "sg13g2_nand2_1", setup.copy)
 
 
 def test_garbled_output_fails_clearly():

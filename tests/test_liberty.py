@@ -606,3 +606,116 @@ def test_abc_maps_a_design_onto_the_library(tmp_path, kit_name, corner):
                 if re.match(r"\s*(Warning|ERROR)", line) and "network is combinational" not in line], log
     mapped = re.findall(r"^\s+\d+\s+\S+\s+(\S+)$", log.split("Printing statistics")[-1], flags=re.MULTILINE)
     assert {"hand_inv", "hand_nand2"} <= set(mapped), log
+
+
+# when groups
+
+def hand_a21oi():
+    """B1 with a plain group over its three side states and a when group each; A1 and A2 plain."""
+    b1 = [arc("B1", "negative_unate", first) for first in (31.0, 24.0, 27.0, 31.0)]
+    for group, when in zip(b1[1:], ("!A1&!A2", "!A1&A2", "A1&!A2")):
+        group.when = when
+    return Cell("hand_a21oi", 4.5, [InputPin("A1", 2.1, 2.0), InputPin("A2", 2.2, 2.05), InputPin("B1", 2.4, 2.3)],
+                "Y", "!((A1&A2)|B1)", [arc("A1", "negative_unate", 20.0), arc("A2", "negative_unate", 22.0), *b1],
+                [Leakage("!A1&!A2&!B1", 0.5), Leakage("A1&A2&B1", 0.75)])
+
+
+def test_when_groups_are_written_beside_the_plain_group(tmp_path):
+    kit_name, corner = TYPICAL[0]
+    cell = hand_a21oi()
+    header = library_header(kit_name, corner)
+    library = parse_liberty(write(kit_name, corner, tmp_path, [cell]).read_text())
+    output = select_pin(select_cell(library, cell.name), "Y")
+    groups = [group for group in output.get_groups("timing") if plain(group["related_pin"]) == "B1"]
+    whens = [plain(group.get("when", "")) for group in groups]
+    assert whens == ["", "!A1&!A2", "!A1&A2", "A1&!A2"]
+    for group, source in zip(groups, cell.arcs[2:]):
+        read = group.get_group("cell_rise").get_array("values") / header.time(1.0)
+        assert read == pytest.approx(np.array(source.cell_rise.values), rel=1e-6)
+    # one internal_power group a pin, the plain group's
+    power = [group for group in output.get_groups("internal_power") if plain(group["related_pin"]) == "B1"]
+    assert len(power) == 1
+    read = power[0].get_group("rise_power").get_array("values") / header.energy(1.0)
+    assert read == pytest.approx(np.array(cell.arcs[2].rise_energy.values), rel=1e-6)
+
+
+def test_when_group_without_a_plain_group_is_refused():
+    header = read_library_header(CASES / "header.lib")
+    cell = hand_a21oi()
+    del cell.arcs[2]
+    with pytest.raises(LibertyError, match="cell hand_a21oi arc B1: timing groups with when and none for every"):
+        render_library("sky130hd", "tt_025C_1v80", [cell], header, "hand")
+
+
+@pytest.mark.parametrize("index", [2, 3])
+def test_second_group_of_one_condition_is_refused(index):
+    header = read_library_header(CASES / "header.lib")
+    cell = hand_a21oi()
+    cell.arcs.append(arc("B1", "negative_unate", 40.0))
+    cell.arcs[-1].when = cell.arcs[index].when
+    with pytest.raises(LibertyError, match="a second timing group of the same pin and condition"):
+        render_library("sky130hd", "tt_025C_1v80", [cell], header, "hand")
+
+
+@pytest.mark.parametrize("kit_name, corner", TYPICAL)
+def test_opensta_reads_when_groups_cleanly_and_takes_the_slowest(tmp_path, kit_name, corner):
+    # the plain group of B1 is the slowest (31 ps at the first entry), the when groups are faster
+    header = library_header(kit_name, corner)
+    library = write(kit_name, corner, tmp_path, [hand_a21oi()])
+    verilog = tmp_path / "aoi_top.v"
+    verilog.write_text("module aoi_top (a1, a2, b1, y);\n  input a1, a2, b1;\n  output y;\n"
+                       "  hand_a21oi u1 (.A1(a1), .A2(a2), .B1(b1), .Y(y));\nendmodule\n")
+    script = tmp_path / "when.tcl"
+    script.write_text(f"read_liberty {library}\nread_verilog {verilog}\nlink_design aoi_top\n"
+                      f"set_input_transition {header.time(20.0)} [get_ports {{a1 a2 b1}}]\n"
+                      f"set_load {header.capacitance(1.5)} [get_ports y]\n"
+                      "report_dcalc -from u1/B1 -to u1/Y -digits 6\nputs \"osric done\"\n")
+    status, log = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)], tmp_path)
+    assert status == 0, log
+    assert not COMPLAINT.search(log), log
+    assert "osric done" in log
+    delays = [float(value) for value in re.findall(r"^Delay = (\S+)", log, flags=re.MULTILINE)]
+    # first entry of each group: cell_rise = first, cell_fall = first + 9
+    assert max(delays) == pytest.approx(header.time(31.0 + 9.0), rel=1e-5)
+    assert header.time(24.0) == pytest.approx(min(delays), rel=1e-5)
+
+
+# planted fault
+
+def test_arcs_swapped_fault_swaps_rise_and_fall_of_mux2i_4_only(tmp_path):
+    import importlib.util
+    assert shutil.which("patch"), "patch is not on PATH"
+    repository = Path(__file__).parent.parent
+    patch = repository / "tests" / "faults" / "arcs_swapped.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    copy = tmp_path / "copy"
+    (copy / "osric" / "liberty").mkdir(parents=True)
+    shutil.copy(repository / "osric" / "liberty" / "writer.py", copy / "osric" / "liberty" / "writer.py")
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=copy, check=True)
+    location = importlib.util.spec_from_file_location("osric.liberty.arcs_swapped",
+                                                      copy / "osric" / "liberty" / "writer.py")
+    patched = importlib.util.module_from_spec(location)
+    location.loader.exec_module(patched)
+
+    header = read_library_header(CASES / "header.lib")
+
+    def cells():
+        mux = hand_nand2()
+        mux.name = "sky130_fd_sc_hd__mux2i_4"
+        return [hand_inv(), mux]
+
+    clean = parse_liberty(render_library("sky130hd", "tt_025C_1v80", cells(), header, "hand"))
+    planted = parse_liberty(patched.render_library("sky130hd", "tt_025C_1v80", cells(), header, "hand"))
+    for name, swapped in (("hand_inv", False), ("sky130_fd_sc_hd__mux2i_4", True)):
+        before = select_pin(select_cell(clean, name), "Y").get_groups("timing")
+        after = select_pin(select_cell(planted, name), "Y").get_groups("timing")
+        for one, other in zip(before, after):
+            rise, fall = (one.get_group(table).get_array("values") for table in ("cell_rise", "cell_fall"))
+            if swapped:
+                assert not np.allclose(rise, fall)
+                assert other.get_group("cell_rise").get_array("values") == pytest.approx(fall)
+                assert other.get_group("cell_fall").get_array("values") == pytest.approx(rise)
+            else:
+                assert other.get_group("cell_rise").get_array("values") == pytest.approx(rise)
+            assert (other.get_group("rise_transition").get_array("values")
+                    == pytest.approx(one.get_group("rise_transition").get_array("values")))

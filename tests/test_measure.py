@@ -141,9 +141,9 @@ def test_window_against_the_output_settling(inverter, edge, input_edge, slews, d
     if refused:
         with pytest.raises(SpiceError, match=f"the window of the {input_edge} input ends at .* before its output "
                                              f"settles at .*, at transition 50 ps, load 5 fF"):
-            measure._check_settle(inverter, "A", "negative_unate", point, values)
+            measure._check_settle(inverter, "A", "negative_unate", {}, point, values)
     else:
-        measure._check_settle(inverter, "A", "negative_unate", point, values)
+        measure._check_settle(inverter, "A", "negative_unate", {}, point, values)
 
 
 @pytest.mark.parametrize("edge", ["a", "b"])
@@ -155,7 +155,7 @@ def test_window_exactly_at_the_limit(inverter, edge):
     # the same operations in the same order as the rule, so the window ends on the limit itself
     values[f"end_{edge}"] = (max(point.start + ramp, point.start + cross + delay)
                              + 4.0 * max(slew, 0.5 * delay)) * (1 - ROUNDING)
-    measure._check_settle(inverter, "A", "negative_unate", point, values)
+    measure._check_settle(inverter, "A", "negative_unate", {}, point, values)
 
 
 # at 50 ps the inverter's input crosses 41.7 ps into its 83.3 ps ramp, which starts at 10 ps.
@@ -172,9 +172,9 @@ def test_window_by_hand(inverter, slew, delay, short, enough, settles):
     values = window_values(point, (slew, 60e-12), (delay, 20e-12), "b", 2.0)
     values["end_a"] = short
     with pytest.raises(SpiceError, match=f"rising input ends at {short:.4g} s, before its output settles at {settles} s"):
-        measure._check_settle(inverter, "A", "negative_unate", point, values)
+        measure._check_settle(inverter, "A", "negative_unate", {}, point, values)
     values["end_a"] = enough
-    measure._check_settle(inverter, "A", "negative_unate", point, values)
+    measure._check_settle(inverter, "A", "negative_unate", {}, point, values)
 
 
 # output levels of the truth table

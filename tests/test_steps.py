@@ -5,7 +5,10 @@ import math
 import pytest
 
 from osric.cells import steps
+from osric.cells.characterise import PinPlan, SideState
 from osric.cells.steps import StepError, bound_ratio, check_points, energy_ratio
+
+INVERTING = SideState((), "negative_unate")
 
 
 # bounds by hand
@@ -45,6 +48,18 @@ def test_check_points_are_the_grid_corners_and_middle():
     assert points[4] == (86.6, 23.84)
 
 
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_checked_state_has_the_largest_delay_in_both_orders(order):
+    # the second state is slowest falling (130 ps) though never slowest rising
+    screened = [{"cell_rise": 120.0, "cell_fall": 90.0}, {"cell_rise": 100.0, "cell_fall": 130.0},
+                {"cell_rise": 125.0, "cell_fall": 60.0}]
+    states = [SideState((("B", 0), ("C", index)), "negative_unate") for index in range(3)]
+    plan = PinPlan(pin="A", sense="negative_unate", states=[states[index] for index in order], largest=100.0,
+                   transitions=[], loads=[], screen=(), screened=[screened[index] for index in order], split=True,
+                   run=[0, 1, 2])
+    assert steps.checked_state(plan) is states[1]
+
+
 # the report and its verdict
 
 def fake_arcs(monkeypatch, figures):
@@ -60,7 +75,13 @@ def fake_arcs(monkeypatch, figures):
 
     monkeypatch.setattr(steps.measure, "prepare", lambda kit, cell, build_root, copy: Setup(cell))
     monkeypatch.setattr(steps.measure, "truth_table", lambda setup: {(0,): 0, (1,): 1})
-    monkeypatch.setattr(steps, "check_arc", lambda setup, pin, sense, limit: figures[(setup.cell, pin)])
+    monkeypatch.setattr(steps, "check_pin", lambda setup, truth, pin, limit: (INVERTING, figures[(setup.cell, pin)]))
+
+
+def pending(folder, text=""):
+    path = folder / "pending"
+    path.write_text("# listed misses\n" + text)
+    return path
 
 
 def point_figures(delay, transition, energy, window=0.5):
@@ -69,13 +90,13 @@ def point_figures(delay, transition, energy, window=0.5):
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_worst_point_of_each_cell_is_reported(monkeypatch, order):
+def test_worst_point_of_each_cell_is_reported(monkeypatch, tmp_path, order):
     ratios = [point_figures(0.2, 0.9, 0.1), point_figures(0.7, 0.3, 0.4)]
     if order:
         ratios.reverse()
     points = dict(zip([(5.0, 0.5), (1500.0, 0.5)][::(-1 if order else 1)], ratios))
     fake_arcs(monkeypatch, {("cell_x", "A"): points})
-    lines, passed = steps.run("sg13g2")
+    lines, passed = steps.run("sg13g2", pending=pending(tmp_path))
     assert passed
     values = {line.split(" = ")[0]: float(line.split(" = ")[1].split()[0]) for line in lines}
     assert values == {"cell_x_delay_step_ratio": 0.7, "cell_x_transition_step_ratio": 0.9,
@@ -87,11 +108,52 @@ def test_worst_point_of_each_cell_is_reported(monkeypatch, order):
 @pytest.mark.parametrize("check", ["step", "window"])
 @pytest.mark.parametrize("kind", ["delay", "transition", "energy"])
 @pytest.mark.parametrize("ratio, passes", [(1.0, True), (1.001, False)])
-def test_any_figure_past_its_bound_fails(monkeypatch, check, kind, ratio, passes):
+def test_any_figure_past_its_bound_fails(monkeypatch, tmp_path, check, kind, ratio, passes):
     figures = point_figures(0.5, 0.5, 0.5)
     figures[check][kind] = (ratio, 0.0)
     fake_arcs(monkeypatch, {("cell_x", "A"): {(5.0, 0.5): figures}})
-    assert steps.run("sg13g2")[1] is passes
+    assert steps.run("sg13g2", pending=pending(tmp_path))[1] is passes
+
+
+@pytest.mark.parametrize("check", ["step", "window"])
+@pytest.mark.parametrize("kind", ["delay", "transition", "energy"])
+@pytest.mark.parametrize("ratio, passes", [(1.001, True), (1.0, False)])
+def test_listed_figure_passes_only_past_its_bound(monkeypatch, tmp_path, check, kind, ratio, passes):
+    # a listed miss passes while it misses, and fails once within its bound, so that its row goes
+    figures = point_figures(0.5, 0.5, 0.5)
+    figures[check][kind] = (ratio, 0.0)
+    fake_arcs(monkeypatch, {("cell_x", "A"): {(5.0, 0.5): figures}})
+    path = pending(tmp_path, f"osric:steps:cell_x/{kind}_{check}  stack node creeps\n")
+    lines, passed = steps.run("sg13g2", pending=path)
+    assert passed is passes
+    line = next(line for line in lines if line.startswith(f"cell_x_{kind}_{check}_ratio"))
+    assert line.endswith("listed miss" if passes else "listed miss now within bound, remove its row")
+
+
+def test_listing_of_one_figure_leaves_the_others_gated(monkeypatch, tmp_path):
+    figures = point_figures(0.5, 1.5, 2.0)
+    fake_arcs(monkeypatch, {("cell_x", "A"): {(5.0, 0.5): figures}})
+    assert not steps.run("sg13g2", pending=pending(tmp_path, "osric:steps:cell_x/energy_step  creep\n"))[1]
+    both = "osric:steps:cell_x/energy_step  creep\nosric:steps:cell_x/transition_step  step\n"
+    assert steps.run("sg13g2", pending=pending(tmp_path, both))[1]
+
+
+@pytest.mark.parametrize("row, message", [
+    ("osric:steps:cell_x/slope_step  x", "is not osric:steps:CELL/KIND_CHECK"),
+    ("osric:steps:cell_x/energy  x", "is not osric:steps:CELL/KIND_CHECK"),
+    ("osric:steps:nokit/energy_step  x", "names cell nokit, which no kit characterises"),
+    ("osric:steps:cell_x/energy_step  x\nosric:steps:cell_x/energy_step  y", "is listed twice"),
+])
+def test_garbled_listing_fails(monkeypatch, tmp_path, row, message):
+    fake_arcs(monkeypatch, {("cell_x", "A"): {(5.0, 0.5): point_figures(0.5, 0.5, 0.5)}})
+    with pytest.raises(StepError, match=message):
+        steps.run("sg13g2", pending=pending(tmp_path, row + "\n"))
+
+
+def test_missing_pending_list_fails(monkeypatch, tmp_path):
+    fake_arcs(monkeypatch, {("cell_x", "A"): {(5.0, 0.5): point_figures(0.5, 0.5, 0.5)}})
+    with pytest.raises(ValueError, match="no such file"):
+        steps.run("sg13g2", pending=tmp_path / "absent")
 
 
 # the check in ngspice
@@ -101,26 +163,31 @@ def inverter(tmp_path_factory):
     return steps.measure.prepare("sg13g2", "sg13g2_inv_1", tmp_path_factory.mktemp("steps"))
 
 
+@pytest.fixture(scope="module")
+def largest(inverter):
+    return steps.measure.max_load(inverter, "A", "negative_unate", 2507.0)
+
+
 def worst(figures, check):
     return max(ratio for point in figures.values() for ratio, _ in point[check].values())
 
 
-def test_inverter_passes_at_our_step_and_windows(inverter):
-    figures = steps.check_arc(inverter, "A", "negative_unate", 2507.0)
+def test_inverter_passes_at_our_step_and_windows(inverter, largest):
+    figures = steps.check_arc(inverter, "A", INVERTING, largest, 2507.0)
     assert worst(figures, "step") <= 1 and worst(figures, "window") <= 1
 
 
-def test_coarse_step_fails_the_check(monkeypatch, inverter):
+def test_coarse_step_fails_the_check(monkeypatch, inverter, largest):
     # a maximum step of half the output transition, with the rerun rule widened to match
     monkeypatch.setattr(steps.decks, "PROBE_SHARE", 0.5)
     monkeypatch.setattr(steps.decks, "STEP_SHARE", 0.625)
     monkeypatch.setattr(steps.measure, "STEP_SHARE", 0.625)
-    assert worst(steps.check_arc(inverter, "A", "negative_unate", 2507.0), "step") > 1
+    assert worst(steps.check_arc(inverter, "A", INVERTING, largest, 2507.0), "step") > 1
 
 
-def test_short_windows_fail_the_check(monkeypatch, inverter):
+def test_short_windows_fail_the_check(monkeypatch, inverter, largest):
     # windows of two transitions past the crossing, and a settling rule widened to match
     monkeypatch.setattr(steps.decks, "SETTLE_SLEWS", 2)
     monkeypatch.setattr(steps.measure, "SETTLE_SLEWS", 2)
     monkeypatch.setattr(steps.decks, "QUIET_SLEWS", 0.5)
-    assert worst(steps.check_arc(inverter, "A", "negative_unate", 2507.0), "window") > 1
+    assert worst(steps.check_arc(inverter, "A", INVERTING, largest, 2507.0), "window") > 1

@@ -5,14 +5,19 @@ import math
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import kitcells, measure
 from .model import Arc, Cell, InputPin, Leakage
-from .table import FIRST_LOAD_FF, FIRST_TRANSITION_PS, Grid, log_axis
+from .table import FIRST_LOAD_FF, FIRST_TRANSITION_PS, TIMING, Grid, log_axis
 
 # points of one session at most, so that a round of an arc spreads over the workers
 SESSION_POINTS = 32
+# side states whose delays or transitions at the screen point differ by more than this share of
+# the larger get a when group each
+SPLIT_SHARE = 0.05
+OUTPUT_EDGES = ("rise", "fall")
 
 
 class CharacteriseError(RuntimeError):
@@ -23,28 +28,121 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def timing_sense(truth, pin, inputs):
-    """positive_unate, negative_unate or non_unate from the truth table, over every side state."""
-    rises, falls = False, False
+@dataclass(frozen=True)
+class SideState:
+    """A state of the other inputs in which the related pin moves the output, and the pin's sense
+    there."""
+
+    levels: tuple           # (pin, 0 or 1) in input order, the related pin left out
+    sense: str              # positive_unate or negative_unate
+
+    @property
+    def side_levels(self):
+        return dict(self.levels)
+
+    @property
+    def when(self):
+        """Liberty boolean of the state, "" for a cell with no side input."""
+        return "&".join(pin if level else f"!{pin}" for pin, level in self.levels)
+
+    @property
+    def text(self):
+        return " ".join(f"{pin}={level}" for pin, level in self.levels) or "no side input"
+
+
+def side_states(truth, pin, inputs):
+    """Every side state in which the truth table lets pin move the output between two driven
+    levels, in the order of the input vectors, with the pin's sense in it."""
+    if pin not in inputs:
+        raise CharacteriseError(f"{pin} is not an input; inputs are {', '.join(inputs)}")
     position = inputs.index(pin)
-    for vector, level in truth.items():
+    states = []
+    for vector in sorted(truth):
         if vector[position] != 0:
             continue
         other = vector[:position] + (1,) + vector[position + 1:]
-        before, after = level, truth[other]
+        before, after = truth[vector], truth[other]
         if before == after or "z" in (before, after):
             continue
-        if after > before:
-            rises = True
-        else:
-            falls = True
-    if rises and falls:
-        return "non_unate"
-    if rises:
-        return "positive_unate"
-    if falls:
-        return "negative_unate"
-    raise CharacteriseError(f"pin {pin} never moves the output, so it has no arc")
+        levels = tuple((name, bit) for name, bit in zip(inputs, vector) if name != pin)
+        states.append(SideState(levels, "positive_unate" if after > before else "negative_unate"))
+    if not states:
+        raise CharacteriseError(f"pin {pin} never moves the output, so it has no arc")
+    return states
+
+
+def timing_sense(truth, pin, inputs):
+    """positive_unate, negative_unate or non_unate from the truth table, over every side state."""
+    senses = {state.sense for state in side_states(truth, pin, inputs)}
+    return senses.pop() if len(senses) == 1 else "non_unate"
+
+
+def slowest_states(screened):
+    """{output edge: index of the state with the largest delay of that edge}, the first on a tie."""
+    chosen = {}
+    for edge in OUTPUT_EDGES:
+        delays = [figures[f"cell_{edge}"] for figures in screened]
+        chosen[edge] = delays.index(max(delays))
+    return chosen
+
+
+def states_differ(screened):
+    """Whether any delay or transition of two states differs by more than SPLIT_SHARE of the
+    larger."""
+    for name in TIMING:
+        values = [figures[name] for figures in screened]
+        if max(values) - min(values) > SPLIT_SHARE * max(values):
+            return True
+    return False
+
+
+def largest_figures(figures_of_states):
+    """The largest delay, transition and energy of each output edge over the states, each on its
+    own. The transition is not taken from the state with the largest delay, because that state
+    changes across the grid, and its transition would jump there."""
+    return {name: max(figures[name] for figures in figures_of_states)
+            for edge in OUTPUT_EDGES for name in (f"cell_{edge}", f"{edge}_transition", f"{edge}_energy")}
+
+
+@dataclass
+class PinPlan:
+    """What the grid of one related pin runs: its side states, the grid's first axes, the screen
+    point with every state's figures there, and the states that the grid runs."""
+
+    pin: str
+    sense: str
+    states: list
+    largest: float          # fF, the least over the states of the load where max_transition is reached
+    transitions: list
+    loads: list
+    screen: tuple
+    screened: list
+    split: bool
+    run: list               # indices into states
+
+    def state_text(self, index):
+        return self.states[index].text
+
+
+def plan_pin(setup, truth, pin, max_transition_ps):
+    """Every side state of the pin at the middle point of its first grid, and no other state. The
+    first grid's loads reach the least of the states' largest loads. Where the states differ by
+    more than SPLIT_SHARE each state runs the whole grid and gets a when group; otherwise the grid
+    runs the slowest state of each output edge."""
+    states = side_states(truth, pin, setup.ports.inputs)
+    sense = timing_sense(truth, pin, setup.ports.inputs)
+    with concurrent.futures.ThreadPoolExecutor(len(states)) as pool:
+        largest = min(pool.map(lambda state: measure.max_load(setup, pin, state.sense, max_transition_ps,
+                                                              state.side_levels), states))
+        transitions = log_axis(FIRST_TRANSITION_PS, max_transition_ps)
+        loads = log_axis(FIRST_LOAD_FF, largest)
+        screen = (transitions[len(transitions) // 2], loads[len(loads) // 2])
+        screened = list(pool.map(lambda state: measure.arc_points(setup, pin, state.sense, state.side_levels,
+                                                                  [screen])[screen], states))
+    split = len(states) > 1 and states_differ(screened)
+    run = list(range(len(states))) if split else sorted(set(slowest_states(screened).values()))
+    return PinPlan(pin=pin, sense=sense, states=states, largest=largest, transitions=transitions, loads=loads,
+                   screen=screen, screened=screened, split=split, run=run)
 
 
 def side_by_side(simulate, points):
@@ -60,31 +158,66 @@ def side_by_side(simulate, points):
     return found
 
 
-def _arc(setup, pin, sense, max_transition_ps, rounds):
-    largest = measure.max_load(setup, pin, sense, max_transition_ps)
-    grid = Grid(lambda points: side_by_side(lambda chunk: measure.arc_points(setup, pin, sense, {}, chunk), points),
-                log_axis(FIRST_TRANSITION_PS, max_transition_ps), log_axis(FIRST_LOAD_FF, largest))
+FIGURES = TIMING + ("rise_energy", "fall_energy")
+
+
+def _arc(setup, plan, rounds):
+    """The grid of one related pin over the states of its plan. The plain arc holds the largest
+    figures of the states at each point, and each state has an arc of its own where the states
+    differ. Refinement follows every table that is written."""
+    pin = plan.pin
+    states = [plan.states[index] for index in plan.run]
+
+    def simulate(points):
+        with concurrent.futures.ThreadPoolExecutor(len(states)) as pool:
+            found = list(pool.map(lambda state: side_by_side(
+                lambda chunk: measure.arc_points(setup, pin, state.sense, state.side_levels, chunk), points), states))
+        combined = {}
+        for point in points:
+            values = largest_figures([result[point] for result in found])
+            if plan.split:
+                for index, result in zip(plan.run, found):
+                    values.update({f"{index}:{name}": value for name, value in result[point].items()})
+            combined[point] = values
+        return combined
+
+    quantities = list(TIMING)
+    if plan.split:
+        quantities += [f"{index}:{name}" for index in plan.run for name in TIMING]
+    grid = Grid(simulate, plan.transitions, plan.loads, quantities)
     worst = grid.refine(rounds)
-    arc = Arc(related_pin=pin, timing_sense=sense,
-              cell_rise=grid.table("cell_rise"), cell_fall=grid.table("cell_fall"),
-              rise_transition=grid.table("rise_transition"), fall_transition=grid.table("fall_transition"),
-              rise_energy=grid.table("rise_energy"), fall_energy=grid.table("fall_energy"))
-    log(f"{setup.cell}: arc {pin} -> {setup.ports.output}, {len(grid.transitions)} x {len(grid.loads)} grid "
-        f"after {grid.rounds} rounds and {grid.runs} runs, largest load {largest:.4g} fF, "
-        f"worst miss between points {worst:.3g}")
-    return arc, worst
+
+    def arc(prefix, sense, when):
+        return Arc(related_pin=pin, timing_sense=sense, when=when,
+                   **{name: grid.table(prefix + name) for name in FIGURES})
+
+    arcs = [arc("", plan.sense, "")]
+    if plan.split:
+        arcs += [arc(f"{index}:", plan.states[index].sense, plan.states[index].when) for index in plan.run]
+    ran = ", ".join(plan.state_text(index) for index in plan.run)
+    count = f"{len(plan.states)} side state" + "s" * (len(plan.states) > 1)
+    log(f"{setup.cell}: arc {pin} -> {setup.ports.output} ({plan.sense}), {count} at "
+        f"{plan.screen[0]:g} ps, {plan.screen[1]:g} fF, "
+        + (f"which differ by more than {SPLIT_SHARE:.0%}, so each has a when group"
+           if plan.split else f"the grid runs {ran}")
+        + f"; {len(grid.transitions)} x {len(grid.loads)} grid after {grid.rounds} rounds and {grid.runs} points, "
+        f"largest load {plan.largest:.4g} fF, worst miss between points {worst:.3g}")
+    return arcs, worst
 
 
 def characterise_cell(setup, max_transition_ps, rounds):
-    """One cell: its function first, then every arc, pin capacitance and leakage side by side."""
+    """One cell: its function first, then every related pin's side states and grid, pin
+    capacitance and leakage side by side."""
     started = time.monotonic()
     truth = measure.truth_table(setup)
     function = measure.function(setup, truth)
     inputs = setup.ports.inputs
-    senses = {pin: timing_sense(truth, pin, inputs) for pin in inputs}
+
+    def pin_arcs(pin):
+        return _arc(setup, plan_pin(setup, truth, pin, max_transition_ps), rounds)
 
     with concurrent.futures.ThreadPoolExecutor(2 * len(inputs) + 1) as pool:
-        arcs = {pin: pool.submit(_arc, setup, pin, senses[pin], max_transition_ps, rounds) for pin in inputs}
+        arcs = {pin: pool.submit(pin_arcs, pin) for pin in inputs}
         capacitances = {pin: pool.submit(measure.pin_capacitance, setup, pin) for pin in inputs}
         leakage = pool.submit(measure.leakage, setup)
         arcs = {pin: future.result() for pin, future in arcs.items()}
@@ -92,7 +225,7 @@ def characterise_cell(setup, max_transition_ps, rounds):
         states = [Leakage(when, value) for when, value in leakage.result()]
 
     cell = Cell(name=setup.cell, area=kitcells.area(setup.kit, setup.cell), inputs=pins, output=setup.ports.output,
-                function=function, arcs=[arc for arc, _ in arcs.values()], leakage=states)
+                function=function, arcs=[arc for pin_arcs, _ in arcs.values() for arc in pin_arcs], leakage=states)
     cell.seconds = time.monotonic() - started
     return cell, {pin: worst for pin, (_, worst) in arcs.items()}
 

@@ -16,8 +16,9 @@ from .. import kits
 from ..kits import KitError
 
 CELLS = {
-    "sky130hd": ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_2"),
-    "sg13g2": ("sg13g2_buf_8", "sg13g2_inv_1"),
+    "sky130hd": ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand2_1",
+                 "sky130_fd_sc_hd__mux2i_4", "sky130_fd_sc_hd__o2bb2ai_2"),
+    "sg13g2": ("sg13g2_buf_8", "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a21oi_1"),
 }
 
 
@@ -295,10 +296,50 @@ def _path_word(word):
     return word.strip("'\"")
 
 
+# The kits' files never change while we run, so their text and the files each one reads are taken
+# once a process; a deck's own files, the cell copy among them, are read every time.
+_kit_texts = {}
+_kit_reads = {}
+_kit_paths = {}
+
+
+def _in_kit(path):
+    try:
+        roots = {str(kits.pdk_root()), os.path.realpath(kits.pdk_root())}
+    except KitError:
+        return False
+    name = os.path.abspath(path)
+    return any(name == root or name.startswith(root.rstrip("/") + "/") for root in roots)
+
+
+def _resolved(path):
+    """path.resolve(), once a process for a file of a kit."""
+    if path not in _kit_paths:
+        if not _in_kit(path):
+            return path.resolve()
+        _kit_paths[path] = path.resolve()
+    return _kit_paths[path]
+
+
+def file_bytes(path):
+    """The bytes of a file, once a process for a file of a kit."""
+    path = Path(path)
+    if not _in_kit(path):
+        return path.read_bytes()
+    key = _resolved(path)
+    if key not in _kit_texts:
+        _kit_texts[key] = path.read_bytes()
+    return _kit_texts[key]
+
+
+def _text(path):
+    return file_bytes(path).decode(errors="replace")
+
+
 def _section_lines(path, section):
     """Lines of the first .lib section of that name in a model library, without its .lib and .endl."""
     lines = None
-    for line in path.read_text(errors="replace").splitlines():
+    for line in _text(path).splitlines():
         words = line.split()
         keyword = words[0].lower() if words else ""
         if lines is None:
@@ -315,29 +356,49 @@ def _section_lines(path, section):
     raise CellError(f"section {section} of {path} has no .endl")
 
 
-def _reads(lines, folder, found, where):
+def _read_lines(lines, folder):
+    """(path, section or None) of each .include and .lib line, relative to folder."""
+    found = []
     for line in lines:
         words = line.split()
         keyword = words[0].lower() if words else ""
         if keyword in (".include", ".inc") and len(words) >= 2:
-            _follow(folder / _path_word(words[1]), None, found, where)
+            found.append((folder / _path_word(words[1]), None))
         elif keyword == ".lib" and len(words) >= 3:
-            _follow(folder / _path_word(words[1]), words[2], found, where)
+            found.append((folder / _path_word(words[1]), words[2]))
+    return found
+
+
+def _reads(lines, folder, found, where):
+    for path, section in _read_lines(lines, folder):
+        _follow(path, section, found, where)
+
+
+def _file_reads(path, section):
+    """What a file, or one section of it, reads."""
+    key = (_resolved(path), section.lower() if section else None)
+    if key in _kit_reads:
+        return _kit_reads[key]
+    lines = _section_lines(path, section) if section else _text(path).splitlines()
+    reads = _read_lines(lines, path.parent)
+    if _in_kit(path):
+        _kit_reads[key] = reads
+    return reads
 
 
 def _follow(path, section, found, where, text=True):
     # lexically, because a run folder named on the way need not exist yet
     path = Path(os.path.normpath(path))
-    if not path.is_file():
+    if path not in _kit_paths and not path.is_file():
         raise CellError(f"{where} reads {path}, which does not exist")
-    key = (path.resolve(), section.lower() if section else None)
+    key = (_resolved(path), section.lower() if section else None)
     if key in found:
         return
     found[key] = path
     if not text:
         return
-    lines = _section_lines(path, section) if section else path.read_text(errors="replace").splitlines()
-    _reads(lines, path.parent, found, path)
+    for target, part in _file_reads(path, section):
+        _follow(target, part, found, path)
 
 
 def deck_files(deck_text, spiceinit_text, folder):
@@ -353,6 +414,7 @@ def deck_files(deck_text, spiceinit_text, folder):
             _follow(folder / _path_word(words[1]), None, found, ".spiceinit", text=False)
     paths = []
     for path in found.values():
-        if path.resolve() not in paths:
-            paths.append(path.resolve())
+        path = _resolved(path)
+        if path not in paths:
+            paths.append(path)
     return paths

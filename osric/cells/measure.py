@@ -77,7 +77,7 @@ def files_digest(setup, text):
     for path in kitcells.deck_files(text, setup.spiceinit, _run_folder(setup)):
         # files of the build by their place in it, so that a copy of the project hits the same keys
         name = path.relative_to(setup.build_root) if path.is_relative_to(setup.build_root) else path
-        digest.update(str(name).encode() + b"\0" + path.read_bytes() + b"\0")
+        digest.update(str(name).encode() + b"\0" + kitcells.file_bytes(path) + b"\0")
     return digest.hexdigest()
 
 
@@ -244,8 +244,9 @@ def _single_point(setup, text, expected, what, places):
 
 # arcs
 
-def _arc_what(setup, pin, sense):
-    return f"{setup.cell} {pin} to {setup.ports.output} ({sense}, {setup.kit} {setup.corner})"
+def _arc_what(setup, pin, sense, side_levels=None):
+    side = "".join(f", {name}={level}" for name, level in sorted((side_levels or {}).items()))
+    return f"{setup.cell} {pin} to {setup.ports.output} ({sense}{side}, {setup.kit} {setup.corner})"
 
 
 def _place(point):
@@ -268,7 +269,7 @@ def _step_ok(values):
     return all(values[f"step_{edge}"] <= STEP_SHARE * values[f"slew_{edge}"] * (1 + ROUNDING) for edge in "ab")
 
 
-def _check_settle(setup, pin, sense, point, values):
+def _check_settle(setup, pin, sense, side_levels, point, values):
     """Each window must outlast its output's settling by the measured delay and transition, which
     the probe only estimated; half the planned transitions after the crossing must fit."""
     windows = (
@@ -280,8 +281,8 @@ def _check_settle(setup, pin, sense, point, values):
     for input_edge, edge, needed in windows:
         end = values[f"end_{edge}"]
         if end < needed * (1 - ROUNDING):
-            raise SpiceError(f"{_arc_what(setup, pin, sense)}: the window of the {input_edge} input ends at {end:.4g} s, "
-                             f"before its output settles at {needed:.4g} s, at {_place(point)}")
+            raise SpiceError(f"{_arc_what(setup, pin, sense, side_levels)}: the window of the {input_edge} input ends "
+                             f"at {end:.4g} s, before its output settles at {needed:.4g} s, at {_place(point)}")
 
 
 def _run_arc(setup, pin, sense, side_levels, points, until=None, reltol=RELTOL):
@@ -292,18 +293,18 @@ def _run_arc(setup, pin, sense, side_levels, points, until=None, reltol=RELTOL):
     tags = {f"p{index}": point for index, point in enumerate(points)}
     places = {tag: _place(point) for tag, point in tags.items()}
     expected = {"p0": names} if until is not None else {tag: names for tag in tags}
-    found = parse_log(run_session(setup, text, _arc_what(setup, pin, sense), arc=True), expected,
-                      _arc_what(setup, pin, sense), places, _arc_labels(setup, sense))
+    what = _arc_what(setup, pin, sense, side_levels)
+    found = parse_log(run_session(setup, text, what, arc=True), expected, what, places, _arc_labels(setup, sense))
     result = {}
     for tag, point in tags.items():
         if tag not in found:
             continue
         missing = [name for name in names if name not in found[tag]]
         if missing:
-            raise SpiceError(f"{_arc_what(setup, pin, sense)}: ngspice printed no measure {missing[0]} "
+            raise SpiceError(f"{what}: ngspice printed no measure {missing[0]} "
                              f"at {_place(point)}")
         if until is None:
-            _check_settle(setup, pin, sense, point, found[tag])
+            _check_settle(setup, pin, sense, side_levels, point, found[tag])
         result[point] = found[tag]
     if until is None:
         tally(setup).add_runs(2 * len(result), sum(values["points_a"] + values["points_b"] for values in result.values()))
@@ -323,7 +324,7 @@ def _refine_steps(setup, pin, sense, side_levels, measured):
     result = dict(measured)
     for point, fixed in late.items():
         if not _step_ok(again[fixed]):
-            raise SpiceError(f"{_arc_what(setup, pin, sense)}: steps {again[fixed]['step_a']:.3g} s and "
+            raise SpiceError(f"{_arc_what(setup, pin, sense, side_levels)}: steps {again[fixed]['step_a']:.3g} s and "
                              f"{again[fixed]['step_b']:.3g} s are not both within {STEP_SHARE:g} of their output "
                              f"transitions at {_place(point)}")
         result[point] = again[fixed]
@@ -411,7 +412,7 @@ def max_load(setup, related_pin, sense, max_transition_ps, side_levels=None):
     point is. Should the measured transitions not bracket the target, the bracket moves by one
     load at a time.
     """
-    what = _arc_what(setup, related_pin, sense)
+    what = _arc_what(setup, related_pin, sense, side_levels)
     loads = [FIRST_MAX_LOAD_FF * 2 ** k for k in range(MAX_LOAD_DOUBLINGS + 1)]
     planned = [decks.arc_point(setup.header, max_transition_ps, load) for load in loads]
     target = max_transition_ps * 1e-12 * setup.header.slew_derate

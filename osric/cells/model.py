@@ -16,17 +16,20 @@ class Table:
 class Arc:
     """One related pin to one output: the four NLDM tables and the internal energy per edge.
 
-    rise and fall name the output edge, as Liberty does.
+    rise and fall name the output edge, as Liberty does. An arc without when holds, at each point,
+    the largest delay, transition and energy over its side states; one with when holds that one
+    side state.
     """
 
     related_pin: str
-    timing_sense: str                 # positive_unate or negative_unate
+    timing_sense: str                 # positive_unate, negative_unate or non_unate
     cell_rise: Table
     cell_fall: Table
     rise_transition: Table
     fall_transition: Table
     rise_energy: Table                # fJ, supply energy less the load's C V^2 and the leakage
     fall_energy: Table
+    when: str = ""                    # Liberty boolean of the side inputs, or "" for every side state
 
 
 @dataclass

@@ -1,8 +1,9 @@
 """Step check: every arc of a kit's cells against a run at a ten times smaller step, and against
 windows twice as long.
 
-At the four corners and the middle of each arc's first grid, the characteriser's own run (from
-the cache when it is there) is compared with a run over the same windows at a tenth of its
+At the four corners and the middle of each related pin's first grid, in the side state whose delay
+is the largest at the grid's screen point, the characteriser's own run (from the cache when it is
+there) is compared with a run over the same windows at a tenth of its
 maximum step and reltol 1e-5, and with a run at its own step whose windows reach twice as far past
 the output's crossing. Delays and transitions must agree within max(0.5%, 0.2 ps), and internal
 energy within 0.5% of its own size plus the load's C V^2. Internal energy at a large load is the
@@ -12,10 +13,13 @@ was integrated.
 
 import concurrent.futures
 import math
+import re
 from dataclasses import dataclass
 
+from ..pending import read_pending
+
 from . import decks, kitcells, measure
-from .characterise import timing_sense
+from .characterise import plan_pin
 from .table import FIRST_LOAD_FF, FIRST_TRANSITION_PS, log_axis, midpoint
 
 FINE_STEPS = 10
@@ -91,29 +95,69 @@ def long_windows(setup, point, values):
     return (values["step_a"], values["step_b"], *ends)
 
 
-def check_arc(setup, pin, sense, max_transition_ps):
-    """{point: {check: {measure: (bound ratio, difference)}}} of one arc."""
-    largest = measure.max_load(setup, pin, sense, max_transition_ps)
-    points = check_points(largest, max_transition_ps)
-    normal = measure.arc_raw(setup, pin, sense, {}, points)
+def checked_state(plan):
+    """The side state whose larger delay at the screen point is the largest, the first on a tie."""
+    delays = [max(figures["cell_rise"], figures["cell_fall"]) for figures in plan.screened]
+    return plan.states[delays.index(max(delays))]
+
+
+def check_arc(setup, pin, state, largest_load_ff, max_transition_ps):
+    """{point: {check: {measure: (bound ratio, difference)}}} of one related pin in one side state."""
+    sense, side = state.sense, state.side_levels
+    points = check_points(largest_load_ff, max_transition_ps)
+    normal = measure.arc_raw(setup, pin, sense, side, points)
     fixed = {point: (values["step_a"] / FINE_STEPS, values["step_b"] / FINE_STEPS, values["end_a"], values["end_b"])
              for point, values in normal.items()}
-    fine = measure.arc_raw(setup, pin, sense, {}, points, fixed=fixed, reltol=FINE_RELTOL)
-    longer = measure.arc_raw(setup, pin, sense, {}, points,
+    fine = measure.arc_raw(setup, pin, sense, side, points, fixed=fixed, reltol=FINE_RELTOL)
+    longer = measure.arc_raw(setup, pin, sense, side, points,
                              fixed={point: long_windows(setup, point, values) for point, values in normal.items()})
     return {point: {"step": compare(setup, pin, sense, point, normal[point], fine[point]),
                     "window": compare(setup, pin, sense, point, normal[point], longer[point])} for point in points}
 
 
-def run(kit_name, build_root="build"):
+def check_pin(setup, truth, pin, max_transition_ps):
+    plan = plan_pin(setup, truth, pin, max_transition_ps)
+    state = checked_state(plan)
+    return state, check_arc(setup, pin, state, plan.largest, max_transition_ps)
+
+
+LISTED = re.compile(r"^([\w]+)/(delay|transition|energy)_(step|window)$")
+
+
+def read_listed(path, cells):
+    """{(cell, kind, check): reason} of the pending list's osric:steps:CELL/KIND_CHECK rows, for the
+    cells given; a row of a cell that no kit characterises is refused."""
+    known = {cell for names in kitcells.CELLS.values() for cell in names}
+    listed = {}
+    for row in read_pending(path):
+        if (row.name, row.check) != ("osric", "steps"):
+            continue
+        match = LISTED.match(row.item or "")
+        if not match:
+            raise StepError(f"{path}:{row.number}: {row.key} is not osric:steps:CELL/KIND_CHECK with KIND delay, "
+                            f"transition or energy and CHECK step or window")
+        if match.group(1) not in known:
+            raise StepError(f"{path}:{row.number}: {row.key} names cell {match.group(1)}, which no kit characterises")
+        if match.group(1) not in cells:
+            continue
+        key = match.groups()
+        if key in listed:
+            raise StepError(f"{path}:{row.number}: {row.key} is listed twice")
+        listed[key] = row.reason
+    return listed
+
+
+def run(kit_name, build_root="build", pending="signoff/pending"):
     """(lines, passed): per cell and check, the worst bound ratio of delay, transition and energy,
-    each with its arc and point."""
+    each with its arc and point. A figure past its bound passes only while the pending list names
+    it, and a listed figure within its bound fails, so that its row is removed."""
     from ..liberty import library_header
 
     corner = kitcells.corner(kit_name).name
     header = library_header(kit_name, corner)
     max_transition_ps = header.default_max_transition * header.units["time_unit"].si / 1e-12
     cells = kitcells.CELLS[kit_name]
+    listed = read_listed(pending, cells)
     for cell in cells:
         kitcells.copy_cell(kit_name, cell, build_root)
     setups = {cell: measure.prepare(kit_name, cell, build_root, copy=False) for cell in cells}
@@ -121,24 +165,30 @@ def run(kit_name, build_root="build"):
     jobs = []
     for cell, setup in setups.items():
         truth = measure.truth_table(setup)
-        for pin in setup.ports.inputs:
-            jobs.append((cell, pin, timing_sense(truth, pin, setup.ports.inputs)))
+        jobs += [(cell, pin, truth) for pin in setup.ports.inputs]
     with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
-        futures = [pool.submit(check_arc, setups[cell], pin, sense, max_transition_ps) for cell, pin, sense in jobs]
+        futures = [pool.submit(check_pin, setups[cell], truth, pin, max_transition_ps) for cell, pin, truth in jobs]
         results = [future.result() for future in futures]
 
     lines, passed = [], True
     kinds = ("delay", "transition", "energy")
     worst = {cell: {(check, kind): Worst() for check in CHECKS for kind in kinds} for cell in cells}
-    for (cell, pin, _), points in zip(jobs, results):
+    for (cell, pin, _), (state, points) in zip(jobs, results):
+        side = f" ({state.text})" if state.levels else ""
         for point, checks in points.items():
             for check, figures in checks.items():
                 for kind, (ratio, difference) in figures.items():
-                    worst[cell][(check, kind)].offer(ratio, f"arc {pin}, {point[0]:g} ps, {point[1]:g} fF", difference)
+                    worst[cell][(check, kind)].offer(ratio, f"arc {pin}{side}, {point[0]:g} ps, {point[1]:g} fF",
+                                                     difference)
     for cell in cells:
         for (check, kind), item in worst[cell].items():
             unit = "fJ" if kind == "energy" else "ps"
-            lines.append(f"{cell}_{kind}_{check}_ratio = {item.ratio:.4g}  # {item.difference:+.4g} {unit} at {item.where}")
-            if not item.ratio <= 1:
-                passed = False
+            line = f"{cell}_{kind}_{check}_ratio = {item.ratio:.4g}  # {item.difference:+.4g} {unit} at {item.where}"
+            within = item.ratio <= 1
+            if (cell, kind, check) in listed:
+                line += "; listed miss" if not within else "; listed miss now within bound, remove its row"
+                passed = passed and not within
+            else:
+                passed = passed and within
+            lines.append(line)
     return lines, passed

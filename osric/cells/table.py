@@ -91,12 +91,14 @@ class Grid:
     than the bound.
 
     simulate takes a list of (transition ps, load fF) and returns {point: {quantity: value}} with
-    every quantity of TIMING, at least, for every point. runs counts the points simulated, the first
-    grid included, and round_runs those of each round of refinement.
+    every one of quantities (default TIMING), at least, for every point; refinement follows each of
+    them. runs counts the points simulated, the first grid included, and round_runs those of each
+    round of refinement.
     """
 
-    def __init__(self, simulate, transitions, loads):
+    def __init__(self, simulate, transitions, loads, quantities=TIMING):
         self.simulate = simulate
+        self.quantities = tuple(quantities)
         self.transitions = sorted(transitions)
         self.loads = sorted(loads)
         self.points = {}
@@ -113,10 +115,10 @@ class Grid:
         for point in missing:
             if point not in found:
                 raise TableError(f"no result for transition {point[0]:g} ps, load {point[1]:g} fF")
-            absent = [name for name in TIMING if name not in found[point]]
+            absent = [name for name in self.quantities if name not in found[point]]
             if absent:
                 raise TableError(f"no {absent[0]} at transition {point[0]:g} ps, load {point[1]:g} fF")
-            garbled = [name for name in TIMING if not math.isfinite(found[point][name])]
+            garbled = [name for name in self.quantities if not math.isfinite(found[point][name])]
             if garbled:
                 raise TableError(f"{garbled[0]} at transition {point[0]:g} ps, load {point[1]:g} fF "
                                  f"is {found[point][garbled[0]]!r}, not a finite number")
@@ -132,9 +134,9 @@ class Grid:
 
     def predictions(self):
         """Predicted miss, in units of the bound, of every row middle at a grid load and every
-        column middle at a grid transition, the largest over the quantities of TIMING."""
+        column middle at a grid transition, the largest over the grid's quantities."""
         rows, columns = {}, {}
-        for name in TIMING:
+        for name in self.quantities:
             for y in self.loads:
                 values = [self.points[(x, y)][name] for x in self.transitions]
                 for interval in range(len(self.transitions) - 1):
@@ -164,7 +166,7 @@ class Grid:
             self._run([point for point, predicted in {**rows, **columns}.items() if predicted > SCREEN])
 
             # actual misses where run, predictions elsewhere
-            tables = {name: self.table(name) for name in TIMING}
+            tables = {name: self.table(name) for name in self.quantities}
             worst = 0.0
             new_rows, new_columns = set(), set()
             for predictions, new, place in ((rows, new_rows, 0), (columns, new_columns, 1)):
@@ -172,7 +174,7 @@ class Grid:
                     miss = predicted
                     if point in self.points:
                         miss = max(off_by(self.points[point][name], interpolate(tables[name], *point))
-                                   for name in TIMING)
+                                   for name in self.quantities)
                         if miss > 1:
                             new.add(point[place])
                     worst = max(worst, miss)
