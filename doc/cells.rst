@@ -66,7 +66,7 @@ The function comes from a DC run over every input vector, twice, with a 1 MOhm p
 Side states and when groups
 ---------------------------
 
-A related pin moves the output only in some states of the other inputs. We take these side states from the truth table: every state in which flipping the pin takes the output from one driven level to the other. The pin's sense in each state is the direction of that move, and the arc's ``timing_sense`` is positive or negative where all states agree and ``non_unate`` where they do not. No other state is ever simulated, because it would give no output edge and the session would stop on a failed measure. A simulated state that gives no edge in the predicted direction still stops the characterisation with the cell, pin, state and point named.
+A related pin moves the output only in some states of the other inputs. We take these side states from the truth table: every state in which flipping the pin takes the output from one driven level to the other. The pin's sense in each state is the direction of that move. Where all states agree the pin is positive or negative unate, and where they do not (mux2i_4's S) it is non-unate, which we write as a group of each sense (below). No other state is ever simulated, because it would give no output edge and the session would stop on a failed measure. A simulated state that gives no edge in the predicted direction still stops the characterisation with the cell, pin, state and point named.
 
 .. list-table:: Side states per related pin
    :header-rows: 1
@@ -93,9 +93,11 @@ A related pin moves the output only in some states of the other inputs. We take 
      - A, B
      - one
 
-Every side state of a pin is run at one point, the middle of the pin's first grid (the fifth transition and the fifth load of eight). The grid's loads end at the least of the states' largest loads. Where any delay or transition of two states differs there by more than 5% of the larger, every state runs the whole grid and gets a ``timing`` group of its own with its ``when`` condition and its own sense. Otherwise the grid runs the state with the largest delay of each output edge, one state or two. Either way the group without ``when`` holds, at each grid point, the largest delay, transition and energy over the states that ran. Taking each figure on its own matters. The state with the largest rising delay of mux2i_4's S changes across the grid. In a first version that took all figures from that state, the plain group's rising transition jumped from 48 ps to 94 ps between two rows, and the grid still missed by 16 times the bound after three rounds. A ``non_unate`` group holds each output edge once, the slower of the input edges that cause it, which is how OpenSTA reads such a group. Refinement follows every table that is written, the plain group's and each ``when`` group's.
+Every side state of a pin is run at one point, the middle of the pin's first grid (the fifth transition and the fifth load of eight). The grid's loads end at the least of the states' largest loads. The states of one sense form a group. Where any delay or transition of two states of a group differs there by more than 5% of the larger, every state of the group runs the whole grid and gets a ``timing`` group of its own with its ``when`` condition. Otherwise the grid runs the state with the largest delay of each output edge, one state or two. Each sense then has a ``timing`` group without ``when`` that holds, at each grid point, the largest delay and the largest transition over the states of its group that ran. Taking each figure on its own matters. The state with the largest rising delay can change across the grid. In a first version that took all figures from that state, mux2i_4's S had a rising transition that jumped from 48 ps to 94 ps between two rows, and the grid still missed by 16 times the bound after three rounds. Refinement follows every table that is written.
 
-Each pin has one ``internal_power`` group, from the plain group's energies.
+A select pin therefore gets two groups without ``when``, one ``positive_unate`` and one ``negative_unate``, as the kit's own library has them, and never one ``non_unate`` group. OpenSTA times both input edges of a ``non_unate`` group by the same table and takes the worst of all groups without ``when``, so a single group holding the slower state of each output edge made S rising to Y falling on mux2i_4 193.5 ps in OpenSTA against 79.8 ps in ngspice at 100 ps and 20 fF (design review row RD1).
+
+Each pin has one ``internal_power`` group, the largest energy of each output edge over every state that ran, which all its groups without ``when`` carry alike.
 
 Tables
 ------
@@ -175,6 +177,11 @@ Every output pin carries ``max_capacitance``, the largest load of its tables. Th
 
 The header's ``default_max_capacitance`` is copied from the kit as it stands. The IHP header gives 0.3 pF, although our tables for sg13g2_buf_8 reach 4.998 pF, and the sky130A header gives none. OpenSTA 3.1.0 (``sta`` on PATH) checks our pins against their own ``max_capacitance`` and does not fall back on the default. With the pin attribute taken out of the library it reported no capacitance check at all, even for a 25 pF load on the IHP header. Note that ``report_check_types -max_capacitance -violators`` compares the slack with zero to within 1 fF, so a load less than 1 fF past the limit is not listed. The tests in ``tests/test_liberty.py`` therefore run their tables out to 2500 fF and place the loads 0.1% (2.5 fF) either side of the limit.
 
+Yosys and OpenSTA
+-----------------
+
+``python -m osric bench mapping --kit KIT`` (``make mapping``, run by CI after ``make lib``) has Yosys map ``tests/cases/mapping/mux_aoi.v``, a 4-bit two-way multiplexer beside an and-or-invert term, onto the library we wrote (``read_liberty -lib``, ``synth``, ``abc -liberty``), and fails on any cell that the library does not define, any Yosys internal cell left over, or any warning. ABC refuses a library of two cell classes, which is why each kit carries a NAND2. OpenSTA then links ``every_cell_KIT.v``, a hand-written netlist that instantiates every cell of the library once, and every library cell must be among its instances. Yosys mapped the design onto 3 sky130_fd_sc_hd__inv_2 and 14 sky130_fd_sc_hd__nand2_1, and onto sg13g2_a21oi_1, sg13g2_inv_1 and 12 sg13g2_nand2_1 (libraries of 50bb731). It never picked sky130_fd_sc_hd__mux2i_4 or __o2bb2ai_2, so the link of the hand-written netlist is what shows that OpenSTA takes them.
+
 What signoff found
 ------------------
 
@@ -202,9 +209,9 @@ Our tables run faster than the kits'. The kits' tables were probably made from e
 Step check
 ----------
 
-``python -m osric bench steps --kit KIT`` (``make steps`` for both kits, run by CI) runs every related pin at the four corners and the middle of its first 8 x 8 grid three times, in the side state whose larger delay at the screen point is the largest: as the characteriser runs it, over the same windows at a tenth of each edge's maximum step with ``reltol=1e-5``, and at its own step over windows that reach twice as far past the crossing. Delay and transition must agree within max(0.5%, 0.2 ps). Internal energy must agree within 0.5% of its size plus the load's C V^2, because at a large load it is the small remainder of the supply energy less C V^2. The bench prints each cell's worst figure of each kind and check in units of its bound, with the point, and fails past 1. ``tests/test_steps.py::test_coarse_step_fails_the_check`` shows that a maximum step of half the output transition fails the step check, and ``test_short_windows_fail_the_check`` that windows of two transitions fail the window check. A figure past its bound passes only while ``signoff/pending`` lists it as ``osric:steps:CELL/KIND_CHECK`` with its measured ratio, and a listed figure back within its bound fails, so that its row is removed.
+``python -m osric bench steps --kit KIT`` (``make steps`` for both kits, run by CI) runs every related pin at the four corners and the middle of its first 8 x 8 grid three times, in every side state that the grid runs: as the characteriser runs it, over the same windows at a tenth of each edge's maximum step with ``reltol=1e-5``, and at its own step over windows that reach twice as far past the crossing. Delay and transition must agree within max(0.5%, 0.2 ps). Internal energy must agree within 0.5% of its size plus the load's C V^2, because at a large load it is the small remainder of the supply energy less C V^2. The bench prints each cell's worst figure of each kind and check in units of its bound, with the point, and fails past 1. ``tests/test_steps.py::test_coarse_step_fails_the_check`` shows that a maximum step of half the output transition fails the step check, and ``test_short_windows_fail_the_check`` that windows of two transitions fail the window check. A figure past its bound passes only while ``signoff/pending`` lists it as ``osric:steps:CELL/KIND_CHECK`` with a reason that begins with its measured ratio (``ratio 1.47: ...``). It fails when it comes out more than 5% worse than that ratio, and a listed figure back within its bound fails too, so that its row is removed.
 
-The multi-input cells miss in two ways, and both stand on the list. At 5 ps and 0.5 fF the internal energy of an edge through a series stack keeps growing with the window, because the stack's inner node charges below threshold long after the output has settled. For sg13g2_a21oi_1's A1 the falling energy grows by 0.068 fJ when the window doubles and by 0.23 fJ at 64 windows, against 0.12 fJ measured and a bound of 0.0042 fJ, so no window settles it. With the slowest ramp into the lightest load the output follows the cell's transfer curve, which bends near 50%, and the maximum step of 0.045 of the output transition leaves the delay up to 1 ps (0.73%) off a tenth of the step (sg13g2_a21oi_1's B1 at 2507 ps, 14.8 ps steps). A third of the step comes within 0.08 ps there. Signoff's arcs check passes these cells, whose bound is 5% or 2 ps.
+The multi-input cells miss in two ways, and both stand on the list. At 5 ps and 0.5 fF the internal energy of an edge through a series stack keeps growing with the window, because the stack's inner node charges below threshold long after the output has settled. For sg13g2_a21oi_1's A1 the falling energy grows by 0.068 fJ when the window doubles and by 0.23 fJ at 64 windows, against 0.12 fJ measured and a bound of 0.0042 fJ, so no window settles it. The worst case is sky130_fd_sc_hd__mux2i_4's A0 with A1 and S low, whose falling energy grows by 0.48 fJ when the window doubles, a quarter of the 1.88 fJ written, because the branch of the mux that S has turned off keeps charging its inner nodes. With the slowest ramp into the lightest load the output follows the cell's transfer curve, which bends near 50%, and the maximum step of 0.045 of the output transition leaves the delay up to 1 ps (0.73%) off a tenth of the step (sg13g2_a21oi_1's B1 at 2507 ps, 14.8 ps steps). A third of the step comes within 0.08 ps there. Signoff's arcs check passes these cells, whose bound is 5% or 2 ps.
 
 .. list-table:: ``make steps`` in the clean-clone CI run of c67c277, worst bound ratio per cell and check
    :header-rows: 1

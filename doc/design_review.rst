@@ -479,3 +479,38 @@ Every mutant is kept in ``tests/mutants/mutants.toml``, whose first lines say th
      - The new tests found four weaknesses. The function's greedy cover gave ``(A1&A0) | (!S&A0) | (S&A1)`` for a two-way multiplexer whose select is the first pin, 3 products where 2 suffice, and a broken merge could loop for ever. A truth table missing a vector, or holding a level other than 0, 1 or z, gave ``0`` without a word. A plain 4 fF capacitor read 3.992 fF on its falling edge, because the charge window opened on the ramp's first corner and lost part of ngspice's first step there. A ``results.json`` read back with ``--from-results`` whose ratio was text, or whose net had no ratios, stopped the report with a bare ``TypeError`` or ``KeyError``. A cache entry that is a JSON list was dropped as lacking a measure.
      - The cover takes the essential primes and then the least set of the rest by count and then literals, and the merging runs at most one round per input. The function and the three-state condition check the truth table first and name the cell. Each charge window of the capacitance deck opens 50 ps before its ramp, so the Liberty samples were written again (``fall_capacitance`` up by 0.07% to 0.11%). ``report.read_summary`` checks the parts of the summary that the report reads and names the file, the net and the row. The cache names the missing measure or says the entry is not a JSON object.
      - ``test_function.py::test_function_of_a_hand_cell_is_right_and_minimal`` (the multiplexer in both pin orders), ``test_fewest_literals_among_covers_of_one_product``, ``test_incomplete_or_garbled_truth_table_is_refused``, ``test_measure.py::test_capacitance_of_a_plain_capacitor`` (both edges within 1e-3 of each other), ``test_report.py::test_damaged_summary_is_refused_by_net``, ``test_missing_or_garbled_results_file``, ``test_summary_read_back_gives_the_same_report``, ``test_measure.py::test_bad_cache_entry_is_dropped``. The arc deck's charge windows for the internal energy open on the input ramp's corner in the same way. Their loss was not measured, and those windows are rebuilt when the arc windows follow the output.
+
+Review of the release 2 drivers
+-------------------------------
+
+The side states, ``when`` groups, the step check over them, the kit-file cache and the mapping bench were reviewed by one helper with the plan and the issue, after the first commit of the change (50bb731, samples f96c957), not before it. It ran state sweeps in ngspice, OpenSTA and Yosys on the committed libraries and the step check on every state, and found the three faults below. It checked the 5% screen on the two pins that run unsplit (sky130_fd_sc_hd__o2bb2ai_2's B1 and B2, all three states at nine points of each grid, the table within 0.01 ps of the slowest state), OpenSTA's reading of the ``when`` strings (``report_edges`` gives ``A0*!A1``) and the kit-file cache against links under ``/opt/pdk``, and found no fault there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - row
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - RD1
+     - serious
+     - OpenSTA timed sky130_fd_sc_hd__mux2i_4's S rising to Y falling at 193.5 ps, against 79.8 ps in ngspice (100 ps, 20 fF, no case analysis), and S falling to Y rising at 215.2 ps against 174.6 ps. The group without ``when`` was ``non_unate``, holding the slower state of each output edge, and OpenSTA times both input edges of such a group by the same table. Signoff passed it, because a group without ``when`` that has ``when`` twins may lie anywhere within the states' range.
+     - The states of each sense form a group. Each sense gets a group without ``when`` holding the largest figures of its own states, so a select pin has a ``positive_unate`` and a ``negative_unate`` group, as the kit's library has. ``when`` groups split within a sense only. Every group without ``when`` of a pin carries the same energies, the largest over all its states, for its one ``internal_power``, and the writer refuses a pin whose groups differ there. The writer's check for a second group keys on pin, ``when`` and sense.
+     - ``tests/test_liberty.py::test_opensta_times_each_edge_of_a_select_pin_by_its_own_group`` (OpenSTA gives 35 ps for S rising and 22 ps for S falling to Y rising, where a ``non_unate`` group gives 35 ps to both), ``test_groups_of_both_senses_share_one_internal_power``, ``test_groups_without_when_whose_energies_differ_are_refused``. ``tests/test_characterise.py::test_select_pin_gets_a_group_of_each_sense``, ``test_sense_groups_of_an_and_or_invert_and_a_select_pin``. ``signoff run signoff/sky130hd.toml --only logic,liberty,arcs,reference``: arcs 210 of 210.
+   * - RD2
+     - serious
+     - ``make steps`` checked one side state a pin, while every state's figures are written. sky130_fd_sc_hd__mux2i_4's A0 with A1 and S low, which it never ran, has an energy step ratio of 3.3 and an energy window ratio of 23.9, against the 0.80 and 4.90 that the bench reported. A listed row passed at any size: a delay step ratio of 500 passed a row whose reason said 1.47.
+     - The step check runs every state that the pin's grid runs. A row's reason must begin with its measured ratio (``ratio N``), and a figure more than 5% worse than that fails. The rows of ``signoff/pending`` were measured again on every state.
+     - ``tests/test_steps.py::test_every_state_that_the_grid_runs_is_checked``, ``test_listed_figure_may_not_grow_past_its_ratio`` (1.5749 passes and 1.5751 fails against ratio 1.5), ``test_garbled_listing_fails`` (no ratio, a ratio in words).
+   * - RD3
+     - minor
+     - Yosys 0.69 keeps converted libraries in ``$TMPDIR/yosys-liberty-scl-cache-UID``, keyed by the file's path and its mtime in whole seconds. A good library mapped at one path and then rewritten there without the NAND2 ``function``, with the old mtime kept, mapped again from the cached copy and passed.
+     - Every Yosys and OpenSTA run of the mapping bench gets a fresh ``TMPDIR`` under its run folder, and a log line that says Yosys used a cached library is a complaint.
+     - ``tests/test_mapping.py::test_library_rewritten_at_the_same_path_is_read_again`` (fails with the old code), ``test_same_library_maps_twice``.
+   * - RD4
+     - minor
+     - The library's comment called ``max_capacitance`` the largest load of the output's tables. It is the least over the arcs of their largest loads: sky130_fd_sc_hd__o2bb2ai_2 has 0.1381 pF, while its A1_N and A2_N tables reach 0.281 pF.
+     - The comment says so. The kit-file cache, which the helper found untested, now takes only files inside a kit's own folder under ``$PDK_ROOT``, so that a build folder under ``$PDK_ROOT`` is read every time.
+     - ``tests/test_cells.py::test_kit_files_are_read_once_and_others_every_time``.

@@ -305,3 +305,21 @@ def test_largest_load_follows_the_slower_edge(monkeypatch, setups, swap):
     edges = [lambda load: 2.0 * load, lambda load: 1.0 * load]
     fake_sweep(monkeypatch, *(edges[::-1] if swap else edges))
     assert measure.max_load(setups["sg13g2_inv_1"], "A", "negative_unate", 1000.0) == pytest.approx(500.0)
+
+
+def test_kit_files_are_read_once_and_others_every_time(monkeypatch, tmp_path):
+    # a kit's folder under PDK_ROOT is taken as it was first read; a build beside it is not
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(kitcells, "_kit_texts", {})
+    monkeypatch.setattr(kitcells, "_kit_paths", {})
+    folder = tmp_path / kits.kit("sg13g2").pdk / "models"
+    folder.mkdir(parents=True)
+    (tmp_path / "build").mkdir()
+    kit_file, build_file, outside = folder / "a.lib", tmp_path / "build" / "b.sp", tmp_path.parent / "c.sp"
+    for path in (kit_file, build_file, outside):
+        path.write_text("first\n")
+        assert kitcells.file_bytes(path) == b"first\n"
+        path.write_text("second\n")
+    assert kitcells.file_bytes(kit_file) == b"first\n"
+    assert kitcells.file_bytes(build_file) == b"second\n"
+    assert kitcells.file_bytes(outside) == b"second\n"

@@ -225,7 +225,8 @@ def grid_arcs(monkeypatch, split):
     states = characterise.side_states(A21OI, "B1", ["A1", "A2", "B1"])
     plan = characterise.PinPlan(pin="B1", sense="negative_unate", states=states, largest=100.0,
                                 transitions=[5.0, 100.0, 1000.0], loads=[1.0, 10.0, 100.0], screen=(100.0, 10.0),
-                                screened=[], split=split, run=[0, 1, 2])
+                                screened=[], groups=[characterise.SenseGroup("negative_unate", [0, 1, 2], split,
+                                                                             [0, 1, 2])])
     setup = type("Setup", (), {"cell": "hand_a21oi", "ports": type("Ports", (), {"output": "Y"})})()
     arcs, worst = characterise._arc(setup, plan, 1)
     return arcs, model
@@ -250,3 +251,43 @@ def test_plain_group_holds_the_largest_figures_at_each_point(monkeypatch, split)
         assert arcs[2].cell_rise.values[1][1] == model({"A1": 0, "A2": 1}, 100.0, 10.0)["cell_rise"]
     else:
         assert len(arcs) == 1
+
+
+def test_sense_groups_of_an_and_or_invert_and_a_select_pin():
+    states = characterise.side_states(A21OI, "B1", ["A1", "A2", "B1"])
+    screened = [figures(100.0, 50.0), figures(120.0, 50.0), figures(101.0, 50.0)]
+    (group,) = characterise.sense_groups(states, screened)
+    assert (group.sense, group.members, group.split, group.run) == ("negative_unate", [0, 1, 2], True, [0, 1, 2])
+
+    # each sense of the select pin is a group of one state, never split
+    states = characterise.side_states(MUX2I, "S", ["A0", "A1", "S"])
+    groups = characterise.sense_groups(states, [figures(80.0, 180.0), figures(220.0, 200.0)])
+    assert [(group.sense, group.members, group.split, group.run) for group in groups] == [
+        ("negative_unate", [0], False, [0]), ("positive_unate", [1], False, [1])]
+
+
+def test_select_pin_gets_a_group_of_each_sense(monkeypatch):
+    # OpenSTA times both input edges of a non_unate group by one table, so the select pin has a
+    # positive and a negative group, each with its own state's delays, and no non_unate group
+    def model(side, transition, load):
+        if side == {"A0": 0, "A1": 1}:          # S rising makes Y fall
+            return figures(170.0 + load, 80.0 + load, 140.0, 55.0, 3.0, 4.0)
+        return figures(220.0 + load, 205.0 + load, 138.0, 53.0, 5.0, 1.0)
+
+    monkeypatch.setattr(characterise.measure, "arc_points", lambda setup, pin, sense, side, points: {
+        point: model(side, *point) for point in points})
+    monkeypatch.setattr(characterise.measure, "jobs", lambda: 2)
+    states = characterise.side_states(MUX2I, "S", ["A0", "A1", "S"])
+    groups = characterise.sense_groups(states, [model(state.side_levels, 100.0, 10.0) for state in states])
+    plan = characterise.PinPlan(pin="S", sense="non_unate", states=states, largest=100.0,
+                                transitions=[5.0, 100.0, 1000.0], loads=[1.0, 10.0, 100.0], screen=(100.0, 10.0),
+                                screened=[], groups=groups)
+    setup = type("Setup", (), {"cell": "hand_mux2i", "ports": type("Ports", (), {"output": "Y"})})()
+    arcs, _ = characterise._arc(setup, plan, 1)
+    assert [(arc.timing_sense, arc.when) for arc in arcs] == [("negative_unate", ""), ("positive_unate", "")]
+    negative, positive = arcs
+    assert negative.cell_fall.values[0][2] == 80.0 + 100.0 and positive.cell_fall.values[0][2] == 205.0 + 100.0
+    assert negative.cell_rise.values[1][0] == 170.0 + 1.0 and positive.cell_rise.values[1][0] == 220.0 + 1.0
+    # one internal_power for the pin: both groups carry the larger energy of the two states
+    for arc in arcs:
+        assert arc.rise_energy.values[0][0] == 5.0 and arc.fall_energy.values[0][0] == 4.0

@@ -613,8 +613,9 @@ def test_abc_maps_a_design_onto_the_library(tmp_path, kit_name, corner):
 def hand_a21oi():
     """B1 with a plain group over its three side states and a when group each; A1 and A2 plain."""
     b1 = [arc("B1", "negative_unate", first) for first in (31.0, 24.0, 27.0, 31.0)]
-    for group, when in zip(b1[1:], ("!A1&!A2", "!A1&A2", "A1&!A2")):
+    for index, (group, when) in enumerate(zip(b1[1:], ("!A1&!A2", "!A1&A2", "A1&!A2"))):
         group.when = when
+        group.rise_energy = table((20.0, 300.0), (1.5, 6.0, 24.0), 1.0 + index, 0.25, 0.5)
     return Cell("hand_a21oi", 4.5, [InputPin("A1", 2.1, 2.0), InputPin("A2", 2.2, 2.05), InputPin("B1", 2.4, 2.3)],
                 "Y", "!((A1&A2)|B1)", [arc("A1", "negative_unate", 20.0), arc("A2", "negative_unate", 22.0), *b1],
                 [Leakage("!A1&!A2&!B1", 0.5), Leakage("A1&A2&B1", 0.75)])
@@ -653,8 +654,62 @@ def test_second_group_of_one_condition_is_refused(index):
     cell = hand_a21oi()
     cell.arcs.append(arc("B1", "negative_unate", 40.0))
     cell.arcs[-1].when = cell.arcs[index].when
-    with pytest.raises(LibertyError, match="a second timing group of the same pin and condition"):
+    with pytest.raises(LibertyError, match="a second negative_unate timing group of the same pin and condition"):
         render_library("sky130hd", "tt_025C_1v80", [cell], header, "hand")
+
+
+def hand_mux2i():
+    """S with a group of each sense and no when, as the characteriser writes a select pin."""
+    cell = Cell("hand_mux2i", 6.0, [InputPin("A0", 2.0, 2.1), InputPin("A1", 2.1, 2.0), InputPin("S", 3.0, 3.1)],
+                "Y", "(!A0&!S) | (!A1&S)",
+                [arc("A0", "negative_unate", 20.0), arc("A1", "negative_unate", 21.0),
+                 arc("S", "negative_unate", 22.0), arc("S", "positive_unate", 35.0)],
+                [Leakage("!A0&!A1&!S", 0.5)])
+    cell.arcs[3].rise_energy, cell.arcs[3].fall_energy = cell.arcs[2].rise_energy, cell.arcs[2].fall_energy
+    return cell
+
+
+def test_groups_of_both_senses_share_one_internal_power(tmp_path):
+    kit_name, corner = TYPICAL[0]
+    cell = hand_mux2i()
+    library = parse_liberty(write(kit_name, corner, tmp_path, [cell]).read_text())
+    output = select_pin(select_cell(library, cell.name), "Y")
+    senses = [plain(group["timing_sense"]) for group in output.get_groups("timing")
+              if plain(group["related_pin"]) == "S"]
+    assert senses == ["negative_unate", "positive_unate"]
+    assert len([group for group in output.get_groups("internal_power") if plain(group["related_pin"]) == "S"]) == 1
+
+
+def test_groups_without_when_whose_energies_differ_are_refused():
+    header = read_library_header(CASES / "header.lib")
+    cell = hand_mux2i()
+    cell.arcs[3].fall_energy = table((20.0, 300.0), (1.5, 6.0, 24.0), 9.0, 0.5, 0.125)
+    with pytest.raises(LibertyError, match="cell hand_mux2i arc S: its energies differ from those of the pin's"):
+        render_library("sky130hd", "tt_025C_1v80", [cell], header, "hand")
+
+
+@pytest.mark.parametrize("kit_name, corner", TYPICAL)
+def test_opensta_times_each_edge_of_a_select_pin_by_its_own_group(tmp_path, kit_name, corner):
+    # S falling makes Y rise only in the negative group (22 ps at the first entry), S rising makes
+    # Y rise only in the positive one (35 ps); a non_unate group would give 35 ps to both
+    header = library_header(kit_name, corner)
+    library = write(kit_name, corner, tmp_path, [hand_mux2i()])
+    verilog = tmp_path / "mux_top.v"
+    verilog.write_text("module mux_top (a0, a1, s, y);\n  input a0, a1, s;\n  output y;\n"
+                       "  hand_mux2i u1 (.A0(a0), .A1(a1), .S(s), .Y(y));\nendmodule\n")
+    script = tmp_path / "select.tcl"
+    script.write_text(f"read_liberty {library}\nread_verilog {verilog}\nlink_design mux_top\n"
+                      f"set_input_transition {header.time(20.0)} [get_ports {{a0 a1 s}}]\n"
+                      f"set_load {header.capacitance(1.5)} [get_ports y]\n"
+                      "report_checks -unconstrained -rise_from [get_ports s] -rise_to [get_ports y] -digits 6 "
+                      "-format end\n"
+                      "report_checks -unconstrained -fall_from [get_ports s] -rise_to [get_ports y] -digits 6 "
+                      "-format end\nputs \"osric done\"\n")
+    status, log = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)], tmp_path)
+    assert status == 0, log
+    assert not COMPLAINT.search(log), log
+    arrivals = [float(value) for value in re.findall(r"^y \(output\)\s+\S+\s+(\S+)", log, flags=re.MULTILINE)]
+    assert arrivals == pytest.approx([header.time(35.0), header.time(22.0)], rel=1e-5), log
 
 
 @pytest.mark.parametrize("kit_name, corner", TYPICAL)

@@ -1,6 +1,7 @@
 """Yosys mapping and OpenSTA link of our libraries."""
 
 import json
+import os
 from pathlib import Path
 
 import pytest
@@ -222,3 +223,26 @@ def test_bench_refuses_nokit(capsys):
     assert "unknown kit 'nokit'" in capsys.readouterr().err
     assert main(["bench", "mapping"]) == 1
     assert "the mapping bench needs --kit" in capsys.readouterr().err
+
+
+def test_library_rewritten_at_the_same_path_is_read_again(tmp_path):
+    # Yosys would take the first library from its conversion cache, keyed by path and by an mtime
+    # in whole seconds, so the rewritten file keeps the old mtime here
+    library = hand_library("sg13g2", tmp_path / "same.lib", basic_cells("sg13g2"))
+    assert map_design(library, DESIGN, "mux_aoi", tmp_path / "first")
+    stamp = library.stat()
+    text = library.read_text()
+    nand = text.index('cell ("sg13g2_nand2_1")')
+    broken = text[:nand] + text[nand:].replace('function : "!(A&B)";', "", 1)
+    assert broken != text
+    library.write_text(broken)
+    os.utime(library, ns=(stamp.st_atime_ns, stamp.st_mtime_ns))
+    with pytest.raises(MappingError):
+        map_design(library, DESIGN, "mux_aoi", tmp_path / "second")
+
+
+def test_same_library_maps_twice(tmp_path):
+    # a second run at the same path must read the library again, not refuse Yosys's cached copy
+    library = hand_library("sg13g2", tmp_path / "twice.lib", basic_cells("sg13g2"))
+    first = map_design(library, DESIGN, "mux_aoi", tmp_path / "first")
+    assert map_design(library, DESIGN, "mux_aoi", tmp_path / "second") == first

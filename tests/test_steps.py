@@ -5,7 +5,7 @@ import math
 import pytest
 
 from osric.cells import steps
-from osric.cells.characterise import PinPlan, SideState
+from osric.cells.characterise import PinPlan, SenseGroup, SideState
 from osric.cells.steps import StepError, bound_ratio, check_points, energy_ratio
 
 INVERTING = SideState((), "negative_unate")
@@ -48,16 +48,17 @@ def test_check_points_are_the_grid_corners_and_middle():
     assert points[4] == (86.6, 23.84)
 
 
-@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
-def test_checked_state_has_the_largest_delay_in_both_orders(order):
-    # the second state is slowest falling (130 ps) though never slowest rising
-    screened = [{"cell_rise": 120.0, "cell_fall": 90.0}, {"cell_rise": 100.0, "cell_fall": 130.0},
-                {"cell_rise": 125.0, "cell_fall": 60.0}]
+def test_every_state_that_the_grid_runs_is_checked(monkeypatch):
+    # three states, of which the grid runs the first and the last
     states = [SideState((("B", 0), ("C", index)), "negative_unate") for index in range(3)]
-    plan = PinPlan(pin="A", sense="negative_unate", states=[states[index] for index in order], largest=100.0,
-                   transitions=[], loads=[], screen=(), screened=[screened[index] for index in order], split=True,
-                   run=[0, 1, 2])
-    assert steps.checked_state(plan) is states[1]
+    plan = PinPlan(pin="A", sense="negative_unate", states=states, largest=100.0, transitions=[], loads=[],
+                   screen=(), screened=[], groups=[SenseGroup("negative_unate", [0, 1, 2], False, [0, 2])])
+    monkeypatch.setattr(steps, "plan_pin", lambda setup, truth, pin, limit: plan)
+    checked = []
+    monkeypatch.setattr(steps, "check_arc", lambda setup, pin, state, largest, limit: checked.append(state) or state)
+    result = steps.check_pin(None, {}, "A", 1500.0)
+    assert sorted(checked, key=states.index) == [states[0], states[2]]
+    assert result == [(states[0], states[0]), (states[2], states[2])]
 
 
 # the report and its verdict
@@ -75,7 +76,7 @@ def fake_arcs(monkeypatch, figures):
 
     monkeypatch.setattr(steps.measure, "prepare", lambda kit, cell, build_root, copy: Setup(cell))
     monkeypatch.setattr(steps.measure, "truth_table", lambda setup: {(0,): 0, (1,): 1})
-    monkeypatch.setattr(steps, "check_pin", lambda setup, truth, pin, limit: (INVERTING, figures[(setup.cell, pin)]))
+    monkeypatch.setattr(steps, "check_pin", lambda setup, truth, pin, limit: [(INVERTING, figures[(setup.cell, pin)])])
 
 
 def pending(folder, text=""):
@@ -123,7 +124,7 @@ def test_listed_figure_passes_only_past_its_bound(monkeypatch, tmp_path, check, 
     figures = point_figures(0.5, 0.5, 0.5)
     figures[check][kind] = (ratio, 0.0)
     fake_arcs(monkeypatch, {("cell_x", "A"): {(5.0, 0.5): figures}})
-    path = pending(tmp_path, f"osric:steps:cell_x/{kind}_{check}  stack node creeps\n")
+    path = pending(tmp_path, f"osric:steps:cell_x/{kind}_{check}  ratio 1.001: stack node creeps\n")
     lines, passed = steps.run("sg13g2", pending=path)
     assert passed is passes
     line = next(line for line in lines if line.startswith(f"cell_x_{kind}_{check}_ratio"))
@@ -133,21 +134,33 @@ def test_listed_figure_passes_only_past_its_bound(monkeypatch, tmp_path, check, 
 def test_listing_of_one_figure_leaves_the_others_gated(monkeypatch, tmp_path):
     figures = point_figures(0.5, 1.5, 2.0)
     fake_arcs(monkeypatch, {("cell_x", "A"): {(5.0, 0.5): figures}})
-    assert not steps.run("sg13g2", pending=pending(tmp_path, "osric:steps:cell_x/energy_step  creep\n"))[1]
-    both = "osric:steps:cell_x/energy_step  creep\nosric:steps:cell_x/transition_step  step\n"
+    assert not steps.run("sg13g2", pending=pending(tmp_path, "osric:steps:cell_x/energy_step  ratio 2.0\n"))[1]
+    both = "osric:steps:cell_x/energy_step  ratio 2.0\nosric:steps:cell_x/transition_step  ratio 1.5 step\n"
     assert steps.run("sg13g2", pending=pending(tmp_path, both))[1]
 
 
 @pytest.mark.parametrize("row, message", [
-    ("osric:steps:cell_x/slope_step  x", "is not osric:steps:CELL/KIND_CHECK"),
-    ("osric:steps:cell_x/energy  x", "is not osric:steps:CELL/KIND_CHECK"),
-    ("osric:steps:nokit/energy_step  x", "names cell nokit, which no kit characterises"),
-    ("osric:steps:cell_x/energy_step  x\nosric:steps:cell_x/energy_step  y", "is listed twice"),
+    ("osric:steps:cell_x/slope_step  ratio 2", "is not osric:steps:CELL/KIND_CHECK"),
+    ("osric:steps:cell_x/energy  ratio 2", "is not osric:steps:CELL/KIND_CHECK"),
+    ("osric:steps:nokit/energy_step  ratio 2", "names cell nokit, which no kit characterises"),
+    ("osric:steps:cell_x/energy_step  ratio 2\nosric:steps:cell_x/energy_step  ratio 3", "is listed twice"),
+    ("osric:steps:cell_x/energy_step  creeps, ratio 2", "does not begin with its measured ratio"),
+    ("osric:steps:cell_x/energy_step  ratio two", "does not begin with its measured ratio"),
 ])
 def test_garbled_listing_fails(monkeypatch, tmp_path, row, message):
     fake_arcs(monkeypatch, {("cell_x", "A"): {(5.0, 0.5): point_figures(0.5, 0.5, 0.5)}})
     with pytest.raises(StepError, match=message):
         steps.run("sg13g2", pending=pending(tmp_path, row + "\n"))
+
+
+@pytest.mark.parametrize("measured, passes", [(1.5749, True), (1.5751, False), (0.9, False)])
+def test_listed_figure_may_not_grow_past_its_ratio(monkeypatch, tmp_path, measured, passes):
+    # listed at 1.5, with 5% for another host: 1.575 is the last that passes
+    figures = point_figures(0.5, 0.5, 0.5)
+    figures["window"]["energy"] = (measured, 0.0)
+    fake_arcs(monkeypatch, {("cell_x", "A"): {(5.0, 0.5): figures}})
+    path = pending(tmp_path, "osric:steps:cell_x/energy_window  ratio 1.5: inner node creeps\n")
+    assert steps.run("sg13g2", pending=path)[1] is passes
 
 
 def test_missing_pending_list_fails(monkeypatch, tmp_path):

@@ -14,8 +14,8 @@ from .table import FIRST_LOAD_FF, FIRST_TRANSITION_PS, TIMING, Grid, log_axis
 
 # points of one session at most, so that a round of an arc spreads over the workers
 SESSION_POINTS = 32
-# side states whose delays or transitions at the screen point differ by more than this share of
-# the larger get a when group each
+# side states of one sense whose delays or transitions at the screen point differ by more than
+# this share of the larger get a when group each
 SPLIT_SHARE = 0.05
 OUTPUT_EDGES = ("rise", "fall")
 
@@ -105,20 +105,50 @@ def largest_figures(figures_of_states):
 
 
 @dataclass
+class SenseGroup:
+    """The side states in which the pin has one sense. Where they differ, every one of them runs
+    the grid and gets a when group; otherwise the slowest of each output edge runs."""
+
+    sense: str
+    members: list           # indices into the plan's states
+    split: bool
+    run: list
+
+
+def sense_groups(states, screened):
+    """One group a sense, in the order the senses first appear among the states."""
+    groups = []
+    for sense in dict.fromkeys(state.sense for state in states):
+        members = [index for index, state in enumerate(states) if state.sense == sense]
+        figures = [screened[index] for index in members]
+        split = len(members) > 1 and states_differ(figures)
+        run = members if split else sorted({members[index] for index in slowest_states(figures).values()})
+        groups.append(SenseGroup(sense, members, split, run))
+    return groups
+
+
+@dataclass
 class PinPlan:
     """What the grid of one related pin runs: its side states, the grid's first axes, the screen
-    point with every state's figures there, and the states that the grid runs."""
+    point with every state's figures there, and the states of each sense that the grid runs."""
 
     pin: str
-    sense: str
+    sense: str              # over every state; non_unate where the senses differ
     states: list
     largest: float          # fF, the least over the states of the load where max_transition is reached
     transitions: list
     loads: list
     screen: tuple
     screened: list
-    split: bool
-    run: list               # indices into states
+    groups: list            # SenseGroup
+
+    @property
+    def run(self):
+        return sorted({index for group in self.groups for index in group.run})
+
+    @property
+    def split(self):
+        return any(group.split for group in self.groups)
 
     def state_text(self, index):
         return self.states[index].text
@@ -126,9 +156,8 @@ class PinPlan:
 
 def plan_pin(setup, truth, pin, max_transition_ps):
     """Every side state of the pin at the middle point of its first grid, and no other state. The
-    first grid's loads reach the least of the states' largest loads. Where the states differ by
-    more than SPLIT_SHARE each state runs the whole grid and gets a when group; otherwise the grid
-    runs the slowest state of each output edge."""
+    first grid's loads reach the least of the states' largest loads. The states of each sense form
+    a group of their own (see SenseGroup)."""
     states = side_states(truth, pin, setup.ports.inputs)
     sense = timing_sense(truth, pin, setup.ports.inputs)
     with concurrent.futures.ThreadPoolExecutor(len(states)) as pool:
@@ -139,10 +168,8 @@ def plan_pin(setup, truth, pin, max_transition_ps):
         screen = (transitions[len(transitions) // 2], loads[len(loads) // 2])
         screened = list(pool.map(lambda state: measure.arc_points(setup, pin, state.sense, state.side_levels,
                                                                   [screen])[screen], states))
-    split = len(states) > 1 and states_differ(screened)
-    run = list(range(len(states))) if split else sorted(set(slowest_states(screened).values()))
     return PinPlan(pin=pin, sense=sense, states=states, largest=largest, transitions=transitions, loads=loads,
-                   screen=screen, screened=screened, split=split, run=run)
+                   screen=screen, screened=screened, groups=sense_groups(states, screened))
 
 
 def side_by_side(simulate, points):
@@ -158,13 +185,12 @@ def side_by_side(simulate, points):
     return found
 
 
-FIGURES = TIMING + ("rise_energy", "fall_energy")
-
-
 def _arc(setup, plan, rounds):
-    """The grid of one related pin over the states of its plan. The plain arc holds the largest
-    figures of the states at each point, and each state has an arc of its own where the states
-    differ. Refinement follows every table that is written."""
+    """The grid of one related pin over the states of its plan. Each sense has an arc without when
+    that holds the largest delays and transitions of its states at each point, so that OpenSTA
+    never times one input edge by the other's table, and each state of a split sense has an arc of
+    its own. The energies of every arc without when are the largest over all states, for the pin's
+    one internal_power group. Refinement follows every table that is written."""
     pin = plan.pin
     states = [plan.states[index] for index in plan.run]
 
@@ -172,34 +198,48 @@ def _arc(setup, plan, rounds):
         with concurrent.futures.ThreadPoolExecutor(len(states)) as pool:
             found = list(pool.map(lambda state: side_by_side(
                 lambda chunk: measure.arc_points(setup, pin, state.sense, state.side_levels, chunk), points), states))
+        by_state = dict(zip(plan.run, found))
         combined = {}
         for point in points:
-            values = largest_figures([result[point] for result in found])
-            if plan.split:
-                for index, result in zip(plan.run, found):
-                    values.update({f"{index}:{name}": value for name, value in result[point].items()})
+            values = {f"all|{name}": value
+                      for name, value in largest_figures([result[point] for result in found]).items()}
+            for group in plan.groups:
+                values.update({f"{group.sense}|{name}": value for name, value in largest_figures(
+                    [by_state[index][point] for index in group.run]).items()})
+                if group.split:
+                    for index in group.run:
+                        values.update({f"{index}:{name}": value for name, value in by_state[index][point].items()})
             combined[point] = values
         return combined
 
-    quantities = list(TIMING)
-    if plan.split:
-        quantities += [f"{index}:{name}" for index in plan.run for name in TIMING]
+    quantities = []
+    for group in plan.groups:
+        quantities += [f"{group.sense}|{name}" for name in TIMING]
+        if group.split:
+            quantities += [f"{index}:{name}" for index in group.run for name in TIMING]
     grid = Grid(simulate, plan.transitions, plan.loads, quantities)
     worst = grid.refine(rounds)
 
-    def arc(prefix, sense, when):
-        return Arc(related_pin=pin, timing_sense=sense, when=when,
-                   **{name: grid.table(prefix + name) for name in FIGURES})
+    def arc(prefix, energy_prefix, sense, when):
+        tables = {name: grid.table(prefix + name) for name in TIMING}
+        tables.update({name: grid.table(energy_prefix + name) for name in ("rise_energy", "fall_energy")})
+        return Arc(related_pin=pin, timing_sense=sense, when=when, **tables)
 
-    arcs = [arc("", plan.sense, "")]
-    if plan.split:
-        arcs += [arc(f"{index}:", plan.states[index].sense, plan.states[index].when) for index in plan.run]
-    ran = ", ".join(plan.state_text(index) for index in plan.run)
-    count = f"{len(plan.states)} side state" + "s" * (len(plan.states) > 1)
-    log(f"{setup.cell}: arc {pin} -> {setup.ports.output} ({plan.sense}), {count} at "
-        f"{plan.screen[0]:g} ps, {plan.screen[1]:g} fF, "
-        + (f"which differ by more than {SPLIT_SHARE:.0%}, so each has a when group"
-           if plan.split else f"the grid runs {ran}")
+    arcs = [arc(f"{group.sense}|", "all|", group.sense, "") for group in plan.groups]
+    for group in plan.groups:
+        if group.split:
+            arcs += [arc(f"{index}:", f"{index}:", group.sense, plan.states[index].when) for index in group.run]
+
+    parts = []
+    for group in plan.groups:
+        count = f"{len(group.members)} side state" + "s" * (len(group.members) > 1)
+        if group.split:
+            parts.append(f"{group.sense}: {count}, which differ by more than {SPLIT_SHARE:.0%}, so each has a when group")
+        else:
+            parts.append(f"{group.sense}: {count}, the grid runs "
+                         + ", ".join(plan.state_text(index) for index in group.run))
+    log(f"{setup.cell}: arc {pin} -> {setup.ports.output} ({plan.sense}) screened at {plan.screen[0]:g} ps, "
+        f"{plan.screen[1]:g} fF; " + "; ".join(parts)
         + f"; {len(grid.transitions)} x {len(grid.loads)} grid after {grid.rounds} rounds and {grid.runs} points, "
         f"largest load {plan.largest:.4g} fF, worst miss between points {worst:.3g}")
     return arcs, worst

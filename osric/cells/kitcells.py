@@ -297,19 +297,22 @@ def _path_word(word):
 
 
 # The kits' files never change while we run, so their text and the files each one reads are taken
-# once a process; a deck's own files, the cell copy among them, are read every time.
+# once a process; a deck's own files, the cell copy among them, are read every time, and so is any
+# file under $PDK_ROOT outside the kits' own folders.
 _kit_texts = {}
 _kit_reads = {}
 _kit_paths = {}
 
 
 def _in_kit(path):
+    """Whether path lies in a kit's folder under $PDK_ROOT, by name or through links."""
     try:
-        roots = {str(kits.pdk_root()), os.path.realpath(kits.pdk_root())}
+        folders = [kits.pdk_root() / item.pdk for item in kits.KITS.values()]
     except KitError:
         return False
+    roots = {str(folder) for folder in folders} | {os.path.realpath(folder) for folder in folders}
     name = os.path.abspath(path)
-    return any(name == root or name.startswith(root.rstrip("/") + "/") for root in roots)
+    return any(name.startswith(root.rstrip("/") + "/") for root in roots)
 
 
 def _resolved(path):

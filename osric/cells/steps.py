@@ -1,8 +1,8 @@
 """Step check: every arc of a kit's cells against a run at a ten times smaller step, and against
 windows twice as long.
 
-At the four corners and the middle of each related pin's first grid, in the side state whose delay
-is the largest at the grid's screen point, the characteriser's own run (from the cache when it is
+At the four corners and the middle of each related pin's first grid, in every side state that the
+grid runs, the characteriser's own run (from the cache when it is
 there) is compared with a run over the same windows at a tenth of its
 maximum step and reltol 1e-5, and with a run at its own step whose windows reach twice as far past
 the output's crossing. Delays and transitions must agree within max(0.5%, 0.2 ps), and internal
@@ -95,12 +95,6 @@ def long_windows(setup, point, values):
     return (values["step_a"], values["step_b"], *ends)
 
 
-def checked_state(plan):
-    """The side state whose larger delay at the screen point is the largest, the first on a tie."""
-    delays = [max(figures["cell_rise"], figures["cell_fall"]) for figures in plan.screened]
-    return plan.states[delays.index(max(delays))]
-
-
 def check_arc(setup, pin, state, largest_load_ff, max_transition_ps):
     """{point: {check: {measure: (bound ratio, difference)}}} of one related pin in one side state."""
     sense, side = state.sense, state.side_levels
@@ -116,17 +110,24 @@ def check_arc(setup, pin, state, largest_load_ff, max_transition_ps):
 
 
 def check_pin(setup, truth, pin, max_transition_ps):
+    """[(side state, figures of check_arc)] of every state that the pin's grid runs."""
     plan = plan_pin(setup, truth, pin, max_transition_ps)
-    state = checked_state(plan)
-    return state, check_arc(setup, pin, state, plan.largest, max_transition_ps)
+    states = [plan.states[index] for index in plan.run]
+    with concurrent.futures.ThreadPoolExecutor(len(states)) as pool:
+        return list(zip(states, pool.map(lambda state: check_arc(setup, pin, state, plan.largest, max_transition_ps),
+                                         states)))
 
 
 LISTED = re.compile(r"^([\w]+)/(delay|transition|energy)_(step|window)$")
+LISTED_RATIO = re.compile(r"^ratio ([0-9]+(\.[0-9]*)?)\b")
+# a listed figure may come out this much worse on another host before it fails
+LISTED_MARGIN = 1.05
 
 
 def read_listed(path, cells):
-    """{(cell, kind, check): reason} of the pending list's osric:steps:CELL/KIND_CHECK rows, for the
-    cells given; a row of a cell that no kit characterises is refused."""
+    """{(cell, kind, check): ratio} of the pending list's osric:steps:CELL/KIND_CHECK rows, for the
+    cells given, from reasons that begin with "ratio N"; a row of a cell that no kit characterises
+    is refused."""
     known = {cell for names in kitcells.CELLS.values() for cell in names}
     listed = {}
     for row in read_pending(path):
@@ -143,14 +144,19 @@ def read_listed(path, cells):
         key = match.groups()
         if key in listed:
             raise StepError(f"{path}:{row.number}: {row.key} is listed twice")
-        listed[key] = row.reason
+        ratio = LISTED_RATIO.match(row.reason)
+        if not ratio:
+            raise StepError(f"{path}:{row.number}: the reason of {row.key} does not begin with its measured "
+                            f"ratio (\"ratio N\")")
+        listed[key] = float(ratio.group(1))
     return listed
 
 
 def run(kit_name, build_root="build", pending="signoff/pending"):
     """(lines, passed): per cell and check, the worst bound ratio of delay, transition and energy,
     each with its arc and point. A figure past its bound passes only while the pending list names
-    it, and a listed figure within its bound fails, so that its row is removed."""
+    it with a ratio that it does not pass by more than LISTED_MARGIN, and a listed figure within
+    its bound fails, so that its row is removed."""
     from ..liberty import library_header
 
     corner = kitcells.corner(kit_name).name
@@ -173,22 +179,29 @@ def run(kit_name, build_root="build", pending="signoff/pending"):
     lines, passed = [], True
     kinds = ("delay", "transition", "energy")
     worst = {cell: {(check, kind): Worst() for check in CHECKS for kind in kinds} for cell in cells}
-    for (cell, pin, _), (state, points) in zip(jobs, results):
-        side = f" ({state.text})" if state.levels else ""
-        for point, checks in points.items():
-            for check, figures in checks.items():
-                for kind, (ratio, difference) in figures.items():
-                    worst[cell][(check, kind)].offer(ratio, f"arc {pin}{side}, {point[0]:g} ps, {point[1]:g} fF",
-                                                     difference)
+    for (cell, pin, _), checked in zip(jobs, results):
+        for state, points in checked:
+            side = f" ({state.text})" if state.levels else ""
+            for point, checks in points.items():
+                for check, figures in checks.items():
+                    for kind, (ratio, difference) in figures.items():
+                        worst[cell][(check, kind)].offer(ratio, f"arc {pin}{side}, {point[0]:g} ps, {point[1]:g} fF",
+                                                         difference)
     for cell in cells:
         for (check, kind), item in worst[cell].items():
             unit = "fJ" if kind == "energy" else "ps"
             line = f"{cell}_{kind}_{check}_ratio = {item.ratio:.4g}  # {item.difference:+.4g} {unit} at {item.where}"
             within = item.ratio <= 1
-            if (cell, kind, check) in listed:
-                line += "; listed miss" if not within else "; listed miss now within bound, remove its row"
-                passed = passed and not within
-            else:
+            key = (cell, kind, check)
+            if key not in listed:
                 passed = passed and within
+            elif within:
+                line += "; listed miss now within bound, remove its row"
+                passed = False
+            elif item.ratio > LISTED_MARGIN * listed[key]:
+                line += f"; listed at ratio {listed[key]:g}, and it is worse now"
+                passed = False
+            else:
+                line += "; listed miss"
             lines.append(line)
     return lines, passed

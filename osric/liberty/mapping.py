@@ -1,9 +1,11 @@
 """Yosys mapping and OpenSTA link of the libraries we write."""
 
 import json
+import os
 import re
 import shutil
 import subprocess
+import tempfile
 from collections import Counter
 from pathlib import Path
 
@@ -19,7 +21,7 @@ TOOL_TIMEOUT_S = 120
 COMPLAINT = re.compile(r"^(ABC: )?\s*(Warning|ERROR|Error)\b")
 # ABC gives its reason for refusing a library on a line of its own, without Warning or ERROR, so
 # lines that say something cannot be done go into the message too.
-REASON = re.compile(r"\bcannot\b")
+REASON = re.compile(r"\bcannot\b|using cached merged SCL")
 # ABC notes this of every design without latches, which says nothing about the library
 HARMLESS = "network is combinational"
 
@@ -57,11 +59,15 @@ def run_tool(command, folder, log_name):
     if shutil.which(command[0]) is None:
         raise MappingError(f"{command[0]} is not on PATH")
     log = Path(folder) / log_name
-    try:
-        result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True, timeout=TOOL_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise MappingError(f"{command[0]} did not finish {command[-1]} within {TOOL_TIMEOUT_S} s") from None
+    # Yosys keeps converted libraries in TMPDIR by path and whole-second mtime, and would map a
+    # rewritten library at the same path from its old copy, so each run gets a fresh TMPDIR.
+    with tempfile.TemporaryDirectory(dir=folder, prefix="tmp-") as scratch:
+        try:
+            result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                    stderr=subprocess.STDOUT, text=True, timeout=TOOL_TIMEOUT_S,
+                                    env={**os.environ, "TMPDIR": scratch})
+        except subprocess.TimeoutExpired:
+            raise MappingError(f"{command[0]} did not finish {command[-1]} within {TOOL_TIMEOUT_S} s") from None
     log.write_text(result.stdout)
     return result.returncode, result.stdout
 

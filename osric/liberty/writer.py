@@ -150,16 +150,16 @@ def _cell_view(cell, header, templates):
         raise LibertyError(f"{where} has no arc, so its output has no max_capacitance")
 
     timings, powers, largest_loads = [], [], []
-    groups = set()
+    groups, energies = set(), {}
     for arc in cell.arcs:
         arc_where = f"{where} arc {arc.related_pin}" + (f" when {arc.when}" if arc.when else "")
         if arc.related_pin not in inputs:
             raise LibertyError(f"{arc_where}: related pin is not an input of the cell")
         if arc.timing_sense not in SENSES:
             raise LibertyError(f"{arc_where}: timing_sense {arc.timing_sense!r} is not one of {SENSES}")
-        if (arc.related_pin, arc.when) in groups:
-            raise LibertyError(f"{arc_where}: a second timing group of the same pin and condition")
-        groups.add((arc.related_pin, arc.when))
+        if (arc.related_pin, arc.when, arc.timing_sense) in groups:
+            raise LibertyError(f"{arc_where}: a second {arc.timing_sense} timing group of the same pin and condition")
+        groups.add((arc.related_pin, arc.when, arc.timing_sense))
         timings.append({
             "related_pin": arc.related_pin,
             "timing_sense": arc.timing_sense,
@@ -167,18 +167,27 @@ def _cell_view(cell, header, templates):
             "tables": [_table(getattr(arc, name), name, header.time, header, arc_where, templates, "delay")
                        for name in TIMING_TABLES],
         })
-        # one internal_power group a pin, from the group that holds every side state
-        if not arc.when:
-            powers.append({
-                "related_pin": arc.related_pin,
-                "tables": [
-                    _table(arc.rise_energy, "rise_power", header.energy, header, arc_where, templates, "power"),
-                    _table(arc.fall_energy, "fall_power", header.energy, header, arc_where, templates, "power"),
-                ],
-            })
         largest_loads.append(_largest_load(arc, arc_where))
-    plain = {pin for pin, when in groups if not when}
-    conditioned = sorted({pin for pin, when in groups if when} - plain)
+        if arc.when:
+            continue
+
+        # one internal_power group a pin, which every group without when carries alike
+        tables = (arc.rise_energy, arc.fall_energy)
+        if arc.related_pin in energies:
+            if energies[arc.related_pin] != tables:
+                raise LibertyError(f"{arc_where}: its energies differ from those of the pin's first group "
+                                   f"without when")
+            continue
+        energies[arc.related_pin] = tables
+        powers.append({
+            "related_pin": arc.related_pin,
+            "tables": [
+                _table(arc.rise_energy, "rise_power", header.energy, header, arc_where, templates, "power"),
+                _table(arc.fall_energy, "fall_power", header.energy, header, arc_where, templates, "power"),
+            ],
+        })
+    plain = {pin for pin, when, _ in groups if not when}
+    conditioned = sorted({pin for pin, when, _ in groups if when} - plain)
     if conditioned:
         raise LibertyError(f"{where} arc {conditioned[0]}: timing groups with when and none for every side state")
 
