@@ -106,56 +106,248 @@ Each arc has ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transi
 
 A round of refinement looks at every middle point between two neighbours along either axis, at the geometric middle of their index values. The grid predicts the interpolation error there from the curvature of the three grid points on either side (the exact error of a quadratic through them), in units of max(2.5%, 1 ps), half of signoff's bound in both terms. Only middles predicted at more than half the bound are run. On the first rounds of the four cells, with every middle run, each middle that missed had been predicted at 1.37 times the bound or more, and no middle predicted under half the bound missed by more than 0.55 of it. Where a run differs from the bilinear interpolation of the table by more than the bound, the middle becomes a new row or column, and its runs become its values. At most three rounds are run. An arc whose last round still misses, run or predicted, stops the characterisation with the cell and arc named. A smooth table costs its 64 grid points and nothing more. The prediction cannot see a bend that lies wholly between two grid points and leaves its neighbours straight. Signoff's arcs check, which simulates points between ours, is the gate for such a case.
 
-.. list-table:: ``make lib`` in the clean-clone CI run of c67c277 on 2 cores, all four cells at once on two workers
+.. list-table:: Grids of ``make lib`` at 814458a, one row a related pin, the same in the clean-clone CI run of 25568a6
    :header-rows: 1
 
    * - cell
+     - pin
+     - side states, run
+     - ``when`` groups
      - grid
      - rounds
-     - grid points run
+     - grid points
      - largest load
-     - worst miss between points, last round
-     - edge runs, mean time points
-     - seconds an edge run
-     - wall time
+     - worst miss between points
    * - sky130_fd_sc_hd__buf_8
+     - A
+     - 1, 1
+     - 0
      - 10 x 9
      - 2
      - 130
      - 1137 fF
      - 0.94
-     - 264, 695
-     - 0.31
-     - 89 s
    * - sky130_fd_sc_hd__inv_2
+     - A
+     - 1, 1
+     - 0
      - 11 x 15
      - 3
      - 230
-     - 281 fF
+     - 280.7 fF
      - 0.99
-     - 464, 340
-     - 0.08
-     - 91 s
+   * - sky130_fd_sc_hd__nand2_1
+     - A
+     - 1, 1
+     - 0
+     - 12 x 12
+     - 2
+     - 179
+     - 140.1 fF
+     - 0.98
+   * - sky130_fd_sc_hd__nand2_1
+     - B
+     - 1, 1
+     - 0
+     - 12 x 12
+     - 2
+     - 174
+     - 139.4 fF
+     - 0.88
+   * - sky130_fd_sc_hd__mux2i_4
+     - A0
+     - 2, 2
+     - 2
+     - 12 x 13
+     - 2
+     - 193
+     - 273.5 fF
+     - 0.92
+   * - sky130_fd_sc_hd__mux2i_4
+     - A1
+     - 2, 2
+     - 2
+     - 12 x 13
+     - 2
+     - 192
+     - 273.4 fF
+     - 0.94
+   * - sky130_fd_sc_hd__mux2i_4
+     - S
+     - 2, 2
+     - 0
+     - 11 x 9
+     - 2
+     - 132
+     - 276.7 fF
+     - 0.97
+   * - sky130_fd_sc_hd__o2bb2ai_2
+     - A1_N
+     - 3, 3
+     - 3
+     - 10 x 8
+     - 2
+     - 100
+     - 281.2 fF
+     - 0.79
+   * - sky130_fd_sc_hd__o2bb2ai_2
+     - A2_N
+     - 3, 3
+     - 3
+     - 10 x 8
+     - 2
+     - 107
+     - 281 fF
+     - 0.83
+   * - sky130_fd_sc_hd__o2bb2ai_2
+     - B1
+     - 3, 2
+     - 0
+     - 11 x 8
+     - 2
+     - 128
+     - 138.5 fF
+     - 0.89
+   * - sky130_fd_sc_hd__o2bb2ai_2
+     - B2
+     - 3, 2
+     - 0
+     - 11 x 12
+     - 2
+     - 169
+     - 138.1 fF
+     - 0.99
    * - sg13g2_buf_8
+     - A
+     - 1, 1
+     - 0
      - 11 x 10
      - 2
      - 136
      - 4998 fF
      - 0.96
-     - 276, 558
-     - 0.13
-     - 60 s
    * - sg13g2_inv_1
+     - A
+     - 1, 1
+     - 0
      - 12 x 12
      - 2
      - 203
-     - 606 fF
+     - 605.9 fF
      - 1.00
-     - 410, 307
-     - 0.05
-     - 58 s
+   * - sg13g2_nand2_1
+     - A
+     - 1, 1
+     - 0
+     - 13 x 12
+     - 2
+     - 180
+     - 447.5 fF
+     - 0.78
+   * - sg13g2_nand2_1
+     - B
+     - 1, 1
+     - 0
+     - 12 x 11
+     - 2
+     - 156
+     - 450.2 fF
+     - 0.99
+   * - sg13g2_a21oi_1
+     - A1
+     - 1, 1
+     - 0
+     - 13 x 8
+     - 2
+     - 136
+     - 300.6 fF
+     - 0.98
+   * - sg13g2_a21oi_1
+     - A2
+     - 1, 1
+     - 0
+     - 12 x 8
+     - 2
+     - 119
+     - 299.5 fF
+     - 0.88
+   * - sg13g2_a21oi_1
+     - B1
+     - 3, 3
+     - 3
+     - 13 x 11
+     - 2
+     - 169
+     - 297 fF
+     - 0.90
 
-The four cells shared the two workers, so a cell's wall time is not its own cost. The whole step took 92 s. Run alone on one core with an empty cache, side by side with 26efc62 on another core of this machine, sky130_fd_sc_hd__buf_8 took 88.3 s against 396.4 s, 4.5 times faster (the code of c67c277, before its commit).
+A grid point costs one run of each edge in each side state that the grid runs, so the composite grid of a pin costs its points times its states. The clean-clone CI run of 25568a6 (the code of 814458a, ``taskset -c 0,1``, empty HOME and cache) ran all nine cells at once on two workers, and the step took 15.8 minutes (947 s).
+
+.. list-table:: ngspice work per cell in that run
+   :header-rows: 1
+
+   * - cell
+     - sessions
+     - edge runs
+     - mean time points a run
+     - seconds an edge run
+     - session seconds
+   * - sky130_fd_sc_hd__buf_8
+     - 14
+     - 264
+     - 695
+     - 0.34
+     - 92
+   * - sky130_fd_sc_hd__inv_2
+     - 18
+     - 464
+     - 340
+     - 0.08
+     - 40
+   * - sky130_fd_sc_hd__nand2_1
+     - 26
+     - 714
+     - 315
+     - 0.08
+     - 63
+   * - sky130_fd_sc_hd__mux2i_4
+     - 71
+     - 2092
+     - 344
+     - 0.33
+     - 684
+   * - sky130_fd_sc_hd__o2bb2ai_2
+     - 119
+     - 2482
+     - 478
+     - 0.27
+     - 664
+   * - sg13g2_buf_8
+     - 14
+     - 276
+     - 558
+     - 0.14
+     - 41
+   * - sg13g2_inv_1
+     - 14
+     - 410
+     - 307
+     - 0.06
+     - 25
+   * - sg13g2_nand2_1
+     - 26
+     - 680
+     - 296
+     - 0.10
+     - 65
+   * - sg13g2_a21oi_1
+     - 60
+     - 1544
+     - 293
+     - 0.14
+     - 211
+
+The cells share the two workers, so a cell's wall time says little, and the session seconds (sessions times their mean) are its cost. sky130_fd_sc_hd__mux2i_4 and __o2bb2ai_2 take 71% of the 1885 session seconds, through their 6 and 10 side-state grids. With the code of c67c277, run alone on one core with an empty cache beside 26efc62 on another core of this machine, sky130_fd_sc_hd__buf_8 took 88.3 s against 396.4 s, 4.5 times faster.
 
 The miss is in units of max(2.5%, 1 ps), so 1 is the bound.
 
@@ -185,7 +377,7 @@ Yosys and OpenSTA
 What signoff found
 ------------------
 
-.. list-table:: ``signoff run --only logic,liberty,arcs,reference`` on the libraries of the table above
+.. list-table:: Signoff in the clean-clone CI run of 25568a6
    :header-rows: 1
 
    * - kit
@@ -194,17 +386,17 @@ What signoff found
      - arcs
      - median error against the kit's tables
    * - sky130A
-     - 2 of 2
-     - 10 of 10
-     - 26 of 26
-     - 11.6% of 924 entries (at most 25%), sky130_fd_sc_hd__buf_8 furthest at 16.7%
+     - 5 of 5
+     - 19 of 19
+     - 210 of 210
+     - 17.8% of 8940 entries (at most 25%), sky130_fd_sc_hd__mux2i_4 furthest at 25.2%
    * - ihp-sg13g2
-     - 2 of 2
-     - 10 of 10
-     - 26 of 26
-     - 7.0% of 648 entries, sg13g2_buf_8 furthest at 7.35%
+     - 4 of 4
+     - 16 of 16
+     - 104 of 104
+     - 5.0% of 3796 entries, sg13g2_buf_8 furthest at 7.35%
 
-Our tables run faster than the kits'. The kits' tables were probably made from extracted netlists, while signoff and we simulate the plain ones. The planted fault ``doubled_length`` doubles the channel length of sg13g2_buf_8's output nMOS in the cell copy, and its ``build`` characterises the kit again in signoff's copy, so the damaged copy is what gets simulated.
+Our tables run faster than the kits'. The kits' tables were probably made from extracted netlists, while signoff and we simulate the plain ones. The limit is on each kit's median over all its cells, and sky130_fd_sc_hd__mux2i_4 alone lies past it. The planted fault ``doubled_length`` doubles the channel length of sg13g2_buf_8's output nMOS in the cell copy, and its ``build`` characterises the kit again in signoff's copy, so the damaged copy is what gets simulated. The fault ``arcs_swapped`` has the Liberty writer swap ``cell_rise`` and ``cell_fall`` on sky130_fd_sc_hd__mux2i_4, and its ``build`` writes the library again in signoff's copy, from the cache. Signoff catches it on A0's falling delay at 441.9 ps and 111.1 fF, which the table then gives as 654.2 ps against 325.9 ps in ngspice.
 
 Step check
 ----------

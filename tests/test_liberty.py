@@ -688,26 +688,38 @@ def test_groups_without_when_whose_energies_differ_are_refused():
         render_library("sky130hd", "tt_025C_1v80", [cell], header, "hand")
 
 
+def sta_on_one_cell(folder, kit_name, corner, cell, commands):
+    """OpenSTA's log of commands on one instance u1 of cell, whose pins are ports of the same names in
+    lower case, at a 20 ps input transition and 1.5 fF on the output."""
+    header = library_header(kit_name, corner)
+    library = write(kit_name, corner, folder, [cell])
+    inputs = [pin.name.lower() for pin in cell.inputs]
+    output = cell.output.lower()
+    ports = ", ".join(inputs + [output])
+    connections = ", ".join(f".{pin}({pin.lower()})" for pin in [item.name for item in cell.inputs] + [cell.output])
+    verilog = folder / "top.v"
+    verilog.write_text(f"module top ({ports});\n  input {', '.join(inputs)};\n  output {output};\n"
+                       f"  {cell.name} u1 ({connections});\nendmodule\n")
+    script = folder / "top.tcl"
+    script.write_text(f"read_liberty {library}\nread_verilog {verilog}\nlink_design top\n"
+                      f"set_input_transition {header.time(20.0)} [get_ports {{{' '.join(inputs)}}}]\n"
+                      f"set_load {header.capacitance(1.5)} [get_ports {output}]\n{commands}\nputs \"osric done\"\n")
+    status, log = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)], folder)
+    assert status == 0, log
+    assert not COMPLAINT.search(log), log
+    assert "osric done" in log
+    return header, log
+
+
 @pytest.mark.parametrize("kit_name, corner", TYPICAL)
 def test_opensta_times_each_edge_of_a_select_pin_by_its_own_group(tmp_path, kit_name, corner):
     # S falling makes Y rise only in the negative group (22 ps at the first entry), S rising makes
     # Y rise only in the positive one (35 ps); a non_unate group would give 35 ps to both
-    header = library_header(kit_name, corner)
-    library = write(kit_name, corner, tmp_path, [hand_mux2i()])
-    verilog = tmp_path / "mux_top.v"
-    verilog.write_text("module mux_top (a0, a1, s, y);\n  input a0, a1, s;\n  output y;\n"
-                       "  hand_mux2i u1 (.A0(a0), .A1(a1), .S(s), .Y(y));\nendmodule\n")
-    script = tmp_path / "select.tcl"
-    script.write_text(f"read_liberty {library}\nread_verilog {verilog}\nlink_design mux_top\n"
-                      f"set_input_transition {header.time(20.0)} [get_ports {{a0 a1 s}}]\n"
-                      f"set_load {header.capacitance(1.5)} [get_ports y]\n"
-                      "report_checks -unconstrained -rise_from [get_ports s] -rise_to [get_ports y] -digits 6 "
-                      "-format end\n"
-                      "report_checks -unconstrained -fall_from [get_ports s] -rise_to [get_ports y] -digits 6 "
-                      "-format end\nputs \"osric done\"\n")
-    status, log = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)], tmp_path)
-    assert status == 0, log
-    assert not COMPLAINT.search(log), log
+    header, log = sta_on_one_cell(tmp_path, kit_name, corner, hand_mux2i(),
+                                  "report_checks -unconstrained -rise_from [get_ports s] -rise_to [get_ports y] "
+                                  "-digits 6 -format end\n"
+                                  "report_checks -unconstrained -fall_from [get_ports s] -rise_to [get_ports y] "
+                                  "-digits 6 -format end")
     arrivals = [float(value) for value in re.findall(r"^y \(output\)\s+\S+\s+(\S+)", log, flags=re.MULTILINE)]
     assert arrivals == pytest.approx([header.time(35.0), header.time(22.0)], rel=1e-5), log
 
@@ -715,20 +727,8 @@ def test_opensta_times_each_edge_of_a_select_pin_by_its_own_group(tmp_path, kit_
 @pytest.mark.parametrize("kit_name, corner", TYPICAL)
 def test_opensta_reads_when_groups_cleanly_and_takes_the_slowest(tmp_path, kit_name, corner):
     # the plain group of B1 is the slowest (31 ps at the first entry), the when groups are faster
-    header = library_header(kit_name, corner)
-    library = write(kit_name, corner, tmp_path, [hand_a21oi()])
-    verilog = tmp_path / "aoi_top.v"
-    verilog.write_text("module aoi_top (a1, a2, b1, y);\n  input a1, a2, b1;\n  output y;\n"
-                       "  hand_a21oi u1 (.A1(a1), .A2(a2), .B1(b1), .Y(y));\nendmodule\n")
-    script = tmp_path / "when.tcl"
-    script.write_text(f"read_liberty {library}\nread_verilog {verilog}\nlink_design aoi_top\n"
-                      f"set_input_transition {header.time(20.0)} [get_ports {{a1 a2 b1}}]\n"
-                      f"set_load {header.capacitance(1.5)} [get_ports y]\n"
-                      "report_dcalc -from u1/B1 -to u1/Y -digits 6\nputs \"osric done\"\n")
-    status, log = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)], tmp_path)
-    assert status == 0, log
-    assert not COMPLAINT.search(log), log
-    assert "osric done" in log
+    header, log = sta_on_one_cell(tmp_path, kit_name, corner, hand_a21oi(),
+                                  "report_dcalc -from u1/B1 -to u1/Y -digits 6")
     delays = [float(value) for value in re.findall(r"^Delay = (\S+)", log, flags=re.MULTILINE)]
     # first entry of each group: cell_rise = first, cell_fall = first + 9
     assert max(delays) == pytest.approx(header.time(31.0 + 9.0), rel=1e-5)

@@ -246,3 +246,12 @@ def test_same_library_maps_twice(tmp_path):
     library = hand_library("sg13g2", tmp_path / "twice.lib", basic_cells("sg13g2"))
     first = map_design(library, DESIGN, "mux_aoi", tmp_path / "first")
     assert map_design(library, DESIGN, "mux_aoi", tmp_path / "second") == first
+
+
+def test_bench_maps_into_a_relative_build_folder(tmp_path, monkeypatch, capsys):
+    # make mapping runs from the project's root with the build folder given as "build"
+    library = hand_library("sg13g2", tmp_path / "build" / "lib" / "sg13g2" / "typ_1p20V_25C.lib")
+    assert library.is_file()
+    monkeypatch.chdir(tmp_path)
+    assert main(["bench", "mapping", "--kit", "sg13g2", "--build", "build"]) == 0
+    assert "mapping.library_cells_not_linked = 0" in capsys.readouterr().out

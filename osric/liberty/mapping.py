@@ -61,7 +61,8 @@ def run_tool(command, folder, log_name):
     log = Path(folder) / log_name
     # Yosys keeps converted libraries in TMPDIR by path and whole-second mtime, and would map a
     # rewritten library at the same path from its old copy, so each run gets a fresh TMPDIR.
-    with tempfile.TemporaryDirectory(dir=folder, prefix="tmp-") as scratch:
+    # absolute, because the tools run in folder and would take a relative TMPDIR from there
+    with tempfile.TemporaryDirectory(dir=Path(folder).resolve(), prefix="tmp-") as scratch:
         try:
             result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                                     stderr=subprocess.STDOUT, text=True, timeout=TOOL_TIMEOUT_S,
