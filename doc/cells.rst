@@ -377,7 +377,7 @@ Yosys and OpenSTA
 What signoff found
 ------------------
 
-.. list-table:: Signoff in the clean-clone CI run of 25568a6
+.. list-table:: ``signoff run`` in the work tree, at 6ad6fab (sky130hd) and 25568a6 (sg13g2, whose library is the same at both)
    :header-rows: 1
 
    * - kit
@@ -389,7 +389,7 @@ What signoff found
      - 5 of 5
      - 19 of 19
      - 210 of 210
-     - 17.8% of 8940 entries (at most 25%), sky130_fd_sc_hd__mux2i_4 furthest at 25.2%
+     - 17.5% of 8524 entries (at most 25%), sky130_fd_sc_hd__mux2i_4 furthest at 25.2%
    * - ihp-sg13g2
      - 4 of 4
      - 16 of 16

@@ -508,7 +508,7 @@ The side states, ``when`` groups, the step check over them, the kit-file cache a
      - minor
      - Yosys 0.69 keeps converted libraries in ``$TMPDIR/yosys-liberty-scl-cache-UID``, keyed by the file's path and its mtime in whole seconds. A good library mapped at one path and then rewritten there without the NAND2 ``function``, with the old mtime kept, mapped again from the cached copy and passed.
      - Every Yosys and OpenSTA run of the mapping bench gets a fresh ``TMPDIR`` under its run folder, and a log line that says Yosys used a cached library is a complaint.
-     - ``tests/test_mapping.py::test_library_rewritten_at_the_same_path_is_read_again`` (fails with the old code), ``test_same_library_maps_twice``.
+     - ``tests/test_mapping.py::test_library_rewritten_at_the_same_path_is_read_again`` (fails with the old code), ``test_same_library_maps_twice``. The first clean-clone CI run of the fix (25568a6) stopped in ``make mapping``, because a ``TMPDIR`` relative to the project's root reached Yosys running in the run folder. It is made absolute, and ``test_bench_maps_into_a_relative_build_folder`` runs the bench from a root with ``--build build`` (it fails with the relative folder).
    * - RD4
      - minor
      - The library's comment called ``max_capacitance`` the largest load of the output's tables. It is the least over the arcs of their largest loads: sky130_fd_sc_hd__o2bb2ai_2 has 0.1381 pF, while its A1_N and A2_N tables reach 0.281 pF.
