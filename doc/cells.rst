@@ -104,7 +104,7 @@ Tables
 
 Each arc has ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` over input transition (index_1) and output load (index_2), and ``rise_power`` and ``fall_power`` over the same grid. The grid starts at 8 x 8, log-spaced from 5 ps to the header's ``default_max_transition`` and from 0.5 fF to the load at which the slower output edge reaches that transition with the slowest input, the least over the pin's side states. That load comes from one session over 0.5 fF times powers of two, interpolated in log between the two loads that bracket it.
 
-A round of refinement looks at every middle point between two neighbours along either axis, at the geometric middle of their index values. The grid predicts the interpolation error there from the curvature of the three grid points on either side (the exact error of a quadratic through them), in units of max(2.5%, 1 ps), half of signoff's bound in both terms. Only middles predicted at more than half the bound are run. On the first rounds of the four cells, with every middle run, each middle that missed had been predicted at 1.37 times the bound or more, and no middle predicted under half the bound missed by more than 0.55 of it. Where a run differs from the bilinear interpolation of the table by more than the bound, the middle becomes a new row or column, and its runs become its values. At most three rounds are run. An arc whose last round still misses, run or predicted, stops the characterisation with the cell and arc named. A smooth table costs its 64 grid points and nothing more. The prediction cannot see a bend that lies wholly between two grid points and leaves its neighbours straight. Signoff's arcs check, which simulates points between ours, is the gate for such a case.
+A round of refinement looks at every middle point between two neighbours along either axis, at the geometric middle of their index values. The grid predicts the interpolation error there from the curvature of the three grid points on either side (the exact error of a quadratic through them), in units of max(2.5%, 1 ps), half of signoff's bound in both terms. Only middles predicted at more than half the bound are run. On the first rounds of the four cells of release 1, with every middle run, each middle that missed had been predicted at 1.37 times the bound or more, and no middle predicted under half the bound missed by more than 0.55 of it. Where a run differs from the bilinear interpolation of the table by more than the bound, the middle becomes a new row or column, and its runs become its values. At most three rounds are run. An arc whose last round still misses, run or predicted, stops the characterisation with the cell and arc named. A smooth table costs its 64 grid points and nothing more. The prediction cannot see a bend that lies wholly between two grid points and leaves its neighbours straight. Signoff's arcs check, which simulates points between ours, is the gate for such a case.
 
 .. list-table:: Grids of ``make lib`` at 814458a, one row a related pin, the same in the clean-clone CI run of 25568a6
    :header-rows: 1
@@ -377,7 +377,7 @@ Yosys and OpenSTA
 What signoff found
 ------------------
 
-.. list-table:: ``signoff run`` in the work tree, at 6ad6fab (sky130hd) and 25568a6 (sg13g2, whose library is the same at both)
+.. list-table:: Signoff in the clean-clone CI run of 4954cb1
    :header-rows: 1
 
    * - kit
@@ -405,7 +405,7 @@ Step check
 
 The multi-input cells miss in two ways, and both stand on the list. At 5 ps and 0.5 fF the internal energy of an edge through a series stack keeps growing with the window, because the stack's inner node charges below threshold long after the output has settled. For sg13g2_a21oi_1's A1 the falling energy grows by 0.068 fJ when the window doubles and by 0.23 fJ at 64 windows, against 0.12 fJ measured and a bound of 0.0042 fJ, so no window settles it. The worst case is sky130_fd_sc_hd__mux2i_4's A0 with A1 and S low, whose falling energy grows by 0.48 fJ when the window doubles, a quarter of the 1.88 fJ written, because the branch of the mux that S has turned off keeps charging its inner nodes. With the slowest ramp into the lightest load the output follows the cell's transfer curve, which bends near 50%, and the maximum step of 0.045 of the output transition leaves the delay up to 1 ps (0.73%) off a tenth of the step (sg13g2_a21oi_1's B1 at 2507 ps, 14.8 ps steps). A third of the step comes within 0.08 ps there. Signoff's arcs check passes these cells, whose bound is 5% or 2 ps.
 
-.. list-table:: ``make steps`` in the clean-clone CI run of c67c277, worst bound ratio per cell and check
+.. list-table:: ``make steps`` in the clean-clone CI run of 4954cb1, worst bound ratio per cell and check over every side state that a grid runs (* listed in ``signoff/pending``)
    :header-rows: 1
 
    * - cell
@@ -414,76 +414,106 @@ The multi-input cells miss in two ways, and both stand on the list. At 5 ps and 
      - step: energy
      - window: energy
    * - sky130_fd_sc_hd__buf_8
-     - 0.13 (5 ps, 1137 fF)
-     - 0.21 (86.6 ps, 23.8 fF)
-     - 0.18 (5 ps, 0.5 fF)
-     - 0.10 (5 ps, 0.5 fF)
+     - 0.12 (A, 5 ps, 1137 fF)
+     - 0.21 (A, 86.6 ps, 23.84 fF)
+     - 0.18 (A, 5 ps, 0.5 fF)
+     - 0.1 (A, 5 ps, 0.5 fF)
    * - sky130_fd_sc_hd__inv_2
-     - 0.10 (1500 ps, 281 fF)
-     - 0.36 (1500 ps, 281 fF)
-     - 0.26 (5 ps, 0.5 fF)
-     - 0.08 (5 ps, 0.5 fF)
+     - 0.098 (A, 1500 ps, 280.7 fF)
+     - 0.36 (A, 1500 ps, 280.7 fF)
+     - 0.26 (A, 5 ps, 0.5 fF)
+     - 0.077 (A, 5 ps, 0.5 fF)
+   * - sky130_fd_sc_hd__nand2_1
+     - 0.34 (B, A=1, 5 ps, 0.5 fF)
+     - 0.36 (A, B=1, 1500 ps, 140.1 fF)
+     - 0.54 (B, A=1, 5 ps, 0.5 fF)
+     - 1.4* (B, A=1, 5 ps, 0.5 fF)
+   * - sky130_fd_sc_hd__mux2i_4
+     - 4* (A1, A0=1 S=1, 1500 ps, 0.5 fF)
+     - 0.47 (A0, A1=1 S=0, 1500 ps, 273.5 fF)
+     - 3.3* (A0, A1=0 S=0, 5 ps, 0.5 fF)
+     - 24* (A0, A1=0 S=0, 5 ps, 0.5 fF)
+   * - sky130_fd_sc_hd__o2bb2ai_2
+     - 0.94 (B1, A1_N=0 A2_N=0 B2=0, 5 ps, 0.5 fF)
+     - 0.48 (B1, A1_N=0 A2_N=1 B2=0, 1500 ps, 138.5 fF)
+     - 0.99 (A2_N, A1_N=1 B1=1 B2=0, 5 ps, 0.5 fF)
+     - 12* (B2, A1_N=0 A2_N=1 B1=0, 5 ps, 0.5 fF)
    * - sg13g2_buf_8
-     - 0.28 (2507 ps, 4998 fF)
-     - 0.23 (112 ps, 50 fF)
-     - 0.06 (2507 ps, 4998 fF)
-     - 0.01 (5 ps, 0.5 fF)
+     - 0.28 (A, 2507 ps, 4998 fF)
+     - 0.23 (A, 112 ps, 49.99 fF)
+     - 0.063 (A, 2507 ps, 4998 fF)
+     - 0.011 (A, 5 ps, 0.5 fF)
    * - sg13g2_inv_1
-     - 0.09 (2507 ps, 606 fF)
-     - 0.31 (112 ps, 17.4 fF)
-     - 0.15 (2507 ps, 606 fF)
-     - 0.001 (2507 ps, 0.5 fF)
+     - 0.089 (A, 2507 ps, 605.9 fF)
+     - 0.31 (A, 112 ps, 17.41 fF)
+     - 0.15 (A, 2507 ps, 605.9 fF)
+     - 0.00073 (A, 2507 ps, 0.5 fF)
+   * - sg13g2_nand2_1
+     - 0.18 (B, A=1, 5 ps, 0.5 fF)
+     - 0.34 (B, A=1, 2507 ps, 450.2 fF)
+     - 0.52 (A, B=1, 5 ps, 0.5 fF)
+     - 2.5* (B, A=1, 5 ps, 0.5 fF)
+   * - sg13g2_a21oi_1
+     - 1.5* (B1, A1=1 A2=0, 2507 ps, 0.5 fF)
+     - 0.37 (B1, A1=0 A2=1, 2507 ps, 297 fF)
+     - 1.1* (A1, A2=1 B1=0, 5 ps, 0.5 fF)
+     - 15* (A1, A2=1 B1=0, 5 ps, 0.5 fF)
 
 Delay and transition do not move at all when the windows grow, because the run takes the same steps through the edge.
 
 Budget
 ------
 
-The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean-clone CI run of commit c67c277 (``taskset -c 0,1 bash .ci/run`` with an empty HOME) took 18 minutes, while other jobs ran on the machine's other cores. Its steps, against the plan's lines, with the runs of 86e7e81 and 9dce441 beside them:
+The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean-clone CI run of commit 4954cb1 (``taskset -c 0,1 bash .ci/run`` with an empty HOME) took 35.8 minutes and exited 0, while other jobs ran on the machine's other cores. Its steps, against the plan's lines, with the runs of 9dce441 and c67c277 beside them:
 
-.. list-table:: CI on 2 cores, clean clones of 86e7e81, 9dce441 and c67c277
+.. list-table:: CI on 2 cores, clean clones of 9dce441, c67c277 and 4954cb1
    :header-rows: 1
 
    * - step
      - plan
-     - 86e7e81
      - 9dce441
      - c67c277
+     - 4954cb1
    * - install and unit tests
      - 4 min
-     - 2.3 min (553 tests)
      - 3.0 min (653 tests)
      - 2.6 min (931 tests)
+     - 3.5 min (1030 tests and 2 expected failures)
    * - wire report, both kits, Magic included
      - 6 min
-     - 5.8 min (13 nets a kit)
      - 7.1 min (14 nets a kit), over the line
      - 6.5 min, over the line
+     - 6.9 min, over the line
    * - scale bench at 10^4 nodes and random-tree study
-     - 1 min
      - 1 min
      - 1.1 min
      - 0.9 min
-   * - characterisation, 4 of the 10 cells at the typical corner
-     - 15 min
-     - 10.8 min, the kits side by side
-     - 11.2 min, the kits side by side
-     - 1.5 min on two workers
+     - 1.1 min
+   * - characterisation at the typical corner
+     - 15 min for the 10 cells
+     - 11.2 min for 4 cells, the kits side by side
+     - 1.5 min for 4 cells on two workers
+     - 14.7 min for 9 cells on two workers (15.8 min in the run of 25568a6, same code)
    * - step check, both kits
      -
      - not built
-     - not built
      - 0.6 min
-   * - signoff of signoff/sky130hd.toml, with 3 faults
+     - 3.2 min, every state that a grid runs
+   * - Yosys mapping and OpenSTA link, both kits
+     -
+     - not built
+     - not built
+     - 4 s
+   * - signoff of signoff/sky130hd.toml
      - 15 min for all configurations
-     - 2.7 min
-     - 3.3 min
-     - 3.1 min
+     - 3.3 min, 3 faults
+     - 3.1 min, 3 faults
+     - 3.0 min, 4 faults
    * - signoff of signoff/sg13g2.toml, with 4 faults
      -
-     - 5.5 min, of which the doubled_length fault characterises ihp-sg13g2 again
      - 5.1 min
      - 3.1 min
+     - 3.4 min
    * - stages and timed paths
      - 8 min
      - not built
@@ -492,4 +522,4 @@ The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean
 
 The wire report is over its line. In the run of 9dce441 each net took 7 to 22 s of playback in its 37 sessions, and the fork nets added in that commit took 15 s each. The row ``osric:todo:budget/wire_report`` in ``signoff/pending`` stands until the playback is batched better or the sample is made smaller.
 
-Characterisation of the four cells went from 11.2 to 1.5 minutes. Each sky130A session reads its model files in 0.3 s instead of 7 to 10 s, an edge run of sky130_fd_sc_hd__buf_8 costs 0.31 s and 695 time points on average, and an arc that needs no row costs its 64 grid points and the few middles its curvature calls for. Six cells and the slow and fast corners are still to come within the 15-minute line.
+Characterisation of the nine cells took 14.7 and 15.8 minutes in two clean-clone CI runs of the same code, about the plan's 15-minute line for ten cells. The row ``osric:todo:budget/characterisation`` stands, because one run was over and sky130_fd_sc_hd__ebufn_2 and the slow and fast corners are still to come. Most of the time goes to sky130_fd_sc_hd__mux2i_4 and __o2bb2ai_2 (see Tables), whose side states each run a whole grid where they differ by more than 5%.
