@@ -483,7 +483,7 @@ Every mutant is kept in ``tests/mutants/mutants.toml``, whose first lines say th
 Review of the release 2 drivers
 -------------------------------
 
-The side states, ``when`` groups, the step check over them, the kit-file cache and the mapping bench were reviewed by one helper with the plan and the issue, after the first commit of the change (50bb731, samples f96c957), not before it. It ran state sweeps in ngspice, OpenSTA and Yosys on the committed libraries and the step check on every state, and found the three faults below. It checked the 5% screen on the two pins that run unsplit (sky130_fd_sc_hd__o2bb2ai_2's B1 and B2, all three states at nine points of each grid, the table within 0.01 ps of the slowest state), OpenSTA's reading of the ``when`` strings (``report_edges`` gives ``A0*!A1``) and the kit-file cache against links under ``/opt/pdk``, and found no fault there.
+One helper, given the plan and the issue, hunted faults in the side states, the ``when`` groups, the step check over them, the kit-file cache and the mapping bench. It worked after the first commit of the change (50bb731, samples f96c957), not before it. It ran state sweeps in ngspice, OpenSTA and Yosys on the committed libraries and the step check on every state, and found the faults of rows RD1 to RD4. It ran all three states of sky130_fd_sc_hd__o2bb2ai_2's B1 and B2, the two pins with several states that run unsplit, at nine points of each grid, and the table was within 0.01 ps of the slowest state there. OpenSTA's ``report_edges`` gave the ``when`` strings as meant (``A0*!A1``), and the kit folders held no links that would let the kit-file cache take a build file. These three were the only cases it ran beyond the faults, so they show no more than themselves.
 
 .. list-table::
    :header-rows: 1

@@ -195,19 +195,19 @@ def test_plan_screens_every_state_once_at_a_grid_point(monkeypatch):
     assert sorted(side for side, _ in calls) == sorted(STATES_B1)
     assert all(points == (plan.screen,) for _, points in calls)
     # within 5%: the grid runs the slowest state of each edge, here two of them
-    assert not plan.split and plan.run == [1, 2] and plan.sense == "negative_unate"
+    assert not plan.groups[0].split and plan.run == [1, 2] and plan.sense == "negative_unate"
 
 
 def test_plan_splits_states_that_differ(monkeypatch):
     screened = [figures(100.0, 50.0), figures(120.0, 50.0), figures(101.0, 50.0)]
     plan, _ = fake_plan(monkeypatch, screened, [300.0, 500.0, 400.0])
-    assert plan.split and plan.run == [0, 1, 2] and plan.largest == 300.0
+    assert plan.groups[0].split and plan.run == [0, 1, 2] and plan.largest == 300.0
 
 
 def test_plan_of_states_alike_runs_one(monkeypatch):
     screened = [figures(100.0, 50.0), figures(99.0, 49.5), figures(99.5, 49.0)]
     plan, _ = fake_plan(monkeypatch, screened, [300.0, 300.0, 300.0])
-    assert not plan.split and plan.run == [0]
+    assert not plan.groups[0].split and plan.run == [0]
 
 
 def grid_arcs(monkeypatch, split):

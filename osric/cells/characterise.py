@@ -146,12 +146,6 @@ class PinPlan:
     def run(self):
         return sorted({index for group in self.groups for index in group.run})
 
-    @property
-    def split(self):
-        return any(group.split for group in self.groups)
-
-    def state_text(self, index):
-        return self.states[index].text
 
 
 def plan_pin(setup, truth, pin, max_transition_ps):
@@ -237,7 +231,7 @@ def _arc(setup, plan, rounds):
             parts.append(f"{group.sense}: {count}, which differ by more than {SPLIT_SHARE:.0%}, so each has a when group")
         else:
             parts.append(f"{group.sense}: {count}, the grid runs "
-                         + ", ".join(plan.state_text(index) for index in group.run))
+                         + ", ".join(plan.states[index].text for index in group.run))
     log(f"{setup.cell}: arc {pin} -> {setup.ports.output} ({plan.sense}) screened at {plan.screen[0]:g} ps, "
         f"{plan.screen[1]:g} fF; " + "; ".join(parts)
         + f"; {len(grid.transitions)} x {len(grid.loads)} grid after {grid.rounds} rounds and {grid.runs} points, "
@@ -265,7 +259,7 @@ def characterise_cell(setup, max_transition_ps, rounds):
         states = [Leakage(when, value) for when, value in leakage.result()]
 
     cell = Cell(name=setup.cell, area=kitcells.area(setup.kit, setup.cell), inputs=pins, output=setup.ports.output,
-                function=function, arcs=[arc for pin_arcs, _ in arcs.values() for arc in pin_arcs], leakage=states)
+                function=function, arcs=[arc for group_arcs, _ in arcs.values() for arc in group_arcs], leakage=states)
     cell.seconds = time.monotonic() - started
     return cell, {pin: worst for pin, (_, worst) in arcs.items()}
 

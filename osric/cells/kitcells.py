@@ -6,6 +6,7 @@ and spiceinit give the model text and run settings of a corner, and deck_files l
 deck reads, for the cache key.
 """
 
+import functools
 import os
 import re
 import tempfile
@@ -304,15 +305,21 @@ _kit_reads = {}
 _kit_paths = {}
 
 
+@functools.cache
+def _kit_roots(pdk_root):
+    """The kits' folders under pdk_root, by name and through links, each ending in a slash."""
+    folders = [Path(pdk_root) / item.pdk for item in kits.KITS.values()]
+    names = {str(folder) for folder in folders} | {os.path.realpath(folder) for folder in folders}
+    return tuple(name.rstrip("/") + "/" for name in names)
+
+
 def _in_kit(path):
-    """Whether path lies in a kit's folder under $PDK_ROOT, by name or through links."""
+    """Whether path lies in a kit's folder under $PDK_ROOT."""
     try:
-        folders = [kits.pdk_root() / item.pdk for item in kits.KITS.values()]
+        roots = _kit_roots(str(kits.pdk_root()))
     except KitError:
         return False
-    roots = {str(folder) for folder in folders} | {os.path.realpath(folder) for folder in folders}
-    name = os.path.abspath(path)
-    return any(name.startswith(root.rstrip("/") + "/") for root in roots)
+    return os.path.abspath(path).startswith(roots)
 
 
 def _resolved(path):

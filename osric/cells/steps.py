@@ -2,13 +2,12 @@
 windows twice as long.
 
 At the four corners and the middle of each related pin's first grid, in every side state that the
-grid runs, the characteriser's own run (from the cache when it is
-there) is compared with a run over the same windows at a tenth of its
-maximum step and reltol 1e-5, and with a run at its own step whose windows reach twice as far past
-the output's crossing. Delays and transitions must agree within max(0.5%, 0.2 ps), and internal
-energy within 0.5% of its own size plus the load's C V^2. Internal energy at a large load is the
-small remainder of the supply energy less C V^2, so its error is judged against the energy that
-was integrated.
+grid runs, the characteriser's own run (from the cache when it is there) is compared with a run
+over the same windows at a tenth of its maximum step and reltol 1e-5, and with a run at its own
+step whose windows reach twice as far past the output's crossing. Delays and transitions must
+agree within max(0.5%, 0.2 ps), and internal energy within 0.5% of its own size plus the load's
+C V^2. Internal energy at a large load is the small remainder of the supply energy less C V^2, so
+its error is judged against the energy that was integrated.
 """
 
 import concurrent.futures
