@@ -7,7 +7,7 @@ TOOLS := ngspice magic sta yosys signoff
 CONFIGS := signoff/sky130hd.toml signoff/sg13g2.toml
 KITS := sky130hd sg13g2
 
-.PHONY: report test scale trees lib steps mapping signoff tools
+.PHONY: report test scale trees lib steps mapping signoff median tools
 
 report: $(INSTALLED) tools
 	$(VENV)/bin/python -m osric report
@@ -38,6 +38,11 @@ mapping: $(INSTALLED) tools
 # signoff calls python -m osric, so the environment's bin comes first on its PATH
 signoff: $(INSTALLED) tools lib
 	for config in $(CONFIGS); do PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; done
+
+# every cell of each written library against the kit's tables, from signoff's reference table; both
+# kits run before the target fails, so one log holds every cell's median
+median: $(INSTALLED)
+	status=0; for kit in $(KITS); do $(VENV)/bin/python -m osric median --kit $$kit || status=1; done; exit $$status
 
 tools:
 	@missing=; \

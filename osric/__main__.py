@@ -1,5 +1,5 @@
 """Command line: python -m osric bench wires --kit KIT, bench scale, bench trees, bench steps --kit KIT,
-bench mapping --kit KIT, report --kit KIT, characterise --kit KIT, pending."""
+bench mapping --kit KIT, report --kit KIT, characterise --kit KIT, median --kit KIT, pending."""
 
 import argparse
 import json
@@ -35,6 +35,14 @@ def main(argv=None):
     characterise.add_argument("--jobs", type=int, default=None, help="ngspice sessions at once; default the cores")
     characterise.add_argument("--build", default="build")
 
+    median = commands.add_parser("median", help="fail when a cell of the written library misses the kit's tables "
+                                                "by a median error over the bound")
+    median.add_argument("--kit", required=True, help="sky130hd or sg13g2")
+    median.add_argument("--csv",
+                        help="signoff's reference table; default build/signoff/NAME/models/reference.CORNER.csv")
+    median.add_argument("--lib", help="the written library; default build/lib/KIT/CORNER.lib")
+    median.add_argument("--build", default="build")
+
     pending = commands.add_parser("pending", help="fail when signoff/pending names an accuracy gate or a locked row")
     pending.add_argument("--pending", default="signoff/pending")
     pending.add_argument("--signoff", default="signoff", help="folder of the signoff configurations")
@@ -43,6 +51,8 @@ def main(argv=None):
     try:
         if arguments.command == "pending":
             return run_pending(arguments)
+        if arguments.command == "median":
+            return run_median(arguments)
         if arguments.command == "bench":
             return run_bench(arguments)
         if arguments.command == "characterise":
@@ -95,6 +105,15 @@ def run_pending(arguments):
     from .pending import check
 
     lines, passed = check(arguments.pending, arguments.signoff)
+    print("\n".join(lines), file=sys.stdout if passed else sys.stderr)
+    return 0 if passed else 1
+
+
+def run_median(arguments):
+    from .median import check, default_paths
+
+    table, library = default_paths(arguments.kit, arguments.build)
+    lines, passed = check(arguments.csv or table, arguments.lib or library)
     print("\n".join(lines), file=sys.stdout if passed else sys.stderr)
     return 0 if passed else 1
 

@@ -9,6 +9,10 @@ from pathlib import Path
 # signoff's checks that judge our tables against ngspice and against the kit's own tables
 GATED_CHECKS = ("arcs", "reference")
 
+# our own accuracy gates, named as osric:CHECK or KIT:CHECK
+OWN = "osric"
+OWN_GATES = ("median",)
+
 # a [[spec]] row whose max bounds one of these is an accuracy row of ours
 ERROR_FIGURE = re.compile(r"(^|_)(err|error|ratio)$")
 KEY = re.compile(r"([^:\s]+):([^:\s]+)(?::(\S+))?\Z")
@@ -153,6 +157,10 @@ def refused(rows, configurations, guarded):
     found = []
     for row in rows:
         named = [name for name in configurations if _names_configuration(row.name, name)]
+        own = [check for check in OWN_GATES if fnmatch.fnmatchcase(check, row.check)]
+        if own and (named or fnmatch.fnmatchcase(OWN, row.name)):
+            found.append((row, f"names our {own[0]} gate"))
+            continue
         if not named:
             continue
         gated = [check for check in GATED_CHECKS if fnmatch.fnmatchcase(check, row.check)]

@@ -1,6 +1,7 @@
 """Driver cells: kit copies, decks, and what ngspice measures on them."""
 
 import concurrent.futures
+import re
 from pathlib import Path
 
 import pytest
@@ -192,15 +193,15 @@ def test_capacitance_against_sense_source(runs):
 
 # failures
 
-def test_failed_measure_names_cell_pin_point_and_measure(build):
+def test_output_that_never_moves_names_cell_pin_point_and_measure(build):
     setup = measure.prepare("sg13g2", "sg13g2_inv_1", build / "broken")
     text = setup.copy.read_text()
-    # the n device's gate on VSS: the output never falls
+    # the n device's gate on VSS: the output never falls, however long the probe's window grows
     setup.copy.write_text(text.replace("XN0 Y A VSS VSS", "XN0 Y VSS VSS VSS"))
     with pytest.raises(SpiceError) as error:
         measure.arc_points(setup, "A", "negative_unate", {}, [POINT])
     message = str(error.value)
-    for part in ("sg13g2_inv_1", "A to Y", "transition 50 ps, load 5 fF", "fall_transition", "failed"):
+    for part in ("sg13g2_inv_1", "A to Y", "transition 50 ps, load 5 fF", "fall_transition", "has not crossed"):
         assert part in message
 
 
@@ -210,8 +211,18 @@ def test_state_in_which_the_pin_cannot_move_the_output_fails(build):
     with pytest.raises(SpiceError) as error:
         measure.arc_points(setup, "B1", "negative_unate", {"A1": 1, "A2": 1}, [POINT])
     message = str(error.value)
-    for part in ("sg13g2_a21oi_1 B1 to Y (negative_unate, A1=1, A2=1", "transition 50 ps, load 5 fF", "failed"):
+    for part in ("sg13g2_a21oi_1 B1 to Y (negative_unate, A1=1, A2=1", "transition 50 ps, load 5 fF",
+                 "has not crossed"):
         assert part in message
+
+
+def test_failed_measure_names_the_measure_and_its_figure():
+    # a measure that ngspice fails in a log of our own, as a session past the window rule would give it
+    line = ("meas tran p0_probe_slew_b trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1 failed!")
+    places = {"p0": "transition 5 ps, load 34.6 fF"}
+    with pytest.raises(SpiceError, match=re.escape("ngspice failed measure probe_slew_b (rise_transition) at "
+                                                   "transition 5 ps, load 34.6 fF")):
+        measure.parse_log(line + "\n", {"p0": ["slew_b"]}, "cell A to Y", places, {"probe_slew_b": "rise_transition"})
 
 
 def test_cell_without_an_output_is_refused(build):

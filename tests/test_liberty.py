@@ -737,7 +737,7 @@ def test_opensta_reads_when_groups_cleanly_and_takes_the_slowest(tmp_path, kit_n
 
 # planted fault
 
-def test_arcs_swapped_fault_swaps_rise_and_fall_of_mux2i_4_only(tmp_path):
+def test_arcs_swapped_fault_swaps_rise_and_fall_of_o2bb2ai_2_only(tmp_path):
     import importlib.util
     assert shutil.which("patch"), "patch is not on PATH"
     repository = Path(__file__).parent.parent
@@ -755,13 +755,13 @@ def test_arcs_swapped_fault_swaps_rise_and_fall_of_mux2i_4_only(tmp_path):
     header = read_library_header(CASES / "header.lib")
 
     def cells():
-        mux = hand_nand2()
-        mux.name = "sky130_fd_sc_hd__mux2i_4"
-        return [hand_inv(), mux]
+        faulted = hand_nand2()
+        faulted.name = "sky130_fd_sc_hd__o2bb2ai_2"
+        return [hand_inv(), faulted]
 
     clean = parse_liberty(render_library("sky130hd", "tt_025C_1v80", cells(), header, "hand"))
     planted = parse_liberty(patched.render_library("sky130hd", "tt_025C_1v80", cells(), header, "hand"))
-    for name, swapped in (("hand_inv", False), ("sky130_fd_sc_hd__mux2i_4", True)):
+    for name, swapped in (("hand_inv", False), ("sky130_fd_sc_hd__o2bb2ai_2", True)):
         before = select_pin(select_cell(clean, name), "Y").get_groups("timing")
         after = select_pin(select_cell(planted, name), "Y").get_groups("timing")
         for one, other in zip(before, after):

@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import dataclasses
+import math
 import re
 import shutil
 import threading
@@ -9,8 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from osric.cells import decks, measure
-from osric.cells.decks import PROBE_SHARE, STEP_SHARE
+from osric import kits
+from osric.cells import decks, kitcells, measure
+from osric.cells.decks import MAX_DOUBLINGS, PROBE_SHARE, STEP_SHARE
 from osric.cells.measure import DRIVEN_SHARE, ROUNDING
 from osric.spice.run import SpiceError
 
@@ -62,6 +64,85 @@ def test_leakage_of_resistors(inverter):
     assert high["inputs"]["A"] == pytest.approx(0.6e-6, rel=HAND_TOLERANCE)
 
     assert measure.leakage(setup) == [("!A", low["power_nw"]), ("A", high["power_nw"])]
+
+
+# probe windows of a weak output
+
+WEAK_OHMS = {"weak_inverter": 200e3, "weaker_inverter": 2e6}
+WEAK_POINT = (5.0, 10.0)
+WEAKER_POINT = (5.0, 20.0)
+LARGEST_LOAD_PROBE = 1e-6           # s, an until that no probe reaches, so that every point runs
+
+
+def weak_cell(setup, name):
+    """One of our weak inverters, with the kit inverter it instantiates copied beside it."""
+    source = kits.kit_path("sg13g2", kitcells.kit_cells("sg13g2").netlist)
+    copy = setup.build_root / "cells" / "cases" / f"{name}.sp"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text((CASES / "weak_inverter.sp").read_text()
+                    + kitcells.subcircuit(source.read_text(), "sg13g2_inv_1", source))
+    return dataclasses.replace(setup, cell=name, copy=copy)
+
+
+def probe_run(setup, point, until):
+    planned = decks.arc_point(setup.header, *point)
+    if until is None:
+        return measure.arc_raw(setup, "A", "negative_unate", {}, [point])[point]
+    return measure._run_arc(setup, "A", "negative_unate", {}, [planned], until=until)[planned]
+
+
+@pytest.mark.parametrize("until", [None, LARGEST_LOAD_PROBE], ids=["grid point", "largest-load probe"])
+def test_weak_output_doubles_its_probe_window(inverter, until):
+    setup = weak_cell(inverter, "weak_inverter")
+    values = probe_run(setup, WEAK_POINT, until)
+
+    # 200 kOhm and 10 fF: 2 ns, so the output reaches 80% about ln(5) x 2 ns = 3.2 ns after the
+    # ramp. The first window stops at 10 ps + 8.3 ps of ramp + 200 ps + 4 ramps + 20 kOhm x 10 fF
+    # + one ramp more, 460 ps, and the third doubling (3.68 ns) holds the edge.
+    first = decks.arc_point(setup.header, *WEAK_POINT)
+    assert first.stop("a") == pytest.approx(0.460e-9, rel=1e-3)
+    assert (values["doublings_a"], values["doublings_b"]) == (3, 3)
+
+    # 20-80% of an RC charge is ln(4) R C, 2.77 ns, whatever the inverter does ahead of it
+    hand = math.log(4) * WEAK_OHMS["weak_inverter"] * WEAK_POINT[1] * 1e-15
+    assert values["slew_a"] == pytest.approx(hand, rel=2e-2)
+    assert values["slew_b"] == pytest.approx(hand, rel=2e-2)
+
+
+@pytest.mark.parametrize("until", [None, LARGEST_LOAD_PROBE], ids=["grid point", "largest-load probe"])
+def test_output_past_the_last_doubled_window_stops_the_run(inverter, until):
+    setup = weak_cell(inverter, "weaker_inverter")
+    first = decks.arc_point(setup.header, *WEAKER_POINT).stop("a")
+
+    # 2 MOhm and 20 fF reach 80% about ln(5) x 40 ns = 64 ns after the ramp: past 64 windows of
+    # 0.66 ns, inside 128 of them, so one doubling more than allowed would hold the edge
+    crossing = math.log(5) * WEAK_OHMS["weaker_inverter"] * WEAKER_POINT[1] * 1e-15
+    assert 2 ** MAX_DOUBLINGS * first < crossing < 2 ** (MAX_DOUBLINGS + 1) * first
+
+    window = 2 ** MAX_DOUBLINGS * first * 1e9
+    message = (f"weaker_inverter A to Y (negative_unate, sg13g2 typ_1p20V_25C): Y has not crossed 0.24 V, the far "
+               f"slew threshold of fall_transition, after A rises, by the end of a {window:.4g} ns probe window "
+               f"doubled {MAX_DOUBLINGS} times, at transition 5 ps, load 20 fF")
+    with pytest.raises(SpiceError, match=re.escape(message)):
+        probe_run(setup, WEAKER_POINT, until)
+
+
+@pytest.mark.parametrize("point", [(5.0, 0.5), (2507.4, 600.0)], ids=["fastest corner", "slowest corner"])
+def test_probe_of_an_ordinary_cell_keeps_its_first_window(inverter, point):
+    planned = decks.arc_point(inverter.header, *point)
+    text = decks.arc_deck(inverter, "A", "negative_unate", {}, [planned])
+    for name in "ab":
+        assert f'set osric_probe_stop = "{decks.spice_number(planned.stop(name))}"' in text
+    values = measure.arc_raw(inverter, "A", "negative_unate", {}, [point])[point]
+    assert (values["doublings_a"], values["doublings_b"]) == (0, 0)
+
+
+@pytest.mark.parametrize("line", ["osric p7 unsettled_a 4.2e-08", "osric p0 unsettled_a soon"])
+def test_garbled_window_line_fails(monkeypatch, inverter, line):
+    monkeypatch.setattr(measure, "run_session", lambda *arguments, **options: line + "\n")
+    planned = decks.arc_point(inverter.header, *POINT)
+    with pytest.raises(SpiceError, match="garbled result line"):
+        measure._run_arc(inverter, "A", "negative_unate", {}, [planned])
 
 
 # step rerun

@@ -69,6 +69,20 @@ def test_count_and_own_rows_may_stand(project, row):
     assert passed, lines
 
 
+@pytest.mark.parametrize("row", ["osric:median:sky130hd/sky130_fd_sc_hd__mux2i_4", "osric:median", "*:median",
+                                 "sg13g2:median:sg13g2_inv_1", "osric:med*:sg13g2", "osric:*"])
+def test_row_naming_the_median_gate_is_refused(project, row):
+    lines, passed = check(add_row(project, f"{row}  over 25% against the kit's tables"), project)
+    assert not passed
+    assert lines[1].endswith(f"{row} names our median gate")
+
+
+def test_left_out_cell_may_stand_as_a_miss(project):
+    row = "osric:miss:sky130hd/sky130_fd_sc_hd__mux2i_4  left out of the written library, its median over 25%"
+    lines, passed = check(add_row(project, row), project)
+    assert passed, lines
+
+
 @pytest.mark.parametrize("figure, bounds, gated", [
     ("wires.spef_cap_rel_err", {"max": 1e-4}, True),
     ("wires.orthogonal_delay_ratio", {"max": 1}, True),

@@ -14,9 +14,10 @@ from .table import FIRST_LOAD_FF, FIRST_TRANSITION_PS, TIMING, Grid, log_axis
 
 # points of one session at most, so that a round of an arc spreads over the workers
 SESSION_POINTS = 32
-# side states of one sense whose delays or transitions at the screen point differ by more than
-# this share of the larger get a when group each
-SPLIT_SHARE = 0.05
+# side states of one sense whose delays or transitions at any screen point differ by more than
+# this share of the larger get a when group each. It is half of signoff's 5% bound, because two
+# states can differ more between the screen points than at them.
+SPLIT_SHARE = 0.025
 OUTPUT_EDGES = ("rise", "fall")
 
 
@@ -78,21 +79,35 @@ def timing_sense(truth, pin, inputs):
 
 
 def slowest_states(screened):
-    """{output edge: index of the state with the largest delay of that edge}, the first on a tie."""
+    """{output edge: index of the state that the grid runs for that edge}, from each state's
+    {point: figures} at the screen points.
+
+    A state is the slowest at a point where its delay of the edge is the largest there, the first
+    state of equal delays. We take the state that is the slowest at the most points. Among states
+    slowest at equally many points we take the one with the larger delay summed over the points,
+    and among equal sums the first in state order.
+    """
+    points = list(screened[0])
     chosen = {}
     for edge in OUTPUT_EDGES:
-        delays = [figures[f"cell_{edge}"] for figures in screened]
-        chosen[edge] = delays.index(max(delays))
+        name = f"cell_{edge}"
+        slowest_at = [0] * len(screened)
+        for point in points:
+            delays = [figures[point][name] for figures in screened]
+            slowest_at[delays.index(max(delays))] += 1
+        sums = [sum(figures[point][name] for point in points) for figures in screened]
+        chosen[edge] = min(range(len(screened)), key=lambda index: (-slowest_at[index], -sums[index], index))
     return chosen
 
 
 def states_differ(screened):
-    """Whether any delay or transition of two states differs by more than SPLIT_SHARE of the
-    larger."""
-    for name in TIMING:
-        values = [figures[name] for figures in screened]
-        if max(values) - min(values) > SPLIT_SHARE * max(values):
-            return True
+    """Whether a delay or transition of two states differs by more than SPLIT_SHARE of the larger
+    at any screen point, from each state's {point: figures}."""
+    for point in screened[0]:
+        for name in TIMING:
+            values = [figures[point][name] for figures in screened]
+            if max(values) - min(values) > SPLIT_SHARE * max(values):
+                return True
     return False
 
 
@@ -106,8 +121,9 @@ def largest_figures(figures_of_states):
 
 @dataclass
 class SenseGroup:
-    """The side states in which the pin has one sense. Where they differ, every one of them runs
-    the grid and gets a when group; otherwise the slowest of each output edge runs."""
+    """The side states in which the pin has one sense. Where they differ at a screen point, every
+    one of them runs the grid and gets a when group. Otherwise the state that is the slowest of
+    each output edge at most screen points runs (see slowest_states)."""
 
     sense: str
     members: list           # indices into the plan's states
@@ -130,7 +146,7 @@ def sense_groups(states, screened):
 @dataclass
 class PinPlan:
     """What the grid of one related pin runs: its side states, the grid's first axes, the screen
-    point with every state's figures there, and the states of each sense that the grid runs."""
+    points with every state's figures there, and the states of each sense that the grid runs."""
 
     pin: str
     sense: str              # over every state; non_unate where the senses differ
@@ -138,8 +154,8 @@ class PinPlan:
     largest: float          # fF, the least over the states of the load where max_transition is reached
     transitions: list
     loads: list
-    screen: tuple
-    screened: list
+    screen: tuple           # (transition, load) of the first grid's four corners, then its middle
+    screened: list          # {point: figures} of each state
     groups: list            # SenseGroup
 
     @property
@@ -149,9 +165,9 @@ class PinPlan:
 
 
 def plan_pin(setup, truth, pin, max_transition_ps):
-    """Every side state of the pin at the middle point of its first grid, and no other state. The
-    first grid's loads reach the least of the states' largest loads. The states of each sense form
-    a group of their own (see SenseGroup)."""
+    """Every side state of the pin at the four corners and the middle point of its first grid, in
+    one session a state, and no other state. The first grid's loads reach the least of the states'
+    largest loads. The states of each sense form a group of their own (see SenseGroup)."""
     states = side_states(truth, pin, setup.ports.inputs)
     sense = timing_sense(truth, pin, setup.ports.inputs)
     with concurrent.futures.ThreadPoolExecutor(len(states)) as pool:
@@ -159,9 +175,15 @@ def plan_pin(setup, truth, pin, max_transition_ps):
                                                               state.side_levels), states))
         transitions = log_axis(FIRST_TRANSITION_PS, max_transition_ps)
         loads = log_axis(FIRST_LOAD_FF, largest)
-        screen = (transitions[len(transitions) // 2], loads[len(loads) // 2])
-        screened = list(pool.map(lambda state: measure.arc_points(setup, pin, state.sense, state.side_levels,
-                                                                  [screen])[screen], states))
+        corners = [(transition, load) for transition in (transitions[0], transitions[-1])
+                   for load in (loads[0], loads[-1])]
+        screen = (*corners, (transitions[len(transitions) // 2], loads[len(loads) // 2]))
+
+        def screen_state(state):
+            found = measure.arc_points(setup, pin, state.sense, state.side_levels, list(screen))
+            return {point: found[point] for point in screen}
+
+        screened = list(pool.map(screen_state, states))
     return PinPlan(pin=pin, sense=sense, states=states, largest=largest, transitions=transitions, loads=loads,
                    screen=screen, screened=screened, groups=sense_groups(states, screened))
 
@@ -227,13 +249,17 @@ def _arc(setup, plan, rounds):
     parts = []
     for group in plan.groups:
         count = f"{len(group.members)} side state" + "s" * (len(group.members) > 1)
+        runs = ", ".join(plan.states[index].text for index in group.run)
         if group.split:
-            parts.append(f"{group.sense}: {count}, which differ by more than {SPLIT_SHARE:.0%}, so each has a when group")
+            parts.append(f"{group.sense}: {count}, which differ by more than {SPLIT_SHARE:.1%} at a screen point, "
+                         f"so each has a when group")
+        elif len(group.members) > 1:
+            parts.append(f"{group.sense}: {count} within {SPLIT_SHARE:.1%}, the grid runs the slowest of each edge "
+                         f"at most points ({runs})")
         else:
-            parts.append(f"{group.sense}: {count}, the grid runs "
-                         + ", ".join(plan.states[index].text for index in group.run))
-    log(f"{setup.cell}: arc {pin} -> {setup.ports.output} ({plan.sense}) screened at {plan.screen[0]:g} ps, "
-        f"{plan.screen[1]:g} fF; " + "; ".join(parts)
+            parts.append(f"{group.sense}: {count}, the grid runs {runs}")
+    log(f"{setup.cell}: arc {pin} -> {setup.ports.output} ({plan.sense}) screened at {len(plan.screen)} points "
+        f"of the first grid; " + "; ".join(parts)
         + f"; {len(grid.transitions)} x {len(grid.loads)} grid after {grid.rounds} rounds and {grid.runs} points, "
         f"largest load {plan.largest:.4g} fF, worst miss between points {worst:.3g}")
     return arcs, worst
@@ -274,7 +300,8 @@ def work_line(setup, seconds):
     if tally.runs:
         line += (f", {tally.runs} arc runs of {tally.points / tally.runs:.0f} time points on average, "
                  f"{tally.arc_seconds / tally.runs:.3f} s a run")
-    return line
+    probes = "probe" + "s" * (tally.doubled != 1)
+    return line + f", {tally.doubled} {probes} over a doubled window"
 
 
 def revision():
@@ -290,18 +317,25 @@ def revision():
     return f", commit {commit.stdout.strip()}" + (" and changes" if status.stdout.strip() else "")
 
 
-def run_libraries(kit_names, build_root="build", cells=None, rounds=None):
+def run_libraries(kit_names, build_root="build", cells=None, rounds=None, pending="signoff/pending"):
     """Every cell of each kit at its typical corner, the cells side by side, each kit's library
     written to build/lib/KIT/CORNER.lib; {kit: (path, cells)}.
 
-    cells names the cells to run ({kit: [cell]}); a kit absent from it runs all of its cells.
+    cells names the cells to run ({kit: [cell]}); a kit absent from it runs all of its cells but
+    those that the pending list leaves out of its library.
     """
     from ..liberty import library_header, write_library
     from .table import REFINE_ROUNDS
 
     rounds = rounds or REFINE_ROUNDS
     started = time.monotonic()
-    plan = {kit_name: list((cells or {}).get(kit_name) or kitcells.CELLS[kit_name]) for kit_name in kit_names}
+    plan = {}
+    for kit_name in kit_names:
+        named = (cells or {}).get(kit_name)
+        plan[kit_name] = list(named or kitcells.written_cells(kit_name, pending=pending))
+        for cell_name, row in kitcells.left_out(kit_name, pending=pending).items():
+            action = "characterised, as it is named" if named and cell_name in named else "left out"
+            log(f"{kit_name}: {cell_name} is {action}; {pending}:{row.number} lists it: {row.reason}")
 
     # every copy is written before any session starts, so that no session reads one half-written
     for kit_name, names in plan.items():
@@ -341,6 +375,6 @@ def run_libraries(kit_names, build_root="build", cells=None, rounds=None):
     return libraries
 
 
-def run_library(kit_name, build_root="build", cells=None, rounds=None):
+def run_library(kit_name, build_root="build", cells=None, rounds=None, pending="signoff/pending"):
     """Every cell of one kit, or those named, written to build/lib/KIT/CORNER.lib."""
-    return run_libraries([kit_name], build_root, {kit_name: cells} if cells else None, rounds)[kit_name]
+    return run_libraries([kit_name], build_root, {kit_name: cells} if cells else None, rounds, pending)[kit_name]

@@ -20,11 +20,13 @@ FIRST_EDGE_S = 100e-12
 # quiet time before it
 ARC_START_S = 10e-12
 
-# the probe's generous windows
+# the probe's generous windows, which hold an output of up to about 12 kOhm; a weaker output's
+# probe runs again over a window twice as long, at most MAX_DOUBLINGS times
 SETTLE_S = 0.2e-9
 SETTLE_RAMPS = 4
 SETTLE_OHMS = 20e3
 PROBE_SPANS = 100
+MAX_DOUBLINGS = 6
 
 # ngspice's truncation-error control picks the steps below a maximum step of STEP_SHARE of the
 # edge's output transition; the probe's transition sets PROBE_SHARE of it, so that a measured
@@ -106,12 +108,13 @@ class ArcPoint:
     """One point of an arc session, in seconds and farads.
 
     Each edge is a run of its own from the DC state before its ramp: edge a with the related pin
-    rising, edge b with it falling, both ramps starting at ARC_START_S. Without steps the session
-    takes three runs an edge at most. A probe over a generous window finds the output's delay and
-    transition. The measured run then takes PROBE_SHARE of that transition as its maximum step,
-    and its window ends where settled() puts it. It runs once more at a smaller step should its own transition call for one
-    under STEP_SHARE. The session prints the steps and windows it took. A point with steps runs
-    each edge once, over the windows given.
+    rising, edge b with it falling, both ramps starting at ARC_START_S. A probe over a generous
+    window finds the output's delay and transition, and runs again over a doubled window, up to
+    MAX_DOUBLINGS times, while the output has not crossed its far slew threshold. The measured run
+    then takes PROBE_SHARE of that transition as its maximum step, and its window ends where
+    settled() puts it. It runs once more at a smaller step should its own transition call for one
+    under STEP_SHARE. The session prints the steps, windows and doublings it took. A point with
+    steps runs each edge once, over the windows given.
     """
 
     transition_ps: float
@@ -212,11 +215,13 @@ def edges(header, sense):
 
 
 def arc_measures(setup):
-    """Per edge: the run's maximum step and window end, its time points, delay, transition, and
-    per powered supply the charge over the window and the mean current over its quiet end."""
+    """Per edge: the run's maximum step and window end, how often its probe's window was doubled,
+    its time points, delay, transition, and per powered supply the charge over the window and the
+    mean current over its quiet end."""
     names = []
     for edge in "ab":
-        names += [f"step_{edge}", f"end_{edge}", f"points_{edge}", f"delay_{edge}", f"slew_{edge}"]
+        names += [f"step_{edge}", f"end_{edge}", f"doublings_{edge}", f"points_{edge}", f"delay_{edge}",
+                  f"slew_{edge}"]
         for supply in setup.powered:
             names += [f"charge_{edge}_{supply.lower()}", f"current_{edge}_{supply.lower()}"]
     return names
@@ -237,9 +242,10 @@ def _side_inputs(setup, pin, side_levels):
 
 
 def _vectors(setup):
-    """Per edge, the measures that the session prints from vectors; step and end come from strings."""
+    """Per edge, the measures that the session prints from vectors; step, end and doublings come
+    from strings."""
     return {edge: [name for name in arc_measures(setup) if name.split("_")[1] == edge
-                   and name.split("_")[0] not in ("step", "end")] for edge in "ab"}
+                   and name.split("_")[0] not in ("step", "end", "doublings")] for edge in "ab"}
 
 
 def arc_deck(setup, pin, sense, side_levels, points, until=None, reltol=RELTOL):
@@ -252,7 +258,8 @@ def arc_deck(setup, pin, sense, side_levels, points, until=None, reltol=RELTOL):
         pin=pin, sense=sense, side_inputs=_side_inputs(setup, pin, side_levels), points=points,
         edge_a=edge_a, edge_b=edge_b, powered=setup.powered, vectors=_vectors(setup),
         probe_share=PROBE_SHARE, step_rule=STEP_SHARE, settle_slews=SETTLE_SLEWS, quiet_slews=QUIET_SLEWS,
-        delay_share=DELAY_SHARE, stop_steps=STOP_STEPS, method=METHOD, reltol=reltol, until=until, **setup.values())
+        delay_share=DELAY_SHARE, stop_steps=STOP_STEPS, max_doublings=MAX_DOUBLINGS, method=METHOD, reltol=reltol,
+        until=until, **setup.values())
 
 
 @dataclass(frozen=True)

@@ -15,6 +15,7 @@ from pathlib import Path
 
 from .. import kits
 from ..kits import KitError
+from ..pending import PendingError, read_pending
 
 CELLS = {
     "sky130hd": ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand2_1",
@@ -91,6 +92,38 @@ def corner(kit, name=None):
         return corners[name]
     except KeyError:
         raise CellError(f"kit {kit} has no corner {name!r}; corners: {', '.join(corners)}") from None
+
+
+# cells left out of the written library
+
+def left_out(kit, corner_name=None, pending="signoff/pending"):
+    """{cell: row} of the kit's cells that the pending list leaves out of the library of a corner,
+    each by a row NAME:liberty:CELL/CORNER/present of the kit's configuration, the row that signoff
+    asks for when a cell's tables miss."""
+    configuration = kits.kit(kit).name
+    corner_name = corner(kit, corner_name).name
+    try:
+        rows = read_pending(pending)
+    except PendingError as error:
+        raise CellError(f"the cells left out of {kit}'s library are not known: {error}") from None
+    found = {}
+    for row in rows:
+        if (row.name, row.check) != (configuration, "liberty") or not row.item:
+            continue
+        parts = row.item.split("/")
+        if len(parts) != 3 or parts[1:] != [corner_name, "present"]:
+            continue
+        if parts[0] not in CELLS[kit]:
+            raise CellError(f"{pending}:{row.number}: {row.key} leaves out {parts[0]}, which {kit} does not "
+                            f"characterise")
+        found[parts[0]] = row
+    return found
+
+
+def written_cells(kit, corner_name=None, pending="signoff/pending"):
+    """The kit's cells that go into its library at a corner, in the order of CELLS."""
+    out = left_out(kit, corner_name, pending)
+    return tuple(cell for cell in CELLS[kit] if cell not in out)
 
 
 # subcircuit copy

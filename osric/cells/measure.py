@@ -40,13 +40,14 @@ MAX_LOAD_DOUBLINGS = 16
 DRIVEN_SHARE = 0.1
 ROUNDING = 1e-5                 # ngspice prints six digits
 
-PROBE_MEASURES = ["slew_a", "slew_b"]
+PROBE_MEASURES = ["slew_a", "slew_b", "doublings_a", "doublings_b"]
 
 RESULT = re.compile(r"^osric\s+(\S+)\s+(\S+)\s+(\S*)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FAILED = re.compile(r"^\s*meas\w*\s+\w+\s+(\w+)\b.*\bfailed!")
 OUT_OF_INTERVAL = re.compile(r"measure\s+(\w+)\b.*out of interval")
 NO_VARIABLE = re.compile(r"&(\w+): no such variable")
+UNSETTLED = re.compile(r"^osric\s+(p\d+)\s+unsettled_([ab])\s+(\S+)\s*$")
 
 
 def prepare(kit, cell, build_root="build", corner=None, copy=True):
@@ -148,6 +149,7 @@ class Tally:
     runs: int = 0
     points: int = 0
     arc_seconds: float = 0.0
+    doubled: int = 0        # probes that ran again over a doubled window
 
     def add_session(self, seconds, arc):
         with _lock:
@@ -160,6 +162,10 @@ class Tally:
         with _lock:
             self.runs += runs
             self.points += int(points)
+
+    def add_doubled(self, probes):
+        with _lock:
+            self.doubled += probes
 
 
 def tally(setup):
@@ -294,7 +300,9 @@ def _run_arc(setup, pin, sense, side_levels, points, until=None, reltol=RELTOL):
     places = {tag: _place(point) for tag, point in tags.items()}
     expected = {"p0": names} if until is not None else {tag: names for tag in tags}
     what = _arc_what(setup, pin, sense, side_levels)
-    found = parse_log(run_session(setup, text, what, arc=True), expected, what, places, _arc_labels(setup, sense))
+    log = run_session(setup, text, what, arc=True)
+    _check_unsettled(setup, pin, sense, log, tags, what)
+    found = parse_log(log, expected, what, places, _arc_labels(setup, sense))
     result = {}
     for tag, point in tags.items():
         if tag not in found:
@@ -308,7 +316,25 @@ def _run_arc(setup, pin, sense, side_levels, points, until=None, reltol=RELTOL):
         result[point] = found[tag]
     if until is None:
         tally(setup).add_runs(2 * len(result), sum(values["points_a"] + values["points_b"] for values in result.values()))
+    tally(setup).add_doubled(sum(values[f"doublings_{edge}"] > 0 for values in result.values() for edge in "ab"))
     return result
+
+
+def _check_unsettled(setup, pin, sense, log, tags, what):
+    """A probe whose output had not crossed its far slew threshold at the end of its last doubled
+    window stops the run."""
+    for line in log.splitlines():
+        match = UNSETTLED.match(line.strip())
+        if not match:
+            continue
+        tag, name, window = match.groups()
+        if tag not in tags or not NUMBER.match(window):
+            raise SpiceError(f"{what}: garbled result line {line.strip()!r}")
+        edge = decks.edges(setup.header, sense)["ab".index(name)]
+        raise SpiceError(f"{what}: {setup.ports.output} has not crossed {edge.slew_to:.4g} V, the far slew threshold "
+                         f"of {edge.output}_transition, after {pin} {edge.input}s, by the end of a "
+                         f"{float(window) * 1e9:.4g} ns probe window doubled {decks.MAX_DOUBLINGS} times, "
+                         f"at {_place(tags[tag])}")
 
 
 def _refine_steps(setup, pin, sense, side_levels, measured):

@@ -161,7 +161,7 @@ def run(kit_name, build_root="build", pending="signoff/pending"):
     corner = kitcells.corner(kit_name).name
     header = library_header(kit_name, corner)
     max_transition_ps = header.default_max_transition * header.units["time_unit"].si / 1e-12
-    cells = kitcells.CELLS[kit_name]
+    cells = kitcells.written_cells(kit_name, pending=pending)
     listed = read_listed(pending, cells)
     for cell in cells:
         kitcells.copy_cell(kit_name, cell, build_root)

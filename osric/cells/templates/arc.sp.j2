@@ -17,6 +17,44 @@ meas tran {{ tag }}_{{ prefix }}slew_{{ name }} trig v({{ output }}) val={{ edge
 meas tran {{ tag }}_{{ prefix }}delay_{{ name }} trig v({{ pin }}) val={{ edge.input_level | num }} {{ edge.input }}=1 targ v({{ output }}) val={{ edge.output_level | num }} {{ edge.output }}=1
 {%- endmacro %}
 
+{#- a probe whose output has not crossed its far slew threshold by the end of its window runs
+    again over a window twice as long, at most max_doublings times; past that the session prints
+    the last window and stops, and the characterisation with it -#}
+{% macro probe(tag, name, edge, point) -%}
+set osric_probe_step = "{{ point.probe_step | num }}"
+set osric_probe_stop = "{{ point.stop(name) | num }}"
+set osric_doublings = 0
+tran $osric_probe_step $osric_probe_stop 0 $osric_probe_step
+{{ short(tag, edge) }}
+while $osric_short = 1
+if $osric_doublings ge {{ max_doublings }}
+break
+end
+let {{ tag }}_value = 2 * $osric_probe_step
+set osric_probe_step = "$&{{ tag }}_value"
+let {{ tag }}_value = 2 * $osric_probe_stop
+set osric_probe_stop = "$&{{ tag }}_value"
+let {{ tag }}_value = $osric_doublings + 1
+set osric_doublings = "$&{{ tag }}_value"
+destroy all
+tran $osric_probe_step $osric_probe_stop 0 $osric_probe_step
+{{ short(tag, edge) }}
+end
+if $osric_short = 1
+echo "osric {{ tag }} unsettled_{{ name }} $osric_probe_stop"
+quit
+end
+{%- endmacro %}
+
+{% macro short(tag, edge) -%}
+{% if edge.output == "rise" -%}
+let {{ tag }}_value = vecmax(v({{ output }})) lt {{ edge.slew_to | num }}
+{% else -%}
+let {{ tag }}_value = vecmin(v({{ output }})) gt {{ edge.slew_to | num }}
+{% endif -%}
+set osric_short = "$&{{ tag }}_value"
+{%- endmacro %}
+
 {#- a charge window opens one step before its ramp, or at the run's start, in the quiet time, so that it never starts on the ramp's corner -#}
 {% macro measured(tag, name, edge, point) -%}
 tran $osric_step $osric_stop 0 $osric_step
@@ -44,15 +82,16 @@ alterparam osric_ramp_end={{ (point.start + ramp) | num }}
 alterparam osric_load={{ point.load | num }}
 reset
 {% if until is not none -%}
-tran {{ point.probe_step | num }} {{ point.stop(name) | num }} 0 {{ point.probe_step | num }}
+{{ probe(tag, name, edge, point) }}
 {{ edge_measures(tag, name, edge, "") }}
 echo "osric {{ tag }} slew_{{ name }} $&{{ tag }}_slew_{{ name }}"
+echo "osric {{ tag }} doublings_{{ name }} $osric_doublings"
 if {{ tag }}_slew_{{ name }} >= {{ until | num }}
 set osric_reached = 1
 end
 {% else -%}
 {% if not point.fixed -%}
-tran {{ point.probe_step | num }} {{ point.stop(name) | num }} 0 {{ point.probe_step | num }}
+{{ probe(tag, name, edge, point) }}
 {{ edge_measures(tag, name, edge, "probe_") }}
 * the window ends once the output has settled
 let {{ tag }}_step = {{ tag }}_probe_slew_{{ name }} * {{ probe_share | num }}
@@ -80,9 +119,11 @@ end
 set osric_step = "{{ (point.step_a if name == "a" else point.step_b) | num }}"
 set osric_end = "{{ (point.end_a if name == "a" else point.end_b) | num }}"
 set osric_stop = "{{ point.stop(name) | num }}"
+set osric_doublings = 0
 {{ measured(tag, name, edge, point) -}}
 {% endif -%}
 echo "osric {{ tag }} step_{{ name }} $osric_step"
+echo "osric {{ tag }} doublings_{{ name }} $osric_doublings"
 echo "osric {{ tag }} end_{{ name }} $osric_end"
 {% for measure in vectors[name] -%}
 echo "osric {{ tag }} {{ measure }} $&{{ tag }}_{{ measure }}"
