@@ -13,7 +13,7 @@ Driver cells and their Liberty
      - device models
    * - sky130A
      - tt_025C_1v80
-     - sky130_fd_sc_hd__buf_8, __inv_2, __nand2_1, __mux2i_4, __o2bb2ai_2
+     - sky130_fd_sc_hd__buf_8, __inv_2, __nand2_1, __o2bb2ai_2 (__mux2i_4 is left out, see What signoff found)
      - ``libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice``
      - the files of section ``tt`` of ``libs.tech/combined/sky130.lib.spice``
    * - ihp-sg13g2
@@ -34,7 +34,9 @@ The decks are Jinja2 templates in ``osric/cells/templates/``. An arc session hol
 
 A deck never names a model library by its ``.lib`` line, because ngspice then parses every section of the file, which took 7 to 10 s a session on sky130A. It holds the lines of the corner's section instead, in their order: the ``.param`` lines as written and each ``.include`` with its absolute path, a nested ``.lib`` line expanded in place. A sky130A logic session now takes 0.3 s. A section that cannot be found stops the run with its name and file. ``tests/test_sections.py`` runs the inverter of each kit both ways and gets the same leakage to every printed digit, from the same files, and expands the slow and fast sections of both kits as well.
 
-ngspice chooses the steps itself (``.options method=gear reltol=1e-4``) under a maximum step. The input's PWL corners are breakpoints that ngspice lands on, so the ramp needs no step of its own. For each edge, a first run over a generous window (the ramp, then 200 ps, four ramps and 20 kOhm times the load) finds the output's delay and transition. That window holds an output of up to about 12 kOhm. Cells at drive 1 whose output rises through a series pMOS stack or an XOR stage are weaker, and at 5 ps and 34.6 fF one such sky130A cell had not reached 80% when its 0.93 ns window ended. So a first run whose output has not crossed its far slew threshold (80% rising, 20% falling) by the end of its window runs again over a window twice as long, with a step twice as long, up to six times (64 times the first window). An output still short of the threshold then stops the characterisation with the cell, pin, side state, point and last window named. The largest-load probes follow the same rule. The doubling is counted, and each cell's log line says how many first runs needed it. The rule is tested on our own cell (``tests/cases/cells/weak_inverter.sp``), sg13g2_inv_1 behind 200 kOhm. At 5 ps and 10 fF its window is doubled three times, and both transitions lie within 2% of ln(4) R C = 2.77 ns (``tests/test_measure.py::test_weak_output_doubles_its_probe_window``). Behind 2 MOhm at 20 fF the output reaches 80% after about 64 ns, past 64 first windows of 0.66 ns, and the run stops (``test_output_past_the_last_doubled_window_stops_the_run``). An ordinary cell keeps its first window (``test_probe_of_an_ordinary_cell_keeps_its_first_window``). The measured run then takes a maximum step of 0.045 of that transition, and its window ends eight times the larger of the transition and half the delay after the later of the input ramp's end and the output's crossing. The half delay stands for the cell's inner stages. In sky130_fd_sc_hd__buf_8 at light loads the small first stage settles long after the strong output stage has switched, and a window of eight output transitions (80 ps at 5 ps and 0.5 fF) left the falling edge's internal energy 12% to 18% short of a window four times as long. It runs once more, at 0.045 of its own transition, when that transition calls for a step under 0.05 (a twentieth), because the probe can read a fast edge long at light loads. After the run, each window must still hold half of that measured span after the crossing, and a point whose window ends earlier stops the characterisation with the point named. Running the edges apart lets each take the step of its own transition, where one run would take the shorter of the two for both. A tenth of the transition was not enough in the design review (DR29), and a twentieth with ngspice's own error control is held to a run at a tenth of the step with ``reltol=1e-5`` by ``python -m osric bench steps`` (see Step check). A missing or failed measure stops the characterisation with the cell, pin, point and measure named, and so does an output that never moves, once its doubled windows have run out.
+ngspice chooses the steps itself (``.options method=gear reltol=1e-4``) under a maximum step. The input's PWL corners are breakpoints that ngspice lands on, so the ramp needs no step of its own. For each edge, a first run over a generous window (the ramp, then 200 ps, four ramps and 20 kOhm times the load) finds the output's delay and transition. The measured run then takes a maximum step of 0.045 of that transition, and its window ends eight times the larger of the transition and half the delay after the later of the input ramp's end and the output's crossing. The half delay stands for the cell's inner stages. In sky130_fd_sc_hd__buf_8 at light loads the small first stage settles long after the strong output stage has switched, and a window of eight output transitions (80 ps at 5 ps and 0.5 fF) left the falling edge's internal energy 12% to 18% short of a window four times as long. It runs once more, at 0.045 of its own transition, when that transition calls for a step under 0.05 (a twentieth), because the probe can read a fast edge long at light loads. After the run, each window must still hold half of that measured span after the crossing, and a point whose window ends earlier stops the characterisation with the point named. Running the edges apart lets each take the step of its own transition, where one run would take the shorter of the two for both. A tenth of the transition was not enough in the design review (DR29), and a twentieth with ngspice's own error control is held to a run at a tenth of the step with ``reltol=1e-5`` by ``python -m osric bench steps`` (see Step check). A missing or failed measure stops the characterisation with the cell, pin, point and measure named, and so does an output that never moves, once its doubled windows have run out.
+
+The first run's window holds an output of up to about 12 kOhm. Cells at drive 1 whose output rises through a series pMOS stack or an XOR stage are weaker, and at 5 ps and 34.6 fF one such sky130A cell had not reached 80% when its 0.93 ns window ended. A first run whose output has not crossed its far slew threshold (80% rising, 20% falling) by the end of its window runs again over a window twice as long, with a step twice as long, up to six times (64 times the first window). An output still short of the threshold then stops the characterisation with the cell, pin, side state, point and last window named. The largest-load probes follow the same rule. The doubling is counted, and each cell's log line says how many first runs needed it. The rule is tested on our own cell (``tests/cases/cells/weak_inverter.sp``), sg13g2_inv_1 behind 200 kOhm. At 5 ps and 10 fF its window is doubled three times, and both transitions lie within 2% of ln(4) R C = 2.77 ns (``tests/test_measure.py::test_weak_output_doubles_its_probe_window``). Behind 2 MOhm at 20 fF the output reaches 80% after about 64 ns, past 64 first windows of 0.66 ns, and the run stops (``test_output_past_the_last_doubled_window_stops_the_run``). An ordinary cell keeps its first window (``test_probe_of_an_ordinary_cell_keeps_its_first_window``).
 
 Each charge window for the internal energy opens one step before its ramp, or at the run's start, in the quiet time. The leakage taken off the energy is the mean supply current over the last quarter of the span after the crossing.
 

@@ -116,7 +116,7 @@ The plan's design review came in rounds. Rows DR1 to DR22 are its first two, on 
      - serious
      - Side states in which the related pin cannot move the output give no crossing, and the session stops.
      - Only side states in which the DC function lets the pin move the output are simulated.
-     - ``osric/cells/characterise.py`` (``side_states``, ``plan_pin``). ``tests/test_characterise.py::test_side_states_of_an_and_or_invert``, ``test_side_states_of_a_select_pin_have_both_senses``, ``test_floating_output_is_no_side_state``, ``test_plan_screens_every_state_once_at_a_grid_point``, ``test_when_split_just_past_and_just_under_five_percent``, ``test_slowest_state_of_each_edge_in_both_orders``, ``test_plain_group_holds_the_largest_figures_at_each_point``. ``tests/test_cells.py::test_side_states_from_the_kits_cells`` (DC runs of sg13g2_a21oi_1 and sky130_fd_sc_hd__mux2i_4), ``test_state_in_which_the_pin_cannot_move_the_output_fails`` and ``test_side_state_against_ten_times_smaller``.
+     - ``osric/cells/characterise.py`` (``side_states``, ``plan_pin``). ``tests/test_characterise.py::test_side_states_of_an_and_or_invert``, ``test_side_states_of_a_select_pin_have_both_senses``, ``test_floating_output_is_no_side_state``, ``test_plan_screens_every_state_once_at_five_grid_points``, ``test_when_split_just_past_and_just_under_two_and_a_half_percent``, ``test_slowest_state_of_each_edge_at_most_points_in_both_orders``, ``test_plain_group_holds_the_largest_figures_at_each_point``. ``tests/test_cells.py::test_side_states_from_the_kits_cells`` (DC runs of sg13g2_a21oi_1 and sky130_fd_sc_hd__mux2i_4), ``test_state_in_which_the_pin_cannot_move_the_output_fails`` and ``test_side_state_against_ten_times_smaller``.
    * - DR21
      - serious
      - ebufn_2's disabled output sits at 0.45 V or 1.35 V in DC, so a function from DC reads a driven level.
@@ -514,3 +514,35 @@ One helper, given the plan and the issue, hunted faults in the side states, the 
      - The library's comment called ``max_capacitance`` the largest load of the output's tables. It is the least over the arcs of their largest loads: sky130_fd_sc_hd__o2bb2ai_2 has 0.1381 pF, while its A1_N and A2_N tables reach 0.281 pF.
      - The comment says so. The kit-file cache, which the helper found untested, now takes only files inside a kit's own folder under ``$PDK_ROOT``, so that a build folder under ``$PDK_ROOT`` is read every time.
      - ``tests/test_cells.py::test_kit_files_are_read_once_and_others_every_time``.
+
+Repairs at review of e2da117
+----------------------------
+
+Cells of both kits outside our lists were run through the landed characteriser and judged by signoff, which found the faults of rows DR33 and DR34. Row DR40 came from reading signoff's reference table of the clean-clone CI run of e2da117 against the specification. All three were put into the plan by its fifth review round, so the fixes stay inside it and no further reviewer was run on them. No limit was changed.
+
+After the fixes, 17 cells outside our lists were characterised from a copy of the work tree that became 1503a8b and judged by ``signoff run --only logic,liberty,arcs,reference`` in scratch configurations. These were sky130_fd_sc_hd__nor3_1, __nor4_1, __xor2_1, __xnor2_1, __mux2_1, __a21oi_2, __o21ai_0, __and3_4, __nand3b_1 and __a2111oi_0, and sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_nor3_1, sg13g2_a22oi_1, sg13g2_or2_2, sg13g2_xnor2_1 and sg13g2_nor4_1. Every one characterised and passed all four checks, 519 arcs items on sky130A and 381 on ihp-sg13g2, and every cell's median against the kit's tables was within 25% (the furthest sky130_fd_sc_hd__mux2_1 at 17.45% and sg13g2_xnor2_1 at 5.25%). The two lists are not the ones the issue's review ran, which it did not name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - row
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - DR33
+     - serious
+     - The probe window (200 ps, four ramps and 20 kOhm times the load) holds an output of up to about 12 kOhm. Drive-1 cells with a series pull-up or an XOR output stage, three in sky130A and one in ihp-sg13g2, stopped the characterisation on their first grid rows, for example at 5 ps and 34.6 fF, where the window ended at 0.93 ns and the rising output crossed 80% at 0.98 ns.
+     - A probe edge whose output has not crossed its far slew threshold by the end of its run (``vecmax`` or ``vecmin`` of the output against 80% or 20%) runs again with its window and its step doubled, at most six times, inside the session's ``.control`` loop. The largest-load probes take the same loop. Past the sixth doubling the session prints the window and stops, and the characterisation stops with the cell, pin, side state, point, threshold and window named. The session prints each edge's count, and each cell's log line gives the number of probes that needed a doubled window. An output that never moves (a broken cell copy, a state that cannot move the output) now stops on this rule instead of a failed measure.
+     - ``tests/test_measure.py::test_weak_output_doubles_its_probe_window`` (our cell ``tests/cases/cells/weak_inverter.sp``, sg13g2_inv_1 behind 200 kOhm, at 5 ps and 10 fF, as a grid point and as a largest-load probe: three doublings, both transitions within 2% of ln(4) R C = 2.77 ns by hand, measured 2.782 ns and 2.793 ns), ``test_output_past_the_last_doubled_window_stops_the_run`` (behind 2 MOhm at 20 fF the output needs 64 ns, past 64 first windows of 0.66 ns and within 128, and the message is checked whole), ``test_probe_of_an_ordinary_cell_keeps_its_first_window`` (sg13g2_inv_1 at its fastest and slowest corner: no doubling, first window as before), ``test_garbled_window_line_fails``. ``tests/test_cells.py::test_output_that_never_moves_names_cell_pin_point_and_measure``, ``test_state_in_which_the_pin_cannot_move_the_output_fails``, ``test_failed_measure_names_the_measure_and_its_figure``. Mutants ``probe_doubles_once_more``, ``probe_window_never_grows``, ``falling_output_short_the_wrong_way`` and ``unsettled_probe_left_to_the_parser`` are killed by these tests. In the run of the 17 cells above, the weak ones doubled their windows: sky130_fd_sc_hd__a2111oi_0 on 200 probes, __nor4_1 on 58, __nor3_1 on 31, __o21ai_0 on 19, __xor2_1 on 17, __xnor2_1 on 9 and sg13g2_nor4_1 on 1. None of our own nine cells needed it.
+   * - DR34
+     - serious
+     - Side states were compared at the middle of the first grid only. sg13g2_mux2_1's two states of A0 agree there, so only A1=0 S=0 ran, and signoff's arcs check failed the cell: A0 falling at 5 ps and 1.38 fF was 94.36 ps in the table against 100.3 ps for A1=1 S=0 (-5.9%).
+     - Every side state is screened at the four corners and the middle of the pin's first grid, one session a state. Where two states of a sense differ by more than 2.5% of the larger in any delay or transition at any of the five points, every state runs the whole grid with its ``when`` group. Otherwise, for each output edge, the state that is slowest at the most points runs, a tie going to the larger delay summed over the five points and then to the first state.
+     - ``tests/test_characterise.py::test_plan_screens_every_state_once_at_five_grid_points``, ``test_plan_splits_states_that_differ_at_a_corner_only`` (3% at one corner splits, 2% does not), ``test_when_split_just_past_and_just_under_two_and_a_half_percent`` (0.9749 and 0.9751 of each figure at each of the five points, both orders), ``test_state_slowest_at_one_corner_only_does_not_run``, ``test_slowest_state_of_each_edge_at_most_points_in_both_orders``, ``test_tie_of_points_goes_to_the_larger_sum_of_delays``, ``test_tie_of_points_and_sums_goes_to_the_first_state``. Mutants ``split_share_of_the_bound``, ``screen_at_the_middle_only`` and ``slowest_state_last_on_a_tie`` are killed. In the run of the 17 cells above, sg13g2_mux2_1's A0 and A1 each split into two ``when`` groups, and signoff gave A0 falling at 5 ps and 1.384 fF as 100.3 ps in the table against 94.4 to 100.3 ps in ngspice over the states. Of our own cells, sky130_fd_sc_hd__o2bb2ai_2's B1 and B2 now split as well (3102 arc runs against 2482).
+   * - DR40
+     - serious
+     - The specification bounds each driver's median against the kit's tables at 25% (plain netlist), and signoff gates only the library's median. sky130_fd_sc_hd__mux2i_4 stood at 25.19% over 3808 entries in the clean-clone CI run of e2da117, while the library stood at 17.5%, so a driver past its bound was written and passed CI.
+     - ``python -m osric median --kit KIT`` (``make median``, run by CI after signoff) reads signoff's ``models/reference.CORNER.csv`` and fails when a cell of the written library has a median error over 25% over its delay and transition entries, when a library cell has no entry, or when the table is missing or garbled. A cell that misses is left out of the written library by a row under signoff's key for a missing cell, ``NAME:liberty:CELL/CORNER/present``, with its measured median, and ``make lib`` and the step check skip every cell so listed. ``python -m osric pending`` refuses a row that names the gate. sky130_fd_sc_hd__mux2i_4 still stood at 25.19% with the code of 1503a8b, so it is left out and ``arcs_swapped`` moved to sky130_fd_sc_hd__o2bb2ai_2, whose rising and falling delays differ.
+     - ``tests/test_median.py`` (a hand calculation of two cells' medians, 25.01% and 24.99% and exactly 25%, the failing cell first and last, an even count, constraint rows left out, and a missing, empty, headless, short, garbled or non-numeric table and a library cell absent from it, each of which fails), ``tests/test_characterise.py::test_listed_cell_is_left_out_of_the_library``, ``test_other_rows_leave_every_cell_in``, ``test_left_out_cell_that_is_not_ours_is_refused``, ``test_missing_or_garbled_pending_list_fails``, ``tests/test_pending.py::test_row_naming_the_median_gate_is_refused``, ``test_left_out_cell_may_stand_under_the_key_of_a_missing_cell``, ``tests/test_liberty.py::test_arcs_swapped_fault_swaps_rise_and_fall_of_o2bb2ai_2_only``.

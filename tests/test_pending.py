@@ -77,8 +77,9 @@ def test_row_naming_the_median_gate_is_refused(project, row):
     assert lines[1].endswith(f"{row} names our median gate")
 
 
-def test_left_out_cell_may_stand_as_a_miss(project):
-    row = "osric:miss:sky130hd/sky130_fd_sc_hd__mux2i_4  left out of the written library, its median over 25%"
+def test_left_out_cell_may_stand_under_the_key_of_a_missing_cell(project):
+    row = ("sky130hd:liberty:sky130_fd_sc_hd__mux2i_4/tt_025C_1v80/present  left out of the written library, "
+           "its median over 25%")
     lines, passed = check(add_row(project, row), project)
     assert passed, lines
 

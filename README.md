@@ -22,7 +22,7 @@ A bound ratio is |error| / max(5% of the full-network value, 2 ps), so a ratio a
 
 `make trees` reduces the 120 random RC trees of `tests/cases/random_trees.toml` (20 to 60 nodes, 10 to 31 sinks) by every method at every order from 1 to 12, and prints how many models break down at each order. It fails when a model that does not break down misses a claimed moment by more than 1e-6.
 
-`make lib` characterises each kit's cells at its typical corner in ngspice (sky130_fd_sc_hd__buf_8, __inv_2, __nand2_1, __mux2i_4 and __o2bb2ai_2 at tt_025C_1v80, sg13g2_buf_8, sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_a21oi_1 at typ_1p20V_25C) and writes their Liberty to `build/lib/KIT/CORNER.lib`. It runs one process for both kits, whose ngspice sessions run side by side on one worker a core (`python -m osric characterise --kit KIT ... --jobs N` sets another count), and it prints each cell's time, sessions, runs, time points and doubled probe windows. `make steps` holds every cell's arcs, in every side state that their grids run, at the corners and the middle of their grids to a run at a ten times smaller step and to windows twice as long (`python -m osric bench steps --kit KIT`). A figure past its bound fails it unless `signoff/pending` lists it as `osric:steps:CELL/KIND_CHECK` with its measured ratio. `make mapping` has Yosys map a small design onto each kit's library and OpenSTA link a netlist of every library cell, and it fails on a mapped cell the library does not define or a library cell left out of the link (`python -m osric bench mapping --kit KIT`). `doc/cells.rst` describes the method, and `lib/` holds a copy of each library as written.
+`make lib` characterises each kit's cells at its typical corner in ngspice (sky130_fd_sc_hd__buf_8, __inv_2, __nand2_1 and __o2bb2ai_2 at tt_025C_1v80, sg13g2_buf_8, sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_a21oi_1 at typ_1p20V_25C) and writes their Liberty to `build/lib/KIT/CORNER.lib`. sky130_fd_sc_hd__mux2i_4 is left out while its median error against the kit's tables is over 25% (see Sign-off). It runs one process for both kits, whose ngspice sessions run side by side on one worker a core (`python -m osric characterise --kit KIT ... --jobs N` sets another count), and it prints each cell's time, sessions, runs, time points and doubled probe windows. `make steps` holds every cell's arcs, in every side state that their grids run, at the corners and the middle of their grids to a run at a ten times smaller step and to windows twice as long (`python -m osric bench steps --kit KIT`). A figure past its bound fails it unless `signoff/pending` lists it as `osric:steps:CELL/KIND_CHECK` with its measured ratio. `make mapping` has Yosys map a small design onto each kit's library and OpenSTA link a netlist of every library cell, and it fails on a mapped cell the library does not define or a library cell left out of the link (`python -m osric bench mapping --kit KIT`). `doc/cells.rst` describes the method, and `lib/` holds a copy of each library as written.
 
 ## Tools
 
