@@ -58,9 +58,10 @@ def hand_cell(name):
 
 
 def hand_library(kit_name, path, names=None):
-    """Our writer's library of the kit's header and hand-made cells, by default every cell of the kit."""
+    """Our writer's library of the kit's header and hand-made cells, by default every cell that the
+    kit's library holds."""
     corner = kitcells.corner(kit_name).name
-    names = kitcells.CELLS[kit_name] if names is None else names
+    names = kitcells.written_cells(kit_name) if names is None else names
     return write_library(kit_name, corner, [hand_cell(name) for name in names], path, "hand")
 
 
@@ -134,7 +135,7 @@ def test_netlist_of_every_cell_links(tmp_path, kit_name):
     library = hand_library(kit_name, tmp_path / "every.lib")
     top = f"every_cell_{kit_name}"
     linked = link_netlist(library, CASES / "mapping" / f"{top}.v", top, tmp_path)
-    assert sorted(linked.values()) == sorted(kitcells.CELLS[kit_name])
+    assert sorted(linked.values()) == sorted(kitcells.written_cells(kit_name))
     assert link_coverage(library_cells(library), linked) == ([], [])
 
 
