@@ -112,7 +112,7 @@ Each arc has ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transi
 
 A round of refinement looks at every middle point between two neighbours along either axis, at the geometric middle of their index values. The grid predicts the interpolation error there from the curvature of the three grid points on either side (the exact error of a quadratic through them), in units of max(2.5%, 1 ps), half of signoff's bound in both terms. Only middles predicted at more than half the bound are run. On the first rounds of the four cells of release 1, with every middle run, each middle that missed had been predicted at 1.37 times the bound or more, and no middle predicted under half the bound missed by more than 0.55 of it. Where a run differs from the bilinear interpolation of the table by more than the bound, the middle becomes a new row or column, and its runs become its values. At most three rounds are run. An arc whose last round still misses, run or predicted, stops the characterisation with the cell and arc named. A smooth table costs its 64 grid points and nothing more. The prediction cannot see a bend that lies wholly between two grid points and leaves its neighbours straight. Signoff's arcs check, which simulates points between ours, is the gate for such a case.
 
-.. list-table:: Grids of ``make lib`` at 814458a, one row a related pin, the same in the clean-clone CI run of 25568a6
+.. list-table:: Grids of ``make lib`` in the clean-clone CI runs of 649c980 and 846067d, one row a related pin
    :header-rows: 1
 
    * - cell
@@ -160,33 +160,6 @@ A round of refinement looks at every middle point between two neighbours along e
      - 174
      - 139.4 fF
      - 0.88
-   * - sky130_fd_sc_hd__mux2i_4
-     - A0
-     - 2, 2
-     - 2
-     - 12 x 13
-     - 2
-     - 193
-     - 273.5 fF
-     - 0.92
-   * - sky130_fd_sc_hd__mux2i_4
-     - A1
-     - 2, 2
-     - 2
-     - 12 x 13
-     - 2
-     - 192
-     - 273.4 fF
-     - 0.94
-   * - sky130_fd_sc_hd__mux2i_4
-     - S
-     - 2, 2
-     - 0
-     - 11 x 9
-     - 2
-     - 132
-     - 276.7 fF
-     - 0.97
    * - sky130_fd_sc_hd__o2bb2ai_2
      - A1_N
      - 3, 3
@@ -207,22 +180,22 @@ A round of refinement looks at every middle point between two neighbours along e
      - 0.83
    * - sky130_fd_sc_hd__o2bb2ai_2
      - B1
-     - 3, 2
-     - 0
+     - 3, 3
+     - 3
      - 11 x 8
      - 2
      - 128
      - 138.5 fF
-     - 0.89
+     - 0.94
    * - sky130_fd_sc_hd__o2bb2ai_2
      - B2
-     - 3, 2
-     - 0
-     - 11 x 12
+     - 3, 3
+     - 3
+     - 12 x 12
      - 2
-     - 169
+     - 174
      - 138.1 fF
-     - 0.99
+     - 0.97
    * - sg13g2_buf_8
      - A
      - 1, 1
@@ -287,7 +260,7 @@ A round of refinement looks at every middle point between two neighbours along e
      - 297 fF
      - 0.90
 
-A grid point costs one run of each edge in each side state that the grid runs, so the composite grid of a pin costs its points times its states. The clean-clone CI run of 25568a6 (the code of 814458a, ``taskset -c 0,1``, empty HOME and cache) ran all nine cells at once on two workers, and the step took 15.8 minutes (947 s).
+A grid point costs one run of each edge in each side state that the grid runs, so the composite grid of a pin costs its points times its states. The clean-clone CI run of 846067d (``taskset -c 0,1``, empty HOME and cache) ran the eight cells of the written libraries at once on two workers, and the step took 7.0 minutes (417 s).
 
 .. list-table:: ngspice work per cell in that run
    :header-rows: 1
@@ -302,58 +275,54 @@ A grid point costs one run of each edge in each side state that the grid runs, s
      - 14
      - 264
      - 695
-     - 0.34
-     - 92
+     - 0.225
+     - 60
    * - sky130_fd_sc_hd__inv_2
      - 18
      - 464
      - 340
-     - 0.08
-     - 40
+     - 0.055
+     - 26
    * - sky130_fd_sc_hd__nand2_1
      - 26
      - 714
      - 315
-     - 0.08
-     - 63
-   * - sky130_fd_sc_hd__mux2i_4
-     - 71
-     - 2092
-     - 344
-     - 0.33
-     - 684
+     - 0.050
+     - 37
    * - sky130_fd_sc_hd__o2bb2ai_2
-     - 119
-     - 2482
-     - 478
-     - 0.27
-     - 664
+     - 135
+     - 3102
+     - 447
+     - 0.163
+     - 508
    * - sg13g2_buf_8
      - 14
      - 276
      - 558
-     - 0.14
-     - 41
+     - 0.077
+     - 22
    * - sg13g2_inv_1
      - 14
      - 410
      - 307
-     - 0.06
-     - 25
+     - 0.035
+     - 15
    * - sg13g2_nand2_1
      - 26
      - 680
      - 296
-     - 0.10
-     - 65
+     - 0.057
+     - 39
    * - sg13g2_a21oi_1
      - 60
      - 1544
      - 293
-     - 0.14
-     - 211
+     - 0.080
+     - 124
 
-The cells share the two workers, so a cell's wall time says little, and the session seconds (sessions times their mean) are its cost. sky130_fd_sc_hd__mux2i_4 and __o2bb2ai_2 take 71% of the 1885 session seconds, through their 6 and 10 side-state grids. With the code of c67c277, run alone on one core with an empty cache beside 26efc62 on another core of this machine, sky130_fd_sc_hd__buf_8 took 88.3 s against 396.4 s, 4.5 times faster.
+The cells share the two workers, so a cell's wall time says little, and the session seconds (sessions times their mean) are its cost. sky130_fd_sc_hd__o2bb2ai_2 takes 61% of the 831 session seconds, through its 12 side-state grids. No probe of these cells needed a doubled window. With the code of c67c277, run alone on one core with an empty cache beside 26efc62 on another core of this machine, sky130_fd_sc_hd__buf_8 took 88.3 s against 396.4 s, 4.5 times faster.
+
+The five-point screen costs no edge runs of its own in these cells. Every pin with several states of one sense now splits, so each screen point is a grid point of a state that runs the grid, and the grid takes it from the cache. The split at 2.5% added o2bb2ai_2's third state of B1 and B2 to their grids, 620 edge runs (3102 against 2482 with the one-point screen at 5%), about 101 session seconds at this run's 0.163 s a run, or 0.8 minutes on two workers. sky130_fd_sc_hd__mux2i_4, which the e2da117 run characterised in 2092 edge runs, is left out of the library (see What signoff found).
 
 The miss is in units of max(2.5%, 1 ps), so 1 is the bound.
 
@@ -378,12 +347,12 @@ The header's ``default_max_capacitance`` is copied from the kit as it stands. Th
 Yosys and OpenSTA
 -----------------
 
-``python -m osric bench mapping --kit KIT`` (``make mapping``, run by CI after ``make lib``) has Yosys map ``tests/cases/mapping/mux_aoi.v``, a 4-bit two-way multiplexer beside an and-or-invert term, onto the library we wrote (``read_liberty -lib``, ``synth``, ``abc -liberty``), and fails on any cell that the library does not define, any Yosys internal cell left over, or any warning. ABC refuses a library of two cell classes, which is why each kit carries a NAND2. OpenSTA then links ``every_cell_KIT.v``, a hand-written netlist that instantiates every cell of the library once, and every library cell must be among its instances. Yosys mapped the design onto 3 sky130_fd_sc_hd__inv_2 and 14 sky130_fd_sc_hd__nand2_1, and onto sg13g2_a21oi_1, sg13g2_inv_1 and 12 sg13g2_nand2_1 (libraries of 50bb731). It never picked sky130_fd_sc_hd__mux2i_4 or __o2bb2ai_2, so the link of the hand-written netlist is what shows that OpenSTA takes them.
+``python -m osric bench mapping --kit KIT`` (``make mapping``, run by CI after ``make lib``) has Yosys map ``tests/cases/mapping/mux_aoi.v``, a 4-bit two-way multiplexer beside an and-or-invert term, onto the library we wrote (``read_liberty -lib``, ``synth``, ``abc -liberty``), and fails on any cell that the library does not define, any Yosys internal cell left over, or any warning. ABC refuses a library of two cell classes, which is why each kit carries a NAND2. OpenSTA then links ``every_cell_KIT.v``, a hand-written netlist that instantiates every cell of the library once, and every library cell must be among its instances. Yosys mapped the design onto 3 sky130_fd_sc_hd__inv_2 and 14 sky130_fd_sc_hd__nand2_1, and onto sg13g2_a21oi_1, sg13g2_inv_1 and 12 sg13g2_nand2_1 (libraries of 50bb731). It never picked sky130_fd_sc_hd__mux2i_4 or __o2bb2ai_2, so the link of the hand-written netlist is what shows that OpenSTA takes them. The netlist holds one instance of each cell of the written library, so mux2i_4 has none while it is left out (see What signoff found).
 
 What signoff found
 ------------------
 
-.. list-table:: Signoff in the clean-clone CI run of 4954cb1
+.. list-table:: Signoff in the clean-clone CI run of 846067d
    :header-rows: 1
 
    * - kit
@@ -392,26 +361,61 @@ What signoff found
      - arcs
      - median error against the kit's tables
    * - sky130A
-     - 5 of 5
-     - 19 of 19
-     - 210 of 210
-     - 17.5% of 8524 entries (at most 25%), sky130_fd_sc_hd__mux2i_4 furthest at 25.2%
+     - 4 of 4
+     - 16 of 17, the missing sky130_fd_sc_hd__mux2i_4 listed
+     - 186 of 186
+     - 11.7% of 7052 entries (at most 25%), sky130_fd_sc_hd__buf_8 furthest at 16.7%
    * - ihp-sg13g2
      - 4 of 4
      - 16 of 16
      - 104 of 104
      - 5.0% of 3796 entries, sg13g2_buf_8 furthest at 7.35%
 
-Our tables run faster than the kits'. The kits' tables were probably made from extracted netlists, while signoff and we simulate the plain ones. The limit is on each kit's median over all its cells, and sky130_fd_sc_hd__mux2i_4 alone lies past it. The planted fault ``doubled_length`` doubles the channel length of sg13g2_buf_8's output nMOS in the cell copy, and its ``build`` characterises the kit again in signoff's copy, so the damaged copy is what gets simulated. The fault ``arcs_swapped`` has the Liberty writer swap ``cell_rise`` and ``cell_fall`` on sky130_fd_sc_hd__mux2i_4, and its ``build`` writes the library again in signoff's copy, from the cache. Signoff catches it on A0's falling delay at 441.9 ps and 111.1 fF, which the table then gives as 654.2 ps against 325.9 ps in ngspice.
+Our tables run faster than the kits'. The kits' tables were probably made from extracted netlists, while signoff and we simulate the plain ones. Signoff's limit is on each kit's median over all its cells, and the specification bounds each cell's median as well, at 25% for a plain netlist. ``python -m osric median --kit KIT`` (``make median``, run by CI after signoff) reads signoff's ``models/reference.CORNER.csv`` and fails when a cell of the written library is over that bound. It takes each entry's error as signoff does, |ours - kit| over |kit|, over the cell's delay and transition entries.
+
+.. list-table:: Median error of each cell against the kit's tables, ``make median`` in the clean-clone CI run of 846067d
+   :header-rows: 1
+
+   * - cell
+     - median
+     - entries
+   * - sky130_fd_sc_hd__buf_8
+     - 16.72%
+     - 324
+   * - sky130_fd_sc_hd__inv_2
+     - 5.87%
+     - 600
+   * - sky130_fd_sc_hd__nand2_1
+     - 6.19%
+     - 1056
+   * - sky130_fd_sc_hd__o2bb2ai_2
+     - 12.49%
+     - 5072
+   * - sg13g2_buf_8
+     - 7.35%
+     - 288
+   * - sg13g2_inv_1
+     - 6.42%
+     - 360
+   * - sg13g2_nand2_1
+     - 4.96%
+     - 800
+   * - sg13g2_a21oi_1
+     - 4.43%
+     - 2348
+
+sky130_fd_sc_hd__mux2i_4 stood at 25.19% over 3808 entries in the clean-clone CI run of e2da117 and again with the code of 1503a8b, so it is left out of the written library. It stands in ``signoff/pending`` under signoff's key for a missing cell, ``sky130hd:liberty:sky130_fd_sc_hd__mux2i_4/tt_025C_1v80/present``, with that median, which is why signoff's verdict on sky130hd is OPEN and not PASS. ``make lib`` and the step check leave out every cell that such a row names, and ``python -m osric characterise --kit sky130hd --cell sky130_fd_sc_hd__mux2i_4`` characterises it again. The split of side states at 2.5% took sky130_fd_sc_hd__o2bb2ai_2 from 15.68% in the run of e2da117 to 12.49%, because its B1 and B2 now carry a ``when`` group for each state.
+
+The planted fault ``doubled_length`` doubles the channel length of sg13g2_buf_8's output nMOS in the cell copy, and its ``build`` characterises the kit again in signoff's copy, so the damaged copy is what gets simulated. Signoff caught it in the run of 846067d on the leakage of A, 1142 pW in the table against 561.2 pW in ngspice. The fault ``arcs_swapped`` has the Liberty writer swap ``cell_rise`` and ``cell_fall`` on sky130_fd_sc_hd__o2bb2ai_2, whose rising and falling delays differ, and its ``build`` writes the library again in signoff's copy, from the cache. It moved there from mux2i_4 when that cell was left out. Signoff catches it on A1_N's falling delay at 11.29 ps and 46.05 fF, which the table then gives as 225.1 ps against 197.4 ps in ngspice.
 
 Step check
 ----------
 
 ``python -m osric bench steps --kit KIT`` (``make steps`` for both kits, run by CI) runs every related pin at the four corners and the middle of its first 8 x 8 grid three times, in every side state that the grid runs: as the characteriser runs it, over the same windows at a tenth of each edge's maximum step with ``reltol=1e-5``, and at its own step over windows that reach twice as far past the crossing. Delay and transition must agree within max(0.5%, 0.2 ps). Internal energy must agree within 0.5% of its size plus the load's C V^2, because at a large load it is the small remainder of the supply energy less C V^2. The bench prints each cell's worst figure of each kind and check in units of its bound, with the point, and fails past 1. ``tests/test_steps.py::test_coarse_step_fails_the_check`` shows that a maximum step of half the output transition fails the step check, and ``test_short_windows_fail_the_check`` that windows of two transitions fail the window check. A figure past its bound passes only while ``signoff/pending`` lists it as ``osric:steps:CELL/KIND_CHECK`` with a reason that begins with its measured ratio (``ratio 1.47: ...``). It fails when it comes out more than 5% worse than that ratio, and a listed figure back within its bound fails too, so that its row is removed.
 
-The multi-input cells miss in two ways, and both stand on the list. At 5 ps and 0.5 fF the internal energy of an edge through a series stack keeps growing with the window, because the stack's inner node charges below threshold long after the output has settled. For sg13g2_a21oi_1's A1 the falling energy grows by 0.068 fJ when the window doubles and by 0.23 fJ at 64 windows, against 0.12 fJ measured and a bound of 0.0042 fJ, so no window settles it. The worst case is sky130_fd_sc_hd__mux2i_4's A0 with A1 and S low, whose falling energy grows by 0.48 fJ when the window doubles, a quarter of the 1.88 fJ written, because the branch of the mux that S has turned off keeps charging its inner nodes. With the slowest ramp into the lightest load the output follows the cell's transfer curve, which bends near 50%, and the maximum step of 0.045 of the output transition leaves the delay up to 1 ps (0.73%) off a tenth of the step (sg13g2_a21oi_1's B1 at 2507 ps, 14.8 ps steps). A third of the step comes within 0.08 ps there. Signoff's arcs check passes these cells, whose bound is 5% or 2 ps.
+The multi-input cells miss in two ways, and both stand on the list. At 5 ps and 0.5 fF the internal energy of an edge through a series stack keeps growing with the window, because the stack's inner node charges below threshold long after the output has settled. For sg13g2_a21oi_1's A1 the falling energy grows by 0.068 fJ when the window doubles and by 0.23 fJ at 64 windows, against 0.12 fJ measured and a bound of 0.0042 fJ, so no window settles it. sky130_fd_sc_hd__mux2i_4 was the worst case in the run of e2da117, with A0's falling energy (A1 and S low) growing by 0.48 fJ when the window doubled, a quarter of the 1.88 fJ written, because the branch of the mux that S has turned off keeps charging its inner nodes. It is now left out of the library, and its rows with it. With the slowest ramp into the lightest load the output follows the cell's transfer curve, which bends near 50%, and the maximum step of 0.045 of the output transition leaves the delay up to 1 ps (0.73%) off a tenth of the step (sg13g2_a21oi_1's B1 at 2507 ps, 14.8 ps steps). A third of the step comes within 0.08 ps there. Signoff's arcs check passes these cells, whose bound is 5% or 2 ps.
 
-.. list-table:: ``make steps`` in the clean-clone CI run of 4954cb1, worst bound ratio per cell and check over every side state that a grid runs (* listed in ``signoff/pending``)
+.. list-table:: ``make steps`` in the clean-clone CI run of 846067d, worst bound ratio per cell and check over every side state that a grid runs (* listed in ``signoff/pending``)
    :header-rows: 1
 
    * - cell
@@ -434,16 +438,11 @@ The multi-input cells miss in two ways, and both stand on the list. At 5 ps and 
      - 0.36 (A, B=1, 1500 ps, 140.1 fF)
      - 0.54 (B, A=1, 5 ps, 0.5 fF)
      - 1.4* (B, A=1, 5 ps, 0.5 fF)
-   * - sky130_fd_sc_hd__mux2i_4
-     - 4* (A1, A0=1 S=1, 1500 ps, 0.5 fF)
-     - 0.47 (A0, A1=1 S=0, 1500 ps, 273.5 fF)
-     - 3.3* (A0, A1=0 S=0, 5 ps, 0.5 fF)
-     - 24* (A0, A1=0 S=0, 5 ps, 0.5 fF)
    * - sky130_fd_sc_hd__o2bb2ai_2
      - 0.94 (B1, A1_N=0 A2_N=0 B2=0, 5 ps, 0.5 fF)
      - 0.48 (B1, A1_N=0 A2_N=1 B2=0, 1500 ps, 138.5 fF)
      - 0.99 (A2_N, A1_N=1 B1=1 B2=0, 5 ps, 0.5 fF)
-     - 12* (B2, A1_N=0 A2_N=1 B1=0, 5 ps, 0.5 fF)
+     - 12* (B2, A1_N=1 A2_N=0 B1=0, 5 ps, 0.5 fF)
    * - sg13g2_buf_8
      - 0.28 (A, 2507 ps, 4998 fF)
      - 0.23 (A, 112 ps, 49.99 fF)
@@ -470,9 +469,9 @@ Delay and transition do not move at all when the windows grow, because the run t
 Budget
 ------
 
-The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean-clone CI run of commit 4954cb1 (``taskset -c 0,1 bash .ci/run`` with an empty HOME) took 35.8 minutes and exited 0, while other jobs ran on the machine's other cores. Its steps, against the plan's lines, with the runs of 9dce441 and c67c277 beside them:
+The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean-clone CI run of commit 846067d (``taskset -c 0,1 bash .ci/run`` with an empty HOME) took 19.3 minutes (1160 s) and exited 0. The run of 649c980 before it stopped in the mapping bench, whose netlist still held mux2i_4, but its steps up to there took 3.7 minutes for the wire report, 6.1 minutes for the characterisation and 1.7 minutes for the step check. The steps of 846067d, against the plan's lines, with the runs of 9dce441, c67c277 and 4954cb1 beside them:
 
-.. list-table:: CI on 2 cores, clean clones of 9dce441, c67c277 and 4954cb1
+.. list-table:: CI on 2 cores, clean clones of 9dce441, c67c277, 4954cb1 and 846067d
    :header-rows: 1
 
    * - step
@@ -480,52 +479,68 @@ The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean
      - 9dce441
      - c67c277
      - 4954cb1
+     - 846067d
    * - install and unit tests
      - 4 min
      - 3.0 min (653 tests)
      - 2.6 min (931 tests)
      - 3.5 min (1030 tests and 2 expected failures)
+     - 1.9 min (1159 tests and 2 expected failures)
    * - wire report, both kits, Magic included
      - 6 min
      - 7.1 min (14 nets a kit), over the line
      - 6.5 min, over the line
      - 6.9 min, over the line
+     - 4.6 min
    * - scale bench at 10^4 nodes and random-tree study
      - 1 min
      - 1.1 min
      - 0.9 min
      - 1.1 min
+     - 0.4 min
    * - characterisation at the typical corner
-     - 15 min for the 10 cells
+     - 21 min for 10 cells with CCS tables, and the corner sample
      - 11.2 min for 4 cells, the kits side by side
      - 1.5 min for 4 cells on two workers
      - 14.7 min for 9 cells on two workers (15.8 min in the run of 25568a6, same code)
+     - 7.0 min for 8 cells on two workers, mux2i_4 left out
    * - step check, both kits
-     -
+     - 4 min
      - not built
      - 0.6 min
      - 3.2 min, every state that a grid runs
+     - 1.5 min
    * - Yosys mapping and OpenSTA link, both kits
      -
      - not built
      - not built
      - 4 s
-   * - signoff of signoff/sky130hd.toml
-     - 15 min for all configurations
+     - 2 s
+   * - signoff of signoff/sky130hd.toml, with 4 faults
+     - 11 min for all configurations
      - 3.3 min, 3 faults
      - 3.1 min, 3 faults
-     - 3.0 min, 4 faults
+     - 3.0 min
+     - 1.8 min
    * - signoff of signoff/sg13g2.toml, with 4 faults
      -
      - 5.1 min
      - 3.1 min
      - 3.4 min
+     - 2.2 min
+   * - median gate, both kits
+     -
+     - not built
+     - not built
+     - not built
+     - under 1 s
    * - stages and timed paths
      - 8 min
      - not built
      - not built
      - not built
+     - not built
 
-The wire report is over its line. In the run of 9dce441 each net took 7 to 22 s of playback in its 37 sessions, and the fork nets added in that commit took 15 s each. The row ``osric:todo:budget/wire_report`` in ``signoff/pending`` stands until the playback is batched better or the sample is made smaller.
+The wire report was over its 6-minute line in the runs of 9dce441, c67c277 and 4954cb1, the last of which shared the machine with other jobs on its other cores. It took 3.7 and 4.6 minutes in the runs of 649c980 and 846067d, with no change to the wire bench since 4954cb1, so its row ``osric:todo:budget/wire_report`` is taken off ``signoff/pending``. In the run of 9dce441 each net took 7 to 22 s of playback in its 37 sessions, and the fork nets took 15 s each.
 
-Characterisation of the nine cells took 14.7 and 15.8 minutes in two clean-clone CI runs of the same code, about the plan's 15-minute line for ten cells. The row ``osric:todo:budget/characterisation`` stands, because one run was over and sky130_fd_sc_hd__ebufn_2 and the slow and fast corners are still to come. Most of the time goes to sky130_fd_sc_hd__mux2i_4 and __o2bb2ai_2 (see Tables), whose side states each run a whole grid where they differ by more than 5%.
+Characterisation of the eight cells took 7.0 minutes in the run of 846067d and 6.1 minutes in that of 649c980, against 14.7 and 15.8 minutes for nine cells at 4954cb1 and 25568a6. Most of the difference is sky130_fd_sc_hd__mux2i_4, which is left out of the library, and part of it is the machine, whose edge runs were faster in these two runs (0.225 s against 0.34 s for sky130_fd_sc_hd__buf_8's 264 runs). The five-point screen costs no edge runs of its own, and the split at 2.5% added 620 edge runs of o2bb2ai_2, about 0.8 minutes (see Tables). The row ``osric:todo:budget/characterisation`` stands until sky130_fd_sc_hd__ebufn_2, the CCS tables and the corner sample are built and measured against the 21-minute line.
