@@ -520,7 +520,7 @@ Repairs at review of e2da117
 
 Cells of both kits outside our lists were run through the landed characteriser and judged by signoff, which found the faults of rows DR33 and DR34. Row DR40 came from reading signoff's reference table of the clean-clone CI run of e2da117 against the specification. All three were put into the plan by its fifth review round, so the fixes stay inside it and no further reviewer was run on them. No limit was changed.
 
-After the fixes, 17 cells outside our lists were characterised from a copy of the work tree that became 1503a8b and judged by ``signoff run --only logic,liberty,arcs,reference`` in scratch configurations. These were sky130_fd_sc_hd__nor3_1, __nor4_1, __xor2_1, __xnor2_1, __mux2_1, __a21oi_2, __o21ai_0, __and3_4, __nand3b_1 and __a2111oi_0, and sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_nor3_1, sg13g2_a22oi_1, sg13g2_or2_2, sg13g2_xnor2_1 and sg13g2_nor4_1. Every one characterised and passed all four checks, 519 arcs items on sky130A and 381 on ihp-sg13g2, and every cell's median against the kit's tables was within 25% (the furthest sky130_fd_sc_hd__mux2_1 at 17.45% and sg13g2_xnor2_1 at 5.25%). The two lists are not the ones the issue's review ran, which it did not name.
+After the fixes, 17 cells outside our lists were characterised from a copy of the work tree that became 1503a8b and judged by ``signoff run --only logic,liberty,arcs,reference`` in scratch configurations. These were sky130_fd_sc_hd__nor3_1, __nor4_1, __xor2_1, __xnor2_1, __mux2_1, __a21oi_2, __o21ai_0, __and3_4, __nand3b_1 and __a2111oi_0, and sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_nor3_1, sg13g2_a22oi_1, sg13g2_or2_2, sg13g2_xnor2_1 and sg13g2_nor4_1. Every one characterised and passed all four checks, 519 arcs items on sky130A and 381 on ihp-sg13g2, and every cell's median against the kit's tables was within 25% (the furthest sky130_fd_sc_hd__mux2_1 at 17.45% and sg13g2_xnor2_1 at 5.25%). The review of e2da117 did not name the cells it ran, so these lists may differ from its own.
 
 .. list-table::
    :header-rows: 1
