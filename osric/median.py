@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import kits
 from .cells import kitcells
+from .liberty import HeaderError, library_cells
 
 # bound of a driver cell characterised from its plain netlist
 BOUND = Fraction(1, 4)
@@ -21,8 +22,6 @@ FLOOR = Fraction(1, 10**15)            # signoff's floor under |kit|
 # whatever the binary rounding of its entries would have been.
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 INDEX = re.compile(r"\d+( \d+)*")
-CELL_GROUP = re.compile(r'^[ \t]*cell[ \t]*\([ \t]*(?:"([^"\n]*)"|([^\s")]*))[ \t]*\)', re.MULTILINE)
-COMMENT = re.compile(r"/\*.*?\*/", re.DOTALL)
 
 
 class MedianError(ValueError):
@@ -97,30 +96,6 @@ def read_table(path):
     return cells
 
 
-def library_cells(path):
-    """[(name, line)] of the cell groups of a Liberty file, quoted or not, in file order."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MedianError(f"{path}: no such Liberty file; make lib writes it") from None
-    except UnicodeDecodeError as error:
-        raise MedianError(f"{path}: not a text file ({error})") from None
-
-    # blank out comments but keep their newlines, so line numbers still hold
-    text = COMMENT.sub(lambda match: re.sub(r"[^\n]", " ", match.group()), text)
-    cells = []
-    for match in CELL_GROUP.finditer(text):
-        line = text.count("\n", 0, match.start()) + 1
-        name = match.group(1) if match.group(1) is not None else match.group(2)
-        if not name:
-            raise MedianError(f"{path}:{line}: cell group without a name")
-        cells.append((name, line))
-    if not cells:
-        raise MedianError(f"{path}: no cell group")
-    return cells
-
-
 def median(values):
     ordered = sorted(values)
     middle = len(ordered) // 2
@@ -136,30 +111,32 @@ def percent(value):
 def check(table_path, library_path):
     """Lines to print and whether every cell of the library is within the bound."""
     cells = read_table(table_path)
-    library = library_cells(library_path)
+    try:
+        library = library_cells(library_path)
+    except HeaderError as error:
+        raise MedianError(str(error)) from None
     bound = f"{float(BOUND) * 100:g}%"
 
-    missing = [(name, line) for name, line in library if name not in cells or not cells[name].errors]
+    missing = [name for name in library if name not in cells or not cells[name].errors]
     if missing:
-        raise MedianError("\n".join(f"{library_path}:{line}: cell {name} has no delay or transition entry in "
-                                    f"{table_path}" for name, line in missing))
+        raise MedianError("\n".join(f"{library_path}: cell {name} has no delay or transition entry in {table_path}"
+                                    for name in missing))
 
-    width = max(len(name) for name, _ in library)
+    width = max(len(name) for name in library)
     lines = []
     over = []
-    for name, line in library:
+    for name in library:
         errors = cells[name].errors
         value = median(errors)
         within = value <= BOUND
         lines.append(f"{name:<{width}}  {percent(value):>8}  {len(errors):>5} entries  "
                      f"{'within' if within else 'over'} {bound}")
         if not within:
-            over.append(f"{name} {percent(value)} ({library_path}:{line})")
+            over.append(f"{name} {percent(value)}")
 
     # cells the library does not hold, and constraint rows, are named but not judged
-    names = {name for name, _ in library}
     for name, entries in cells.items():
-        if name not in names:
+        if name not in library:
             lines.append(f"note: {name} has {len(entries.errors)} entries in {table_path}:{entries.line} "
                          f"but no cell group in {library_path}, so it is not judged")
     constraints = sum(entries.constraints for entries in cells.values())

@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from osric.__main__ import main
-from osric.median import BOUND, MedianError, check, default_paths, library_cells, median, read_table
+from osric.liberty import library_cells
+from osric.median import BOUND, MedianError, check, default_paths, median, read_table
 
 CASES = Path(__file__).parent / "cases" / "median"
 
@@ -52,8 +53,7 @@ def test_just_past_just_under_and_exactly_the_bound():
     assert cell_line(lines, "sky130_fd_sc_hd__inv_2").split()[1::3] == ["25.01%", "over"]
     assert cell_line(lines, "sky130_fd_sc_hd__buf_8").split()[1::3] == ["24.99%", "within"]
     assert cell_line(lines, "sky130_fd_sc_hd__nand2_1").split()[1::3] == ["25.00%", "within"]
-    assert lines[-1] == (f"median: FAIL, 1 of 3 cells over 25%: sky130_fd_sc_hd__inv_2 25.01% "
-                         f"({CASES / 'bound.lib'}:3)")
+    assert lines[-1] == "median: FAIL, 1 of 3 cells over 25%: sky130_fd_sc_hd__inv_2 25.01%"
 
 
 def test_table_cell_outside_the_library_is_a_note():
@@ -96,7 +96,7 @@ def test_constraint_rows_are_left_out():
 
 
 def test_library_cells_quoted_or_not_and_outside_comments():
-    assert library_cells(CASES / "hand.lib") == [("sky130_fd_sc_hd__mux2i_4", 7), ("sky130_fd_sc_hd__o2bb2ai_2", 9)]
+    assert library_cells(CASES / "hand.lib") == ["sky130_fd_sc_hd__mux2i_4", "sky130_fd_sc_hd__o2bb2ai_2"]
 
 
 @pytest.mark.parametrize("table, message", [
@@ -142,7 +142,7 @@ def test_header_alone_fails(tmp_path):
 
 
 def test_library_cell_absent_from_the_table_fails():
-    with pytest.raises(MedianError, match=rf"absent.lib:5: cell sky130_fd_sc_hd__inv_2 has no delay or transition "
+    with pytest.raises(MedianError, match=rf"absent.lib: cell sky130_fd_sc_hd__inv_2 has no delay or transition "
                                           rf"entry in .*hand.csv"):
         check(CASES / "hand.csv", CASES / "absent.lib")
 
@@ -151,7 +151,7 @@ def test_library_cell_with_only_constraint_rows_fails(tmp_path):
     table = tmp_path / "reference.csv"
     text = (CASES / "constraint.csv").read_text().splitlines()
     table.write_text("\n".join(text[:1] + text[4:]) + "\n")
-    with pytest.raises(MedianError, match="constraint.lib:3: cell sg13g2_dfrbp_1 has no delay or transition entry"):
+    with pytest.raises(MedianError, match="constraint.lib: cell sg13g2_dfrbp_1 has no delay or transition entry"):
         check(table, CASES / "constraint.lib")
 
 

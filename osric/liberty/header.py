@@ -117,15 +117,32 @@ def library_header(kit_name, corner):
     return read_library_header(kit_liberty(kit_name, corner))
 
 
-def read_library_header(path):
-    path = Path(path)
+def _liberty_text(path):
     try:
-        text = path.read_text()
+        return Path(path).read_text()
     except FileNotFoundError:
         raise HeaderError(f"{path}: no such Liberty file") from None
     except UnicodeDecodeError as error:
         raise HeaderError(f"{path}: not a text file ({error})") from None
-    return parse_library_header(text, path)
+
+
+def read_library_header(path):
+    return parse_library_header(_liberty_text(path), Path(path))
+
+
+def library_cells(path):
+    """Names of the cell groups of a Liberty file, in file order."""
+    from liberty.parser import parse_liberty
+
+    text = _liberty_text(path)
+    try:
+        parsed = parse_liberty(text)
+    except Exception as error:
+        raise HeaderError(f"{path}: Liberty does not parse ({type(error).__name__}: {error})") from None
+    names = [str(getattr(group.args[0], "value", group.args[0])).strip('"') for group in parsed.get_groups("cell")]
+    if not names:
+        raise HeaderError(f"{path}: no cell group")
+    return names
 
 
 def parse_library_header(text, source):

@@ -9,10 +9,9 @@ import tempfile
 from collections import Counter
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from ..cells import kitcells
 from ..kits import KitError, kit
+from .header import HeaderError, library_cells
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases" / "mapping"
 DESIGN = "mux_aoi"
@@ -35,21 +34,11 @@ class MappingError(KitError):
 
 # library cells
 
-def library_cells(library):
-    """Names of the cell groups of a Liberty file, in file order."""
-    library = Path(library)
+def _cells(library):
     try:
-        text = library.read_text()
-    except FileNotFoundError:
-        raise MappingError(f"{library}: no such Liberty file") from None
-    try:
-        parsed = parse_liberty(text)
-    except Exception as error:
-        raise MappingError(f"{library}: Liberty does not parse ({type(error).__name__}: {error})") from None
-    names = [str(getattr(group.args[0], "value", group.args[0])).strip('"') for group in parsed.get_groups("cell")]
-    if not names:
-        raise MappingError(f"{library}: no cell group")
-    return names
+        return library_cells(library)
+    except HeaderError as error:
+        raise MappingError(str(error)) from None
 
 
 # tool runs
@@ -124,7 +113,7 @@ def netlist_cells(netlist, top, cells):
 def map_design(library, verilog, top, folder):
     """{cell type: count} of the design top of verilog, mapped by Yosys and ABC onto library."""
     library, verilog, folder = _prepare(library, verilog, folder)
-    cells = library_cells(library)
+    cells = _cells(library)
     netlist = folder / f"{top}.json"
     netlist.unlink(missing_ok=True)
     script = folder / f"{top}.ys"
@@ -229,7 +218,7 @@ def check_kit(kit_name, build_root="build"):
     if not library.is_file():
         raise MappingError(f"{library}: no such library; make lib writes it")
     folder = Path(build_root, "mapping", kit_name)
-    cells = library_cells(library)
+    cells = _cells(library)
 
     mapped = map_design(library, CASES / f"{DESIGN}.v", DESIGN, folder)
     every_cell = f"every_cell_{kit_name}"
