@@ -76,14 +76,15 @@ def run_bench(arguments):
     if arguments.bench == "mapping":
         return run_mapping(arguments)
 
-    from .bench import print_figures, run_wires
+    from .benches.wires import print_figures, run_wires
     summary = run_wires(arguments.kit, jobs=arguments.jobs, build_root=arguments.build)
     print_figures(summary)
     return 0
 
 
 def run_steps(arguments):
-    from .cells import measure, steps
+    from .benches import steps
+    from .cells import measure
 
     kits.kit(arguments.kit)
     if arguments.jobs is not None:
@@ -94,7 +95,7 @@ def run_steps(arguments):
 
 
 def run_mapping(arguments):
-    from .liberty.mapping import check_kit
+    from .benches.mapping import check_kit
 
     lines, passed = check_kit(arguments.kit, arguments.build)
     print("\n".join(lines))
@@ -110,7 +111,7 @@ def run_pending(arguments):
 
 
 def run_median(arguments):
-    from .median import check, default_paths
+    from .benches.median import check, default_paths
 
     table, library = default_paths(arguments.kit, arguments.build)
     lines, passed = check(arguments.csv or table, arguments.lib or library)
@@ -119,7 +120,7 @@ def run_median(arguments):
 
 
 def run_scale(sizes):
-    from . import scale
+    from .benches import scale
 
     results = []
     for nodes in sizes or scale.SIZES:
@@ -131,7 +132,7 @@ def run_scale(sizes):
 
 
 def run_trees(spec_path):
-    from . import trees
+    from .benches import trees
 
     study = trees.run(trees.TreeSpec.read(spec_path or trees.SPEC))
     print("\n".join(trees.report(study)))
@@ -157,7 +158,7 @@ def run_characterise(arguments):
 
 
 def run_report(arguments):
-    from .bench import run_wires
+    from .benches.wires import run_wires
     from .report import plot, read_summary, text_report
 
     for kit_name in arguments.kit or sorted(kits.KITS):

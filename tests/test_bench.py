@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from osric import compare, mna
-from osric.bench import BenchError, NetResult, Worst, new_checks, read_listed_misses, reduce_net, summarise
+from osric.benches.wires import BenchError, NetResult, Worst, new_checks, read_listed_misses, reduce_net, summarise
 from osric.compare import Choice, Ratios
 from osric.projection import MAX_ORDER, METHODS, ReducedModel, Reducer, check
 from osric.rctree import RCTree

@@ -7,7 +7,9 @@ from pathlib import Path
 import pytest
 
 from osric import kits
-from osric.cells import characterise, decks, kitcells, measure, steps
+from osric.benches import steps
+from osric.cells import characterise, decks, kitcells, measure
+from osric.liberty import library_header
 from osric.spice.run import SpiceError
 
 CASES = Path(__file__).parent / "cases" / "cells"
@@ -141,6 +143,23 @@ def test_side_state_against_ten_times_smaller(runs, setups):
     fine = measure.arc_raw(setup, "B1", "negative_unate", A21OI_STATE, [POINT], fixed=fixed, reltol=1e-5)[POINT]
     for name in ("delay_a", "slew_a", "delay_b", "slew_b"):
         assert coarse[name] == pytest.approx(fine[name], rel=STEP_TOLERANCE), name
+
+
+@pytest.mark.parametrize("kit, cell, pin, side", [
+    ("sg13g2", "sg13g2_a21oi_1", "B1", {"A1": 1, "A2": 0}),
+    ("sky130hd", "sky130_fd_sc_hd__mux2i_4", "A1", {"A0": 1, "S": 1}),
+])
+def test_slow_ramp_into_the_lightest_load_against_ten_times_smaller(build, kit, cell, pin, side):
+    # the output follows the input along the transfer curve, which bends near 50%; under ngspice's
+    # default charge tolerance the error control never cut a step at 0.5 fF, and the delay came
+    # out 1.00 ps (a21oi, 0.73%) and 0.79 ps (mux2i) late
+    setup = measure.prepare(kit, cell, build / "slow")
+    point = (library_header(kit, setup.corner).max_transition_ps, 0.5)
+    ours = measure.arc_raw(setup, pin, "negative_unate", side, [point])[point]
+    fixed = {point: (ours["step_a"] / 10, ours["step_b"] / 10, ours["end_a"], ours["end_b"])}
+    fine = measure.arc_raw(setup, pin, "negative_unate", side, [point], fixed=fixed, reltol=1e-5)[point]
+    for name in ("delay_a", "slew_a", "delay_b", "slew_b"):
+        assert steps.bound_ratio(ours[name] * 1e12, fine[name] * 1e12) <= 1, name
 
 
 @pytest.mark.parametrize("cell", INVERTERS.values())

@@ -161,6 +161,10 @@ def test_units_of_the_kit_headers():
     ihp = library_header("sg13g2", "typ_1p20V_25C")
     assert ihp.power(3.25) == pytest.approx(3250.0, rel=1e-12)               # nW to 1pW
 
+    # the grids' largest transition, and the step check's: default_max_transition in ps
+    assert sky130.max_transition_ps == pytest.approx(1500.0, rel=1e-12)      # 1.5 in 1ns
+    assert ihp.max_transition_ps == pytest.approx(2507.4, rel=1e-12)         # 2.5074 in 1ns
+
 
 def test_units_of_a_header_in_ps_ff_and_uw():
     header = read_library_header(CASES / "header.lib")
@@ -168,6 +172,7 @@ def test_units_of_a_header_in_ps_ff_and_uw():
     assert header.capacitance(4.11) == pytest.approx(4.11, rel=1e-12)       # fF to 1ff
     assert header.energy(2.5) == pytest.approx(2.5, rel=1e-12)              # fJ to 1ff x 1V^2 = fJ
     assert header.power(3.25) == pytest.approx(0.00325, rel=1e-12)          # nW to 1uW
+    assert header.max_transition_ps == pytest.approx(900.0, rel=1e-12)      # 900 in 1ps
 
     # the kit's VDD stays as given, VSS is added
     assert header.voltage_map == (("VDD", 1.45), ("GND", 0.0), ("VSS", 0.0))
@@ -206,6 +211,17 @@ def test_garbled_header_names_the_file(tmp_path):
         read_library_header(no_cell)
 
 
+@pytest.mark.parametrize("top", ["celllib (hand)", "library (hand, other)", "library ()"])
+def test_top_group_that_is_not_one_library_is_refused(tmp_path, top):
+    text = (CASES / "header.lib").read_text()
+    changed, count = re.subn(r"(?m)^library\s*\([^)]*\)", top, text)
+    assert count == 1
+    path = tmp_path / "top.lib"
+    path.write_text(changed)
+    with pytest.raises(HeaderError, match=r"top\.lib: the header is not one library group"):
+        read_library_header(path)
+
+
 @pytest.mark.parametrize("key", REQUIRED)
 def test_missing_key_names_file_and_key(tmp_path, key):
     lines = (CASES / "header.lib").read_text().splitlines(keepends=True)
@@ -221,6 +237,8 @@ def test_missing_key_names_file_and_key(tmp_path, key):
     ("time_unit", '"1 fortnight"', "time_unit '1 fortnight' is not understood"),
     ("leakage_power_unit", '"1nV"', "leakage_power_unit '1nV' is not understood"),
     ("capacitive_load_unit", "(1, nf)", "capacitive_load_unit .* is not understood"),
+    ("capacitive_load_unit", "(0, ff)", "capacitive_load_unit .* is not understood"),
+    ("slew_derate_from_library", "0", r"slew_derate_from_library = 0(\.0)? is not positive"),
     ("delay_model", "polynomial", "delay_model 'polynomial' is not table_lookup"),
     ("nom_voltage", "high", "nom_voltage = .* is not a number"),
     ("default_operating_conditions", "other", "default_operating_conditions 'other' names no"),

@@ -10,9 +10,9 @@ from osric.__main__ import main
 from osric.cells import kitcells
 from osric.cells.model import Arc, Cell, InputPin, Table
 from osric.kits import KitError
-from osric.liberty import mapping, write_library
-from osric.liberty.mapping import (MappingError, check_kit, library_cells, link_coverage, link_netlist, map_design,
-                                   netlist_cells)
+from osric.benches.mapping import check_kit
+from osric.liberty import library_cells, mapping, write_library
+from osric.liberty.mapping import MappingError, link_coverage, link_netlist, map_design, netlist_cells
 
 ROOT = Path(__file__).parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -256,3 +256,31 @@ def test_bench_maps_into_a_relative_build_folder(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     assert main(["bench", "mapping", "--kit", "sg13g2", "--build", "build"]) == 0
     assert "mapping.library_cells_not_linked = 0" in capsys.readouterr().out
+
+
+# the caller's terminal
+
+@pytest.mark.parametrize("term", [None, "", "dumb", "xterm"])
+def test_bench_maps_whatever_terminal_the_caller_has(tmp_path, monkeypatch, capsys, term):
+    # with TERM unset, empty or dumb, and a TMPDIR of 36 characters or more, yosys-abc's readline
+    # scrolled its echo of the script's long path sideways and Yosys waited on it until the time-out
+    if term is None:
+        monkeypatch.delenv("TERM", raising=False)
+    else:
+        monkeypatch.setenv("TERM", term)
+    monkeypatch.delenv("COLUMNS", raising=False)
+    monkeypatch.setattr(mapping, "TOOL_TIMEOUT_S", 60)
+    build = tmp_path / ("a_build_folder_whose_path_is_longer_than_a_terminal_line_" * 2)
+    assert len(str(build / "mapping" / "sg13g2")) > 80
+    hand_library("sg13g2", build / "lib" / "sg13g2" / f"{kitcells.corner('sg13g2').name}.lib")
+    assert main(["bench", "mapping", "--kit", "sg13g2", "--build", str(build)]) == 0
+    assert "mapping.library_cells_not_linked = 0" in capsys.readouterr().out
+
+
+def test_tools_get_their_own_terminal_and_temporary_folder(monkeypatch, tmp_path):
+    monkeypatch.setenv("TERM", "xterm-256color")
+    monkeypatch.setenv("COLUMNS", "40")
+    monkeypatch.setenv("TMPDIR", "/nowhere")
+    environment = mapping.tool_environment(tmp_path)
+    assert (environment["TERM"], environment["COLUMNS"], environment["TMPDIR"]) == ("dumb", "8192", str(tmp_path))
+    assert environment["PATH"] == os.environ["PATH"]

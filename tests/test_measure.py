@@ -172,7 +172,8 @@ def test_refined_step_is_checked(monkeypatch, inverter, edge, factor, refused):
 
     monkeypatch.setattr(measure, "_run_arc", fake_run)
     if refused:
-        with pytest.raises(SpiceError, match=r"not both within 0\.05 of their output transitions at transition 50 ps"):
+        with pytest.raises(SpiceError, match=rf"not both within {STEP_SHARE:g} of their output transitions at "
+                                             r"transition 50 ps"):
             measure._refine_steps(inverter, "A", "negative_unate", {}, {point: first})
     else:
         assert measure._refine_steps(inverter, "A", "negative_unate", {}, {point: first}) == {point: rerun}

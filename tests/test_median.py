@@ -7,7 +7,7 @@ import pytest
 
 from osric.__main__ import main
 from osric.liberty import library_cells
-from osric.median import BOUND, MedianError, check, default_paths, median, read_table
+from osric.benches.median import BOUND, MedianError, check, default_paths, median, read_table
 
 CASES = Path(__file__).parent / "cases" / "median"
 

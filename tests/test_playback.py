@@ -12,7 +12,7 @@ from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
 from osric import compare, elmore, kits, mna
-from osric.bench import BenchError, Worst, read_listed_misses
+from osric.benches.wires import BenchError, Worst, read_listed_misses
 from osric.projection import ReducedModel, Reducer, check
 from osric.rctree import RCTree
 from osric.spice import decks, run
@@ -746,7 +746,7 @@ def test_missing_ngspice_fails(monkeypatch, tmp_path):
 
 
 def test_elmore_error_on_branch_without_capacitance():
-    from osric.bench import elmore_error
+    from osric.benches.wires import elmore_error
 
     tree = RCTree(name="bare_branch", root="in", capacitance={"in": 0.0, "a": 0.0, "b": 0.0, "c": 5.0},
                   resistors=[("in", "a", 1.0), ("a", "b", 2.0), ("in", "c", 3.0)], sinks={"sink1": "b", "sink2": "c"})
@@ -822,7 +822,7 @@ def test_missing_cache_entry_is_silent(tmp_path, capsys):
 
 
 def test_bench_runs_again_over_unreadable_entries(tmp_path, header, capsys):
-    from osric.bench import bench_net, net_summary
+    from osric.benches.wires import bench_net, net_summary
 
     def bench(build):
         checks = {"elmore": Worst(), "moments": Worst(), "psd": Worst(least=True), "mirror": Worst()}

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from osric import scale
+from osric.benches import scale
 from osric.elmore import elmore
 from osric.projection import MOMENT_LIMIT
 
@@ -70,7 +70,7 @@ def test_child_run_that_fails_is_an_error():
 def test_peak_memory_against_a_known_allocation():
     # 256 MiB written page by page must show as 256 MiB more peak, not half or twice that,
     # in a child started from a parent that holds 512 MiB itself
-    code = ("import numpy as np; from osric.scale import peak_rss_mib; before = peak_rss_mib(); "
+    code = ("import numpy as np; from osric.benches.scale import peak_rss_mib; before = peak_rss_mib(); "
             "block = np.ones(256 * 2**20 // 8); print(before, peak_rss_mib())")
     ballast = np.ones(512 * 2**20 // 8)
     before, after = map(float, subprocess.run([sys.executable, "-c", code], capture_output=True, text=True,

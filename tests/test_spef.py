@@ -220,6 +220,10 @@ ANNOTATION = ["osric elmore branch receiver_sink1/A 28.5 28.6",
      "garbled marker"),
     (["osric net branch", "osric cap branch 40.0", "osric elmore branch receiver_sink1/A 28.5 nan"]
      + ANNOTATION[1:], "not numbers"),
+    (["osric net branch", "osric cap branch 40.0", "osric elmore branch receiver_sink1/A 28.5 late"]
+     + ANNOTATION[1:], r"readback\.log: net branch: Elmore delays '28\.5 late' are not numbers"),
+    (["osric net branch", "osric cap branch 40.0", "osric elmore branch receiver_sink1/A early 28.5"]
+     + ANNOTATION[1:], r"readback\.log: net branch: Elmore delays 'early 28\.5' are not numbers"),
     (["osric net branch", "osric cap branch 40.0"] + ANNOTATION[:-1], "stops before its end"),
 ])
 def test_bad_report_fails(lines, message):

@@ -4,9 +4,9 @@ import math
 
 import pytest
 
-from osric.cells import steps
+from osric.benches import steps
 from osric.cells.characterise import PinPlan, SenseGroup, SideState
-from osric.cells.steps import StepError, bound_ratio, check_points, energy_ratio
+from osric.benches.steps import StepError, bound_ratio, check_points, energy_ratio
 
 INVERTING = SideState((), "negative_unate")
 
@@ -61,12 +61,23 @@ def test_every_state_that_the_grid_runs_is_checked(monkeypatch):
     assert result == [(states[0], states[0]), (states[2], states[2])]
 
 
+@pytest.mark.parametrize("kit_name, limit", [("sky130hd", 1500.0), ("sg13g2", 2507.4)])
+def test_grids_reach_the_headers_maximum_transition_in_ps(monkeypatch, tmp_path, kit_name, limit):
+    # default_max_transition is 1.5 and 2.5074 in the kits' 1ns time unit
+    fake_arcs(monkeypatch, {("cell_x", "A"): {(5.0, 0.5): point_figures(0.5, 0.5, 0.5)}}, kit_name)
+    limits = []
+    monkeypatch.setattr(steps, "check_pin",
+                        lambda setup, truth, pin, limit: limits.append(limit) or [(INVERTING, {})])
+    steps.run(kit_name, pending=pending(tmp_path))
+    assert limits == [pytest.approx(limit, rel=1e-12)]
+
+
 # the report and its verdict
 
-def fake_arcs(monkeypatch, figures):
+def fake_arcs(monkeypatch, figures, kit_name="sg13g2"):
     """run() over hand-made figures per (cell, pin) instead of ngspice."""
     cells = sorted({cell for cell, _ in figures})
-    monkeypatch.setattr(steps.kitcells, "CELLS", {"sg13g2": tuple(cells)})
+    monkeypatch.setattr(steps.kitcells, "CELLS", {kit_name: tuple(cells)})
     monkeypatch.setattr(steps.kitcells, "copy_cell", lambda kit, cell, build_root: None)
 
     class Setup:
@@ -191,7 +202,10 @@ def test_inverter_passes_at_our_step_and_windows(inverter, largest):
 
 
 def test_coarse_step_fails_the_check(monkeypatch, inverter, largest):
-    # a maximum step of half the output transition, with the rerun rule widened to match
+    # a maximum step of half the output transition, with the rerun rule widened to match, under
+    # ngspice's default tolerances, whose error control does not cut the steps at light loads
+    monkeypatch.setattr(steps.decks, "CHGTOL", 1e-14)
+    monkeypatch.setattr(steps.decks, "TRTOL", 7)
     monkeypatch.setattr(steps.decks, "PROBE_SHARE", 0.5)
     monkeypatch.setattr(steps.decks, "STEP_SHARE", 0.625)
     monkeypatch.setattr(steps.measure, "STEP_SHARE", 0.625)

@@ -7,11 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from osric import trees
+from osric.benches import trees
 from osric.mna import build
 from osric.projection import METHODS, MOMENT_LIMIT, ROUNDING_LIMIT, Reducer, rounding_estimate
 from osric.rctree import RCTree
-from osric.trees import Study, StudyError, TreeSpec, random_tree
+from osric.benches.trees import Study, StudyError, TreeSpec, random_tree
 
 SPEC = Path(__file__).parent / "cases" / "random_trees.toml"
 

@@ -347,7 +347,7 @@ def run_libraries(kit_names, build_root="build", cells=None, rounds=None, pendin
     limits = {}
     for kit_name in plan:
         header = library_header(kit_name, kitcells.corner(kit_name).name)
-        limits[kit_name] = header.default_max_transition * header.units["time_unit"].si / 1e-12
+        limits[kit_name] = header.max_transition_ps
 
     with concurrent.futures.ThreadPoolExecutor(len(setups)) as pool:
         futures = {key: pool.submit(characterise_cell, setup, limits[key[0]], rounds) for key, setup in setups.items()}

@@ -33,8 +33,15 @@ MAX_DOUBLINGS = 6
 # transition up to a tenth shorter still keeps the step within STEP_SHARE
 METHOD = "gear"
 RELTOL = 1e-4
-STEP_SHARE = 0.05
-PROBE_SHARE = 0.045
+STEP_SHARE = 0.075
+PROBE_SHARE = 0.0675
+# ngspice's default charge tolerance (1e-14 C) floors the error tolerance far above the charge of a
+# light load (0.5 fF at 1.2 V is 6e-16 C), so at light loads the error control never cut a step and
+# a slow ramp's output was sampled too coarsely where the transfer curve bends. CHGTOL sits well
+# under the smallest node charge; at 1e-20 C the step check's fine run stopped on a step too small
+# at a ramp corner. TRTOL takes the truncation-error estimate as it stands, not seven times looser.
+CHGTOL = 1e-18
+TRTOL = 1
 
 # an edge's window ends SETTLE_SLEWS times the larger of its output transition and DELAY_SHARE of
 # its delay after the later of its input ramp's end and its output's crossing (see settled); the
@@ -258,7 +265,7 @@ def arc_deck(setup, pin, sense, side_levels, points, until=None, reltol=RELTOL):
         pin=pin, sense=sense, side_inputs=_side_inputs(setup, pin, side_levels), points=points,
         edge_a=edge_a, edge_b=edge_b, powered=setup.powered, vectors=_vectors(setup),
         probe_share=PROBE_SHARE, step_rule=STEP_SHARE, settle_slews=SETTLE_SLEWS, quiet_slews=QUIET_SLEWS,
-        delay_share=DELAY_SHARE, stop_steps=STOP_STEPS, max_doublings=MAX_DOUBLINGS, method=METHOD, reltol=reltol,
+        delay_share=DELAY_SHARE, stop_steps=STOP_STEPS, max_doublings=MAX_DOUBLINGS, method=METHOD, reltol=reltol, chgtol=CHGTOL, trtol=TRTOL,
         until=until, **setup.values())
 
 

@@ -84,6 +84,11 @@ class LibraryHeader:
     def default_max_transition(self):
         return dict(self.defaults)["default_max_transition"]
 
+    @property
+    def max_transition_ps(self):
+        """default_max_transition in ps, the largest input transition of every grid."""
+        return self.default_max_transition * self.units["time_unit"].si / 1e-12
+
     # ps, fF, fJ, nW into the library's units
 
     def time(self, ps):

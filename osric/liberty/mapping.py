@@ -9,13 +9,16 @@ import tempfile
 from collections import Counter
 from pathlib import Path
 
-from ..cells import kitcells
-from ..kits import KitError, kit
+from ..kits import KitError
 from .header import HeaderError, library_cells
 
-CASES = Path(__file__).resolve().parents[2] / "tests" / "cases" / "mapping"
-DESIGN = "mux_aoi"
 TOOL_TIMEOUT_S = 120
+# yosys-abc echoes Yosys's "source TMPDIR/.../abc.script" through readline. Where TERM is unset,
+# empty or dumb, readline scrolls a line wider than the terminal (80 columns) sideways, and Yosys
+# waits for ever on ABC's output (a TMPDIR of 36 characters or more did it with Yosys 0.69). The
+# tools get a dumb terminal whatever the caller has, twice PATH_MAX (4096) wide, a width that
+# readline takes from COLUMNS when it writes to a pipe.
+TOOL_TERMINAL = {"TERM": "dumb", "COLUMNS": "8192"}
 
 COMPLAINT = re.compile(r"^(ABC: )?\s*(Warning|ERROR|Error)\b")
 # ABC gives its reason for refusing a library on a line of its own, without Warning or ERROR, so
@@ -34,7 +37,8 @@ class MappingError(KitError):
 
 # library cells
 
-def _cells(library):
+def cell_names(library):
+    """The cell names of a Liberty file; a file that does not parse fails as a MappingError."""
     try:
         return library_cells(library)
     except HeaderError as error:
@@ -42,6 +46,11 @@ def _cells(library):
 
 
 # tool runs
+
+def tool_environment(scratch):
+    """The caller's environment with a TMPDIR of the run's own and the terminal that the tools get."""
+    return {**os.environ, "TMPDIR": str(scratch), **TOOL_TERMINAL}
+
 
 def run_tool(command, folder, log_name):
     """(exit status, log) of command run in folder; the log is also kept as folder/log_name."""
@@ -55,7 +64,7 @@ def run_tool(command, folder, log_name):
         try:
             result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                                     stderr=subprocess.STDOUT, text=True, timeout=TOOL_TIMEOUT_S,
-                                    env={**os.environ, "TMPDIR": scratch})
+                                    env=tool_environment(scratch))
         except subprocess.TimeoutExpired:
             raise MappingError(f"{command[0]} did not finish {command[-1]} within {TOOL_TIMEOUT_S} s") from None
     log.write_text(result.stdout)
@@ -113,7 +122,7 @@ def netlist_cells(netlist, top, cells):
 def map_design(library, verilog, top, folder):
     """{cell type: count} of the design top of verilog, mapped by Yosys and ABC onto library."""
     library, verilog, folder = _prepare(library, verilog, folder)
-    cells = _cells(library)
+    cells = cell_names(library)
     netlist = folder / f"{top}.json"
     netlist.unlink(missing_ok=True)
     script = folder / f"{top}.ys"
@@ -206,35 +215,3 @@ def link_coverage(cells, linked):
     """(library cells no instance uses, instance cells the library does not define), both sorted."""
     used = set(linked.values())
     return sorted(set(cells) - used), sorted(used - set(cells))
-
-
-# bench
-
-def check_kit(kit_name, build_root="build"):
-    """(lines, passed): the kit's library maps the design and links the netlist of every cell."""
-    kit(kit_name)
-    corner = kitcells.corner(kit_name).name
-    library = Path(build_root, "lib", kit_name, f"{corner}.lib")
-    if not library.is_file():
-        raise MappingError(f"{library}: no such library; make lib writes it")
-    folder = Path(build_root, "mapping", kit_name)
-    cells = _cells(library)
-
-    mapped = map_design(library, CASES / f"{DESIGN}.v", DESIGN, folder)
-    every_cell = f"every_cell_{kit_name}"
-    linked = link_netlist(library, CASES / f"{every_cell}.v", every_cell, folder)
-    not_linked, foreign = link_coverage(cells, linked)
-
-    lines = [
-        f"mapping.library = {library}",
-        f"mapping.library_cells = {len(cells)}",
-        f"mapping.mapped_cells = {sum(mapped.values())}  # {DESIGN}: "
-        + ", ".join(f"{count} {cell}" for cell, count in mapped.items()),
-        "mapping.foreign_cells = 0  # Yosys kept only library cells",
-        f"mapping.linked_cells = {len(linked)}  # {every_cell}",
-        f"mapping.library_cells_not_linked = {len(not_linked)}"
-        + (f"  # {', '.join(not_linked)}" if not_linked else ""),
-        f"mapping.linked_cells_not_in_library = {len(foreign)}"
-        + (f"  # {', '.join(foreign)}" if foreign else ""),
-    ]
-    return lines, not (not_linked or foreign)

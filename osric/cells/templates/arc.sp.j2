@@ -1,6 +1,6 @@
 * OSRIC arc {{ cell }} {{ pin }} to {{ output }}, {{ sense }}, {{ corner }}
 {% include "cell.sp.j2" %}
-.options method={{ method }} reltol={{ reltol | num }}
+.options method={{ method }} reltol={{ reltol | num }} chgtol={{ chgtol | num }} trtol={{ trtol | num }}
 
 * related pin: one ramp a run, rising for edge a and falling for edge b
 .param osric_from=0 osric_to={{ vdd | num }}

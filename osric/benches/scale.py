@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .projection import MAX_ORDER, METHODS, MOMENT_LIMIT
+from ..projection import MAX_ORDER, METHODS, MOMENT_LIMIT
 
 SIZES = (1_000, 10_000, 100_000)
 SEED = 2026
@@ -29,7 +29,7 @@ class ScaleError(RuntimeError):
 
 def rc_line(nodes, seed=SEED):
     """RC tree of a line of nodes segments, each R and C drawn in 0.5 ... 1.5 of its even share."""
-    from .rctree import RCTree
+    from ..rctree import RCTree
 
     if nodes < TAP_COUNT + 1:
         raise ScaleError(f"an RC line needs at least {TAP_COUNT + 1} nodes, not {nodes}")
@@ -50,8 +50,8 @@ def rc_line(nodes, seed=SEED):
 
 def measure(nodes, order=MAX_ORDER, seed=SEED):
     """Build, reduce by every method at one order and check the claims, in this process."""
-    from .mna import build
-    from .projection import Reducer
+    from ..mna import build
+    from ..projection import Reducer
 
     baseline = peak_rss_mib()
     started = time.perf_counter()
@@ -105,7 +105,7 @@ def run_size(nodes, order=MAX_ORDER):
     environment = dict(os.environ)
     environment.update({name: "1" for name in THREAD_VARIABLES})
     core = min(os.sched_getaffinity(0))
-    command = ["taskset", "-c", str(core), sys.executable, "-m", "osric.scale", str(nodes), str(order)]
+    command = ["taskset", "-c", str(core), sys.executable, "-m", "osric.benches.scale", str(nodes), str(order)]
     result = subprocess.run(command, capture_output=True, text=True, env=environment)
     if result.returncode != 0:
         tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-6:])

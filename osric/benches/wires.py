@@ -10,11 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import compare, elmore, kits, mna, sta
-from .pending import read_pending
-from .projection import MAX_ORDER, METHODS, Reducer
-from .rctree import RCTree
-from .spice import decks, run
+from .. import compare, elmore, kits, mna, sta
+from ..pending import read_pending
+from ..projection import MAX_ORDER, METHODS, Reducer
+from ..rctree import RCTree
+from ..spice import decks, run
 
 HAND_TREE = Path("tests/cases/hand_tree.json")
 MISS_KEY = re.compile(r"^osric:miss:([^/\s]+)/([^/\s]+)/([^/\s]+)$")
@@ -94,8 +94,8 @@ def load_nets(kit_name, build_root, nets_root="nets"):
     network disagrees with their drawing, which are left out, and the names of the trees that
     hold more than one sink on more than one layer.
     """
-    from .layout import build_net, read_spec
-    from .layout.extract import ExtractionMismatch, ShapeMismatch
+    from ..layout import build_net, read_spec
+    from ..layout.extract import ExtractionMismatch, ShapeMismatch
 
     trees = [(RCTree.read(HAND_TREE), 0.0)]
     failed, branched = {}, set()

@@ -6,9 +6,9 @@ from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
-from . import kits
-from .cells import kitcells
-from .liberty import HeaderError, library_cells
+from .. import kits
+from ..cells import kitcells
+from ..liberty import HeaderError, library_cells
 
 # bound of a driver cell characterised from its plain netlist
 BOUND = Fraction(1, 4)

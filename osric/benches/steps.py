@@ -17,9 +17,9 @@ from dataclasses import dataclass
 
 from ..pending import read_pending
 
-from . import decks, kitcells, measure
-from .characterise import plan_pin
-from .table import FIRST_LOAD_FF, FIRST_TRANSITION_PS, log_axis, midpoint
+from ..cells import decks, kitcells, measure
+from ..cells.characterise import plan_pin
+from ..cells.table import FIRST_LOAD_FF, FIRST_TRANSITION_PS, log_axis, midpoint
 
 FINE_STEPS = 10
 FINE_RELTOL = 1e-5
@@ -160,7 +160,7 @@ def run(kit_name, build_root="build", pending="signoff/pending"):
 
     corner = kitcells.corner(kit_name).name
     header = library_header(kit_name, corner)
-    max_transition_ps = header.default_max_transition * header.units["time_unit"].si / 1e-12
+    max_transition_ps = header.max_transition_ps
     cells = kitcells.written_cells(kit_name, pending=pending)
     listed = read_listed(pending, cells)
     for cell in cells:

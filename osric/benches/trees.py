@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .mna import build
-from .projection import MAX_ORDER, METHODS, MOMENT_LIMIT, Reducer
-from .rctree import RCTree
+from ..mna import build
+from ..projection import MAX_ORDER, METHODS, MOMENT_LIMIT, Reducer
+from ..rctree import RCTree
 
 SPEC = Path("tests/cases/random_trees.toml")
 KEYS = {"seeds", "nodes", "resistance_kohm", "capacitance_ff", "chain_fraction", "extra_sink_fraction"}

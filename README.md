@@ -48,7 +48,8 @@ The median gate (`make median`, or `.venv/bin/python -m osric median --kit KIT` 
 
 | path | holds |
 |---|---|
-| `osric/` | the package, one module per stage (`rctree`, `mna`, `elmore`, `krylov`, `projection`, `spice/`, `compare`, `findings`, `report`, `bench`, `layout/`, `spef`, `sta/`, `cells/`, `liberty/`, `median`, `pending`) |
+| `osric/` | the package, one module per stage (`rctree`, `mna`, `elmore`, `krylov`, `projection`, `spice/`, `compare`, `findings`, `report`, `layout/`, `spef`, `sta/`, `cells/`, `liberty/`, `pending`) |
+| `osric/benches/` | the benches that signoff and CI call (`wires`, `scale`, `trees`, `steps`, `mapping`, and the median gate `median`), each importing the stages it runs and imported by no other module |
 | `nets/KIT/` | net specs of the sample |
 | `signoff/` | configurations, locked limits, `pending` |
 | `tests/cases/`, `tests/fixtures/`, `tests/faults/` | our own inputs, files from elsewhere, deliberate test bugs |
