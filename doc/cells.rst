@@ -34,7 +34,7 @@ The decks are Jinja2 templates in ``osric/cells/templates/``. An arc session hol
 
 A deck never names a model library by its ``.lib`` line, because ngspice then parses every section of the file, which took 7 to 10 s a session on sky130A. It holds the lines of the corner's section instead, in their order: the ``.param`` lines as written and each ``.include`` with its absolute path, a nested ``.lib`` line expanded in place. A sky130A logic session now takes 0.3 s. A section that cannot be found stops the run with its name and file. ``tests/test_sections.py`` runs the inverter of each kit both ways and gets the same leakage to every printed digit, from the same files, and expands the slow and fast sections of both kits as well.
 
-ngspice chooses the steps itself (``.options method=gear reltol=1e-4 chgtol=1e-18 trtol=1``) under a maximum step. The input's PWL corners are breakpoints that ngspice lands on, so the ramp needs no step of its own. For each edge, a first run over a generous window (the ramp, then 200 ps, four ramps and 20 kOhm times the load) finds the output's delay and transition. The measured run then takes a maximum step of 0.0675 of that transition, and its window ends eight times the larger of the transition and half the delay after the later of the input ramp's end and the output's crossing. The half delay stands for the cell's inner stages. In sky130_fd_sc_hd__buf_8 at light loads the small first stage settles long after the strong output stage has switched, and a window of eight output transitions (80 ps at 5 ps and 0.5 fF) left the falling edge's internal energy 12% to 18% short of a window four times as long. It runs once more, at 0.0675 of its own transition, when that transition calls for a step under 0.075, because the probe can read a fast edge long at light loads. After the run, each window must still hold half of that measured span after the crossing, and a point whose window ends earlier stops the characterisation with the point named. Running the edges apart lets each take the step of its own transition, where one run would take the shorter of the two for both. A missing or failed measure stops the characterisation with the cell, pin, point and measure named, and so does an output that never moves, once its doubled windows have run out.
+ngspice chooses the steps itself (``.options method=gear reltol=1e-4 chgtol=1e-18 trtol=1``) under a maximum step. The input's PWL corners are breakpoints that ngspice lands on, so the ramp needs no step of its own. For each edge, a first run over a generous window (the ramp, then 200 ps, four ramps and 20 kOhm times the load) finds the output's delay and transition. The measured run then takes a maximum step of 0.0675 of that transition, and its window ends eight times the larger of the transition and half the delay after the later of the input ramp's end and the output's crossing. The half delay stands for the cell's inner stages. In sky130_fd_sc_hd__buf_8 at light loads the small first stage settles long after the strong output stage has switched, and a window of eight output transitions (80 ps at 5 ps and 0.5 fF) left the falling edge's internal energy 12% to 18% short of a window four times as long. A negative delay, where the output crosses before the input (a slow ramp into a cell that switches early), leaves the transition alone to set the window (``tests/test_measure.py::test_negative_delay_keeps_the_window_of_its_transition``). It runs once more, at 0.0675 of its own transition, when that transition calls for a step under 0.075, because the probe can read a fast edge long at light loads. After the run, each window must still hold half of that measured span after the crossing, and a point whose window ends earlier stops the characterisation with the point named. Running the edges apart lets each take the step of its own transition, where one run would take the shorter of the two for both. A missing or failed measure stops the characterisation with the cell, pin, point and measure named, and so does an output that never moves, once its doubled windows have run out.
 
 The charge tolerance matters at light loads. ngspice's default ``chgtol`` of 1e-14 C is a floor under the charge that sets each capacitor's error tolerance, and it lies far above the charge of a 0.5 fF load (6e-16 C at 1.2 V). Under it the error control never cut a step at light loads, and the run rested on its maximum step alone. With the slowest ramp into the lightest load the output follows the cell's transfer curve, which bends near 50%. At a maximum step of 0.045 of the transition, sg13g2_a21oi_1's B1 (A1=1, A2=0) at 2507 ps and 0.5 fF came out 1.00 ps (0.73%) late against a tenth of the step, with 14.8 ps steps over a 306 ps transition, and sky130_fd_sc_hd__mux2i_4's A1 (A0=1, S=1) at 1500 ps 0.79 ps late. The error was the same to four digits at ``reltol`` 1e-4 and 1e-5 and fell as the square of the step. With ``chgtol=1e-18`` (a six-hundredth of that load's charge) and ``trtol=1`` (the truncation-error estimate taken as it stands, where the default of 7 takes it seven times looser) ngspice shortens its steps where the curve bends. The same a21oi point then comes within 0.25 ps (0.18%) of a run at a thirtieth of the step with ``reltol=1e-6``, at the old maximum step, and the maximum step could grow from 0.05 to 0.075 of the transition. At 0.075 the point stands 0.21 ps off a thirtieth of the step, against 0.68 ps (a ratio of 0.97 of its bound) with ``trtol`` left at 7, which is why both settings change. On the code of d3b81ab with only these settings changed, the eight cells of the lists took 2.90 million time points and 1,070 core-seconds of sessions, against 2.75 million and 949 before, and their worst step ratio was 0.59 (a maximum step of 0.1 of the transition reached 0.84, and 0.05 cost 31% more time points). At ``chgtol=1e-20`` the step check's fine run of sg13g2_buf_8 at 5 ps and 0.5 fF stopped on a time step too small at the ramp's first corner. Under the default tolerances a tenth of the transition was not enough in the design review (DR29). ``python -m osric bench steps`` holds the rule to a run at a tenth of the step with ``reltol=1e-5`` (see Step check).
 
@@ -415,7 +415,7 @@ The planted fault ``doubled_length`` doubles the channel length of sg13g2_buf_8'
 Step check
 ----------
 
-``python -m osric bench steps --kit KIT`` (``make steps`` for both kits, run by CI) runs every related pin at the four corners and the middle of its first 8 x 8 grid three times, in every side state that the grid runs: as the characteriser runs it, over the same windows at a tenth of each edge's maximum step with ``reltol=1e-5``, and at its own step over windows that reach twice as far past the crossing. Delay and transition must agree within max(0.5%, 0.2 ps). Internal energy must agree within 0.5% of its size plus the load's C V^2, because at a large load it is the small remainder of the supply energy less C V^2. The bench prints each cell's worst figure of each kind and check in units of its bound, with the point, and fails past 1. ``tests/test_steps.py::test_coarse_step_fails_the_check`` shows that a maximum step of half the output transition under ngspice's default tolerances fails the step check, and ``test_short_windows_fail_the_check`` that windows of two transitions fail the window check. A figure past its bound passes only while ``signoff/pending`` lists it as ``osric:steps:CELL/KIND_CHECK`` with a reason that begins with its measured ratio (``ratio 1.47: ...``). It fails when it comes out more than 5% worse than that ratio, and a listed figure back within its bound fails too, so that its row is removed.
+``python -m osric bench steps --kit KIT`` (``make steps`` for both kits, run by CI) runs every related pin at the four corners and the middle of its first 8 x 8 grid three times, in every side state that the grid runs: as the characteriser runs it, over the same windows at a tenth of each edge's maximum step with ``reltol=1e-5``, and at its own step over windows that reach twice as far past the crossing. The fine run keeps ngspice's default ``chgtol`` and ``trtol``, so that it rests on its own small step and not on the error control that it checks. At the characteriser's tolerances and ``reltol=1e-5`` it stopped on a step too small at the ramp's first corner in strong IHP cells outside our lists (sg13g2_inv_8 at 5 ps and 0.5 fF, ``tests/test_steps.py::test_strong_inverter_passes_at_our_step_and_windows``). Delay and transition must agree within max(0.5%, 0.2 ps). Internal energy must agree within 0.5% of its size plus the load's C V^2, because at a large load it is the small remainder of the supply energy less C V^2. The bench prints each cell's worst figure of each kind and check in units of its bound, with the point, and fails past 1. ``tests/test_steps.py::test_coarse_step_fails_the_check`` shows that a maximum step of half the output transition under ngspice's default tolerances fails the step check, and ``test_short_windows_fail_the_check`` that windows of two transitions fail the window check. A figure past its bound passes only while ``signoff/pending`` lists it as ``osric:steps:CELL/KIND_CHECK`` with a reason that begins with its measured ratio (``ratio 1.47: ...``). It fails when it comes out more than 5% worse than that ratio, and a listed figure back within its bound fails too, so that its row is removed.
 
 The multi-input cells miss in one way, and it stands on the list. At 5 ps and 0.5 fF the internal energy of an edge through a series stack keeps growing with the window, because the stack's inner node charges below threshold long after the output has settled. For sg13g2_a21oi_1's A1 the falling energy grows by 0.068 fJ when the window doubles and by 0.23 fJ at 64 windows, against 0.12 fJ measured and a bound of 0.0042 fJ, so no window settles it. sky130_fd_sc_hd__mux2i_4 was the worst case in the run of e2da117, with A0's falling energy (A1 and S low) growing by 0.48 fJ when the window doubled, a quarter of the 1.88 fJ written, because the branch of the mux that S has turned off keeps charging its inner nodes. It is now left out of the library, and its rows with it. The slow ramp into the lightest load, where the delay stood up to 1 ps (0.73%) off a tenth of the step, now passes under the charge tolerance described above, and so does sg13g2_a21oi_1's internal energy at 5 ps and 0.5 fF against a tenth of the step (ratio 1.10 before). Signoff's arcs check passes these cells, whose bound is 5% or 2 ps.
 

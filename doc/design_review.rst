@@ -546,3 +546,60 @@ After the fixes, 17 cells outside our lists were characterised from a copy of th
      - The specification bounds each driver's median against the kit's tables at 25% (plain netlist), and signoff gates only the library's median. sky130_fd_sc_hd__mux2i_4 stood at 25.19% over 3808 entries in the clean-clone CI run of e2da117, while the library stood at 17.5%, so a driver past its bound was written and passed CI.
      - ``python -m osric median --kit KIT`` (``make median``, run by CI after signoff) reads signoff's ``models/reference.CORNER.csv`` and fails when a cell of the written library has a median error over 25% over its delay and transition entries, when a library cell has no entry, or when the table is missing or garbled. A cell that misses is left out of the written library by a row under signoff's key for a missing cell, ``NAME:liberty:CELL/CORNER/present``, with its measured median, and ``make lib`` and the step check skip every cell so listed. ``python -m osric pending`` refuses a row that names the gate. sky130_fd_sc_hd__mux2i_4 still stood at 25.19% with the code of 1503a8b, so it is left out and ``arcs_swapped`` moved to sky130_fd_sc_hd__o2bb2ai_2, whose rising and falling delays differ.
      - ``tests/test_median.py`` (a hand calculation of two cells' medians, 25.01% and 24.99% and exactly 25%, the failing cell first and last, an even count, constraint rows left out, and a missing, empty, headless, short, garbled or non-numeric table and a library cell absent from it, each of which fails), ``tests/test_characterise.py::test_listed_cell_is_left_out_of_the_library``, ``test_other_rows_leave_every_cell_in``, ``test_left_out_cell_that_is_not_ours_is_refused``, ``test_missing_or_garbled_pending_list_fails``, ``tests/test_pending.py::test_row_naming_the_median_gate_is_refused``, ``test_left_out_cell_may_stand_under_the_key_of_a_missing_cell``, ``tests/test_liberty.py::test_arcs_swapped_fault_swaps_rise_and_fall_of_o2bb2ai_2_only``.
+
+Repairs at review of e2da117: the step rule, the terminal and the benches
+-------------------------------------------------------------------------
+
+The items of the second repair issue are rows ST1 to ST5. The step rule of ST1 changes what the plan says of the step (ngspice's error control now sets the steps at light loads), so one helper, given the plan, the issue and the proposed rule in a scratch work tree of d3b81ab, hunted faults in it before the rule was committed. Its findings are rows RV1 to RV3. It ran the step check's five points in every state that each grid runs on cells outside our lists and at the slow and fast corners, which are not configured in the project, by adding them to a copy of the kit-cell list. None of it ran a whole characterisation at a corner other than the typical one. No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - row
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - ST1
+     - serious
+     - The step check missed our own bound at the slowest ramp into the lightest load: sg13g2_a21oi_1's B1 (A1=1, A2=0) at 2507 ps and 0.5 fF had a delay 1.00 ps (0.73%) off a run at a tenth of the step (ratio 1.47), and sky130_fd_sc_hd__mux2i_4's A1 (A0=1, S=1) at 1500 ps 0.79 ps (ratio 3.97). The error did not change between ``reltol`` 1e-4 and 1e-5 and fell as the square of the step, because ngspice's default ``chgtol`` (1e-14 C) lies far above the charge of a 0.5 fF load and its error control never cut a step there.
+     - ``chgtol=1e-18`` and ``trtol=1`` on every arc run, and a maximum step of 0.0675 of the probe's transition, run again when the measured transition calls for a step under 0.075 (0.045 and 0.05 before), as the method notes describe under Decks.
+     - ``tests/test_cells.py::test_slow_ramp_into_the_lightest_load_against_ten_times_smaller`` (both points, each figure within max(0.5%, 0.2 ps) of a tenth of the step), the mutant ``charge_tolerance_of_ngspice_default``, and ``make steps`` in CI. Both delay rows and sg13g2_a21oi_1's energy step row are off ``signoff/pending``.
+   * - ST2
+     - serious
+     - With TERM unset, empty or ``dumb``, ``make test`` hung in ten mapping tests until the 120 s time-out. yosys-abc echoes Yosys's ``source TMPDIR/yosys-abc-XXXXXX/abc.script`` through readline, which on such a terminal scrolls a line wider than 80 columns sideways, and Yosys waited on ABC's output. A TMPDIR of 36 characters or more did it (35 mapped, 36 hung, with Yosys 0.69).
+     - Yosys and OpenSTA get ``TERM=dumb`` and ``COLUMNS=8192`` whatever the caller has, beside their own TMPDIR.
+     - ``tests/test_mapping.py::test_bench_maps_whatever_terminal_the_caller_has`` (TERM removed, empty, ``dumb`` and ``xterm``, a build folder over 80 characters; the first three fail without the fix), ``test_tools_get_their_own_terminal_and_temporary_folder``, the mutant ``yosys_takes_the_callers_terminal``. The clean-clone CI run of 91d79de ran ``.ci/run`` under ``env -i`` with PATH, HOME, PDK_ROOT and CI alone, and ``make test`` passed there.
+   * - ST3
+     - minor
+     - The mapping bench lived in ``osric/liberty/`` and imported the characteriser's kit cells, the one import of the package from a lower layer back up.
+     - The benches that signoff and CI call (wires, scale, trees, steps, mapping and the median gate) are modules of ``osric/benches/``. Each imports what it runs, and only the command line imports them.
+     - ``tests/test_package.py`` (no module outside ``osric/benches/`` but ``__main__`` imports a bench, and no module under ``osric/liberty/`` imports ``osric.cells``).
+   * - ST4
+     - minor
+     - The step check converted the header's maximum transition with ``/ 1e-12``, and ``* 1e-12`` passed every test.
+     - One conversion, ``LibraryHeader.max_transition_ps``, for the characteriser and the step check.
+     - ``tests/test_liberty.py::test_units_of_the_kit_headers`` (1500 ps and 2507.4 ps from 1.5 and 2.5074 in 1ns), ``test_units_of_a_header_in_ps_ff_and_uw`` (900 ps), ``tests/test_steps.py::test_grids_reach_the_headers_maximum_transition_in_ps``, the mutants ``max_transition_times_a_picosecond`` and ``step_check_grid_in_library_units``.
+   * - ST5
+     - minor
+     - Four mutants survived: a derate of exactly 0 and a capacitance unit of size 0 taken by the header reader, a top group other than ``library`` with one argument taken, and a read-back word that is not a number raising a bare ValueError.
+     - None needed in the product. The tests now hold each case.
+     - ``tests/test_liberty.py::test_bad_value_names_file_and_key`` (derate 0, unit ``(0, ff)``), ``test_top_group_that_is_not_one_library_is_refused`` (``celllib (hand)``, two arguments, none), ``tests/test_spef.py::test_bad_report_fails`` (``late`` and ``early`` in an Elmore line, the message naming the log and the net). Each of the four mutants fails its test file.
+   * - RV1
+     - serious
+     - The step check's fine run at the characteriser's new tolerances and ``reltol=1e-5`` stopped on strong IHP cells outside our lists: sg13g2_inv_8 at 5 ps and 0.5 fF on "Timestep too small; time = 1e-11" at the ramp's first corner, sg13g2_inv_16 not done after 600 s, and sg13g2_inv_16 and sg13g2_buf_16 at fast_1p32V_m40C too. The characteriser's own runs at ``reltol=1e-4`` ran clean on these cells at every divisor of the step from 1 to 20.
+     - The fine run keeps ngspice's default ``chgtol`` and ``trtol``, so that it rests on its own tenth of the step and not on the error control under test. Against a run at a hundredth of the step with ``reltol=1e-6`` the fine run stood within 0.06 of the bound at six of the worst points that the helper took.
+     - ``tests/test_steps.py::test_strong_inverter_passes_at_our_step_and_windows`` (sg13g2_inv_8 at the five points), the mutant ``fine_run_at_the_characterisers_tolerances``.
+   * - RV2
+     - serious
+     - ngspice's ``compose`` reads ``values 1.28e-10 -7.2e-11`` as one value, the difference, so a negative delay shortened an edge's window by half its size and the quiet window with it. At ff_n40C_1v95 sky130_fd_sc_hd__nor3_1's C and __a21oi_2's B1 at 1500 ps and 0.5 fF stopped the characterisation on the settling check. The fault is older than the new rule, which only took away the slack of a probe that read the transition long.
+     - Every value of a ``compose`` line stands in parentheses.
+     - ``tests/test_measure.py::test_negative_delay_keeps_the_window_of_its_transition`` on our cell ``tests/cases/cells/early_inverter.sp`` (sg13g2_inv_1 with its input shifted up by 0.25 V, a delay of about -260 ps at 1000 ps, failing before the fix at the typical corner), the mutant ``compose_takes_a_negative_delay_as_a_difference``.
+   * - RV3
+     - minor
+     - A scratch script run as ``python SCRIPT`` from a work tree imports the package of the project's own checkout, into which the environment was installed in editable mode, not the tree's.
+     - Nothing in the project. The variants of the rule were run with ``python -m osric``, which takes the tree's package, and the figures in the method notes come from runs of the tree that they name.
+     - None.
+
+The helper's step checks passed, every delay and transition within its bound, on sky130_fd_sc_hd__nor3_1, __xor2_1, __mux2_1, __a21oi_2, __and3_4, __o21ai_0, __mux2i_4, __dlygate4sd3_1, __clkdlybuf4s50_1, __xnor3_1, __mux4_1, __inv_1 and __a2111oi_0 at tt_025C_1v80 (worst 0.596), on six of them at ss_100C_1v60 (0.544) and at ff_n40C_1v95 but for the two pins of RV2 (0.531), and on sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_nor4_1, sg13g2_or2_2, sg13g2_dlygate4sd3_1, sg13g2_xnor2_1, sg13g2_a221oi_1 and sg13g2_nand3_1 at typ_1p20V_25C (0.554) and five IHP cells at the slow and fast corners (0.554 and 0.602). Those runs used the fine run of the proposed rule, before RV1 and RV2 were fixed. It did not try three-state cells, IHP cells above drive 2 but inv_8 and inv_16, or the cost of the new cells.

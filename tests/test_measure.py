@@ -74,12 +74,12 @@ WEAKER_POINT = (5.0, 20.0)
 LARGEST_LOAD_PROBE = 1e-6           # s, an until that no probe reaches, so that every point runs
 
 
-def weak_cell(setup, name):
-    """One of our weak inverters, with the kit inverter it instantiates copied beside it."""
+def weak_cell(setup, name, case="weak_inverter.sp"):
+    """One of our test cells around the kit inverter, with the inverter copied beside it."""
     source = kits.kit_path("sg13g2", kitcells.kit_cells("sg13g2").netlist)
     copy = setup.build_root / "cells" / "cases" / f"{name}.sp"
     copy.parent.mkdir(parents=True, exist_ok=True)
-    copy.write_text((CASES / "weak_inverter.sp").read_text()
+    copy.write_text((CASES / case).read_text()
                     + kitcells.subcircuit(source.read_text(), "sg13g2_inv_1", source))
     return dataclasses.replace(setup, cell=name, copy=copy)
 
@@ -143,6 +143,23 @@ def test_garbled_window_line_fails(monkeypatch, inverter, line):
     planned = decks.arc_point(inverter.header, *POINT)
     with pytest.raises(SpiceError, match="garbled result line"):
         measure._run_arc(inverter, "A", "negative_unate", {}, [planned])
+
+
+# an output that crosses before its input
+
+@pytest.mark.parametrize("point", [(1000.0, 0.5), (2507.4, 5.0)])
+def test_negative_delay_keeps_the_window_of_its_transition(inverter, point):
+    # ngspice's compose read "values 1.07e-10 -1.28e-10" as one value, their difference, so a
+    # negative delay shortened the window by half of it and the run stopped on its settling check
+    setup = weak_cell(inverter, "early_inverter", "early_inverter.sp")
+    values = measure.arc_raw(setup, "A", "negative_unate", {}, [point])[point]
+    planned = decks.arc_point(setup.header, *point)
+    assert values["delay_a"] < -100e-12 < 100e-12 < values["delay_b"]
+
+    # eight transitions past the crossing, or past the ramp's end when that is later
+    needed = decks.settled(planned.start, planned.ramp_a, planned.cross_a, values["delay_a"], values["slew_a"])
+    assert needed == pytest.approx(planned.start + planned.ramp_a + 8 * values["slew_a"], rel=1e-12)
+    assert values["end_a"] == pytest.approx(needed, rel=1e-2)
 
 
 # step rerun

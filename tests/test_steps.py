@@ -201,6 +201,16 @@ def test_inverter_passes_at_our_step_and_windows(inverter, largest):
     assert worst(figures, "step") <= 1 and worst(figures, "window") <= 1
 
 
+def test_strong_inverter_passes_at_our_step_and_windows(tmp_path):
+    # the fine run at the characteriser's own chgtol and trtol, with reltol 1e-5, stopped on a step
+    # too small at 5 ps and 0.5 fF in this cell, outside our lists
+    strong = steps.measure.prepare("sg13g2", "sg13g2_inv_8", tmp_path)
+    largest = steps.measure.max_load(strong, "A", "negative_unate", 2507.4)
+    figures = steps.check_arc(strong, "A", INVERTING, largest, 2507.4)
+    assert (5.0, 0.5) in figures
+    assert worst(figures, "step") <= 1 and worst(figures, "window") <= 1
+
+
 def test_coarse_step_fails_the_check(monkeypatch, inverter, largest):
     # a maximum step of half the output transition, with the rerun rule widened to match, under
     # ngspice's default tolerances, whose error control does not cut the steps at light loads

@@ -3,7 +3,8 @@ windows twice as long.
 
 At the four corners and the middle of each related pin's first grid, in every side state that the
 grid runs, the characteriser's own run (from the cache when it is there) is compared with a run
-over the same windows at a tenth of its maximum step and reltol 1e-5, and with a run at its own
+over the same windows at a tenth of its maximum step, reltol 1e-5 and ngspice's default chgtol and
+trtol, and with a run at its own
 step whose windows reach twice as far past the output's crossing. Delays and transitions must
 agree within max(0.5%, 0.2 ps), and internal energy within 0.5% of its own size plus the load's
 C V^2. Internal energy at a large load is the small remainder of the supply energy less C V^2, so
@@ -23,6 +24,11 @@ from ..cells.table import FIRST_LOAD_FF, FIRST_TRANSITION_PS, log_axis, midpoint
 
 FINE_STEPS = 10
 FINE_RELTOL = 1e-5
+# the fine run rests on its own small step, at ngspice's default tolerances; with the characteriser's
+# chgtol and trtol at reltol 1e-5, ngspice stopped on a step too small at the ramp's first corner
+# in strong cells (sg13g2_inv_8 at 5 ps and 0.5 fF)
+FINE_CHGTOL = 1e-14
+FINE_TRTOL = 7
 LONG_SLEWS = 2 * decks.SETTLE_SLEWS
 CHECKS = ("step", "window")
 SHARE = 0.005
@@ -101,7 +107,8 @@ def check_arc(setup, pin, state, largest_load_ff, max_transition_ps):
     normal = measure.arc_raw(setup, pin, sense, side, points)
     fixed = {point: (values["step_a"] / FINE_STEPS, values["step_b"] / FINE_STEPS, values["end_a"], values["end_b"])
              for point, values in normal.items()}
-    fine = measure.arc_raw(setup, pin, sense, side, points, fixed=fixed, reltol=FINE_RELTOL)
+    fine = measure.arc_raw(setup, pin, sense, side, points, fixed=fixed, reltol=FINE_RELTOL, chgtol=FINE_CHGTOL,
+                           trtol=FINE_TRTOL)
     longer = measure.arc_raw(setup, pin, sense, side, points,
                              fixed={point: long_windows(setup, point, values) for point, values in normal.items()})
     return {point: {"step": compare(setup, pin, sense, point, normal[point], fine[point]),

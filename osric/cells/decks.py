@@ -255,9 +255,10 @@ def _vectors(setup):
                    and name.split("_")[0] not in ("step", "end", "doublings")] for edge in "ab"}
 
 
-def arc_deck(setup, pin, sense, side_levels, points, until=None, reltol=RELTOL):
+def arc_deck(setup, pin, sense, side_levels, points, until=None, reltol=RELTOL, chgtol=None, trtol=None):
     """One session over points. With until (s, a transition) each point runs its probe only, and
-    the session stops after the first point whose slower output edge reaches until."""
+    the session stops after the first point whose slower output edge reaches until. chgtol and
+    trtol are CHGTOL and TRTOL unless given."""
     if not points:
         raise DeckError(f"{setup.cell}: an arc session needs at least one point")
     edge_a, edge_b = edges(setup.header, sense)
@@ -265,8 +266,9 @@ def arc_deck(setup, pin, sense, side_levels, points, until=None, reltol=RELTOL):
         pin=pin, sense=sense, side_inputs=_side_inputs(setup, pin, side_levels), points=points,
         edge_a=edge_a, edge_b=edge_b, powered=setup.powered, vectors=_vectors(setup),
         probe_share=PROBE_SHARE, step_rule=STEP_SHARE, settle_slews=SETTLE_SLEWS, quiet_slews=QUIET_SLEWS,
-        delay_share=DELAY_SHARE, stop_steps=STOP_STEPS, max_doublings=MAX_DOUBLINGS, method=METHOD, reltol=reltol, chgtol=CHGTOL, trtol=TRTOL,
-        until=until, **setup.values())
+        delay_share=DELAY_SHARE, stop_steps=STOP_STEPS, max_doublings=MAX_DOUBLINGS, method=METHOD, reltol=reltol,
+        chgtol=CHGTOL if chgtol is None else chgtol, trtol=TRTOL if trtol is None else trtol, until=until,
+        **setup.values())
 
 
 @dataclass(frozen=True)

@@ -291,10 +291,10 @@ def _check_settle(setup, pin, sense, side_levels, point, values):
                              f"at {end:.4g} s, before its output settles at {needed:.4g} s, at {_place(point)}")
 
 
-def _run_arc(setup, pin, sense, side_levels, points, until=None, reltol=RELTOL):
+def _run_arc(setup, pin, sense, side_levels, points, until=None, reltol=RELTOL, chgtol=None, trtol=None):
     """Run one session; {point: values}. With until, the probes' slews only, and the points after
     the until stop left out."""
-    text = decks.arc_deck(setup, pin, sense, side_levels, points, until, reltol)
+    text = decks.arc_deck(setup, pin, sense, side_levels, points, until, reltol, chgtol, trtol)
     names = decks.arc_measures(setup) if until is None else PROBE_MEASURES
     tags = {f"p{index}": point for index, point in enumerate(points)}
     places = {tag: _place(point) for tag, point in tags.items()}
@@ -357,19 +357,20 @@ def _refine_steps(setup, pin, sense, side_levels, measured):
     return result
 
 
-def arc_raw(setup, related_pin, sense, side_levels, points, fixed=None, reltol=RELTOL):
+def arc_raw(setup, related_pin, sense, side_levels, points, fixed=None, reltol=RELTOL, chgtol=None, trtol=None):
     """Measured values per (transition_ps, load_ff), for edge a (input rising) and b (input
     falling) each: the run's maximum step and the end of its window (s), its time points, delay
     and slew (s), and per supply at vdd the charge over the window and the mean current over the
     window's quiet end.
 
     With fixed, {point: (step_a, step_b, end_a, end_b)} in s, every point runs once at those
-    steps over those windows, with reltol, and nothing is cached.
+    steps over those windows, with reltol, chgtol and trtol, and nothing is cached.
     """
     points = sorted({(float(x), float(y)) for x, y in points})
     if fixed is not None:
         planned = [decks.arc_point(setup.header, x, y, fixed[(x, y)]) for x, y in points]
-        measured = _run_arc(setup, related_pin, sense, side_levels, planned, reltol=reltol)
+        measured = _run_arc(setup, related_pin, sense, side_levels, planned, reltol=reltol, chgtol=chgtol,
+                            trtol=trtol)
         return {point.key: measured[point] for point in planned}
 
     planned = [decks.arc_point(setup.header, x, y) for x, y in points]

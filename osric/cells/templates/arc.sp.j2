@@ -55,17 +55,19 @@ let {{ tag }}_value = vecmin(v({{ output }})) gt {{ edge.slew_to | num }}
 set osric_short = "$&{{ tag }}_value"
 {%- endmacro %}
 
+{#- compose reads "values a -b" as a - b, so each value stands in parentheses -#}
+
 {#- a charge window opens one step before its ramp, or at the run's start, in the quiet time, so that it never starts on the ramp's corner -#}
 {% macro measured(tag, name, edge, point) -%}
 tran $osric_step $osric_stop 0 $osric_step
 let {{ tag }}_points_{{ name }} = length(time)
 {{ edge_measures(tag, name, edge, "") }}
 let {{ tag }}_value = {{ point.start | num }} - $osric_step
-compose {{ tag }}_open values 0 $&{{ tag }}_value
+compose {{ tag }}_open values (0) ($&{{ tag }}_value)
 let {{ tag }}_value = vecmax({{ tag }}_open)
 set osric_open = "$&{{ tag }}_value"
 let {{ tag }}_value = {{ delay_share | num }} * {{ tag }}_delay_{{ name }}
-compose {{ tag }}_scale values $&{{ tag }}_slew_{{ name }} $&{{ tag }}_value
+compose {{ tag }}_scale values ($&{{ tag }}_slew_{{ name }}) ($&{{ tag }}_value)
 let {{ tag }}_value = $osric_end - {{ quiet_slews | num }} * vecmax({{ tag }}_scale)
 set osric_quiet = "$&{{ tag }}_value"
 {% for supply in powered -%}
@@ -96,9 +98,9 @@ end
 * the window ends once the output has settled
 let {{ tag }}_step = {{ tag }}_probe_slew_{{ name }} * {{ probe_share | num }}
 let {{ tag }}_cross = {{ (point.start + cross) | num }} + {{ tag }}_probe_delay_{{ name }}
-compose {{ tag }}_late values {{ (point.start + ramp) | num }} $&{{ tag }}_cross
+compose {{ tag }}_late values ({{ (point.start + ramp) | num }}) ($&{{ tag }}_cross)
 let {{ tag }}_value = {{ delay_share | num }} * {{ tag }}_probe_delay_{{ name }}
-compose {{ tag }}_scale values $&{{ tag }}_probe_slew_{{ name }} $&{{ tag }}_value
+compose {{ tag }}_scale values ($&{{ tag }}_probe_slew_{{ name }}) ($&{{ tag }}_value)
 let {{ tag }}_end = vecmax({{ tag }}_late) + {{ settle_slews | num }} * vecmax({{ tag }}_scale)
 set osric_step = "$&{{ tag }}_step"
 set osric_end = "$&{{ tag }}_end"
