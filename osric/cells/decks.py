@@ -37,9 +37,9 @@ STEP_SHARE = 0.075
 PROBE_SHARE = 0.0675
 # ngspice's default charge tolerance (1e-14 C) floors the error tolerance far above the charge of a
 # light load (0.5 fF at 1.2 V is 6e-16 C), so at light loads the error control never cut a step and
-# a slow ramp's output was sampled too coarsely where the transfer curve bends. CHGTOL sits well
-# under the smallest node charge; at 1e-20 C the step check's fine run stopped on a step too small
-# at a ramp corner. TRTOL takes the truncation-error estimate as it stands, not seven times looser.
+# a slow ramp's output was sampled too coarsely where the transfer curve bends. CHGTOL is a
+# six-hundredth of that charge; at 1e-20 C a run at reltol 1e-5 stopped on a step too small at a
+# ramp corner. TRTOL takes the truncation-error estimate as it stands, not seven times looser.
 CHGTOL = 1e-18
 TRTOL = 1
 
