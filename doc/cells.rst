@@ -114,7 +114,7 @@ Each arc has ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transi
 
 A round of refinement looks at every middle point between two neighbours along either axis, at the geometric middle of their index values. The grid predicts the interpolation error there from the curvature of the three grid points on either side (the exact error of a quadratic through them), in units of max(2.5%, 1 ps), half of signoff's bound in both terms. Only middles predicted at more than half the bound are run. On the first rounds of the four cells of release 1, with every middle run, each middle that missed had been predicted at 1.37 times the bound or more, and no middle predicted under half the bound missed by more than 0.55 of it. Where a run differs from the bilinear interpolation of the table by more than the bound, the middle becomes a new row or column, and its runs become its values. At most three rounds are run. An arc whose last round still misses, run or predicted, stops the characterisation with the cell and arc named. A smooth table costs its 64 grid points and nothing more. The prediction cannot see a bend that lies wholly between two grid points and leaves its neighbours straight. Signoff's arcs check, which simulates points between ours, is the gate for such a case.
 
-.. list-table:: Grids of ``make lib`` in the clean-clone CI runs of 649c980 and 846067d, one row a related pin
+.. list-table:: Grids of ``make lib`` in the clean-clone CI run of 8a138b6, one row a related pin
    :header-rows: 1
 
    * - cell
@@ -139,10 +139,10 @@ A round of refinement looks at every middle point between two neighbours along e
      - A
      - 1, 1
      - 0
-     - 11 x 15
-     - 3
-     - 230
-     - 280.7 fF
+     - 11 x 14
+     - 2
+     - 218
+     - 280.5 fF
      - 0.99
    * - sky130_fd_sc_hd__nand2_1
      - A
@@ -151,7 +151,7 @@ A round of refinement looks at every middle point between two neighbours along e
      - 12 x 12
      - 2
      - 179
-     - 140.1 fF
+     - 140 fF
      - 0.98
    * - sky130_fd_sc_hd__nand2_1
      - B
@@ -160,7 +160,7 @@ A round of refinement looks at every middle point between two neighbours along e
      - 12 x 12
      - 2
      - 174
-     - 139.4 fF
+     - 139.5 fF
      - 0.88
    * - sky130_fd_sc_hd__o2bb2ai_2
      - A1_N
@@ -169,7 +169,7 @@ A round of refinement looks at every middle point between two neighbours along e
      - 10 x 8
      - 2
      - 100
-     - 281.2 fF
+     - 281.3 fF
      - 0.79
    * - sky130_fd_sc_hd__o2bb2ai_2
      - A2_N
@@ -178,7 +178,7 @@ A round of refinement looks at every middle point between two neighbours along e
      - 10 x 8
      - 2
      - 107
-     - 281 fF
+     - 281.1 fF
      - 0.83
    * - sky130_fd_sc_hd__o2bb2ai_2
      - B1
@@ -187,7 +187,7 @@ A round of refinement looks at every middle point between two neighbours along e
      - 11 x 8
      - 2
      - 128
-     - 138.5 fF
+     - 138.6 fF
      - 0.94
    * - sky130_fd_sc_hd__o2bb2ai_2
      - B2
@@ -196,16 +196,16 @@ A round of refinement looks at every middle point between two neighbours along e
      - 12 x 12
      - 2
      - 174
-     - 138.1 fF
-     - 0.97
+     - 138.2 fF
+     - 0.96
    * - sg13g2_buf_8
      - A
      - 1, 1
      - 0
      - 11 x 10
      - 2
-     - 136
-     - 4998 fF
+     - 135
+     - 4996 fF
      - 0.96
    * - sg13g2_inv_1
      - A
@@ -213,17 +213,17 @@ A round of refinement looks at every middle point between two neighbours along e
      - 0
      - 12 x 12
      - 2
-     - 203
-     - 605.9 fF
-     - 1.00
+     - 205
+     - 605.5 fF
+     - 0.99
    * - sg13g2_nand2_1
      - A
      - 1, 1
      - 0
      - 13 x 12
      - 2
-     - 180
-     - 447.5 fF
+     - 179
+     - 447 fF
      - 0.78
    * - sg13g2_nand2_1
      - B
@@ -232,37 +232,37 @@ A round of refinement looks at every middle point between two neighbours along e
      - 12 x 11
      - 2
      - 156
-     - 450.2 fF
-     - 0.99
+     - 449.7 fF
+     - 0.98
    * - sg13g2_a21oi_1
      - A1
      - 1, 1
      - 0
      - 13 x 8
      - 2
-     - 136
-     - 300.6 fF
+     - 135
+     - 300.5 fF
      - 0.98
    * - sg13g2_a21oi_1
      - A2
      - 1, 1
      - 0
-     - 12 x 8
+     - 11 x 8
      - 2
-     - 119
-     - 299.5 fF
-     - 0.88
+     - 115
+     - 299.6 fF
+     - 1.00
    * - sg13g2_a21oi_1
      - B1
      - 3, 3
      - 3
      - 13 x 11
      - 2
-     - 169
-     - 297 fF
-     - 0.90
+     - 170
+     - 297.1 fF
+     - 0.91
 
-A grid point costs one run of each edge in each side state that the grid runs, so the composite grid of a pin costs its points times its states. The clean-clone CI run of 846067d (``taskset -c 0,1``, empty HOME and cache) ran the eight cells of the written libraries at once on two workers, and the step took 7.0 minutes (417 s).
+A grid point costs one run of each edge in each side state that the grid runs, so the composite grid of a pin costs its points times its states. The clean-clone CI run of 8a138b6 (``taskset -c 0,1``, empty HOME and cache, only PATH, HOME, PDK_ROOT and CI in the environment) ran the eight cells of the written libraries at once on two workers, and the step took 5.9 minutes (353 s).
 
 .. list-table:: ngspice work per cell in that run
    :header-rows: 1
@@ -276,55 +276,55 @@ A grid point costs one run of each edge in each side state that the grid runs, s
    * - sky130_fd_sc_hd__buf_8
      - 14
      - 264
-     - 695
-     - 0.225
-     - 60
+     - 643
+     - 0.165
+     - 45
    * - sky130_fd_sc_hd__inv_2
-     - 18
-     - 464
-     - 340
-     - 0.055
-     - 26
+     - 14
+     - 440
+     - 349
+     - 0.036
+     - 17
    * - sky130_fd_sc_hd__nand2_1
      - 26
      - 714
-     - 315
-     - 0.050
-     - 37
+     - 338
+     - 0.038
+     - 29
    * - sky130_fd_sc_hd__o2bb2ai_2
-     - 135
+     - 138
      - 3102
-     - 447
-     - 0.163
-     - 508
+     - 488
+     - 0.140
+     - 436
    * - sg13g2_buf_8
      - 14
-     - 276
-     - 558
-     - 0.077
-     - 22
+     - 274
+     - 530
+     - 0.073
+     - 20
    * - sg13g2_inv_1
      - 14
-     - 410
-     - 307
-     - 0.035
-     - 15
+     - 414
+     - 302
+     - 0.029
+     - 12
    * - sg13g2_nand2_1
      - 26
-     - 680
-     - 296
-     - 0.057
-     - 39
+     - 678
+     - 311
+     - 0.052
+     - 36
    * - sg13g2_a21oi_1
      - 60
-     - 1544
-     - 293
-     - 0.080
-     - 124
+     - 1540
+     - 320
+     - 0.069
+     - 107
 
-The cells share the two workers, so a cell's wall time says little, and the session seconds (sessions times their mean) are its cost. sky130_fd_sc_hd__o2bb2ai_2 takes 61% of the 831 session seconds, through its 12 side-state grids. No probe of these cells needed a doubled window. With the code of c67c277, run alone on one core with an empty cache beside 26efc62 on another core of this machine, sky130_fd_sc_hd__buf_8 took 88.3 s against 396.4 s, 4.5 times faster.
+The cells share the two workers, so a cell's wall time says little, and the session seconds (sessions times their mean) are its cost. sky130_fd_sc_hd__o2bb2ai_2 takes 62% of the 702 session seconds, through its 12 side-state grids. No probe of these cells needed a doubled window. Against the run of 846067d, under the old step rule, the runs take up to 9% more time points (o2bb2ai_2 488 against 447, a21oi_1 320 against 293), and the session seconds came out lower, 702 against 831. Run side by side on one machine (see Decks), the rule cost 13% more session seconds. With the code of c67c277, run alone on one core with an empty cache beside 26efc62 on another core of this machine, sky130_fd_sc_hd__buf_8 took 88.3 s against 396.4 s, 4.5 times faster.
 
-The five-point screen costs no edge runs of its own in these cells. Every pin with several states of one sense now splits, so each screen point is a grid point of a state that runs the grid, and the grid takes it from the cache. The split at 2.5% added o2bb2ai_2's third state of B1 and B2 to their grids, 620 edge runs (3102 against 2482 with the one-point screen at 5%), about 101 session seconds at this run's 0.163 s a run, or 0.8 minutes on two workers. sky130_fd_sc_hd__mux2i_4, which the e2da117 run characterised in 2092 edge runs, is left out of the library (see What signoff found).
+The five-point screen costs no edge runs of its own in these cells. Every pin with several states of one sense now splits, so each screen point is a grid point of a state that runs the grid, and the grid takes it from the cache. The split at 2.5% added o2bb2ai_2's third state of B1 and B2 to their grids, 620 edge runs (3102 against 2482 with the one-point screen at 5%), about 87 session seconds at this run's 0.140 s a run, or 0.7 minutes on two workers. sky130_fd_sc_hd__mux2i_4, which the e2da117 run characterised in 2092 edge runs, is left out of the library (see What signoff found).
 
 The miss is in units of max(2.5%, 1 ps), so 1 is the bound.
 
@@ -356,7 +356,7 @@ Yosys hands ABC its script as ``source TMPDIR/yosys-abc-XXXXXX/abc.script`` thro
 What signoff found
 ------------------
 
-.. list-table:: Signoff in the clean-clone CI run of 846067d
+.. list-table:: Signoff in the clean-clone CI run of 8a138b6
    :header-rows: 1
 
    * - kit
@@ -368,47 +368,47 @@ What signoff found
      - 4 of 4
      - 16 of 17, the missing sky130_fd_sc_hd__mux2i_4 listed
      - 186 of 186
-     - 11.7% of 7052 entries (at most 25%), sky130_fd_sc_hd__buf_8 furthest at 16.7%
+     - 11.7% of 7012 entries (at most 25%), sky130_fd_sc_hd__buf_8 furthest at 16.6%
    * - ihp-sg13g2
      - 4 of 4
      - 16 of 16
      - 104 of 104
-     - 5.0% of 3796 entries, sg13g2_buf_8 furthest at 7.35%
+     - 5.0% of 3768 entries, sg13g2_buf_8 furthest at 7.34%
 
 Our tables run faster than the kits'. The kits' tables were probably made from extracted netlists, while signoff and we simulate the plain ones. Signoff's limit is on each kit's median over all its cells, and the specification bounds each cell's median as well, at 25% for a plain netlist. ``python -m osric median --kit KIT`` (``make median``, run by CI after signoff) reads signoff's ``models/reference.CORNER.csv`` and fails when a cell of the written library is over that bound. It takes each entry's error as signoff does, |ours - kit| over |kit|, over the cell's delay and transition entries.
 
-.. list-table:: Median error of each cell against the kit's tables, ``make median`` in the clean-clone CI run of 846067d
+.. list-table:: Median error of each cell against the kit's tables, ``make median`` in the clean-clone CI run of 8a138b6
    :header-rows: 1
 
    * - cell
      - median
      - entries
    * - sky130_fd_sc_hd__buf_8
-     - 16.72%
+     - 16.62%
      - 324
    * - sky130_fd_sc_hd__inv_2
-     - 5.87%
-     - 600
+     - 5.93%
+     - 560
    * - sky130_fd_sc_hd__nand2_1
-     - 6.19%
+     - 6.15%
      - 1056
    * - sky130_fd_sc_hd__o2bb2ai_2
      - 12.49%
      - 5072
    * - sg13g2_buf_8
-     - 7.35%
+     - 7.34%
      - 288
    * - sg13g2_inv_1
-     - 6.42%
+     - 6.34%
      - 360
    * - sg13g2_nand2_1
-     - 4.96%
+     - 4.86%
      - 800
    * - sg13g2_a21oi_1
-     - 4.43%
-     - 2348
+     - 4.30%
+     - 2320
 
-sky130_fd_sc_hd__mux2i_4 stood at 25.19% over 3808 entries in the clean-clone CI run of e2da117 and again with the code of 1503a8b, so it is left out of the written library. It stands in ``signoff/pending`` under signoff's key for a missing cell, ``sky130hd:liberty:sky130_fd_sc_hd__mux2i_4/tt_025C_1v80/present``, with that median, which is why signoff's verdict on sky130hd is OPEN and not PASS. ``make lib`` and the step check leave out every cell that such a row names, and ``python -m osric characterise --kit sky130hd --cell sky130_fd_sc_hd__mux2i_4`` characterises it again. The split of side states at 2.5% took sky130_fd_sc_hd__o2bb2ai_2 from 15.68% in the run of e2da117 to 12.49%, because its B1 and B2 now carry a ``when`` group for each state.
+sky130_fd_sc_hd__mux2i_4 stood at 25.19% over 3808 entries in the clean-clone CI run of e2da117 and again with the code of 1503a8b, and at 25.17% under the step rule of 8a138b6 (the code of 89c71b5 in a copy whose pending list wrote the cell, judged by ``signoff run --only reference,arcs,liberty,logic``, which passed its 258 arcs items, and ``python -m osric median``), so it is left out of the written library. It stands in ``signoff/pending`` under signoff's key for a missing cell, ``sky130hd:liberty:sky130_fd_sc_hd__mux2i_4/tt_025C_1v80/present``, with that median, which is why signoff's verdict on sky130hd is OPEN and not PASS. ``make lib`` and the step check leave out every cell that such a row names, and ``python -m osric characterise --kit sky130hd --cell sky130_fd_sc_hd__mux2i_4`` characterises it again. The split of side states at 2.5% took sky130_fd_sc_hd__o2bb2ai_2 from 15.68% in the run of e2da117 to 12.49%, because its B1 and B2 now carry a ``when`` group for each state.
 
 The planted fault ``doubled_length`` doubles the channel length of sg13g2_buf_8's output nMOS in the cell copy, and its ``build`` characterises the kit again in signoff's copy, so the damaged copy is what gets simulated. Signoff caught it in the run of 846067d on the leakage of A, 1142 pW in the table against 561.2 pW in ngspice. The fault ``arcs_swapped`` has the Liberty writer swap ``cell_rise`` and ``cell_fall`` on sky130_fd_sc_hd__o2bb2ai_2, whose rising and falling delays differ, and its ``build`` writes the library again in signoff's copy, from the cache. It moved there from mux2i_4 when that cell was left out. Signoff catches it on A1_N's falling delay at 11.29 ps and 46.05 fF, which the table then gives as 225.1 ps against 197.4 ps in ngspice.
 
@@ -419,7 +419,7 @@ Step check
 
 The multi-input cells miss in one way, and it stands on the list. At 5 ps and 0.5 fF the internal energy of an edge through a series stack keeps growing with the window, because the stack's inner node charges below threshold long after the output has settled. For sg13g2_a21oi_1's A1 the falling energy grows by 0.068 fJ when the window doubles and by 0.23 fJ at 64 windows, against 0.12 fJ measured and a bound of 0.0042 fJ, so no window settles it. sky130_fd_sc_hd__mux2i_4 was the worst case in the run of e2da117, with A0's falling energy (A1 and S low) growing by 0.48 fJ when the window doubled, a quarter of the 1.88 fJ written, because the branch of the mux that S has turned off keeps charging its inner nodes. It is now left out of the library, and its rows with it. The slow ramp into the lightest load, where the delay stood up to 1 ps (0.73%) off a tenth of the step, now passes under the charge tolerance described above, and so does sg13g2_a21oi_1's internal energy at 5 ps and 0.5 fF against a tenth of the step (ratio 1.10 before). Signoff's arcs check passes these cells, whose bound is 5% or 2 ps.
 
-.. list-table:: ``make steps`` in the clean-clone CI run of 846067d, worst bound ratio per cell and check over every side state that a grid runs (* listed in ``signoff/pending``)
+.. list-table:: ``make steps`` in the clean-clone CI run of 8a138b6, worst bound ratio per cell and check over every side state that a grid runs (* listed in ``signoff/pending``)
    :header-rows: 1
 
    * - cell
@@ -428,44 +428,44 @@ The multi-input cells miss in one way, and it stands on the list. At 5 ps and 0.
      - step: energy
      - window: energy
    * - sky130_fd_sc_hd__buf_8
-     - 0.12 (A, 5 ps, 1137 fF)
-     - 0.21 (A, 86.6 ps, 23.84 fF)
-     - 0.18 (A, 5 ps, 0.5 fF)
-     - 0.1 (A, 5 ps, 0.5 fF)
+     - 0.075 (A, 5 ps, 1137 fF)
+     - 0.25 (A, 5 ps, 1137 fF)
+     - 0.095 (A, 1500 ps, 1137 fF)
+     - 0.095 (A, 5 ps, 0.5 fF)
    * - sky130_fd_sc_hd__inv_2
-     - 0.098 (A, 1500 ps, 280.7 fF)
-     - 0.36 (A, 1500 ps, 280.7 fF)
-     - 0.26 (A, 5 ps, 0.5 fF)
-     - 0.077 (A, 5 ps, 0.5 fF)
+     - 0.08 (A, 5 ps, 280.5 fF)
+     - 0.4 (A, 86.6 ps, 11.84 fF)
+     - 0.12 (A, 1500 ps, 0.5 fF)
+     - 0.093 (A, 5 ps, 0.5 fF)
    * - sky130_fd_sc_hd__nand2_1
-     - 0.34 (B, A=1, 5 ps, 0.5 fF)
-     - 0.36 (A, B=1, 1500 ps, 140.1 fF)
-     - 0.54 (B, A=1, 5 ps, 0.5 fF)
+     - 0.33 (B, A=1, 1500 ps, 0.5 fF)
+     - 0.49 (B, A=1, 1500 ps, 139.5 fF)
+     - 0.17 (B, A=1, 1500 ps, 0.5 fF)
      - 1.4* (B, A=1, 5 ps, 0.5 fF)
    * - sky130_fd_sc_hd__o2bb2ai_2
-     - 0.94 (B1, A1_N=0 A2_N=0 B2=0, 5 ps, 0.5 fF)
-     - 0.48 (B1, A1_N=0 A2_N=1 B2=0, 1500 ps, 138.5 fF)
-     - 0.99 (A2_N, A1_N=1 B1=1 B2=0, 5 ps, 0.5 fF)
-     - 12* (B2, A1_N=1 A2_N=0 B1=0, 5 ps, 0.5 fF)
+     - 0.35 (B1, A1_N=0 A2_N=0 B2=0, 1500 ps, 0.5 fF)
+     - 0.43 (B2, A1_N=0 A2_N=0 B1=0, 1500 ps, 138.2 fF)
+     - 0.24 (B2, A1_N=0 A2_N=1 B1=0, 5 ps, 0.5 fF)
+     - 12* (B2, A1_N=0 A2_N=1 B1=0, 5 ps, 0.5 fF)
    * - sg13g2_buf_8
-     - 0.28 (A, 2507 ps, 4998 fF)
-     - 0.23 (A, 112 ps, 49.99 fF)
-     - 0.063 (A, 2507 ps, 4998 fF)
+     - 0.13 (A, 5 ps, 4996 fF)
+     - 0.36 (A, 112 ps, 49.98 fF)
+     - 0.097 (A, 2507 ps, 4996 fF)
      - 0.011 (A, 5 ps, 0.5 fF)
    * - sg13g2_inv_1
-     - 0.089 (A, 2507 ps, 605.9 fF)
-     - 0.31 (A, 112 ps, 17.41 fF)
-     - 0.15 (A, 2507 ps, 605.9 fF)
-     - 0.00073 (A, 2507 ps, 0.5 fF)
+     - 0.18 (A, 5 ps, 605.5 fF)
+     - 0.59 (A, 2507 ps, 605.5 fF)
+     - 0.1 (A, 5 ps, 0.5 fF)
+     - 0.00093 (A, 5 ps, 0.5 fF)
    * - sg13g2_nand2_1
-     - 0.18 (B, A=1, 5 ps, 0.5 fF)
-     - 0.34 (B, A=1, 2507 ps, 450.2 fF)
-     - 0.52 (A, B=1, 5 ps, 0.5 fF)
-     - 2.5* (B, A=1, 5 ps, 0.5 fF)
+     - 0.15 (B, A=1, 2507 ps, 0.5 fF)
+     - 0.53 (A, B=1, 2507 ps, 0.5 fF)
+     - 0.14 (B, A=1, 112 ps, 14.99 fF)
+     - 2.6* (B, A=1, 5 ps, 0.5 fF)
    * - sg13g2_a21oi_1
-     - 1.5* (B1, A1=1 A2=0, 2507 ps, 0.5 fF)
-     - 0.37 (B1, A1=0 A2=1, 2507 ps, 297 fF)
-     - 1.1* (A1, A2=1 B1=0, 5 ps, 0.5 fF)
+     - 0.28 (B1, A1=1 A2=0, 2507 ps, 0.5 fF)
+     - 0.59 (B1, A1=0 A2=1, 2507 ps, 297.1 fF)
+     - 0.44 (A1, A2=1 B1=0, 5 ps, 0.5 fF)
      - 15* (A1, A2=1 B1=0, 5 ps, 0.5 fF)
 
 Delay and transition do not move at all when the windows grow, because the run takes the same steps through the edge.
@@ -473,70 +473,70 @@ Delay and transition do not move at all when the windows grow, because the run t
 Budget
 ------
 
-The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean-clone CI run of commit 846067d (``taskset -c 0,1 bash .ci/run`` with an empty HOME) took 19.3 minutes (1160 s) and exited 0. The run of 649c980 before it stopped in the mapping bench, whose netlist still held mux2i_4, but its steps up to there took 3.7 minutes for the wire report, 6.1 minutes for the characterisation and 1.7 minutes for the step check. The steps of 846067d, against the plan's lines, with the runs of 9dce441, c67c277 and 4954cb1 beside them:
+The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean-clone CI run of commit 8a138b6 (``taskset -c 0,1 bash .ci/run`` under ``env -i`` with PATH, an empty HOME, PDK_ROOT and CI alone) took 17.0 minutes (1018 s) and exited 0. The run of 91d79de before it, with the same step rule but the fine run and ``compose`` of rows RV1 and RV2 not yet mended, took 22.8 minutes (1370 s) while a review helper ran ngspice on four other cores of the machine, and its characterisation took 9.6 minutes. The steps of 8a138b6, against the plan's lines, with the runs of c67c277, 4954cb1 and 846067d beside them:
 
-.. list-table:: CI on 2 cores, clean clones of 9dce441, c67c277, 4954cb1 and 846067d
+.. list-table:: CI on 2 cores, clean clones of c67c277, 4954cb1, 846067d and 8a138b6
    :header-rows: 1
 
    * - step
      - plan
-     - 9dce441
      - c67c277
      - 4954cb1
      - 846067d
+     - 8a138b6
    * - install and unit tests
      - 4 min
-     - 3.0 min (653 tests)
      - 2.6 min (931 tests)
      - 3.5 min (1030 tests and 2 expected failures)
      - 1.9 min (1159 tests and 2 expected failures)
+     - 2.4 min (1222 tests and 2 expected failures)
    * - wire report, both kits, Magic included
      - 6 min
-     - 7.1 min (14 nets a kit), over the line
      - 6.5 min, over the line
      - 6.9 min, over the line
      - 4.6 min
+     - 4.8 min
    * - scale bench at 10^4 nodes and random-tree study
      - 1 min
-     - 1.1 min
      - 0.9 min
      - 1.1 min
      - 0.4 min
+     - 0.5 min
    * - characterisation at the typical corner
      - 21 min for 10 cells with CCS tables, and the corner sample
-     - 11.2 min for 4 cells, the kits side by side
      - 1.5 min for 4 cells on two workers
      - 14.7 min for 9 cells on two workers (15.8 min in the run of 25568a6, same code)
      - 7.0 min for 8 cells on two workers, mux2i_4 left out
+     - 5.9 min for the same 8 cells, the step rule of row ST1
    * - step check, both kits
      - 4 min
-     - not built
      - 0.6 min
      - 3.2 min, every state that a grid runs
      - 1.5 min
+     - 0.8 min
    * - Yosys mapping and OpenSTA link, both kits
      -
      - not built
-     - not built
      - 4 s
+     - 2 s
      - 2 s
    * - signoff of signoff/sky130hd.toml, with 4 faults
      - 11 min for all configurations
-     - 3.3 min, 3 faults
      - 3.1 min, 3 faults
      - 3.0 min
      - 1.8 min
+     - 1.4 min
    * - signoff of signoff/sg13g2.toml, with 4 faults
      -
-     - 5.1 min
      - 3.1 min
      - 3.4 min
      - 2.2 min
+     - 1.2 min
    * - median gate, both kits
      -
      - not built
      - not built
-     - not built
+     - under 1 s
      - under 1 s
    * - stages and timed paths
      - 8 min
@@ -547,4 +547,4 @@ The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean
 
 The wire report was over its 6-minute line in the runs of 9dce441, c67c277 and 4954cb1, the last of which shared the machine with other jobs on its other cores. It took 3.7 and 4.6 minutes in the runs of 649c980 and 846067d, with no change to the wire bench since 4954cb1, so its row ``osric:todo:budget/wire_report`` is taken off ``signoff/pending``. In the run of 9dce441 each net took 7 to 22 s of playback in its 37 sessions, and the fork nets took 15 s each.
 
-Characterisation of the eight cells took 7.0 minutes in the run of 846067d and 6.1 minutes in that of 649c980, against 14.7 and 15.8 minutes for nine cells at 4954cb1 and 25568a6. Most of the difference is sky130_fd_sc_hd__mux2i_4, which is left out of the library, and part of it is the machine, whose edge runs were faster in these two runs (0.225 s against 0.34 s for sky130_fd_sc_hd__buf_8's 264 runs). The five-point screen costs no edge runs of its own, and the split at 2.5% added 620 edge runs of o2bb2ai_2, about 0.8 minutes (see Tables). The row ``osric:todo:budget/characterisation`` stands until sky130_fd_sc_hd__ebufn_2, the CCS tables and the corner sample are built and measured against the 21-minute line.
+Characterisation of the eight cells took 5.9 minutes in the run of 8a138b6, 7.0 minutes in that of 846067d and 6.1 minutes in that of 649c980, against 14.7 and 15.8 minutes for nine cells at 4954cb1 and 25568a6. Most of the difference is sky130_fd_sc_hd__mux2i_4, which is left out of the library, and part of it is the machine, whose edge runs were faster in the later runs (0.165 s in 8a138b6 and 0.225 s in 846067d against 0.34 s for sky130_fd_sc_hd__buf_8's 264 runs). The step rule of row ST1 costs up to 9% more time points a run and, side by side on one machine, 13% more session seconds (see Decks). The five-point screen costs no edge runs of its own, and the split at 2.5% added 620 edge runs of o2bb2ai_2, about 0.7 minutes (see Tables). The row ``osric:todo:budget/characterisation`` stands until sky130_fd_sc_hd__ebufn_2, the CCS tables and the corner sample are built and measured against the 21-minute line.
