@@ -3,12 +3,11 @@ windows twice as long.
 
 At the four corners and the middle of each related pin's first grid, in every side state that the
 grid runs, the characteriser's own run (from the cache when it is there) is compared with a run
-over the same windows at a tenth of its maximum step, reltol 1e-5 and ngspice's default chgtol and
-trtol, and with a run at its own
-step whose windows reach twice as far past the output's crossing. Delays and transitions must
-agree within max(0.5%, 0.2 ps), and internal energy within 0.5% of its own size plus the load's
-C V^2. Internal energy at a large load is the small remainder of the supply energy less C V^2, so
-its error is judged against the energy that was integrated.
+over the same windows at a tenth of its maximum step, reltol 1e-5 and ngspice's default chgtol
+and trtol, and with a run at its own step whose windows reach twice as far past the output's
+crossing. Delays and transitions must agree within max(0.5%, 0.2 ps), and internal energy within
+0.5% of its own size plus the load's C V^2. Internal energy at a large load is the small remainder
+of the supply energy less C V^2, so its error is judged against the energy that was integrated.
 """
 
 import concurrent.futures
@@ -16,11 +15,10 @@ import math
 import re
 from dataclasses import dataclass
 
-from ..pending import read_pending
-
 from ..cells import decks, kitcells, measure
 from ..cells.characterise import plan_pin
 from ..cells.table import FIRST_LOAD_FF, FIRST_TRANSITION_PS, log_axis, midpoint
+from ..pending import read_pending
 
 FINE_STEPS = 10
 FINE_RELTOL = 1e-5
