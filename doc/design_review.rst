@@ -603,3 +603,5 @@ The items of the second repair issue are rows ST1 to ST5. The step rule of ST1 c
      - None.
 
 The helper's step checks passed, every delay and transition within its bound, on sky130_fd_sc_hd__nor3_1, __xor2_1, __mux2_1, __a21oi_2, __and3_4, __o21ai_0, __mux2i_4, __dlygate4sd3_1, __clkdlybuf4s50_1, __xnor3_1, __mux4_1, __inv_1 and __a2111oi_0 at tt_025C_1v80 (worst 0.596), on six of them at ss_100C_1v60 (0.544) and at ff_n40C_1v95 but for the two pins of RV2 (0.531), and on sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_nor4_1, sg13g2_or2_2, sg13g2_dlygate4sd3_1, sg13g2_xnor2_1, sg13g2_a221oi_1 and sg13g2_nand3_1 at typ_1p20V_25C (0.554) and five IHP cells at the slow and fast corners (0.554 and 0.602). Those runs used the fine run of the proposed rule, before RV1 and RV2 were fixed. It did not try three-state cells, IHP cells above drive 2 but inv_8 and inv_16, or the cost of the new cells.
+
+The eleven mutants that this change added or rewrote, and the nine whose files moved to ``osric/benches/``, were run on the whole suite of 08f571c with ``tests/mutants/run_mutants.py --jobs 4``. Nineteen were killed, and ``last_allowed_core`` survived as the equivalent that its entry names. The rest of the list was not run again.
