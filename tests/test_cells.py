@@ -156,8 +156,11 @@ def test_slow_ramp_into_the_lightest_load_against_ten_times_smaller(build, kit, 
     setup = measure.prepare(kit, cell, build / "slow")
     point = (library_header(kit, setup.corner).max_transition_ps, 0.5)
     ours = measure.arc_raw(setup, pin, "negative_unate", side, [point])[point]
-    fixed = {point: (ours["step_a"] / 10, ours["step_b"] / 10, ours["end_a"], ours["end_b"])}
-    fine = measure.arc_raw(setup, pin, "negative_unate", side, [point], fixed=fixed, reltol=1e-5)[point]
+    # the step check's own fine run
+    fixed = {point: (ours["step_a"] / steps.FINE_STEPS, ours["step_b"] / steps.FINE_STEPS, ours["end_a"],
+                     ours["end_b"])}
+    fine = measure.arc_raw(setup, pin, "negative_unate", side, [point], fixed=fixed, reltol=steps.FINE_RELTOL,
+                           chgtol=steps.FINE_CHGTOL, trtol=steps.FINE_TRTOL)[point]
     for name in ("delay_a", "slew_a", "delay_b", "slew_b"):
         assert steps.bound_ratio(ours[name] * 1e12, fine[name] * 1e12) <= 1, name
 
