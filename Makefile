@@ -7,7 +7,7 @@ TOOLS := ngspice magic sta yosys signoff
 CONFIGS := signoff/sky130hd.toml signoff/sg13g2.toml
 KITS := sky130hd sg13g2
 
-.PHONY: report test scale trees lib steps mapping signoff median tools
+.PHONY: report test scale trees lib steps mapping stages signoff median tools
 
 report: $(INSTALLED) tools
 	$(VENV)/bin/python -m osric report
@@ -34,6 +34,11 @@ steps: $(INSTALLED) tools
 # each kit's library maps a small design in Yosys and links a netlist of every cell in OpenSTA
 mapping: $(INSTALLED) tools
 	for kit in $(KITS); do $(VENV)/bin/python -m osric bench mapping --kit $$kit || exit 1; done
+
+# every stage of each kit's sample in ngspice and in OpenSTA under every delay calculator, with the
+# error histograms and the findings; needs make lib
+stages: $(INSTALLED) tools
+	$(VENV)/bin/python -m osric report --stages $(addprefix --kit ,$(KITS))
 
 # signoff calls python -m osric, so the environment's bin comes first on its PATH
 signoff: $(INSTALLED) tools lib

@@ -36,7 +36,7 @@ The plan's design review came in rounds. Rows DR1 to DR22 are its first two, on 
      - serious
      - ``report_dcalc`` prints nothing for a wire arc and crashes under ccs_ceff, so one sta process for all calculators dies.
      - Wire numbers from ``report_checks``, one sta process per calculator, a crash recorded as a miss, identical results flagged.
-     - Not built yet (``osric:todo:sta/*``).
+     - ``tests/test_timing.py::test_report_dcalc_crash_under_ccs_ceff_is_a_note`` (report_dcalc under ccs_ceff exits 139 and comes back as a note), ``test_sta_exit_is_the_calculators_failure`` (a stand-in sta exiting 1 and on signal 11), ``tests/test_stages.py::test_a_failed_calculator_is_recorded_and_left_out_of_the_findings``. ``python -m osric bench stages`` times every stage under all seven calculators that ``sta::delay_calc_names`` lists, and the stage report lists fallbacks and failed calculators by name (``make stages`` in ``.ci/run``).
    * - DR5
      - serious
      - Release 1 read no SPEF in OpenSTA, so the SPEF fault had nothing to fail.
@@ -131,27 +131,27 @@ The plan's design review came in rounds. Rows DR1 to DR22 are its first two, on 
      - serious
      - ``report_checks -through SINK`` reports only the edge that makes the receiver's output later, so a falling sink was compared with ngspice's rising run.
      - Each sink is reported with ``-rise_through`` and ``-fall_through``, each against the ngspice run of the same sink edge.
-     - Not built yet: the stages come with the OpenSTA comparison (``osric:todo:sta/*`` rows).
+     - ``tests/test_timing.py::test_sink_numbers_match_the_report_read_by_hand`` (both edges of one sink read from a captured report against the same numbers written into the test), ``test_broken_path_names_stage_calculator_and_sink`` (a missing sink line fails), and the bench's pairing by sink edge in ``tests/test_stages.py::test_a_result_equal_to_every_digit_falls_back_and_one_digit_off_does_not``.
    * - DR24
      - serious
      - ``report_dcalc`` on a cell arc crashes under ccs_ceff, so a crash counted as a miss would make ccs_ceff a miss everywhere.
      - One sta process for ``report_checks`` and another for ``report_dcalc``, whose crash is a note on the finding.
-     - Not built yet (``osric:todo:sta/ccs_ceff`` and the other calculator rows).
+     - ``tests/test_timing.py::test_report_dcalc_crash_under_ccs_ceff_is_a_note`` (the crash of the second process leaves the first one's numbers), and the stage report of both kits, where every ccs_ceff finding would carry the note.
    * - DR25
      - serious
      - A stop time of the full ramp plus 12 Elmore delays ends a stage's run before a weak driver's sink switches.
      - Decks with transistors add the driver's delay and three output transitions from our Liberty, and a missing measure stays an error.
-     - Not built yet (``osric:todo:stage/port_model`` and the calculator rows).
+     - ``tests/test_stages.py::test_run_times_by_hand`` (stop and step of each run by hand) and ``test_a_run_that_stops_before_the_sink_settles_fails`` (a stop without the Elmore and transition terms fails on a named measure).
    * - DR26
      - serious
      - OpenSTA takes the CCS path only inside the ``output_current`` axes, so past them ccs_ceff and prima give dmp_ceff_elmore's numbers without a word.
      - The CCS axes reach past the sample's largest load and transition, and a result equal to dmp_ceff_elmore's to every digit is marked as fallen back.
-     - Not built yet (``osric:todo:cell/ccs``).
+     - The marking: ``tests/test_timing.py::test_fallen_back_needs_every_printed_digit`` and ``tests/test_stages.py::test_a_result_equal_to_every_digit_falls_back_and_one_digit_off_does_not`` (a calculator equal to every printed digit is marked per stage and edge and kept out of the findings, one that differs in the last printed digit is not). Our libraries have no CCS tables yet, so prima and ccs_ceff fall back on every stage and edge of both kits (stage report in ``.ci/run``). The CCS axes are not built yet (``osric:todo:cell/ccs``).
    * - DR27
      - serious
      - One session per stage costs about 1,000 core-seconds for the sky130A stages.
      - One session per driver holds all its stages, both edges and every port-model order.
-     - Not built yet (``osric:todo:stage/port_model``).
+     - Replaced by DR35 below.
    * - DR28
      - serious
      - The characterisation line assumed about 2,000 runs a kit at 0.1 s, but an arc that gains no row cost 176 runs and a grid 251 to 469. At 1500 ps and 0.5 fF sky130_fd_sc_hd__buf_8's point held 30 ns of simulation.
@@ -171,12 +171,27 @@ The plan's design review came in rounds. Rows DR1 to DR22 are its first two, on 
      - minor
      - A stage row with ``corners = ["tt"]`` fails, because signoff names corners by their library names.
      - Rows name the configuration's typical corner (``tt_025C_1v80``, ``typ_1p20V_25C``).
-     - Not built yet: no bench row names a corner so far.
+     - The stage rows of ``signoff/sky130hd.toml`` and ``signoff/sg13g2.toml`` (``stages``, ``stage_nets_left_out``, ``stage_calculators``) name them, and ``signoff validate`` reads both files. The bench stops with an error at any other corner that ``SIGNOFF_CORNER`` names.
    * - DR32
      - minor
      - ``prepare()`` rewrote the cell copy for every corner, and from six threads one session read an empty copy.
      - Every cell is copied once, before any session starts, through a temporary file and a rename.
      - ``tests/test_characterise.py::test_every_copy_is_written_before_any_cell_runs``. The ``doubled_length`` fault's patch follows the new copy step.
+   * - DR35
+     - serious
+     - One session per driver puts hundreds of stage copies into one transient, each at the finest step of the lightest stage up to the stop of the heaviest, about 19 minutes of one core for buf_8.
+     - One session per stage, its network and later its port models as copies sharing one time scale, each input edge a run of its own. The stage line is set from one driver's sessions on the shortest and the longest net.
+     - ``tests/test_stages.py::test_stage_against_a_ten_times_smaller_step`` (buf_8 into 1 mm of met1, every delay and slew of the four runs within max(0.5%, 0.2 ps) of a tenth of the step). The deck takes copies by name (``stage_deck``), one copy today. Session times of buf_8 into the shortest and the longest net are in ``doc/stages.rst``.
+   * - DR38
+     - serious
+     - The wire bench deleted each net's Magic files and drew it again, so a stage bench started beside it in one build folder could find no ``rctree.json``, and two benches drawing one net ran Magic in one folder.
+     - Every net is drawn and extracted in a fresh folder, renamed whole to a folder named by the digest of its inputs, and the net's place is a symbolic link to it, replaced atomically. A net is drawn again only when that digest changes. Both benches call ``osric.layout.build_net``.
+     - ``tests/test_drawing.py`` (two threads and two processes drawing one net at once, one digest folder and no Magic run in it; a reader that keeps opening the tree while the net is redrawn after a spec change never misses the file; an unchanged net runs no Magic; a stored extraction failure is raised again).
+   * - DR44
+     - serious
+     - Without case analysis OpenSTA takes the slowest ``when`` group while ngspice runs one state, so a stage through o2bb2ai_2 shows the state's difference as a calculator error.
+     - Side inputs are tied to the sample's stated levels in the deck, and the sta scripts set ``set_case_analysis`` on the same ports.
+     - ``tests/test_timing.py::test_case_analysis_picks_the_when_group`` (o2bb2ai_2 A1_N into a fork tree with A2_N = B1 = B2 = 1 under dmp_ceff_elmore), ``tests/test_stages.py::test_arc_takes_the_group_whose_when_holds`` (the Elmore baseline and the run times read the same group).
 
 Second review
 -------------

@@ -63,6 +63,8 @@ Counted from the rectangles, every resistor of the sample lies within 4e-6 of it
 
 Magic prints one lumped capacitance per net. We spread it over the pieces from their drawn area and perimeter on each layer, half of each piece's share on either end. The shares must add up to Magic's printed total within 1e-4. Per layer, the drawn area and perimeter times the layer's coefficients must also agree within 1e-4 of the net's total with the same product of the area and perimeter that the ``.ext`` node line gives for that layer's resist class. A net that fails either check, or whose network has another shape than the drawing (other nodes, or a resistor between nodes that are not neighbours), is left out of the bench and printed as ``osric:miss:KIT/NET/extraction`` with its reason, and the row ``extraction_checks`` fails until ``signoff/pending`` lists it. A listed net is matched by name only, so it stays hidden whatever it fails on later. A missing tool, a Magic error or a DRC error stops the bench.
 
+Each drawing and extraction runs in a fresh folder of its own under ``build/nets/KIT/``, which is renamed whole to ``NAME@DIGEST`` once the tree, the agreement figures (or the extraction failure) and a record of the inputs are written. ``build/nets/KIT/NAME`` is a symbolic link to that folder and is replaced atomically, so the wire and stage benches, which signoff starts side by side in one build folder, always find a complete ``NAME/NAME.rctree.json``. The digest covers the spec's bytes, the kit's Magic rc file, the tech file that ``osric/kits.py`` names with the files it includes, the code and templates of ``osric/layout`` and ``magic --version``. A net whose digest folder exists is read back and not drawn. The files that the rc file sources through Tcl are not in the digest. A stored record that is garbled stops the bench with its path, and its folder must be removed by hand, because a reader may still be inside it.
+
 Magic's capacitance model
 -------------------------
 

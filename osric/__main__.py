@@ -1,8 +1,10 @@
-"""Command line: python -m osric bench wires --kit KIT, bench scale, bench trees, bench steps --kit KIT,
-bench mapping --kit KIT, report --kit KIT, characterise --kit KIT, median --kit KIT, pending."""
+"""Command line: python -m osric bench wires --kit KIT, bench stages --kit KIT, bench scale, bench trees,
+bench steps --kit KIT, bench mapping --kit KIT, report --kit KIT [--stages], characterise --kit KIT,
+median --kit KIT, pending."""
 
 import argparse
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -14,8 +16,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     bench = commands.add_parser("bench", help="run a bench and print its figures as name = value")
-    bench.add_argument("bench", choices=["wires", "scale", "trees", "steps", "mapping"])
-    bench.add_argument("--kit", help="kit of the wire bench, the step check and the mapping bench")
+    bench.add_argument("bench", choices=["wires", "stages", "scale", "trees", "steps", "mapping"])
+    bench.add_argument("--kit", help="kit of the wire and stage benches, the step check and the mapping bench")
     bench.add_argument("--nodes", type=int, action="append",
                        help="RC line size of the scale bench (repeatable); default 1000, 10000 and 100000")
     bench.add_argument("--spec", default=None, help="seeds and ranges of the random-tree study")
@@ -27,7 +29,10 @@ def main(argv=None):
     report.add_argument("--jobs", type=int, default=None)
     report.add_argument("--build", default="build")
     report.add_argument("--from-results", action="store_true",
-                        help="read build/wires/KIT/results.json instead of running the bench")
+                        help="read build/wires/KIT/results.json (or build/stages/KIT/results.json) instead of "
+                             "running the bench")
+    report.add_argument("--stages", action="store_true",
+                        help="the stage report: OpenSTA's calculators and the Elmore baseline against ngspice")
 
     characterise = commands.add_parser("characterise", help="characterise the kits' cells and write their Liberty")
     characterise.add_argument("--kit", action="append", required=True, help="kit (repeatable)")
@@ -69,12 +74,15 @@ def run_bench(arguments):
     if arguments.bench == "trees":
         return run_trees(arguments.spec)
     if arguments.kit is None:
-        names = {"wires": "the wire bench", "steps": "the step check", "mapping": "the mapping bench"}
+        names = {"wires": "the wire bench", "stages": "the stage bench", "steps": "the step check",
+                 "mapping": "the mapping bench"}
         raise ValueError(f"{names[arguments.bench]} needs --kit")
     if arguments.bench == "steps":
         return run_steps(arguments)
     if arguments.bench == "mapping":
         return run_mapping(arguments)
+    if arguments.bench == "stages":
+        return run_stage_bench(arguments)
 
     from .benches.wires import print_figures, run_wires
     summary = run_wires(arguments.kit, jobs=arguments.jobs, build_root=arguments.build)
@@ -92,6 +100,25 @@ def run_steps(arguments):
     lines, passed = steps.run(arguments.kit, arguments.build)
     print("\n".join(lines))
     return 0 if passed else 1
+
+
+def _stage_summary(kit_name, arguments):
+    from .benches import stages
+    from .cells import measure
+
+    if arguments.jobs is not None:
+        measure.set_jobs(arguments.jobs)
+    summary = stages.run_stages(kit_name, arguments.build, corner=os.environ.get("SIGNOFF_CORNER") or None)
+    stages.write_summary(summary, arguments.build)
+    return summary
+
+
+def run_stage_bench(arguments):
+    from .benches.stages import figure_lines
+
+    kits.kit(arguments.kit)
+    print("\n".join(figure_lines(_stage_summary(arguments.kit, arguments))))
+    return 0
 
 
 def run_mapping(arguments):
@@ -157,10 +184,26 @@ def run_characterise(arguments):
     return 0
 
 
+def run_stage_report(arguments):
+    from .report import read_stage_summary, stage_plot, stage_report
+
+    for kit_name in arguments.kit or sorted(kits.KITS):
+        kits.kit(kit_name)
+        results = Path(arguments.build, "stages", kit_name, "results.json")
+        summary = read_stage_summary(results) if arguments.from_results else _stage_summary(kit_name, arguments)
+        print(stage_report(summary))
+        for path in stage_plot(summary, results.parent):
+            print(f"wrote {path}")
+        print()
+    return 0
+
+
 def run_report(arguments):
     from .benches.wires import run_wires
     from .report import plot, read_summary, text_report
 
+    if arguments.stages:
+        return run_stage_report(arguments)
     for kit_name in arguments.kit or sorted(kits.KITS):
         kits.kit(kit_name)
         results = Path(arguments.build, "wires", kit_name, "results.json")

@@ -1,7 +1,9 @@
-"""Findings per net and method, and the worst-net ranking."""
+"""Findings per net and method, and per stage and calculator, and the worst-first ranking."""
 
 import math
 from dataclasses import dataclass
+
+from .compare import bound_ratio
 
 MEASURES = ("delay", "slew")
 
@@ -21,6 +23,10 @@ class Finding:
     order: int = None
     miss: str = None
 
+    @property
+    def place(self):
+        return (self.net, self.method, self.measure)
+
 
 def net_findings(net):
     """Findings of one net of a wire summary, one per method and measure."""
@@ -36,8 +42,8 @@ def net_findings(net):
 
 
 def rank(findings):
-    """Findings by bound ratio, largest first; equal ratios by net, method and measure."""
-    return sorted(findings, key=lambda item: (-item.ratio, item.net, item.method, item.measure))
+    """Findings by bound ratio, largest first; equal ratios by where they were found."""
+    return sorted(findings, key=lambda item: (-item.ratio, item.place))
 
 
 def worst_nets(summary):
@@ -56,3 +62,78 @@ def worst_nets(summary):
         if method == "extraction":
             worst[net] = Finding(net, method, "", math.inf, None, miss["reason"])
     return rank(worst.values())
+
+
+# stages
+
+ELMORE = "elmore"
+
+
+def _figure(value, what):
+    if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise FindingError(f"{what} is {value!r}, not a number")
+    return float(value)
+
+
+@dataclass(frozen=True)
+class StageFinding:
+    """One sink of one stage under one calculator, at one input transition and sink edge.
+
+    theirs are OpenSTA's figures (or the Elmore baseline's delay, which has no slew) and ours are
+    ngspice's, both in ps; the bound ratio is the larger of the delay's and the slew's.
+    """
+
+    net: str
+    driver: str
+    calculator: str
+    edge: str
+    sink: str
+    transition_ps: float
+    delay_theirs: float
+    delay_ours: float
+    slew_theirs: float = None
+    slew_ours: float = None
+    breakdown: str = ""
+    remedy: str = None
+
+    def __post_init__(self):
+        where = f"stage {self.driver} into {self.net}, {self.calculator}, {self.edge} {self.sink}"
+        _figure(self.delay_theirs, f"{where}: the delay")
+        _figure(self.delay_ours, f"{where}: ngspice's delay")
+        if (self.slew_theirs is None) != (self.slew_ours is None):
+            raise FindingError(f"{where}: a slew on one side only")
+        if self.slew_theirs is not None:
+            _figure(self.slew_theirs, f"{where}: the slew")
+            _figure(self.slew_ours, f"{where}: ngspice's slew")
+
+    @property
+    def delay_error(self):
+        return (self.delay_theirs - self.delay_ours) / self.delay_ours
+
+    @property
+    def slew_error(self):
+        return None if self.slew_theirs is None else (self.slew_theirs - self.slew_ours) / self.slew_ours
+
+    @property
+    def delay_ratio(self):
+        return bound_ratio(self.delay_theirs, self.delay_ours)
+
+    @property
+    def slew_ratio(self):
+        return None if self.slew_theirs is None else bound_ratio(self.slew_theirs, self.slew_ours)
+
+    @property
+    def ratio(self):
+        return max(self.delay_ratio, self.slew_ratio or 0.0)
+
+    @property
+    def place(self):
+        return (self.net, self.driver, self.calculator, self.edge, self.sink, self.transition_ps)
+
+
+def worst_stages(findings):
+    """{(driver, net, calculator, edge): the stage's worst finding over sinks and transitions}."""
+    worst = {}
+    for finding in rank(findings):
+        worst.setdefault((finding.driver, finding.net, finding.calculator, finding.edge), finding)
+    return worst

@@ -2,6 +2,7 @@
 
 import math
 import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import __version__
@@ -50,6 +51,19 @@ class SpefError(ValueError):
     pass
 
 
+@dataclass(frozen=True)
+class Driver:
+    cell: str
+    pin: str                # related input pin, on drive_in
+    output: str             # output pin, on the net
+    side: dict = field(default_factory=dict)    # side input pin -> 0 or 1
+
+
+def buffer_driver(kit_name):
+    """The wire bench's driver: the kit buffer from A to X with no side inputs."""
+    return Driver(kit(kit_name).buffer, BUFFER_PINS[0], BUFFER_PINS[1], {})
+
+
 def receiver(label):
     return f"receiver_{label}"
 
@@ -58,22 +72,51 @@ def output_port(label):
     return f"out_{label}"
 
 
+def side_port(pin):
+    return f"side_{pin}"
+
+
 def receiver_pin(label):
     """A receiver's input pin as OpenSTA names it in a flat design."""
     return f"{receiver(label)}/{INVERTER_PINS[0]}"
 
 
-def driver_pin():
+def driver_pin(driver=None):
     """The driver's output pin as OpenSTA names it in a flat design."""
-    return f"{DRIVER}/{BUFFER_PINS[1]}"
+    return f"{DRIVER}/{driver.output if driver else BUFFER_PINS[1]}"
 
 
-def _check_names(tree):
+def driver_input(driver=None):
+    """The driver's related input pin as OpenSTA names it in a flat design."""
+    return f"{DRIVER}/{driver.pin if driver else BUFFER_PINS[0]}"
+
+
+def _plain(name):
+    return isinstance(name, str) and IDENTIFIER.match(name) and name not in VERILOG_KEYWORDS
+
+
+def _check_driver(driver, where):
+    pins = [driver.pin, driver.output, *driver.side]
+    for name in [driver.cell, *pins]:
+        if not _plain(name):
+            raise SpefError(f"{where}: driver {name!r} is not a plain Verilog and SPEF identifier")
+    twice = sorted({pin for pin in pins if pins.count(pin) > 1})
+    if twice:
+        raise SpefError(f"{where}: driver pin {twice[0]} of {driver.cell} is named twice")
+    for pin, level in driver.side.items():
+        if not isinstance(level, int) or level not in (0, 1):
+            raise SpefError(f"{where}: side input {driver.cell}/{pin} is held at {level!r}, not 0 or 1")
+
+
+def _check_names(tree, driver, design):
     where = f"net {tree.name!r}"
     for name in [tree.name, *tree.sinks]:
-        if not IDENTIFIER.match(name) or name in VERILOG_KEYWORDS:
+        if not _plain(name):
             raise SpefError(f"{where}: {name!r} is not a plain Verilog and SPEF identifier")
-    names = [tree.name, DRIVER, INPUT_PORT]
+    if design is not None and not _plain(design):
+        raise SpefError(f"{where}: design {design!r} is not a plain Verilog and SPEF identifier")
+    _check_driver(driver, where)
+    names = [tree.name, DRIVER, INPUT_PORT] + [side_port(pin) for pin in driver.side]
     for label in tree.sinks:
         names += [receiver(label), output_port(label)]
     clash = sorted({name for name in names if names.count(name) > 1})
@@ -92,9 +135,9 @@ def _number(tree, value):
     return repr(value)
 
 
-def node_names(tree):
+def node_names(tree, driver=None):
     """SPEF name of every tree node: the driver pin, the receiver pins and numbered internal nodes."""
-    names = {tree.root: f"{DRIVER}:{BUFFER_PINS[1]}"}
+    names = {tree.root: f"{DRIVER}:{driver.output if driver else BUFFER_PINS[1]}"}
     for label, node in tree.sinks.items():
         names[node] = f"{receiver(label)}:{INVERTER_PINS[0]}"
     index = 0
@@ -105,11 +148,13 @@ def node_names(tree):
     return names
 
 
-def spef_text(tree, kit_name):
-    _check_names(tree)
+def spef_text(tree, kit_name, driver=None, design=None):
+    """SPEF of the tree, driven by driver (the kit buffer when None) in the design (the net's name)."""
     cells = kit(kit_name)
-    names = node_names(tree)
-    lines = [line.format(design=tree.name) for line in HEADER]
+    driver = driver or buffer_driver(kit_name)
+    _check_names(tree, driver, design)
+    names = node_names(tree, driver)
+    lines = [line.format(design=design or tree.name) for line in HEADER]
 
     # SPEF internal nodes are numbered, so the tree's own names go into comments
     lines += ["", f"// internal nodes of {tree.name}"]
@@ -117,7 +162,7 @@ def spef_text(tree, kit_name):
               if names[node].startswith(f"{tree.name}:")]
 
     lines += ["", f"*D_NET {tree.name} {_number(tree, tree.total_capacitance)}", "*CONN"]
-    lines.append(f"*I {names[tree.root]} O *D {cells.buffer}")
+    lines.append(f"*I {names[tree.root]} O *D {driver.cell}")
     for node in tree.sinks.values():
         lines.append(f"*I {names[node]} I *D {cells.inverter}")
 
@@ -133,23 +178,29 @@ def spef_text(tree, kit_name):
     return "\n".join(lines) + "\n"
 
 
-def verilog_text(tree, kit_name):
-    _check_names(tree)
+def verilog_text(tree, kit_name, driver=None, design=None):
+    """Netlist of the driver, the net and a receiver at every sink, as module design (the net's name)."""
     cells = kit(kit_name)
+    driver = driver or buffer_driver(kit_name)
+    _check_names(tree, driver, design)
     net = tree.name
-    ports = [INPUT_PORT] + [output_port(label) for label in tree.sinks]
-    a, x = BUFFER_PINS
+    sides = [side_port(pin) for pin in driver.side]
+    ports = [INPUT_PORT, *sides] + [output_port(label) for label in tree.sinks]
     inverter_in, inverter_out = INVERTER_PINS
     lines = [
-        f"// Net {net} on {kit_name}, driven by {cells.buffer} with {cells.inverter} at every sink",
-        f"module {net} ({', '.join(ports)});",
+        f"// Net {net} on {kit_name}, driven by {driver.cell} with {cells.inverter} at every sink",
+        f"module {design or net} ({', '.join(ports)});",
         f"  input {INPUT_PORT};",
     ]
+    lines += [f"  input {port};" for port in sides]
     lines += [f"  output {output_port(label)};" for label in tree.sinks]
+    connections = [f".{driver.pin}({INPUT_PORT})"]
+    connections += [f".{pin}({side_port(pin)})" for pin in driver.side]
+    connections.append(f".{driver.output}({net})")
     lines += [
         f"  wire {net};",
         "",
-        f"  {cells.buffer} {DRIVER} (.{a}({INPUT_PORT}), .{x}({net}));",
+        f"  {driver.cell} {DRIVER} ({', '.join(connections)});",
     ]
     for label in tree.sinks:
         lines.append(f"  {cells.inverter} {receiver(label)} "
@@ -158,12 +209,13 @@ def verilog_text(tree, kit_name):
     return "\n".join(lines) + "\n"
 
 
-def write_net(tree, kit_name, folder):
-    """Write NAME.spef and NAME.v into folder; returns both paths."""
+def write_net(tree, kit_name, folder, driver=None, design=None):
+    """Write DESIGN.spef and DESIGN.v into folder (NAME.spef and NAME.v without a design); returns both paths."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spef = folder / f"{tree.name}.spef"
-    verilog = folder / f"{tree.name}.v"
-    spef.write_text(spef_text(tree, kit_name))
-    verilog.write_text(verilog_text(tree, kit_name))
+    name = design or tree.name
+    spef = folder / f"{name}.spef"
+    verilog = folder / f"{name}.v"
+    spef.write_text(spef_text(tree, kit_name, driver, design))
+    verilog.write_text(verilog_text(tree, kit_name, driver, design))
     return spef, verilog

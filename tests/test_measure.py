@@ -281,7 +281,7 @@ def test_window_by_hand(inverter, slew, delay, short, enough, settles):
 def fake_levels(monkeypatch, levels):
     """truth_table over hand-made (down, up) levels per input vector, in vector order."""
     found = {f"v{index}": {"down": down, "up": up} for index, (down, up) in enumerate(levels)}
-    monkeypatch.setattr(measure, "_single_point", lambda setup, text, expected, what, places: found)
+    monkeypatch.setattr(measure, "cached_session", lambda setup, text, expected, what, places: found)
 
 
 def test_levels_exactly_at_the_margins(monkeypatch, inverter):

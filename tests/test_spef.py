@@ -84,6 +84,58 @@ def test_illegal_or_clashing_names_are_refused(name):
         spef.spef_text(branch_tree(name), "sky130hd")
 
 
+O2BB2AI = "sky130_fd_sc_hd__o2bb2ai_2"
+
+
+def side_driver(side=None):
+    return spef.Driver(O2BB2AI, "A1_N", "Y", {"A2_N": 1, "B1": 0, "B2": 1} if side is None else side)
+
+
+def test_multi_input_driver_has_side_ports_and_its_own_pins():
+    verilog = spef.verilog_text(branch_tree(), "sky130hd", side_driver(), "o2bb2ai_2__branch")
+    assert "module o2bb2ai_2__branch (drive_in, side_A2_N, side_B1, side_B2, out_sink1, out_sink2);" in verilog
+    assert "  input side_B1;" in verilog and "  wire branch;" in verilog
+    assert (f"  {O2BB2AI} driver (.A1_N(drive_in), .A2_N(side_A2_N), .B1(side_B1), .B2(side_B2), "
+            ".Y(branch));") in verilog
+
+    lines = spef.spef_text(branch_tree(), "sky130hd", side_driver(), "o2bb2ai_2__branch").splitlines()
+    assert '*DESIGN "o2bb2ai_2__branch"' in lines and "*D_NET branch 40.0" in lines
+    assert f"*I driver:Y O *D {O2BB2AI}" in lines
+    assert "1 driver:Y 1.25" in lines and "1 driver:Y branch:1 0.4" in lines
+    assert not any("driver:X" in line for line in lines)
+    assert (spef.driver_input(side_driver()), spef.driver_pin(side_driver())) == ("driver/A1_N", "driver/Y")
+
+
+def test_default_driver_is_the_kit_buffer(tmp_path):
+    buffer = spef.buffer_driver("sg13g2")
+    assert buffer == spef.Driver("sg13g2_buf_8", "A", "X", {})
+    assert spef.spef_text(branch_tree(), "sg13g2") == spef.spef_text(branch_tree(), "sg13g2", buffer, "branch")
+    assert spef.verilog_text(branch_tree(), "sg13g2") == spef.verilog_text(branch_tree(), "sg13g2", buffer)
+    assert (spef.driver_input(), spef.driver_pin()) == ("driver/A", "driver/X")
+
+    paths = spef.write_net(branch_tree(), "sky130hd", tmp_path, side_driver(), "o2bb2ai_2__branch")
+    assert [path.name for path in paths] == ["o2bb2ai_2__branch.spef", "o2bb2ai_2__branch.v"]
+
+
+@pytest.mark.parametrize("side, design, message", [
+    ({"A2_N": 2}, None, r"held at 2, not 0 or 1"),
+    ({"A2_N": 0.0}, None, r"held at 0\.0, not 0 or 1"),
+    ({"A1_N": 1}, None, "driver pin A1_N of .* is named twice"),
+    ({"B 1": 1}, None, "'B 1' is not a plain"),
+    ({"B1": 1}, "module", "design 'module' is not a plain"),
+])
+def test_bad_driver_or_design_is_refused(side, design, message):
+    with pytest.raises(SpefError, match=message):
+        spef.spef_text(branch_tree(), "sky130hd", side_driver(side), design)
+    with pytest.raises(SpefError, match=message):
+        spef.verilog_text(branch_tree(), "sky130hd", side_driver(side), design)
+
+
+def test_side_port_clashing_with_the_net_is_refused():
+    with pytest.raises(SpefError, match="'side_B1' would be used twice"):
+        spef.verilog_text(branch_tree("side_B1"), "sky130hd", side_driver())
+
+
 def test_unknown_kit_is_refused(tmp_path):
     with pytest.raises(KitError, match="unknown kit 'nokit'"):
         spef.spef_text(branch_tree(), "nokit")

@@ -235,7 +235,7 @@ def parse_log(log, expected, what, places, labels=None):
     return found
 
 
-def _single_point(setup, text, expected, what, places):
+def cached_session(setup, text, expected, what, places):
     """A session that is one cache point."""
     cache = _cache(setup)
     key = point_key(setup, text)
@@ -498,7 +498,7 @@ def truth_table(setup):
     either rail. Keys are bits in setup.ports.inputs order."""
     vectors = decks.vectors(setup)
     places = {f"v{index}": f"inputs {vector.when}" for index, vector in enumerate(vectors)}
-    found = _single_point(setup, decks.logic_deck(setup), {tag: ["down", "up"] for tag in places},
+    found = cached_session(setup, decks.logic_deck(setup), {tag: ["down", "up"] for tag in places},
                           _logic_what(setup), places)
     table = {}
     margin = DRIVEN_SHARE * setup.vdd
@@ -634,7 +634,7 @@ def _capacitance(setup, pin, side_levels, transition_ps, load_ff, sense):
     how = "through a sense source" if sense else "from the source"
     what = f"{setup.cell} pin {pin} capacitance {how} ({setup.kit} {setup.corner})"
     names = ["charge_rise", "charge_fall"]
-    values = _single_point(setup, text, {"pin": names}, what, {"pin": _place(point)})["pin"]
+    values = cached_session(setup, text, {"pin": names}, what, {"pin": _place(point)})["pin"]
     # the driving source's current flows out of its + node while the pin charges; a sense
     # source in series sees the same current the other way
     sign = 1.0 if sense else -1.0
@@ -668,7 +668,7 @@ def leakage_states(setup):
     places = {f"v{index}": f"inputs {vector.when}" for index, vector in enumerate(vectors)}
     sources = [name.lower() for name in list(setup.ports.supplies) + list(setup.ports.inputs)]
     what = f"{setup.cell} leakage ({setup.kit} {setup.corner})"
-    found = _single_point(setup, decks.leakage_deck(setup), {tag: sources for tag in places}, what, places)
+    found = cached_session(setup, decks.leakage_deck(setup), {tag: sources for tag in places}, what, places)
     states = []
     for index, vector in enumerate(vectors):
         values = found[f"v{index}"]

@@ -60,13 +60,16 @@ class LayerRules:
     perimeter_af_um: float
 
 
-def _tech_lines(path, depth=0):
+def _tech_lines(path, depth=0, opened=None):
+    """Lines of a tech file with its include files in place; opened collects every file read."""
     if depth > 8:
         raise LayoutError(f"{path}: include files nest too deeply")
     try:
         text = path.read_text()
     except FileNotFoundError:
         raise LayoutError(f"{path}: no such Magic tech file") from None
+    if opened is not None:
+        opened.append(path)
     pending, start = "", None
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.rstrip()
@@ -85,7 +88,7 @@ def _tech_lines(path, depth=0):
             included = path.parent / words[1]
             if not included.exists():
                 included = path.parent / f"{words[1]}.tech"
-            yield from _tech_lines(included, depth + 1)
+            yield from _tech_lines(included, depth + 1, opened)
             continue
         yield TechLine(path, first, words)
 
@@ -130,9 +133,10 @@ class Technology:
 
     def __init__(self, path):
         self.path = Path(path)
+        self.files = []          # the tech file and its include files, as read
         self.sections = {}
         section = None
-        for line in _tech_lines(self.path):
+        for line in _tech_lines(self.path, opened=self.files):
             if section is None:
                 section = line.words[0]
                 self.sections.setdefault(section, [])
@@ -401,13 +405,18 @@ def _name(where, table, key):
     return value
 
 
-def read_spec(path):
-    """Read and check a net spec (TOML); every fault is a SpecError naming the file."""
+def read_spec(path, text=None):
+    """Read and check a net spec (TOML); every fault is a SpecError naming the file.
+
+    text, when given, is the file's content already read, so that a caller parses the very
+    bytes it has taken a digest of.
+    """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise SpecError(f"{path}: no such net spec") from None
+    if text is None:
+        try:
+            text = path.read_text()
+        except FileNotFoundError:
+            raise SpecError(f"{path}: no such net spec") from None
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -931,13 +940,14 @@ class Drawing:
 
 
 def draw_net(plan, folder):
-    """Draw the net into NAME.mag in folder and require a clean DRC."""
+    """Draw the net into NAME.mag in folder and require a clean DRC.
+
+    The folder should be a fresh one of this drawing alone (build_net gives each drawing its
+    own); nothing in it is removed first.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     name = plan.name
-    for suffix in (".mag", ".ext", ".res.ext", ".sim", ".nodes", ".rctree.json"):
-        (folder / f"{name}{suffix}").unlink(missing_ok=True)
-
     text = render("draw.tcl.j2", cell=name, kit=plan.spec.kit, boxes=plan.boxes, labels=plan.labels)
     started = time.perf_counter()
     markers = run_magic(plan.spec.kit, folder, "draw.tcl", text)

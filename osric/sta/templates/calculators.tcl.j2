@@ -1,0 +1,1 @@
+puts "osric calculators [sta::delay_calc_names]"
