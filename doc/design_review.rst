@@ -620,3 +620,38 @@ The items of the second repair issue are rows ST1 to ST5. The step rule of ST1 c
 The helper's step checks passed, every delay and transition within its bound, on sky130_fd_sc_hd__nor3_1, __xor2_1, __mux2_1, __a21oi_2, __and3_4, __o21ai_0, __mux2i_4, __dlygate4sd3_1, __clkdlybuf4s50_1, __xnor3_1, __mux4_1, __inv_1 and __a2111oi_0 at tt_025C_1v80 (worst 0.596), on six of them at ss_100C_1v60 (0.544) and at ff_n40C_1v95 but for the two pins of RV2 (0.531), and on sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_nor4_1, sg13g2_or2_2, sg13g2_dlygate4sd3_1, sg13g2_xnor2_1, sg13g2_a221oi_1 and sg13g2_nand3_1 at typ_1p20V_25C (0.554) and five IHP cells at the slow and fast corners (0.554 and 0.602). Those runs used the fine run of the proposed rule, before RV1 and RV2 were fixed. It did not try three-state cells, IHP cells above drive 2 but inv_8 and inv_16, or the cost of the new cells.
 
 The eleven mutants that this change added or rewrote, and the nine whose files moved to ``osric/benches/``, were run on the whole suite of 08f571c with ``tests/mutants/run_mutants.py --jobs 4``. Nineteen were killed, and ``last_allowed_core`` survived as the equivalent that its entry names. The rest of the list was not run again.
+
+Stages and OpenSTA
+------------------
+
+Rows SG1 to SG4 were found while the stage bench was built and run on both kits. The mutants of the change (``tests/mutants/mutants.toml``, section stages) were run on the whole suite of the working tree after 7965e81: nine of ten were killed, and ``stage_finding_ratio_of_the_delay_alone`` survived until ``test_finding_ratio_is_the_larger_of_delay_and_slew_in_either_order`` was added, which kills it (run on ``tests/test_stages.py`` and ``tests/test_findings.py`` only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - row
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - SG1
+     - finding
+     - OpenSTA gives a multi-input driver's output pin the largest slew over all of the cell's arcs, the arcs from cased side inputs included. o2bb2ai_2 (A1_N, with A2_N = B1 = B2 = 1) into met1_short_tree at 11.29 ps has a rising sink slew of 202.5 ps under dmp_ceff_elmore against 100.0 ps in ngspice, while the A1_N arc's own slew is 94.4 ps. A probe with ``report_slews`` on the stage's files gave ``driver/Y ^ 93.31:202.47``, and 202.4 ps is the arc from B1 falling at an input slew of 0.
+     - None in our design: it is OpenSTA's behaviour under case analysis, and the stage report shows it as a finding with the arc's own slew in its breakdown (``doc/stages.rst``). ``set_disable_timing`` on the side arcs lowered it to 124.7 ps in a probe, because the other ``when`` groups of A1_N still count, so the bench does not use it.
+     - The stage report of both kits in ``.ci/run``. The cut Liberty of ``tests/cases/stages/`` holds only the A1_N arcs of o2bb2ai_2, so no unit test shows the effect.
+   * - SG2
+     - minor
+     - Under prima and arnoldi ``report_dcalc`` prints a lookup at the lumped load (131.7 ps on buf_8 into 1 mm of met1) and not the delay they time with (110.4 and 105.4 ps), so the finding's breakdown read as the calculator's own.
+     - A breakdown whose delay differs from ``report_checks``' cell delay by more than 0.1 ps says what ``report_checks`` timed.
+     - ``tests/test_stages.py::test_a_breakdown_whose_delay_is_not_the_timed_one_says_so``.
+   * - SG3
+     - serious
+     - Signoff reads a command bench's figures by their name without the bench's prefix, so the clean-clone CI run of 7965e81 failed the three stage rows of both configurations on "no line 'stages = number' was printed".
+     - The stage bench prints ``stages = 34`` and not ``stages.stages = 34``.
+     - ``tests/test_stages.py::test_figures_are_named_as_signoff_reads_them``, and ``signoff run signoff/sky130hd.toml --only spec`` (20 of 20 items).
+   * - SG4
+     - minor
+     - Axes read from a library in ns came out as 130.20000000000002 ps, and the sta scripts set that transition.
+     - The Liberty reader rounds every converted value to 12 significant digits.
+     - ``tests/test_stages.py::test_library_in_ps_and_ff`` (11.29 ps and 130.2 ps from 0.01129 and 0.1302 ns).

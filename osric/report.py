@@ -216,7 +216,9 @@ def stage_report(summary, limit=25):
     from .compare import bound_ratio
 
     kit = summary["kit"]
-    lines = [f"OSRIC stage report, kit {kit} at {summary['corner']}, {len(summary['stages'])} stages, "
+    seconds = summary.get("seconds")
+    took = f", {seconds:.0f} s with {summary.get('points', 0):.0f} ngspice time points" if _number(seconds) else ""
+    lines = [f"OSRIC stage report, kit {kit} at {summary['corner']}, {len(summary['stages'])} stages{took}, "
              f"library {summary['library']}",
              "Error is (OpenSTA - ngspice) / ngspice at every sink, both input transitions; counts per bin in %.",
              "Bound ratio is |error| / max(5% of ngspice, 2 ps). elmore is the driver's table delay at the total",

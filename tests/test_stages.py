@@ -281,22 +281,28 @@ def test_run_times_by_hand():
 
     header = Header(source="hand", input_threshold_rise=0.5, input_threshold_fall=0.5, output_threshold_rise=0.5,
                     output_threshold_fall=0.5, slew_lower_rise=0.2, slew_lower_fall=0.2, slew_upper_rise=0.8,
-                    slew_upper_fall=0.8, slew_derate=1.0, nom_voltage=1.8, nom_temperature=25.0,
+                    slew_upper_fall=0.8, slew_derate=0.5, nom_voltage=1.8, nom_temperature=25.0,
                     nom_process=1.0, time_unit_ps=1000.0)
-    tree = RCTree.read(CASES / "math_three_node.json")
+    # two sinks, the slower one behind 2 kOhm
+    tree = RCTree(name="fork", root="in", capacitance={"in": 1.0, "a": 4.0, "b": 3.0, "c": 2.0},
+                  resistors=(("in", "a", 0.5), ("a", "b", 0.25), ("a", "c", 2.0)), taps={},
+                  sinks={"near": "b", "far": "c"})
     delay = table([[100.0, 100.0]] * 3, index_2=(0.0, 100.0))
     slew = table([[40.0, 40.0]] * 3, index_2=(0.0, 100.0))
     arc = stages.DriverArc("cell", "A", "X", "negative_unate", "",
                            {"cell_rise": delay, "cell_fall": delay, "rise_transition": slew, "fall_transition": slew},
                            (20.0, 80.0))
-    runs = stages.stage_runs(header, arc, tree, {"rise": 0.0, "fall": 0.0})
+    runs = stages.stage_runs(header, arc, tree, {"rise": 0.0, "fall": 1.0})
     assert [(run.transition_ps, run.input, run.output) for run in runs] == [
         (20.0, "rise", "fall"), (20.0, "fall", "rise"), (80.0, "rise", "fall"), (80.0, "fall", "rise")]
-    slowest = 0.4 * 10.0 + 1.3 * 3.0
-    # 20 ps between 20% and 80% is a full ramp of 20 / 0.6 ps
-    assert runs[0].ramp == pytest.approx(20.0 / 0.6 * 1e-12)
-    assert runs[0].stop == pytest.approx((10.0 + 20.0 / 0.6 + 100.0 + 3 * 40.0 + 12 * slowest) * 1e-12)
-    assert runs[0].step == pytest.approx(0.075 * 40.0 * 1e-12)
+    # the far sink, with 1 fF of receiver at each sink on a falling output: 0.5 * 12 + 2 * 3
+    slowest = 0.5 * (4.0 + 3.0 + 2.0 + 2.0) + 2.0 * 3.0
+    # a transition of 20 ps at a derate of 0.5 is 10 ps between 20% and 80%, a full ramp of 10 / 0.6 ps
+    assert runs[0].ramp == pytest.approx(10.0 / 0.6 * 1e-12)
+    assert runs[0].stop == pytest.approx((10.0 + 10.0 / 0.6 + 100.0 + 3 * 20.0 + 12 * slowest) * 1e-12)
+    assert runs[0].step == pytest.approx(0.075 * 20.0 * 1e-12)
+    # a rising output sees no receiver capacitance here
+    assert runs[1].stop == pytest.approx((10.0 + 10.0 / 0.6 + 100.0 + 3 * 20.0 + 12 * (0.5 * 9.0 + 2.0 * 2.0)) * 1e-12)
     assert runs[0].levels == (0.0, 1.8) and runs[1].levels == (1.8, 0.0)
     assert runs[0].key == "fall20" and runs[3].key == "rise80"
 
@@ -320,8 +326,13 @@ class StandInCheck:
 
 
 class StandInDcalc:
-    def summary(self, transition, edge):
-        return f"breakdown {edge} {transition:g}"
+    failed = False
+
+    def breakdown(self, transition, edge):
+        from types import SimpleNamespace
+
+        # the stand-in check times the cell at its arrival less 1 ps; the lookup says 103 ps
+        return SimpleNamespace(delay_ps=103.0, summary=lambda: f"breakdown {edge} {transition:g}")
 
 
 def stand_in_stage(arrivals_of):
@@ -357,7 +368,17 @@ def test_a_result_equal_to_every_digit_falls_back_and_one_digit_off_does_not():
     # ccs_ceff's rising edge equals the reference's too, so only its falling edge is compared
     assert {item.edge for item in findings if item.calculator == "ccs_ceff"} == {"fall"}
     assert all(item.breakdown == f"breakdown {item.edge} {item.transition_ps:g}"
-               for item in findings if item.calculator != "elmore")
+               for item in findings if item.calculator == "dmp_ceff_elmore")
+    # ccs_ceff's falling edge times the cell at 103.000001 ps, within the lookup's printed digits
+    assert all(item.breakdown == f"breakdown fall {item.transition_ps:g}"
+               for item in findings if item.calculator == "ccs_ceff")
+
+
+def test_a_breakdown_whose_delay_is_not_the_timed_one_says_so():
+    findings, _, _ = stand_in_stage({"dmp_ceff_elmore": arrivals(104.0), "arnoldi": arrivals(110.0)})
+    lines = {item.breakdown for item in findings if item.calculator == "arnoldi"}
+    assert lines == {f"breakdown {edge} {transition:g}; report_checks timed the cell at 109 ps"
+                     for edge in stages.EDGES for transition in (10.0, 50.0)}
 
 
 def test_a_failed_calculator_is_recorded_and_left_out_of_the_findings():
@@ -367,3 +388,135 @@ def test_a_failed_calculator_is_recorded_and_left_out_of_the_findings():
     # four findings each for dmp_ceff_elmore and the Elmore baseline: two edges at two transitions
     assert len(findings) == 8 and not fallen
     assert {round(item.ratio, 9) for item in findings if item.calculator == "dmp_ceff_elmore"} == {0.8}
+
+
+# our Liberty as the stage bench reads it
+
+STAGE_LIBERTY = CASES / "stages" / "sky130hd_stage_cells.lib"
+
+
+def test_library_in_ps_and_ff():
+    from osric.liberty.reader import read_library
+
+    library = read_library(STAGE_LIBERTY)
+    inverter = library.cell("sky130_fd_sc_hd__inv_2")
+    assert inverter.inputs == ["A"] and inverter.outputs == ["Y"]
+    assert (inverter.pins["A"].rise_capacitance, inverter.pins["A"].fall_capacitance) == (4.11259, 4.11226)
+    assert stages.receiver_capacitance(library, "sky130hd") == {"rise": 4.11259, "fall": 4.11226}
+    arc = stages.driver_arc(library, stages.Driver("sky130_fd_sc_hd__o2bb2ai_2", "A1_N",
+                                                   (("A2_N", 1), ("B1", 1), ("B2", 1))))
+    assert arc.when == "A2_N&B1&B2" and arc.sense == "positive_unate"
+    assert arc.tables["cell_rise"].index_1[:2] == (5.0, 11.29) and arc.transitions == (11.29, 130.2)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('time_unit : "1ns"', 'time_unit : "1us"', "neither 1ps nor 1ns"),
+    ("capacitive_load_unit (1, pf)", "capacitive_load_unit (1, nf)", "neither in ff nor in pf"),
+    ('index_1 ("0.005, 0.01129,', 'index_1 ("0.01129, 0.005,', "does not rise strictly"),
+    ("related_pin : \"A\";", "related_pin : \"\";", "no related_pin"),
+])
+def test_garbled_library_fails(tmp_path, old, new, message):
+    from osric.liberty.reader import read_library
+
+    text = STAGE_LIBERTY.read_text()
+    assert old in text
+    path = tmp_path / "garbled.lib"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(LibraryError, match=message):
+        read_library(path)
+
+
+def test_missing_library_fails(tmp_path):
+    from osric.liberty.reader import read_library
+
+    with pytest.raises(LibraryError, match="no such Liberty file"):
+        read_library(tmp_path / "none.lib")
+
+
+@pytest.mark.parametrize("delay_theirs, slew_theirs, ratio", [(110.0, 41.0, 2.0), (101.0, 50.0, 5.0)])
+def test_finding_ratio_is_the_larger_of_delay_and_slew_in_either_order(delay_theirs, slew_theirs, ratio):
+    # 5 ps and 2 ps bounds: delay 10 ps off against slew 1 ps, then delay 1 ps against slew 10 ps
+    item = StageFinding(net="n", driver="buf", calculator="arnoldi", edge="rise", sink="s", transition_ps=11.0,
+                        delay_theirs=delay_theirs, delay_ours=100.0, slew_theirs=slew_theirs, slew_ours=40.0)
+    assert item.ratio == pytest.approx(ratio)
+
+
+# the stage report
+
+def stage_summary():
+    from dataclasses import asdict
+
+    findings = [finding(3.0, calculator="arnoldi", net="wire_b"), finding(0.5, net="wire_a"),
+                StageFinding(net="wire_a", driver="buf", calculator="elmore", edge="fall", sink="sink1",
+                             transition_ps=20.0, delay_theirs=90.0, delay_ours=100.0)]
+    return {"kit": "sky130hd", "corner": "tt_025C_1v80", "library": "our.lib", "seconds": 12.0, "points": 100,
+            "calculators": ["arnoldi", "dmp_ceff_elmore", "prima"], "stages": ["buf__wire_a", "buf__wire_b"],
+            "left_out": {}, "findings": [asdict(item) for item in rank(findings)],
+            "fallen_back": [["buf__wire_a", "prima", "rise"]], "failures": [["buf__wire_b", "arnoldi", "exit 139"]],
+            "table": {"arnoldi rise": {"stages": 1, "worst": 3.0, "median": 3.0, "within": 0.0},
+                      "prima rise": {"stages": 0, "worst": None, "median": None, "within": None}}}
+
+
+@pytest.mark.parametrize("percent, label", [(-20.0001, "<-20"), (-20.0, "-20..-10"), (-2.0001, "-5..-2"),
+                                            (1.9999, "-2..2"), (2.0, "2..5"), (19.9999, "10..20"), (20.0, ">20")])
+def test_error_bins_just_past_each_edge(percent, label):
+    from osric.report import ERROR_LABELS, error_bin
+
+    assert ERROR_LABELS[error_bin(percent)] == label
+
+
+def test_error_bin_of_a_non_finite_error_fails():
+    from osric.report import ReportError, error_bin
+
+    with pytest.raises(ReportError, match="no bin"):
+        error_bin(math.inf)
+
+
+def test_stage_report_lists_histograms_fallbacks_failures_and_findings(tmp_path):
+    from osric.report import stage_plot, stage_report
+
+    text = stage_report(stage_summary())
+    lines = text.splitlines()
+    # delay errors: arnoldi +15% (10..20), dmp_ceff_elmore +2.5% (2..5), elmore -10% (-10..-5)
+    assert "arnoldi            rise           0         0         0         0         0         0         0" \
+           "         1         0" in lines
+    assert "elmore             fall           0         0         1         0         0         0         0" \
+           "         0         0" in lines
+    assert "  prima              rise  1 stages" in lines
+    assert "  buf__wire_b                     arnoldi            exit 139" in lines
+    first = lines.index(next(line for line in lines if line.startswith("findings by bound ratio")))
+    assert lines[first + 2].split()[:4] == ["3", "buf", "wire_b", "arnoldi"]
+    assert [path.name for path in stage_plot(stage_summary(), tmp_path)] == ["stage_delay_error.png",
+                                                                             "stage_slew_error.png"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda summary: summary.pop("findings"), "no findings"),
+    (lambda summary: summary["findings"][0].update(delay_ours="x"), "no number delay_ours"),
+])
+def test_garbled_stage_summary_fails(tmp_path, change, message):
+    import json
+
+    from osric.report import ReportError, read_stage_summary
+
+    summary = stage_summary()
+    change(summary)
+    path = tmp_path / "results.json"
+    path.write_text(json.dumps(summary))
+    with pytest.raises(ReportError, match=message):
+        read_stage_summary(path)
+    with pytest.raises(ReportError, match="run the stage bench first"):
+        read_stage_summary(tmp_path / "none.json")
+
+
+def test_figures_are_named_as_signoff_reads_them():
+    from osric.benches.stages import figure_lines
+
+    summary = stage_summary()
+    summary["table"]["elmore fall"] = {"stages": 2, "worst": 1.5, "median": 1.25, "within": 0.5}
+    lines = figure_lines(summary)
+    assert lines[:4] == ["stages = 2", "left_out = 0", "calculators = 3", "sta_failures = 1"]
+    assert "prima_rise_fallen_back = 1" in lines and "prima_rise_compared = 0" in lines
+    assert "arnoldi_rise_worst_ratio = 3" in lines and "elmore_fall_within_share = 0.5" in lines
+    assert not any(line.startswith("elmore_fall_fallen_back") for line in lines)
+    assert all(" = " in line and "." not in line.split(" = ")[0] for line in lines)

@@ -18,6 +18,8 @@ from ..liberty.writer import library_path
 from ..sta import timing
 
 REFERENCE = "dmp_ceff_elmore"
+# report_dcalc prints four decimals in the Liberty's unit (0.1 ps for ns), report_checks six of a ps
+TIMED_DELAY_PS = 0.1
 
 
 class BenchError(RuntimeError):
@@ -60,6 +62,18 @@ def _time_stage(stage, arc, tree, liberty, folder, calculators):
     return checks, breakdowns
 
 
+def _breakdown(dcalc, timing_of_sink, transition, edge):
+    """report_dcalc's line for a finding. prima and arnoldi print a lumped-load lookup there, not
+    the delay they time with, so a line whose delay is not report_checks' cell delay says so."""
+    if dcalc.failed:
+        return dcalc.note
+    arc = dcalc.breakdown(transition, edge)
+    text = arc.summary()
+    if abs(arc.delay_ps - timing_of_sink.cell_delay_ps) > TIMED_DELAY_PS:
+        text += f"; report_checks timed the cell at {timing_of_sink.cell_delay_ps:.4g} ps"
+    return text
+
+
 def stage_findings(stage, arc, tree, simulated, checks, breakdowns, elmore_delays):
     """Findings of one stage, the (calculator, edge) pairs that fell back to dmp_ceff_elmore and the
     calculators whose report_checks failed."""
@@ -76,9 +90,9 @@ def stage_findings(stage, arc, tree, simulated, checks, breakdowns, elmore_delay
                 continue
             for transition in arc.transitions:
                 run = stages.run_key(edge, transition)
-                breakdown = breakdowns[calculator].summary(transition, edge)
                 for sink in tree.sinks:
                     theirs = check.sink(transition, edge, sink)
+                    breakdown = _breakdown(breakdowns[calculator], theirs, transition, edge)
                     ours = simulated.measures[(run, stages.FULL, sink)]
                     findings.append(StageFinding(
                         net=stage.net, driver=stage.driver.cell, calculator=calculator, edge=edge, sink=sink,
@@ -179,13 +193,14 @@ def write_summary(summary, build_root="build"):
 
 
 def figure_lines(summary):
-    lines = [f"stages.stages = {len(summary['stages'])}",
-             f"stages.left_out = {len(summary['left_out'])}",
-             f"stages.calculators = {len(summary['calculators'])}",
-             f"stages.sta_failures = {len(summary['failures'])}"]
+    """name = value lines, named as signoff's rows read them (stages.stages is the line stages)."""
+    lines = [f"stages = {len(summary['stages'])}",
+             f"left_out = {len(summary['left_out'])}",
+             f"calculators = {len(summary['calculators'])}",
+             f"sta_failures = {len(summary['failures'])}"]
     for key, row in summary["table"].items():
         calculator, edge = key.split()
-        name = f"stages.{calculator}_{edge}"
+        name = f"{calculator}_{edge}"
         fallen = sum(1 for item in summary["fallen_back"] if item[1:] == [calculator, edge])
         if calculator != ELMORE:
             lines.append(f"{name}_fallen_back = {fallen}")
@@ -193,5 +208,5 @@ def figure_lines(summary):
         if row["stages"]:
             lines += [f"{name}_worst_ratio = {row['worst']:.4g}", f"{name}_median_ratio = {row['median']:.4g}",
                       f"{name}_within_share = {row['within']:.4g}"]
-    lines.append(f"stages.seconds = {summary['seconds']:.1f}")
+    lines.append(f"seconds = {summary['seconds']:.1f}")
     return lines

@@ -89,12 +89,17 @@ def _unit(library, path):
     return TIME_UNITS[time], factor * CAPACITANCE_UNITS[name]
 
 
+def _scaled(value, scale):
+    """value in ps or fF, rounded to 12 digits so that 0.1302 ns reads as 130.2 ps"""
+    return float(f"{float(value) * scale:.12g}")
+
+
 def _axis(group, name, scale, where):
     try:
         rows = group.get_array(name)
     except Exception:
         raise LibraryError(f"{where}: no {name}") from None
-    axis = tuple(float(value) * scale for value in rows[0])
+    axis = tuple(_scaled(value, scale) for value in rows[0])
     if len(axis) < 2 or any(not math.isfinite(value) for value in axis) \
             or any(high <= low for low, high in zip(axis, axis[1:])):
         raise LibraryError(f"{where}: {name} {axis} does not rise strictly over two points or more")
@@ -108,7 +113,7 @@ def _table(group, time_ps, load_ff, where):
         rows = group.get_array("values")
     except Exception:
         raise LibraryError(f"{where}: no values") from None
-    values = tuple(tuple(float(value) * time_ps for value in row) for row in rows)
+    values = tuple(tuple(_scaled(value, time_ps) for value in row) for row in rows)
     if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
         raise LibraryError(f"{where}: values are not {len(index_1)} x {len(index_2)}")
     if any(not math.isfinite(value) for row in values for value in row):
@@ -120,7 +125,7 @@ def _capacitance(pin, edge, load_ff, where):
     value = pin.get(f"{edge}_capacitance", pin.get("capacitance"))
     if value is None:
         return None
-    value = float(value) * load_ff
+    value = _scaled(value, load_ff)
     if not math.isfinite(value) or value < 0:
         raise LibraryError(f"{where}: {edge} capacitance {value} fF is not a capacitance")
     return value
