@@ -473,9 +473,9 @@ Delay and transition do not move at all when the windows grow, because the run t
 Budget
 ------
 
-The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean-clone CI run of commit 8a138b6 (``taskset -c 0,1 bash .ci/run`` under ``env -i`` with PATH, an empty HOME, PDK_ROOT and CI alone) took 17.0 minutes (1018 s) and exited 0. The run of 91d79de before it, with the same step rule but the fine run and ``compose`` of rows RV1 and RV2 not yet mended, took 22.8 minutes (1370 s) while a review helper ran ngspice on four other cores of the machine, and its characterisation took 9.6 minutes. The steps of 8a138b6, against the plan's lines, with the runs of c67c277, 4954cb1 and 846067d beside them:
+The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean-clone CI run of commit e197f51 (``taskset -c 0,1 bash .ci/run`` under ``env -i`` with PATH, an empty HOME, PDK_ROOT and CI alone, nothing else running on the machine) took 21.3 minutes (1279 s) and exited 0, with the stage bench added. The clean-clone run of 8a138b6 took 17.0 minutes (1018 s). The run of 91d79de, with the same step rule but the fine run and ``compose`` of rows RV1 and RV2 not yet mended, took 22.8 minutes (1370 s) while a review helper ran ngspice on four other cores of the machine, and its characterisation took 9.6 minutes. The steps of e197f51, against the plan's lines, with the runs of c67c277, 4954cb1, 846067d and 8a138b6 beside them:
 
-.. list-table:: CI on 2 cores, clean clones of c67c277, 4954cb1, 846067d and 8a138b6
+.. list-table:: CI on 2 cores, clean clones of c67c277, 4954cb1, 846067d, 8a138b6 and e197f51
    :header-rows: 1
 
    * - step
@@ -484,23 +484,27 @@ The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean
      - 4954cb1
      - 846067d
      - 8a138b6
+     - e197f51
    * - install and unit tests
      - 4 min
      - 2.6 min (931 tests)
      - 3.5 min (1030 tests and 2 expected failures)
      - 1.9 min (1159 tests and 2 expected failures)
      - 2.4 min (1222 tests and 2 expected failures)
+     - 2.6 min (1350 tests and 2 expected failures)
    * - wire report, both kits, Magic included
      - 6 min
      - 6.5 min, over the line
      - 6.9 min, over the line
      - 4.6 min
      - 4.8 min
+     - 4.4 min
    * - scale bench at 10^4 nodes and random-tree study
      - 1 min
      - 0.9 min
      - 1.1 min
      - 0.4 min
+     - 0.5 min
      - 0.5 min
    * - characterisation at the typical corner
      - 21 min for 10 cells with CCS tables, and the corner sample
@@ -508,43 +512,50 @@ The plan set CI a budget of 60 minutes on 2 cores with an empty cache. The clean
      - 14.7 min for 9 cells on two workers (15.8 min in the run of 25568a6, same code)
      - 7.0 min for 8 cells on two workers, mux2i_4 left out
      - 5.9 min for the same 8 cells, the step rule of row ST1
+     - 7.9 min for the same 8 cells, same code
    * - step check, both kits
      - 4 min
      - 0.6 min
      - 3.2 min, every state that a grid runs
      - 1.5 min
      - 0.8 min
+     - 1.1 min
    * - Yosys mapping and OpenSTA link, both kits
      -
      - not built
      - 4 s
      - 2 s
      - 2 s
+     - 3 s
    * - signoff of signoff/sky130hd.toml, with 4 faults
      - 11 min for all configurations
      - 3.1 min, 3 faults
      - 3.0 min
      - 1.8 min
      - 1.4 min
+     - 1.9 min, with the stage bench
    * - signoff of signoff/sg13g2.toml, with 4 faults
      -
      - 3.1 min
      - 3.4 min
      - 2.2 min
      - 1.2 min
+     - 1.9 min, with the stage bench
    * - median gate, both kits
      -
      - not built
      - not built
      - under 1 s
      - under 1 s
+     - 3 s
    * - stages and timed paths
      - 8 min
      - not built
      - not built
      - not built
      - not built
+     - 1.0 min for the 68 stages of both kits (``make stages``), no timed paths
 
 The wire report was over its 6-minute line in the runs of 9dce441, c67c277 and 4954cb1, the last of which shared the machine with other jobs on its other cores. It took 3.7 and 4.6 minutes in the runs of 649c980 and 846067d, with no change to the wire bench since 4954cb1, so its row ``osric:todo:budget/wire_report`` is taken off ``signoff/pending``. In the run of 9dce441 each net took 7 to 22 s of playback in its 37 sessions, and the fork nets took 15 s each.
 
-Characterisation of the eight cells took 5.9 minutes in the run of 8a138b6, 7.0 minutes in that of 846067d and 6.1 minutes in that of 649c980, against 14.7 and 15.8 minutes for nine cells at 4954cb1 and 25568a6. Most of the difference is sky130_fd_sc_hd__mux2i_4, which is left out of the library, and part of it is the machine, whose edge runs were faster in the later runs (0.165 s in 8a138b6 and 0.225 s in 846067d against 0.34 s for sky130_fd_sc_hd__buf_8's 264 runs). The step rule of row ST1 costs up to 9% more time points a run and, side by side on one machine, 13% more session seconds (see Decks). The five-point screen costs no edge runs of its own, and the split at 2.5% added 620 edge runs of o2bb2ai_2, about 0.7 minutes (see Tables). The row ``osric:todo:budget/characterisation`` stands until sky130_fd_sc_hd__ebufn_2, the CCS tables and the corner sample are built and measured against the 21-minute line.
+Characterisation of the eight cells took 7.9 minutes in the run of e197f51, whose characterisation runs the same decks as 8a138b6, 5.9 minutes in the run of 8a138b6, 7.0 minutes in that of 846067d and 6.1 minutes in that of 649c980, against 14.7 and 15.8 minutes for nine cells at 4954cb1 and 25568a6. Most of the difference is sky130_fd_sc_hd__mux2i_4, which is left out of the library, and part of it is the machine, whose edge runs were faster in the later runs (0.165 s in 8a138b6, 0.225 s in 846067d and e197f51, against 0.34 s for sky130_fd_sc_hd__buf_8's 264 runs). The step rule of row ST1 costs up to 9% more time points a run and, side by side on one machine, 13% more session seconds (see Decks). The five-point screen costs no edge runs of its own, and the split at 2.5% added 620 edge runs of o2bb2ai_2, about 0.7 minutes (see Tables). The row ``osric:todo:budget/characterisation`` stands until sky130_fd_sc_hd__ebufn_2, the CCS tables and the corner sample are built and measured against the 21-minute line.

@@ -46,9 +46,9 @@ The run's times come from our Liberty, read at the total load (tree plus the rec
 * The maximum step is 0.075 of the driver's output transition there (the characteriser's share), under ``method=gear``, ``reltol=1e-4``, ``chgtol=1e-18`` and ``trtol=1`` as in every arc run.
 * The run stops after the ramp (from 10 ps), the driver's table delay, three of its output transitions and twelve Elmore delays of the slowest sink. The wire bench's stop of the ramp plus twelve Elmore delays alone ended before a weak driver's sink switched.
 
-The test ``tests/test_stages.py::test_stage_against_a_ten_times_smaller_step`` holds buf_8 into 1 mm of met1 to a run at a tenth of the step, every delay and slew of the four runs within max(0.5%, 0.2 ps). For this note every stage of both samples was also run at a tenth of the step by a script that is not in the repository, on the code of 7965e81. The worst difference was 0.29 of that bound on sky130A (buf_8 into met2_5mm, the driver pin's falling slew at 130.2 ps) and 0.39 on ihp-sg13g2 (buf_8 into metal4_5mm). CI does not repeat that run.
+The test ``tests/test_stages.py::test_stage_against_a_ten_times_smaller_step`` holds buf_8 into 1 mm of met1 to a run at a tenth of the step, every delay and slew of the four runs within max(0.5%, 0.2 ps). For this note every stage of both samples was also run at a tenth of the step, on the code of e197f51, by a script that is not in the repository. The worst difference was 0.29 of that bound on sky130A (buf_8 into met2_5mm, the driver pin's falling slew at 130.2 ps) and 0.39 on ihp-sg13g2 (buf_8 into metal4_5mm, the driver pin's falling slew at 272.2 ps). CI does not repeat that run.
 
-The session goes through the characteriser's cache, whose key covers the deck text and every file it reads. One core took 1.15 s for buf_8 into met1_100um and 2.23 s into met1_5mm on sky130A, and 0.54 s and 1.29 s for the same nets on ihp-sg13g2, each from an empty cache (``taskset -c 0``, code of 7965e81).
+The session goes through the characteriser's cache, whose key covers the deck text and every file it reads. One core took 0.90 s for buf_8 into met1_100um and 2.43 s into met1_5mm on sky130A, and 0.50 s and 1.16 s for buf_8 into metal2_100um and metal2_5mm on ihp-sg13g2, each from an empty cache (``taskset -c 0``, code of e197f51). Per kit that is 34 sessions of at most this length and 476 sta processes of about 0.1 s each, under 4 core-minutes for both kits and well under the plan's 8-minute line on 2 cores. In the clean-clone CI run of e197f51, ``make stages`` took 58 s for both kits, 31 s for sky130A and 22 s for ihp-sg13g2 by the report's own clock.
 
 OpenSTA
 -------
@@ -75,7 +75,7 @@ A finding holds the net, the driver, the calculator, the sink edge, the sink, th
 What the stages show
 --------------------
 
-The figures below are from the stage report of the clean-clone CI run of 7965e81 (``make stages``). Each cell gives the worst and the median stage bound ratio over the 34 stages and the share of stages within bound.
+The figures below are from the stage report of the clean-clone CI run of e197f51 (``make stages``) and its ``build/stages/KIT/results.json``. The run of 7965e81 printed the same histograms and table. Each cell gives the worst and the median stage bound ratio over the 34 stages and the share of stages within bound.
 
 .. list-table::
    :header-rows: 1
@@ -119,10 +119,10 @@ The figures below are from the stage report of the clean-clone CI run of 7965e81
 
 prima and ccs_ceff fell back on all 68 stage edges of each kit. No calculator failed.
 
-* **Wires under dmp_ceff_elmore.** On buf_8 the delay to the sink is within 5.1% everywhere, and the slew errs most on the 5 mm wires, +24.6% on met1 falling and +19.3% rising (-4.9% delay), +24.9% on Metal3 falling. The 1 mm met1 wire is -2.1% / -2.0% (delay / slew, rising sink at 11.29 ps).
-* **Slews of a multi-input driver.** Every calculator gives o2bb2ai_2 a sink slew about twice ngspice's, 202.5 ps against 100.0 ps into met1_short_tree at 11.29 ps, while its delay is within 1%. OpenSTA sets the driver pin's slew to the largest over all of the cell's arcs, and the arcs from the cased side inputs still count: ``report_slews`` gives ``driver/Y ^ 93.31:202.47``, and 202.4 ps is the arc from B1 falling at an input slew of 0, which case analysis rules out. The A1_N arc's own slew is 94.4 ps (``report_dcalc``). A timer would carry this into the next stage's delay.
-* **Weak drivers on short trees.** inv_1, nand2_1 and a21oi_1 into the 90 um fork trees come out 13% to 16% slow on the falling sink under dmp_ceff_elmore on ihp-sg13g2, and inv_2 and nand2_1 11% to 12% on sky130A.
-* **The Elmore baseline.** It overestimates the 5 mm wires by 35% to 38% on sky130A met1 and met2, as the first moment of a distributed line does.
+* **Wires under dmp_ceff_elmore.** On buf_8 the delay to the sink is within 5.1% on every net of both kits, and the slew errs most on the 5 mm wires. At 11.29 ps into met1_5mm the rising sink is -5.0% in delay and +19.3% in slew, and the falling sink +24.6% in slew. On ihp-sg13g2 the falling sinks of the 5 mm wires are +24.8% to +24.9% in slew. The 1 mm met1 wire is -2.1% in delay and -2.0% in slew on the rising sink at 11.29 ps.
+* **Slews of a multi-input driver.** Every calculator gives o2bb2ai_2 a sink slew about twice ngspice's, 202.5 ps against 100.0 ps into met1_short_tree at 11.29 ps on the rising sink, while its delay is within 1%. OpenSTA sets the driver pin's slew to the largest over all of the cell's arcs, and the arcs from the cased side inputs still count. A probe with ``report_slews`` on the stage's files (not part of the bench) gave ``driver/Y ^ 93.31:202.47``, and 202.4 ps is the arc from B1 falling at an input slew of 0, which case analysis rules out. The A1_N arc's own slew is 94.4 ps (``report_dcalc``). A timer would carry this slew into the receiver's delay.
+* **Weak drivers on short trees.** On the falling sink of the 90 um fork trees, dmp_ceff_elmore is 13% to 16% slow for inv_1, nand2_1 and a21oi_1 on ihp-sg13g2, and 11% to 12% for inv_2 and nand2_1 on sky130A.
+* **The Elmore baseline.** It overestimates the 5 mm wires by 35% to 38% on sky130A's met1 and met2 and by 27% to 37% on ihp-sg13g2, as the first moment of a distributed line does.
 * **unit** gives every arc 1 ps and no slew, so its bound ratio is 20 everywhere.
 
 Not built yet
