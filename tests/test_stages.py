@@ -410,8 +410,8 @@ def test_library_in_ps_and_ff():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('time_unit : "1ns"', 'time_unit : "1us"', "neither 1ps nor 1ns"),
-    ("capacitive_load_unit (1, pf)", "capacitive_load_unit (1, nf)", "neither in ff nor in pf"),
+    ('time_unit : "1ns"', 'time_unit : "1xs"', "time_unit '1xs' is not understood"),
+    ("capacitive_load_unit (1, pf)", "capacitive_load_unit (1, nf)", "capacitive_load_unit .* is not understood"),
     ('index_1 ("0.005, 0.01129,', 'index_1 ("0.01129, 0.005,', "does not rise strictly"),
     ("related_pin : \"A\";", "related_pin : \"\";", "no related_pin"),
 ])

@@ -154,8 +154,10 @@ def test_liberty_units(tmp_path):
     path = tmp_path / "units.lib"
     path.write_text(text.replace('time_unit : "1ns"', 'time_unit : "1ps"').replace("(1, pf)", "(1, ff)"))
     assert timing.liberty_units(path) == LibertyUnits(1.0, 1.0, 1.0)
-    path.write_text(text.replace('time_unit : "1ns"', 'time_unit : "1us"'))
-    with pytest.raises(StaError, match="no time_unit in ps or ns"):
+    path.write_text(text.replace('time_unit : "1ns"', 'time_unit : "1us"').replace("(1, pf)", "(10, ff)"))
+    assert timing.liberty_units(path) == LibertyUnits(1e6, 10.0, 1.0)
+    path.write_text(text.replace('time_unit : "1ns"', 'time_unit : "1xs"'))
+    with pytest.raises(StaError, match="time_unit '1xs' is not understood"):
         timing.liberty_units(path)
 
     # a breakdown read with ps units puts the tables at 0.0113 ps

@@ -6,9 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..kits import KitError
+from .header import HeaderError, parse_library_header
 
-TIME_UNITS = {"1ps": 1.0, "1ns": 1000.0}
-CAPACITANCE_UNITS = {"ff": 1.0, "pf": 1000.0}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -73,20 +72,13 @@ def _text(value):
     return str(value).strip().strip('"')
 
 
-def _unit(library, path):
-    time = _text(library.get("time_unit") or "").replace(" ", "")
-    if time not in TIME_UNITS:
-        raise LibraryError(f"{path}: time_unit {time!r} is neither 1ps nor 1ns")
-    load = library.get_attribute("capacitive_load_unit") if hasattr(library, "get_attribute") else None
-    if load is None:
-        raise LibraryError(f"{path}: no capacitive_load_unit")
+def _units(text, path):
+    """ps in the library's time unit and fF in its capacitive_load_unit, from its header."""
     try:
-        factor, name = float(load[0]), str(load[1]).strip('"').lower()
-    except (IndexError, TypeError, ValueError):
-        raise LibraryError(f"{path}: capacitive_load_unit {load!r} does not parse") from None
-    if name not in CAPACITANCE_UNITS:
-        raise LibraryError(f"{path}: capacitive_load_unit {load!r} is neither in ff nor in pf")
-    return TIME_UNITS[time], factor * CAPACITANCE_UNITS[name]
+        header = parse_library_header(text, path)
+    except HeaderError as error:
+        raise LibraryError(str(error)) from None
+    return _scaled(header.units["time_unit"].si, 1e12), _scaled(header.capacitance_si, 1e15)
 
 
 def _scaled(value, scale):
@@ -144,7 +136,7 @@ def read_library(path):
         library = parse_liberty(text)
     except Exception as error:
         raise LibraryError(f"{path}: does not parse ({type(error).__name__}: {error})") from None
-    time_ps, load_ff = _unit(library, path)
+    time_ps, load_ff = _units(text, path)
 
     cells = {}
     for group in library.get_groups("cell"):

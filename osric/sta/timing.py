@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spef
+from ..liberty.header import HeaderError, read_library_header
 from ..liberty.mapping import tool_environment
 from ..spef import Driver
 from . import STA_TIMEOUT_S, StaError, render
@@ -162,26 +163,17 @@ def write_stage(tree, kit_name, driver, folder, stage):
 
 def liberty_units(path):
     """Time, capacitance and resistance units of a Liberty file, from its library header."""
-    path = Path(path)
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise StaError(f"{path}: no such Liberty file") from None
-    header = text[:re.search(r"^\s*cell\s*\(|\Z", text, flags=re.MULTILINE).start()]
+        header = read_library_header(path)
+    except HeaderError as error:
+        raise StaError(str(error)) from None
 
-    def unit(pattern, scales, key):
-        match = re.search(pattern, header)
-        if not match or match.group(2).lower() not in scales:
-            raise StaError(f"{path}: no {key} in {' or '.join(scales)}")
-        return float(match.group(1)) * scales[match.group(2).lower()]
+    def scaled(value):
+        return float(f"{value:.12g}")
 
-    return LibertyUnits(
-        time_ps=unit(r'time_unit\s*:\s*"?\s*([0-9.]+)\s*(\w+?)"?\s*;', {"ps": 1.0, "ns": 1e3}, "time_unit"),
-        capacitance_ff=unit(r'capacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*"?(\w+)"?\s*\)',
-                            {"ff": 1.0, "pf": 1e3}, "capacitive_load_unit"),
-        resistance_kohm=unit(r'pulling_resistance_unit\s*:\s*"?\s*([0-9.]+)\s*(\w+?)"?\s*;',
-                             {"ohm": 1e-3, "kohm": 1.0}, "pulling_resistance_unit"),
-    )
+    return LibertyUnits(time_ps=scaled(header.units["time_unit"].si / 1e-12),
+                        capacitance_ff=scaled(header.capacitance_si / 1e-15),
+                        resistance_kohm=scaled(header.units["pulling_resistance_unit"].si / 1e3))
 
 
 # running sta
