@@ -125,7 +125,7 @@ A round of refinement looks at every middle point between two neighbours along e
      - rounds
      - grid points
      - largest load
-     - worst miss between points
+     - worst miss of the middles run
    * - sky130_fd_sc_hd__buf_8
      - A
      - 1, 1
@@ -326,12 +326,12 @@ The cells share the two workers, so a cell's wall time says little, and the sess
 
 The five-point screen costs no edge runs of its own in these cells. Every pin with several states of one sense now splits, so each screen point is a grid point of a state that runs the grid, and the grid takes it from the cache. The split at 2.5% added o2bb2ai_2's third state of B1 and B2 to their grids, 620 edge runs (3102 against 2482 with the one-point screen at 5%), about 87 session seconds at this run's 0.140 s a run, or 0.7 minutes on two workers. sky130_fd_sc_hd__mux2i_4, which the e2da117 run characterised in 2092 edge runs, is left out of the library (see What signoff found).
 
-The miss is in units of max(2.5%, 1 ps), so 1 is the bound.
+The last column is the worst miss of the last round of refinement, in units of max(2.5%, 1 ps), so 1 is refinement's bound. It is taken over the middles along one axis, between two neighbouring grid points at a grid value of the other axis: the miss of a run where refinement ran the middle, and the predicted miss, at most half the bound, where it did not. So every figure above 0.5 in the column is a run. Other points between grid points, such as the centre of a grid cell, are neither run nor predicted, and can miss by more: sky130_fd_sc_hd__inv_2's ``cell_fall`` misses by more than refinement's bound at the centre of a cell of its last transition interval, in a run of grid-cell centres on the code of 7424493 outside the benches. Signoff's arcs check simulates points between ours and holds them to its own bound. The characterisation log still calls this figure the worst miss between points.
 
 Pins, leakage and energy
 ------------------------
 
-Input pin capacitance is the charge that the input source delivers over a rising and over a falling edge, divided by the swing, with 50 ps and 5 fF. ``rise_capacitance`` and ``fall_capacitance`` are the two, and ``capacitance`` the larger. Each charge window opens 50 ps before its ramp, in the quiet time, because a window opening on the ramp's first corner lost part of ngspice's first step there and read a plain 4 fF capacitor as 3.992 fF on the falling edge. A second deck measures the same charge through a 0 V source in series with the pin (``tests/test_cells.py::test_capacitance_against_sense_source``). The two read the same branch, so they agree to 1e-6. That checks the sign and the branch of the measure, not the device model. The scale of the measure is checked by hand on a subcircuit that holds only a 4 fF capacitor on its input (``tests/test_measure.py::test_capacitance_of_a_plain_capacitor``, both decks, both edges within 1% of 4 fF and within 1e-3 of each other), and leakage on a subcircuit of two resistors, whose power is V^2/R per source (``test_leakage_of_resistors``).
+Input pin capacitance is the charge that the input source delivers over a rising and over a falling edge, divided by the swing, with 50 ps and 5 fF and every other input at 0. In that state a pin of a series stack cannot switch its stack, so the output or the stack's inner node stays still and no Miller charge flows, and it draws less charge than in a state where it switches the stack, as it does in a timed path. In the written libraries these are nand2_1 A and B in both kits, sky130_fd_sc_hd__o2bb2ai_2 A1_N and A2_N, and sg13g2_a21oi_1 A1 and A2. The list comes from a run of this measure in every state of the other inputs on the code of 7424493, outside the benches. A path through such a pin is timed fast, and the timed-paths row of ``signoff/pending`` says where the written sky130hd library already misses the specification's bound. ``rise_capacitance`` and ``fall_capacitance`` are the two, and ``capacitance`` the larger. Each charge window opens 50 ps before its ramp, in the quiet time, because a window opening on the ramp's first corner lost part of ngspice's first step there and read a plain 4 fF capacitor as 3.992 fF on the falling edge. A second deck measures the same charge through a 0 V source in series with the pin (``tests/test_cells.py::test_capacitance_against_sense_source``). The two read the same branch, so they agree to 1e-6. That checks the sign and the branch of the measure, not the device model. The scale of the measure is checked by hand on a subcircuit that holds only a 4 fF capacitor on its input (``tests/test_measure.py::test_capacitance_of_a_plain_capacitor``, both decks, both edges within 1% of 4 fF and within 1e-3 of each other), and leakage on a subcircuit of two resistors, whose power is V^2/R per source (``test_leakage_of_resistors``).
 
 Leakage is the power that every source delivers per input state, from a DC operating point. The sources at 0 V deliver none. The leakage taken off the internal energy is a mean supply current over the quiet end of each edge's window, because a sample at one time point rang with the integration. On ihp-sg13g2 the input held high carries gate current into the cell (21 pA for sg13g2_inv_1, 25 pW), which the kit's tables count too, so we count it. ``cell_leakage_power`` is the mean of the states.
 

@@ -624,7 +624,7 @@ The eleven mutants that this change added or rewrote, and the nine whose files m
 Stages and OpenSTA
 ------------------
 
-Rows SG1 to SG4 were found while the stage bench was built and run on both kits. The mutants of the change (``tests/mutants/mutants.toml``, section stages) were run on the whole suite of the working tree after 7965e81: nine of ten were killed, and ``stage_finding_ratio_of_the_delay_alone`` survived until ``test_finding_ratio_is_the_larger_of_delay_and_slew_in_either_order`` was added, which kills it (run on ``tests/test_stages.py`` and ``tests/test_findings.py`` only).
+Rows SG1 to SG4 were found while the stage bench was built and run on both kits, and SG5 came in as an issue against 7424493. The mutants of the change (``tests/mutants/mutants.toml``, section stages) were run on the whole suite of the working tree after 7965e81: nine of ten were killed, and ``stage_finding_ratio_of_the_delay_alone`` survived until ``test_finding_ratio_is_the_larger_of_delay_and_slew_in_either_order`` was added, which kills it (run on ``tests/test_stages.py`` and ``tests/test_findings.py`` only).
 
 .. list-table::
    :header-rows: 1
@@ -655,3 +655,8 @@ Rows SG1 to SG4 were found while the stage bench was built and run on both kits.
      - Axes read from a library in ns came out as 130.20000000000002 ps, and the sta scripts set that transition.
      - The Liberty reader rounds every converted value to 12 significant digits.
      - ``tests/test_stages.py::test_library_in_ps_and_ff`` (11.29 ps and 130.2 ps from 0.01129 and 0.1302 ns).
+   * - SG5
+     - serious
+     - Pin capacitance is taken with other inputs at 0, where series-stack pins draw no Miller charge; a sky130hd path through nand2_1 A into o2bb2ai_2 A2_N misses the path bound.
+     - None yet.
+     - None; the timed-paths pending row.
